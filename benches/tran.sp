@@ -1,0 +1,27 @@
+LNA whole circuit: supply ramp with EN high, self-start, then a 2.44 GHz tone
+.include ../circuits/lna.spice
+
+* supply ramps with EN tied high, so the reference must start by itself
+vdd vdd 0 pwl(0 0 100n {vdd})
+ren vdd en 1k
+
+* small tone at -40 dBm from 3 us
+.param emf={sqrt(0.4*pow(10,-40/10))}
+venvelope envelope 0 pwl(0 0 3u 0 3.0002u {emf} 3.03u {emf})
+btone src 0 v=v(envelope)*sin(1.5331e10*time)
+rsrc src pad 50
+xlg pad rfin inductor l={l_g} q=40
+xlna rfin rfout en vdd 0 lna
+rload rfout 0 50
+
+.control
+tran 1n 3.03u
+let supply_a = -i(vdd)
+let vdd_v = v(vdd)
+let tone_v = v(envelope)
+let rfout_v = v(rfout)
+set wr_singlescale
+set wr_vecnames
+wrdata tran.dat supply_a vdd_v tone_v rfout_v
+.endc
+.end

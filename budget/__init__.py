@@ -1,0 +1,2 @@
+class BudgetError(Exception):
+    pass

@@ -1,0 +1,436 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasureError, post
+
+ROOT = Path(__file__).resolve().parents[1]
+TONE_HZ = 2.44e9
+PERIOD = 1 / TONE_HZ
+
+
+def write_table(path, columns):
+    names, blocks = [], []
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            blocks += [values.real, values.imag]
+        else:
+            names.append(name)
+            blocks.append(values)
+    header = " " + "".join(f"{name:<16}" for name in names)
+    np.savetxt(path, np.column_stack(blocks), fmt="% .8e", delimiter=" ", header=header, comments="")
+
+
+def write_s2p(path, freq, s, z0=50):
+    rows = [f" {f:.6e} " + " ".join(f"{value.real: .6e} {value.imag: .6e}" for value in (m[0, 0], m[1, 0], m[0, 1], m[1, 1]))
+            for f, m in zip(freq, s)]
+    path.write_text("!2-port S-parameter file\n" f"# Hz S RI R {z0}\n" + "\n".join(rows) + "\n")
+
+
+def jittered_time(start, stop, step, seed=2):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, int(1.2 * (stop - start) / step) + 10) * step
+    t = start + np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < stop], stop)
+
+
+def garble(path):
+    lines = path.read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].split()[0]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run(bench, folder, capsys):
+    code = post.main([bench, "--dir", str(folder)])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def figures(out):
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+
+
+# sp
+
+BAND = np.linspace(2.40e9, 2.48e9, 17)
+WIDE = 1e8 * 10 ** (np.arange(416) / 200)
+
+
+def band_s(freq, rising=True):
+    s11_db = np.linspace(-20, -12, freq.size) if rising else np.linspace(-12, -20, freq.size)
+    s = np.zeros((freq.size, 2, 2), complex)
+    s[:, 0, 0] = 10 ** (s11_db / 20) * np.exp(1j * np.linspace(0, 2, freq.size))
+    s[:, 1, 0] = 10 ** (16 / 20) * np.exp(-1j)
+    s[:, 0, 1] = 0.01
+    s[:, 1, 1] = -10 ** (-10 / 20)
+    return s
+
+
+def wide_s(freq, worst):
+    s = np.zeros((freq.size, 2, 2), complex)
+    s[:, 0, 0], s[:, 1, 1], s[:, 0, 1], s[:, 1, 0] = 0.2, 0.2, 0.05, 3.0
+    s[worst, 0, 0], s[worst, 1, 1] = 0.5j, 0.4j
+    return s
+
+
+def sp_folder(folder, rising=True, worst=3, band=BAND, wide=WIDE, z0=50):
+    write_s2p(folder / "band.s2p", band, band_s(band, rising), z0)
+    write_s2p(folder / "wide.s2p", wide, wide_s(wide, worst))
+    return folder
+
+
+@pytest.mark.parametrize("rising, worst", [(True, 3), (False, 410)])
+def test_sp_figures(tmp_path, capsys, rising, worst):
+    code, out, err = run("sp", sp_folder(tmp_path, rising, worst), capsys)
+    assert code == 0, err
+    found = figures(out)
+    assert list(found) == ["s21_db", "s11_max_db", "s22_db", "k_min", "delta_max"]
+    assert found["s21_db"] == pytest.approx(16.0, abs=1e-4)
+    assert found["s11_max_db"] == pytest.approx(-12.0, abs=1e-4)
+    assert found["s22_db"] == pytest.approx(-10.0, abs=1e-4)
+    assert found["k_min"] == pytest.approx(0.7125 / 0.3, abs=1e-4)
+    assert found["delta_max"] == pytest.approx(0.35, abs=1e-5)
+
+
+def test_sp_refuses_a_log_band_sweep(tmp_path, capsys):
+    band = WIDE[(WIDE > 2.3e9) & (WIDE < 2.6e9)]
+    code, out, err = run("sp", sp_folder(tmp_path, band=np.union1d(band, [2.40e9, 2.44e9, 2.48e9])), capsys)
+    assert code == 1 and out == ""
+    assert "band.s2p: s11_max_db: a gap of" in err and "wider than the 5 MHz step" in err
+
+
+@pytest.mark.parametrize("wide, reason", [
+    (WIDE[WIDE <= 1.0001e10], "spans 0.1 to 10 GHz"),
+    (WIDE[WIDE >= 1.2e8], "spans 0.1202"),
+    (np.append(WIDE[::2], WIDE[-1]), "coarser than 200 points a decade"),
+])
+def test_sp_refuses_a_short_or_coarse_wide_sweep(tmp_path, capsys, wide, reason):
+    code, out, err = run("sp", sp_folder(tmp_path, wide=wide, worst=1), capsys)
+    assert code == 1 and out == ""
+    assert reason in err
+
+
+def test_sp_refuses_another_reference_impedance(tmp_path, capsys):
+    code, out, err = run("sp", sp_folder(tmp_path, z0=75), capsys)
+    assert code == 1 and "not 50 ohm" in err
+
+
+# noise
+
+BOLTZMANN = 1.380649e-23
+
+
+def noise_folder(folder, factors, freq=BAND):
+    inoise = np.sqrt(4 * BOLTZMANN * 290 * 50 * np.asarray(factors))
+    write_table(folder / "noise.dat", {"frequency": freq, "inoise_spectrum": inoise})
+    return folder
+
+
+@pytest.mark.parametrize("worst", [0, 16])
+def test_noise_figures(tmp_path, capsys, worst):
+    factors = np.full(BAND.size, 10 ** 0.25)
+    factors[worst] = 2.0
+    code, out, err = run("noise", noise_folder(tmp_path, factors), capsys)
+    assert code == 0, err
+    assert figures(out) == pytest.approx({"nf_max_db": 10 * math.log10(2), "nf_db": 2.5}, abs=1e-5)
+
+
+def test_noise_refuses_a_coarse_band(tmp_path, capsys):
+    freq = np.linspace(2.40e9, 2.48e9, 9)
+    code, out, err = run("noise", noise_folder(tmp_path, np.full(9, 1.5), freq), capsys)
+    assert code == 1 and out == "" and "10 MHz" in err
+
+
+def test_noise_refuses_a_complex_column(tmp_path, capsys):
+    inoise = np.full(BAND.size, 1.2e-9) * (1 + 0j)
+    write_table(tmp_path / "noise.dat", {"frequency": BAND, "inoise_spectrum": inoise})
+    code, _, err = run("noise", tmp_path, capsys)
+    assert code == 1 and "complex" in err
+
+
+# p1db
+
+A1, A3 = 2.0, 72.5
+
+
+def staircase(levels, hold=4e-9, ramp=0.5e-9):
+    times, values = [0.0, 1e-9], [0.0, 0.0]
+    for level in levels:
+        times += [times[-1] + ramp, times[-1] + ramp + hold]
+        values += [level, level]
+    return np.array(times), np.array(values)
+
+
+def p1db_folder(folder, pin, amplifier=lambda x: A1 * x - A3 * x ** 3):
+    corners_t, corners_y = staircase(np.sqrt(8 * 50 * 1e-3 * 10 ** (np.asarray(pin) / 10)))
+    t = jittered_time(0, corners_t[-1], PERIOD / 25)
+    tone = np.interp(t, corners_t, corners_y)
+    rfout = amplifier(tone * np.sin(2 * np.pi * TONE_HZ * t + 0.3))
+    write_table(folder / "p1db.dat", {"time": t, "tone_v": tone, "rfout_v": rfout})
+    return folder
+
+
+def test_p1db_of_a_cubic(tmp_path, capsys):
+    pin = np.arange(-40.0, -14.0, 0.5)
+    code, out, err = run("p1db", p1db_folder(tmp_path, pin), capsys)
+    assert code == 0, err
+
+    emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (pin / 10))
+    first = A1 - 0.75 * A3 * emf[0] ** 2
+    target = first * 10 ** (-1 / 20)
+    expected = 10 * math.log10((A1 - target) / (0.75 * A3) / (8 * 50) / 1e-3)
+    found = figures(out)
+    assert found["p1db_dbm"] == pytest.approx(expected, abs=0.1)
+    assert found["gain_db"] == pytest.approx(20 * math.log10(first) + 10 * math.log10(4), abs=0.02)
+
+
+def test_p1db_refuses_a_falling_staircase(tmp_path, capsys):
+    code, out, err = run("p1db", p1db_folder(tmp_path, np.arange(-14.0, -40.0, -2.0)), capsys)
+    assert code == 1 and out == "" and "do not increase" in err
+
+
+def test_p1db_refuses_a_sweep_that_never_compresses(tmp_path, capsys):
+    code, out, err = run("p1db", p1db_folder(tmp_path, np.arange(-40.0, -30.0, 2.0)), capsys)
+    assert code == 1 and out == "" and "short of the 1 dB" in err
+
+
+def test_p1db_refuses_a_single_level(tmp_path, capsys):
+    code, out, err = run("p1db", p1db_folder(tmp_path, [-30.0]), capsys)
+    assert code == 1 and out == "" and "holds 1 levels" in err
+
+
+# tran
+
+RAMP_S = 100e-9
+SUPPLY_A = 1.4e-3
+
+
+def tran_folder(folder, tau=300e-9, overshoot=False, tone_at=6e-6, emf=0.01, gain=3.16, ripple=0.0):
+    coarse = np.arange(0, tone_at, 1e-9)
+    t = np.concatenate((coarse, jittered_time(tone_at, tone_at + 20e-9, PERIOD / 25)[1:]))
+    vdd = 2.5 * np.clip(t / RAMP_S, 0, 1)
+    ramp_end = 0.99 * RAMP_S
+    after = np.exp(-np.clip(t - ramp_end, 0, None) / tau)
+    if overshoot:
+        supply = np.where(t < ramp_end, 1.5 * SUPPLY_A * t / ramp_end, SUPPLY_A * (1 + 0.5 * after))
+    else:
+        supply = np.where(t < ramp_end, 0.1 * SUPPLY_A * t / ramp_end, SUPPLY_A * (1 - 0.9 * after))
+    supply *= 1 + ripple * np.sin(2 * np.pi * 10e6 * t)
+    tone = np.interp(t, [0, tone_at, tone_at + 1e-9, t[-1]], [0, 0, emf, emf])
+    rfout = gain * tone * np.sin(2 * np.pi * TONE_HZ * t + 0.5)
+    write_table(folder / "tran.dat", {"time": t, "supply_a": supply, "vdd_v": vdd, "tone_v": tone, "rfout_v": rfout})
+    return folder
+
+
+@pytest.mark.parametrize("overshoot, spread", [(False, 45), (True, 25)])
+def test_tran_figures(tmp_path, capsys, overshoot, spread):
+    code, out, err = run("tran", tran_folder(tmp_path, overshoot=overshoot), capsys)
+    assert code == 0, err
+    found = figures(out)
+    assert found["settle_ns"] == pytest.approx(300 * math.log(spread), abs=0.5)
+    assert found["gain_db"] == pytest.approx(20 * math.log10(3.16) + 10 * math.log10(4), abs=0.02)
+
+
+def test_tran_refuses_a_tone_too_soon_after_the_ramp(tmp_path, capsys):
+    code, out, err = run("tran", tran_folder(tmp_path, tone_at=250e-9), capsys)
+    assert code == 1 and out == "" and "less than 200 ns" in err
+
+
+def test_tran_refuses_a_supply_that_never_settles(tmp_path, capsys):
+    code, out, err = run("tran", tran_folder(tmp_path, ripple=0.05), capsys)
+    assert code == 1 and out == ""
+    assert "never settles" in err or "too soon to show that it holds" in err
+
+
+def test_tran_refuses_a_record_without_a_tone(tmp_path, capsys):
+    tran_folder(tmp_path, emf=0.0)
+    code, out, err = run("tran", tmp_path, capsys)
+    assert code == 1 and out == "" and "no tone" in err
+
+
+# op
+
+ON_A = 1.4e-3
+
+
+def op_columns(taus=(100e-9, 150e-9), offs=(2e-6, 5e-6), spike="m2", bursts=((3e-6, 3.05e-6), (7.6e-6, 7.65e-6)),
+               edges=(1e-6, 4e-6, 6e-6)):
+    t = np.arange(0, 8e-6 + 0.5e-9, 1e-9)
+    vdd = 2.5 * np.clip(t / 100e-9, 0, 1)
+    gate_t, gate_y = [0.0], [0.0]
+    for index, edge in enumerate(edges):
+        gate_t += [edge, edge + 2e-9]
+        gate_y += [index % 2, 1 - index % 2]
+    gate_t.append(8e-6)
+    gate_y.append(gate_y[-1])
+    en = vdd * np.interp(t, gate_t, gate_y)
+
+    crossings = [edge + 1e-9 for edge in edges]
+    supply = offs[0] * vdd / 2.5
+    if len(edges) == 3:
+        rise1, fall, rise2 = crossings
+        phase = (t >= rise1) & (t < fall)
+        supply = np.where(phase, ON_A - (ON_A - offs[0]) * np.exp(-(t - rise1) / taus[0]), supply)
+        phase = (t >= fall) & (t < rise2)
+        supply = np.where(phase, offs[1] + (ON_A - offs[1]) * np.exp(-np.clip(t - fall, 0, None) / 5e-9), supply)
+        phase = t >= rise2
+        supply = np.where(phase, ON_A - (ON_A - offs[1]) * np.exp(-(t - rise2) / taus[1]), supply)
+
+    # a tone shifts the supply current, so a settled value taken over a burst would be off by 10%
+    tone = np.zeros(t.size)
+    for start, stop in bursts:
+        tone += np.interp(t, [start, start + 1e-9, stop, stop + 1e-9], [0, 0.01, 0.01, 0], left=0, right=0)
+    supply = supply * (1 + 10 * tone)
+    scale = vdd / 2.5
+    bump = np.clip(1 - np.abs(t - 1.05e-6) / 10e-9, 0, None)
+    columns = {"time": t, "supply_a": supply, "vdd_v": vdd, "en_v": en, "x_v": 0.95 * scale + 0.15 * bump, "tone_v": tone}
+    terminals = {"m1": (0.33, 0.56, 0.0, 0.0), "m2": (0.93, 0.95, 0.33, 0.0)}
+    for device, volts in terminals.items():
+        for terminal, volt in zip("dgsb", volts):
+            columns[f"lv_{device}_{terminal}"] = volt * scale
+    spike_wave = np.clip(1 - np.abs(t - 1.02e-6) / 5e-9, 0, None)
+    columns[f"lv_{spike}_d"] = columns[f"lv_{spike}_d"] + (1.15 - columns[f"lv_{spike}_d"]) * spike_wave
+    return columns, crossings
+
+
+def restart(tau, off, after, window=500e-9):
+    """Settling of ON_A - (ON_A - off) exp(-t / tau) into 2% of its mean over a window that starts after the edge."""
+    settled = ON_A - (ON_A - off) * tau / window * (math.exp(-after / tau) - math.exp(-(after + window) / tau))
+    return tau * math.log((ON_A - off) / (ON_A - 0.98 * settled))
+
+
+@pytest.mark.parametrize("taus, offs, spike", [
+    ((100e-9, 150e-9), (2e-6, 5e-6), "m2"),
+    ((150e-9, 100e-9), (5e-6, 2e-6), "m1"),
+])
+def test_op_figures(tmp_path, capsys, taus, offs, spike):
+    columns, _ = op_columns(taus, offs, spike)
+    write_table(tmp_path / "op.dat", columns)
+    code, out, err = run("op", tmp_path, capsys)
+    assert code == 0, err
+    found = figures(out)
+    assert found["power_mw"] == pytest.approx(ON_A * 2.5 * 1e3, rel=1e-4)
+    assert found["v_shared_max_v"] == pytest.approx(1.10, abs=1e-6)
+    assert found["lv_vmax_v"] == pytest.approx(1.15, abs=1e-6)
+    slowest = max(restart(taus[0], offs[0], 1.499e-6), restart(taus[1], offs[1], 1.099e-6))
+    assert slowest == pytest.approx(restart(150e-9, 0, 1e-6), abs=5e-9)
+    assert found["restart_ns"] == pytest.approx(slowest * 1e9, abs=0.3)
+    assert found["off_current_ua"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_op_lv_spread_without_a_spike(tmp_path, capsys):
+    columns, _ = op_columns()
+    columns["lv_m2_d"] = columns["lv_m2_g"] * 0.93 / 0.95
+    write_table(tmp_path / "op.dat", columns)
+    code, out, err = run("op", tmp_path, capsys)
+    assert code == 0, err
+    assert figures(out)["lv_vmax_v"] == pytest.approx(0.95, abs=1e-6)
+
+
+def test_op_refuses_a_record_without_a_rising_edge(tmp_path, capsys):
+    columns, _ = op_columns(edges=(0.0,))
+    write_table(tmp_path / "op.dat", columns)
+    code, out, err = run("op", tmp_path, capsys)
+    assert code == 1 and out == "" and "never rises" in err
+
+
+def test_op_refuses_a_record_without_a_tone(tmp_path, capsys):
+    columns, _ = op_columns(bursts=())
+    write_table(tmp_path / "op.dat", columns)
+    code, out, err = run("op", tmp_path, capsys)
+    assert code == 1 and out == "" and "no tone" in err
+
+
+def test_op_refuses_a_tone_outside_the_first_enable_phase(tmp_path, capsys):
+    columns, _ = op_columns(bursts=((5e-6, 5.05e-6), (7.6e-6, 7.65e-6)))
+    write_table(tmp_path / "op.dat", columns)
+    code, out, err = run("op", tmp_path, capsys)
+    assert code == 1 and out == "" and "no tone starts in the first EN-high phase" in err
+
+
+def test_op_refuses_missing_lv_columns(tmp_path, capsys):
+    columns, _ = op_columns()
+    del columns["lv_m2_b"]
+    write_table(tmp_path / "op.dat", columns)
+    code, _, err = run("op", tmp_path, capsys)
+    assert code == 1 and "m2 lacks the terminal column(s) b" in err
+
+    columns = {name: values for name, values in columns.items() if not name.startswith("lv_")}
+    write_table(tmp_path / "op.dat", columns)
+    code, _, err = run("op", tmp_path, capsys)
+    assert code == 1 and "no lv_DEVICE_TERMINAL column" in err
+
+
+def test_enable_phases_from_the_ramp_end():
+    columns, crossings = op_columns()
+    phases = post._enable_phases(columns["time"], columns["en_v"] - columns["vdd_v"] / 2, 99e-9)
+    assert [(high, rising) for _, _, high, rising in phases] == [(False, False), (True, True), (False, False), (True, True)]
+    assert [start for start, _, _, _ in phases[1:]] == pytest.approx(crossings, abs=1e-12)
+
+
+# every mode
+
+FOLDERS = {
+    "sp": lambda folder: sp_folder(folder),
+    "noise": lambda folder: noise_folder(folder, np.full(BAND.size, 1.5)),
+    "p1db": lambda folder: p1db_folder(folder, np.arange(-40.0, -14.0, 2.0)),
+    "tran": lambda folder: tran_folder(folder),
+    "op": lambda folder: write_table(folder / "op.dat", op_columns()[0]),
+}
+FILES = {"sp": ["band.s2p", "wide.s2p"], "noise": ["noise.dat"], "p1db": ["p1db.dat"], "tran": ["tran.dat"], "op": ["op.dat"]}
+
+
+@pytest.mark.parametrize("bench, name", [(bench, name) for bench, names in FILES.items() for name in names])
+def test_missing_file(tmp_path, capsys, bench, name):
+    FOLDERS[bench](tmp_path)
+    (tmp_path / name).unlink()
+    code, out, err = run(bench, tmp_path, capsys)
+    assert code == 1 and out == ""
+    assert err.startswith(f"measure.post {bench}: ") and name in err and "no such" in err
+
+
+@pytest.mark.parametrize("bench, name", [(bench, name) for bench, names in FILES.items() for name in names])
+def test_garbled_file(tmp_path, capsys, bench, name):
+    FOLDERS[bench](tmp_path)
+    garble(tmp_path / name)
+    code, out, err = run(bench, tmp_path, capsys)
+    assert code == 1 and out == ""
+    assert name in err and ("columns where" in err or "values where" in err)
+
+
+def test_no_run_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["sp"]) == 2
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_an_infinite_figure_is_refused(tmp_path, capsys):
+    sp_folder(tmp_path)
+    freq = WIDE
+    s = wide_s(freq, 3)
+    s[:, 0, 1] = 0
+    write_s2p(tmp_path / "wide.s2p", freq, s)
+    code, out, err = run("sp", tmp_path, capsys)
+    assert code == 1 and out == "" and "k_min is not finite" in err
+
+
+def test_command_line_reads_signoff_dir(tmp_path):
+    noise_folder(tmp_path, np.full(BAND.size, 1.5))
+    environment = os.environ | {"SIGNOFF_DIR": str(tmp_path)}
+    done = subprocess.run([sys.executable, "-m", "measure.post", "noise"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == f"nf_max_db = {10 * math.log10(1.5):.6g}\nnf_db = {10 * math.log10(1.5):.6g}\n"
+    assert done.stderr == ""
+
+    (tmp_path / "noise.dat").unlink()
+    done = subprocess.run([sys.executable, "-m", "measure.post", "noise"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 1 and done.stdout == ""
+    assert "noise.dat: no such table" in done.stderr
