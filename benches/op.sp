@@ -33,9 +33,37 @@ let lv_m2_d = v(xlna.d2)
 let lv_m2_g = v(xlna.xcore.g2)
 let lv_m2_s = v(xlna.xcore.xinput.d1)
 let lv_m2_b = ground
+let lv_ma_d = v(xlna.xcore.xbias.vn)
+let lv_ma_g = v(xlna.xcore.xbias.vn)
+let lv_ma_s = v(xlna.xcore.xbias.ns)
+let lv_ma_b = ground
+let lv_mb_d = v(xlna.xcore.xbias.nb)
+let lv_mb_g = v(xlna.xcore.xbias.vn)
+let lv_mb_s = v(xlna.xcore.xbias.nr)
+let lv_mb_b = ground
+let lv_m2r_d = v(xlna.xcore.xbias.vb1)
+let lv_m2r_g = v(xlna.xcore.g2)
+let lv_m2r_s = v(xlna.xcore.xbias.d4)
+let lv_m2r_b = ground
+let lv_m4_d = v(xlna.xcore.xbias.d4)
+let lv_m4_g = v(xlna.xcore.xbias.vb1)
+let lv_m4_s = ground
+let lv_m4_b = ground
+let lv_clamp_d = v(xlna.xcore.xbias.vb1)
+let lv_clamp_g = v(xlna.xcore.xbias.vb1)
+let lv_clamp_s = v(xlna.xcore.xbias.d4)
+let lv_clamp_b = ground
+let lv_my_d = v(xlna.xcore.xbias.y)
+let lv_my_g = v(xlna.xcore.xbias.y)
+let lv_my_s = ground
+let lv_my_b = ground
 
 set wr_singlescale
 set wr_vecnames
-wrdata op.dat supply_a vdd_v en_v x_v tone_v lv_m1_d lv_m1_g lv_m1_s lv_m1_b lv_m2_d lv_m2_g lv_m2_s lv_m2_b
+wrdata op.dat supply_a vdd_v en_v x_v tone_v
++ lv_m1_d lv_m1_g lv_m1_s lv_m1_b lv_m2_d lv_m2_g lv_m2_s lv_m2_b
++ lv_ma_d lv_ma_g lv_ma_s lv_ma_b lv_mb_d lv_mb_g lv_mb_s lv_mb_b
++ lv_m2r_d lv_m2r_g lv_m2r_s lv_m2r_b lv_m4_d lv_m4_g lv_m4_s lv_m4_b
++ lv_clamp_d lv_clamp_g lv_clamp_s lv_clamp_b lv_my_d lv_my_g lv_my_s lv_my_b
 .endc
 .end

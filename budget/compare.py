@@ -10,6 +10,8 @@ from budget.lna import TERMS, Sizes
 from budget.process import BOLTZMANN, KELVIN, Process, corner_from_header
 from budget.run import evaluate, slug
 from budget.sizes_file import FINGERS, spice_value
+from measure import MeasureError
+from measure.rf import noise_figure_db
 
 TOLERANCE_DB = 0.5
 SOURCE_TEMPERATURE_K = 290.0
@@ -98,10 +100,9 @@ def netlist_sizes(path, seen=None):
 
 def noise_figure(inoise, source_ohm):
     try:
-        from measure.rf import noise_figure_db
-    except ImportError:
-        raise BudgetError("measure.rf.noise_figure_db is not there, so the schematic NF cannot be taken") from None
-    return float(noise_figure_db(inoise, source_ohm=source_ohm, t0_k=SOURCE_TEMPERATURE_K))
+        return float(noise_figure_db(inoise, source_ohm=source_ohm, t0_k=SOURCE_TEMPERATURE_K))
+    except MeasureError as error:
+        raise BudgetError(f"schematic NF: {error}") from None
 
 
 def main():

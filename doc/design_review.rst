@@ -15,7 +15,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - R1
      - With gm3 Z1 near 1 the first stage has too little gain, so M3 and the D2 load add 0.4 to 0.6 to F - 1 and NF reaches 3.8 to 4.3 dB at slow_hot.
      - blocking
-     - Cex sets the M1 current gain r near 2.5. The D2 node is tuned by L1 and damped by RD to about 250 ohm, and the C1, CG3 divider feeds M3 with k near 0.65. The budget prints every term at every corner.
+     - Cex sets the M1 current gain r to 3. L1 tunes the D2 node and RD damps it to about 250 ohm, and the C1, CG3 divider feeds M3 with k of 0.70. The budget prints every term at the corner in force.
      - rows nf, budget_nf
    * - R2
      - An undamped L1 at Q 10 gives Z1 of 1 to 2.5 kohm, S21 near 35 dB, P1dB near -40 dBm and a likely K below 1.
@@ -25,22 +25,22 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - R3
      - At constant current, gm falls to 0.77 at slow_hot and S21 drops by 5 dB to about 12 dB, while fast_cold gains 3.5 dB and K nears 1.
      - blocking
-     - A constant-gm reference with its Rref of rppd and a level-sensitive start-up sets the stack current.
+     - A constant-gm reference with its Rref of rppd and a level-sensitive start-up sets the stack current. Its sg13_lv pair is 0.3 um long, so that the current rises enough when hot to hold the gm of M3 as well as that of M1.
      - rows s21, function, k at every corner, startup
    * - R4
      - A diode-connected M4 at a VDS of 0.69 V against 0.20 V on M1 leaves the stack current 26% low at slow_cold through DIBL.
      - serious
-     - M4 sits under a replica of M2 with its gate at the replica drain, so its VDS follows that of M1.
+     - M4 sits under a three-finger replica of M2 with its gate at the replica drain, so its VDS follows that of M1 within 16 mV at every corner.
      - row p1db at the cold corners, op bench
    * - R5
      - X reaches 1.19 V at fast_hot once the body effect of M3 is counted.
      - serious
-     - VB3 comes from M5, a diode-connected replica of M3 at its current density, whose source is held by a divider of VDD. X follows that divider.
+     - VB3 comes from M5, a diode-connected replica of M3 at its current density, whose source is held by a divider of VDD. X follows that divider and stays between 0.82 and 0.98 V over the corners.
      - rows shared_node, lv_terminals, shared_node_mc
    * - R6
      - At EN falling, a slow G3 feed leaves M3 on after M1 is off, and X floats above 1.2 V while EN is low.
      - serious
-     - An ENB-driven sg13_hv NMOS pulls G3 and VB3 to VSS, a weak one discharges X, and the op bench runs EN rising, falling, 2 us low and rising again.
+     - An ENB-driven sg13_hv NMOS pulls G3 below 0.2 V within 3 ns, a weak one holds X, and the reference switch opens one gate later. The op bench runs EN rising, falling, 2 us low and rising again.
      - rows shared_node, lv_terminals
    * - R7
      - A log sweep of 200 points a decade has only two points in the band and none at 2.44 GHz, so a true S11 of -8.7 dB at 2.48 GHz reads -9.6 dB.
@@ -65,7 +65,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - A1
      - An 800 ohm load at D2 swings D2 by 0.86 V at -25 dBm, so M2 leaves saturation near -32 dBm.
      - serious
-     - Z1 is about 250 ohm with r near 2.5, so D2 swings about 0.2 V at -25 dBm. The transient compression bench measures the whole stack.
+     - The budget sets Z1 from the headroom of M2 (the VDS less VDSAT of M2 over the stack current), which gives 257 ohm and about 0.2 V of D2 swing at -25 dBm. The transient compression bench measures the whole stack.
      - row p1db
    * - A2
      - A replica source on a resistor carrying the constant-gm current puts X at 0.74 V cold and 1.13 V hot.

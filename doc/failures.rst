@@ -12,3 +12,33 @@ Compression bench too slow with a fixed step
 --------------------------------------------
 
 The op bench first ran its 11 us transient with a 10 ps step, which ngspice also took as the largest step, and wrote 278 MB of data in nearly 3 minutes at typical. The step is now 1 ns, and ngspice's truncation error control still takes steps of about 12 ps while the tone is on (34 points a period), which was checked on the D2 waveform.
+
+Source resistor noise at the wrong temperature
+----------------------------------------------
+
+The noise bench first set its 50 ohm source to 290 K with an instance temp of 16.85. ngspice 45 adds the circuit temperature to that value, so the source made noise at 317 K at typical and NF read about 0.24 dB high against the budget. A lone 50 ohm resistor into a noiseless load confirmed it (0.936 nV per root hertz against 0.895 for 290 K). The bench now reads the resistor's own temperature after the operating point and sets dtemp to 16.85 C less that, which gives 0.895 nV at 27, -40 and 85 C. An expression of temper in dtemp does not serve, since ngspice then drops the resistor.
+
+Gain too low after the budget first sized the design
+----------------------------------------------------
+
+The budget first aimed at a current gain r of 2.5 and allowed M3 a signal current no larger than the stack current at -24 dBm. Its sizes gave S21 of 14.8 dB at typical and 12.3 dB at fast_hot with an ideal bias of 1.4 mA (scratch .sp runs), below the specification's 13 dB. The transient compression bench showed the stage far more linear than that rule assumed (0.6 dB of compression at -19 dBm). The budget now takes r of 3 and lets M3 peak at 1.25 times the stack current at the P1dB budget, since a square-law stage stays linear until its signal current nears twice its bias. S21 rose to 16.2 dB at typical and 13.7 dB at fast_hot on the same bias, and the worst P1dB is -18.3 dBm in the sign-off run.
+
+Reference floating up when the enable switch opened
+---------------------------------------------------
+
+With the reference switch and the EN-low pull-downs driven by the same signal, the reference nodes floated up to 2 V for a moment at EN falling. The switch is now driven one inverter later (en2), so the pulls close before it opens.
+
+VB1 above 1.2 V during start-up
+-------------------------------
+
+At power-up the PMOS mirror charges VB1 before VB2 is up, and with the M2 replica still off VB1 reached 1.5 to 2.3 V across the corners, over the rating of M4 and the replica. A sg13_lv diode from VB1 to the M4 drain now clamps VB1 until the replica conducts. It is off in operation and whatever it leaks flows in M4.
+
+S21 under 13 dB at slow_hot with a short reference pair
+-------------------------------------------------------
+
+With the constant-gm pair at L 0.13 um like M1, S21 was 12.7 dB at slow_hot, because gm of the sg13_hv M3 falls more with temperature than that of M1. At L 0.3 um the reference current rises a little more when hot, and the worst S21 became 13.5 dB with the sizes of that time (15.4 dB in the sign-off run with the final sizes).
+
+Cascode gate from a plain fraction of VDD
+-----------------------------------------
+
+A VB2 divider that is a plain fraction of VDD left M1 with less than 0.1 V of VDS margin at slow_cold and put the M2 replica into triode at fast_hot. The divider now ends in a sg13_lv diode, so VB2 follows the threshold of M2 and D1 sits between 0.30 and 0.38 V at every corner.

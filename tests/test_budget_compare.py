@@ -1,4 +1,3 @@
-import sys
 from pathlib import Path
 
 import pytest
@@ -87,7 +86,6 @@ def test_comparison_fails_when_ngspice_fails(monkeypatch, tmp_path, capsys):
     assert "ngspice failed" in capsys.readouterr().err
 
 
-def test_noise_figure_needs_the_measure_package(monkeypatch):
-    monkeypatch.setitem(sys.modules, "measure.rf", None)
-    with pytest.raises(BudgetError, match="measure.rf.noise_figure_db is not there"):
-        compare.noise_figure(1.2e-9, 50.0)
+def test_noise_below_the_source_fails_cleanly():
+    with pytest.raises(BudgetError, match="schematic NF"):
+        compare.noise_figure(0.5e-9, 50.0)

@@ -62,21 +62,21 @@ def test_series_resistor_converts_to_its_admittance():
 
 
 def test_missing_touchstone_fails_clearly(tmp_path):
-    with pytest.raises(TouchstoneError, match="cannot read the S-parameter file"):
+    with pytest.raises(TouchstoneError, match="no such Touchstone file"):
         read_two_port(tmp_path / "m1.s2p")
 
 
 def test_garbled_touchstone_names_its_line():
-    with pytest.raises(TouchstoneError, match="garbled.s2p:6: cannot read"):
+    with pytest.raises(TouchstoneError, match="garbled.s2p:6: not a number"):
         read_two_port(CASES / "garbled.s2p")
 
 
 @pytest.mark.parametrize("content, message", [
-    ("", "holds no S-parameter data"),
-    ("# Hz S RI R 50\n", "holds no S-parameter data"),
+    ("", "no option line"),
+    ("# Hz S RI R 50\n", "no data rows"),
     ("2.44e9 1 0 0 0 0 0 1 0\n", "data before the option line"),
-    ("# Hz Y RI R 50\n2.44e9 1 0 0 0 0 0 1 0\n", "Y-parameters"),
-    ("# Hz S RI R 50\n2.44e9 1 0 0 0 0 0 1\n", "not rows of 9"),
+    ("# Hz Y RI R 50\n2.44e9 1 0 0 0 0 0 1 0\n", "Y parameters, not S"),
+    ("# Hz S RI R 50\n2.44e9 1 0 0 0 0 0 1\n", "8 columns where a two-port row has 9"),
     ("# Hz S RI R 50\n2.44e9 1 0 0 0 0 0 1 nan\n", "not finite"),
 ])
 def test_malformed_touchstone_is_refused(tmp_path, content, message):
@@ -110,8 +110,8 @@ def fake_bench(monkeypatch, table, two_port):
 @pytest.mark.parametrize("table, two_port, message", [
     (None, "m1.s2p", "cannot read the device table"),
     ("garbled.table", "m1.s2p", "cannot read 'cgg = 3.56e-14 fF'"),
-    ("m1.table", None, "cannot read the S-parameter file"),
-    ("m1.table", "garbled.s2p", "cannot read"),
+    ("m1.table", None, "no such Touchstone file"),
+    ("m1.table", "garbled.s2p", "not a number"),
 ])
 def test_bad_bench_output_fails_and_writes_no_sizes(monkeypatch, tmp_path, capsys, table, two_port, message):
     fake_bench(monkeypatch, table, two_port)

@@ -21,7 +21,28 @@ The input network (off-chip Lg of Q 40, Cin, Cex and Ls) matches 50 ohm and sets
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole run of `signoff run signoff/lna.toml` on the schematic, with estimated wire loads, since the core is not drawn yet. The typical column is the tt corner (2.5 V, 27 C) and the worst column the worst of the five corners, with the bench that measured it. The mismatch rows take 20 fixed seeds.
+
+| figure | bench | limit | typical | worst (corner) |
+|---|---|---|---|---|
+| S21 at 2.44 GHz | sp | at least 13 dB | 16.1 dB | 15.4 dB (slow_hot) |
+| S21 under mismatch | sp | at least 13 dB | | 14.6 dB (slow_hot) |
+| NF, 2.40 to 2.48 GHz | noise | at most 3.5 dB | 2.11 dB | 2.55 dB (slow_hot) |
+| S11, 2.40 to 2.48 GHz | sp | at most -9 dB | -25.1 dB | -14.6 dB (slow_cold) |
+| Rollett K, 0.1 to 12 GHz | sp | above 1 | 104 | 96 (fast_hot) |
+| Rollett \|delta\|, 0.1 to 12 GHz | sp | below 1 | 0.997 | 0.998 (slow_cold) |
+| input P1dB at 2.44 GHz | p1db | at least -25 dBm | -17.6 dBm | -18.3 dBm (slow_cold) |
+| DC power, bias included | op | at most 6 mW at typical | 4.62 mW | |
+| shared node X, highest | op | at most 1.2 V | 0.90 V | 0.98 V (fast_hot) |
+| X under mismatch | op | at most 1.2 V | | 1.01 V (fast_hot) |
+| sg13_lv terminal pair, highest, with a -25 dBm tone | op | at most 1.2 V | 1.05 V | 1.12 V (fast_hot) |
+| restart after EN rising | op | at most 2000 ns | 581 ns | 911 ns (slow_cold) |
+| supply current with EN low | op | at most 10 uA | 0.0 uA | 0.0 uA |
+| tone gain of the whole circuit | tran | at least 13 dB | 15.8 dB | 15.0 dB (slow_hot) |
+| start-up after the supply ramp | tran | at most 2000 ns | 535 ns | 866 ns (slow_cold) |
+| noise budget less .noise at 2.44 GHz | budget | within 0.5 dB at typical | 0.01 dB | |
+
+The largest |delta| lies at 0.1 GHz, where both ports reflect almost fully through their DC blocks. The Verilog-A model and the drawn core are not built yet, so the model's S21 agreement, the two-tone IIP3 and the area are not measured. They stand in signoff/pending with every other part still to come.
 
 ## Use
 
