@@ -60,7 +60,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - R10
      - The drain capacitance of M3 and the tap cap S21 at 15 to 17 dB, so a 3 dB corner spread leaves 12 to 13 dB at the worst corner.
      - serious
-     - Lout is sized for a loaded Q near 5 with the tap, and the constant-gm reference narrows the spread.
+     - The budget sizes Lout and the tap for a 600 ohm drain load at a loaded Q of 4, and the constant-gm reference holds S21 between 15.4 and 16.2 dB over the corners.
      - row s21 at every corner
    * - A1
      - An 800 ohm load at D2 swings D2 by 0.86 V at -25 dBm, so M2 leaves saturation near -32 dBm.

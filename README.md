@@ -17,7 +17,7 @@ This is a low-noise amplifier IP for the 2.40 to 2.48 GHz ISM band of a Bluetoot
                    Ls ── VSS
 ```
 
-The input network (off-chip Lg of Q 40, Cin, Cex and Ls) matches 50 ohm and sets the current gain of M1. The M2 drain is loaded by L1 damped with RD, and drives M3 through the divider C1, CG3. X, the source of M3, is the shared node held at AC ground by C2. M3 drives a tank of Lout with a capacitive tap (Ca, Cb) into the 50 ohm load. The inductors Ls, L1 and Lout are lumped models of Q 10 outside the drawn core.
+The input network (off-chip Lg of Q 40, Cin, Cex and Ls) matches 50 ohm and sets the current gain of M1. The M2 drain is loaded by L1 damped with RD, and drives M3 through the divider C1, CG3. X, the source of M3, is the shared node held at AC ground by C2. M3 drives a tank of Lout with a capacitive tap (Ca, Cb) into the 50 ohm load. The inductors Ls, L1 and Lout are lumped models of Q 10 outside the drawn core. Every MOS takes its junction areas and perimeters from the kit's defaults for its finger count, and the nets that will be wired in the core carry estimated wire loads of the kit's cparasitic.
 
 ## Results
 
