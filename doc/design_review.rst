@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the specification, the plan and the locked limits, and worked concrete cases by hand. A second reading of the plan added cases A1 to A4. Each finding below states the failing case, its severity, the fix as built and the row or test that covers it. Rows are those of signoff/lna.toml and its included limits.
+The plan was reviewed before any design work by reviewers who saw only the specification, the plan and the locked limits, and worked concrete cases by hand. A second reading of the plan added cases A1 to A4. Each finding below states the failing case, its severity, the fix as built and the row or test that covers it. Rows are those of signoff/lna.toml and its included limits. Figures in the fix column are from the schematic. X and S21 come from the whole `signoff run signoff/lna.toml`, and the VDS of M4 and the fall of G3 from transients of the bias block in the whole core, made while the block was designed.
 
 .. list-table::
    :header-rows: 1

@@ -21,7 +21,7 @@ The noise bench first set its 50 ohm source to 290 K with an instance temp of 16
 Gain too low after the budget first sized the design
 ----------------------------------------------------
 
-The budget first aimed at a current gain r of 2.5 and allowed M3 a signal current no larger than the stack current at -24 dBm. Its sizes gave S21 of 14.8 dB at typical and 12.3 dB at fast_hot with an ideal bias of 1.4 mA (scratch .sp runs), below the specification's 13 dB. The transient compression bench showed the stage far more linear than that rule assumed (0.6 dB of compression at -19 dBm). The budget now takes r of 3 and lets M3 peak at 1.25 times the stack current at the P1dB budget, since a square-law stage stays linear until its signal current nears twice its bias. S21 rose to 16.2 dB at typical and 13.7 dB at fast_hot on the same bias, and the worst P1dB is -18.3 dBm in the sign-off run.
+The budget first aimed at a current gain r of 2.5 and allowed M3 a signal current no larger than the stack current at -24 dBm. Its sizes gave S21 of 14.8 dB at typical and 12.3 dB at fast_hot with an ideal bias of 1.4 mA (.sp runs of the schematic blocks), below the specification's 13 dB. A transient of the hand-sized schematic blocks showed the stage far more linear than that rule assumed (0.6 dB of compression at -19 dBm). The budget now takes r of 3 and lets M3 peak at 1.25 times the stack current at the P1dB budget, since a square-law stage stays linear until its signal current nears twice its bias. S21 rose to 16.2 dB at typical and 13.7 dB at fast_hot on the same bias, and the worst P1dB is -18.3 dBm in the sign-off run on the schematic.
 
 Reference floating up when the enable switch opened
 ---------------------------------------------------
@@ -36,7 +36,7 @@ At power-up the PMOS mirror charges VB1 before VB2 is up, and with the M2 replic
 S21 under 13 dB at slow_hot with a short reference pair
 -------------------------------------------------------
 
-With the constant-gm pair at L 0.13 um like M1, S21 was 12.7 dB at slow_hot, because gm of the sg13_hv M3 falls more with temperature than that of M1. At L 0.3 um the reference current rises a little more when hot, and the worst S21 became 13.5 dB with the sizes of that time (15.4 dB in the sign-off run with the final sizes).
+With the constant-gm pair at L 0.13 um like M1, S21 was 12.7 dB at slow_hot in an .sp run of the whole schematic, because gm of the sg13_hv M3 falls more with temperature than that of M1. At L 0.3 um the reference current rises a little more when hot, and the worst S21 became 13.5 dB with the sizes of that time (15.4 dB in the sign-off run on the schematic with the final sizes).
 
 Cascode gate from a plain fraction of VDD
 -----------------------------------------
