@@ -1,9 +1,11 @@
 LNA operating point over power-up, enable edges and a -25 dBm tone
 .include ../circuits/lna.spice
 
-* supply ramps with EN low; EN rises at 3 us, falls at 6 us and rises again at 8 us
+* The first run holds EN high from power-up and gives the operating current. The second ramps the
+* supply with EN low; EN rises at 3 us, falls at 6 us and rises again at 8 us.
+.param en_first=1
 vdd vdd 0 pwl(0 0 100n {vdd})
-ven enable 0 pwl(0 0 3u 0 3.001u {vdd} 6u {vdd} 6.001u 0 8u 0 8.001u {vdd})
+ven enable 0 pwl(0 0 100n {en_first*vdd} 3u {en_first*vdd} 3.001u {vdd} 6u {vdd} 6.001u 0 8u 0 8.001u {vdd})
 ren enable en 1k
 
 * -25 dBm tone for 50 ns before each falling edge or the end
@@ -15,13 +17,30 @@ xlg pad rfin inductor l={l_g} q=40
 xlna rfin rfout en vdd 0 lna
 rload rfout 0 50
 
+* ngspice keeps one largest step for a whole run, and 1 ns damps the tanks and reads the tone gain low,
+* so each pulse train on a spare node holds the step to 5 ps while its tone is on
+vstep1 step1 0 pulse(0 1 5.9u 5p 5p 5p 20p 2510)
+vstep2 step2 0 pulse(0 1 10.9u 5p 5p 5p 20p 2510)
+
 .control
+* operating current with EN high from power-up
+tran 1n 3u
+let supply_a = -i(vdd)
+let vdd_v = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata op_reference.dat supply_a vdd_v
+
+* the same draw of mismatch with EN low at power-up
+alterparam en_first=0
+reset
 tran 1n 11u
 let supply_a = -i(vdd)
 let vdd_v = v(vdd)
 let en_v = v(en)
 let x_v = v(xlna.x)
 let tone_v = v(envelope)
+let rfout_v = v(rfout)
 let ground = v(vdd) - v(vdd)
 
 * terminals of every sg13_lv device
@@ -58,9 +77,7 @@ let lv_my_g = v(xlna.xcore.xbias.y)
 let lv_my_s = ground
 let lv_my_b = ground
 
-set wr_singlescale
-set wr_vecnames
-wrdata op.dat supply_a vdd_v en_v x_v tone_v
+wrdata op.dat supply_a vdd_v en_v x_v tone_v rfout_v
 + lv_m1_d lv_m1_g lv_m1_s lv_m1_b lv_m2_d lv_m2_g lv_m2_s lv_m2_b
 + lv_ma_d lv_ma_g lv_ma_s lv_ma_b lv_mb_d lv_mb_g lv_mb_s lv_mb_b
 + lv_m2r_d lv_m2r_g lv_m2r_s lv_m2r_b lv_m4_d lv_m4_g lv_m4_s lv_m4_b

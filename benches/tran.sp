@@ -14,6 +14,10 @@ xlg pad rfin inductor l={l_g} q=40
 xlna rfin rfout en vdd 0 lna
 rload rfout 0 50
 
+* ngspice keeps one largest step for a whole run, and 1 ns damps the tanks and reads the tone gain low,
+* so a pulse train on a spare node holds the step to 5 ps while the tone is on
+vstep step 0 pulse(0 1 3u 5p 5p 5p 20p 1510)
+
 .control
 tran 1n 3.03u
 let supply_a = -i(vdd)

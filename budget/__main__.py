@@ -4,7 +4,7 @@ import sys
 from budget import BudgetError
 from budget import sizes_file
 from budget.process import header_in_force
-from budget.run import evaluate, sizes_table, summary, terms_table
+from budget.run import closed_form_table, evaluate, sizes_table, summary, terms_table
 
 DEFAULT_OUT = "build/budget/sizes.spice"
 DEFAULT_WORK = "build/budget/bench"
@@ -26,6 +26,8 @@ def main(argv=None):
         print(sizes_table(result.sizes))
         print()
         print(terms_table(result))
+        print()
+        print(closed_form_table(result))
         if given is None:
             sizes_file.write(result.sizes, arguments.out)
             print(f"\nwrote {arguments.out}")

@@ -3,6 +3,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from budget import closed_form
 from budget.device import DeviceSpec, measure
 from budget.lna import TERMS, Amplifier, Devices
 from budget.process import Process, corner_from_header, typical_header
@@ -122,4 +123,44 @@ def terms_table(result):
         else:
             lines.append(f"  {term:26s} {share:8.4f} {10 * math.log10(1 + share):9.3f}")
     lines.append(f"  {'total':26s} F = {result.factor:.4f}, NF = {result.nf_db:.3f} dB")
+    return "\n".join(lines)
+
+
+def closed_form_inputs(result):
+    """Equation (2) read at the sizes and device tables of the result. Its L12 is L1 and its Cgs3 the gate
+    capacitance of M3 alone, since the paper drives M3 straight from the interstage node where this design
+    has the C1, CG3 divider."""
+    process, sizes, devices = result.process, result.sizes, result.devices
+    m1, m3 = devices.m1, devices.m3
+    return closed_form.Inputs(
+        omega=process.omega,
+        source_ohm=process.source_ohm,
+        lg_loss_ohm=process.inductor_loss(sizes.l_g, process.lg_q),
+        gate_ohm=m1["rg"],
+        gm1=m1.gm,
+        cgs1=m1.cgs_total + result.amplifier.mim(sizes.c_ex),
+        gamma_gd01=m1["sid"] / m1.kt4,
+        l_s=sizes.l_s,
+        l_g=sizes.l_g,
+        gm3=m3.gm,
+        gamma_gd03=m3["sid"] / m3.kt4,
+        l_12=sizes.l_1,
+        cgs3=m3.cgs_total,
+        c_in=result.amplifier.mim(sizes.c_in),
+    )
+
+
+def closed_form_table(result):
+    closed = closed_form.four_terms(closed_form_inputs(result))
+    lines = ["closed form of equation (2) against the network",
+             f"  {'term':26s} {'closed':>8s} {'network':>8s}"]
+    for term, share in closed.items():
+        lines.append(f"  {term:26s} {share:8.4f} {result.terms[term]:8.4f}")
+    closed_factor = 1 + sum(closed.values())
+    network_factor = 1 + sum(result.terms[term] for term in closed)
+    closed_db, network_db = 10 * math.log10(closed_factor), 10 * math.log10(network_factor)
+    lines.append(f"  {'four terms':26s} NF {closed_db:.3f} dB closed, {network_db:.3f} dB network, "
+                 f"{closed_db - network_db:+.3f} dB apart")
+    lines.append(f"  {'every term':26s} NF {result.nf_db:.3f} dB network, {closed_db - result.nf_db:+.3f} dB "
+                 f"from the closed form")
     return "\n".join(lines)

@@ -25,6 +25,8 @@ SETTLE_TOLERANCE = 0.02
 FINAL_WINDOW_S = 200e-9
 PHASE_WINDOW_S = 500e-9
 OFF_WINDOW_FRACTION = 0.2
+OFF_GUARD_S = 20e-9
+OPERATING_OVER_OFF = 100
 P1DB_WINDOW_FRACTION = 0.4
 LV_COLUMN = re.compile(r"lv_(.+)_([dgsb])")
 
@@ -87,7 +89,7 @@ def p1db(folder):
             raise MeasureError(f"tone_v holds {len(levels)} levels of 2 ns or more, where a compression sweep needs several")
         pin, gain = [], []
         for start, stop, level in levels:
-            amplitude = wave.tone_amplitude(t, rfout, TONE_HZ, stop - P1DB_WINDOW_FRACTION * (stop - start), stop)
+            amplitude = wave.settled_amplitude(t, rfout, TONE_HZ, stop - P1DB_WINDOW_FRACTION * (stop - start), stop)
             pin.append(wave.available_power_dbm(level, PORT_OHM))
             gain.append(wave.load_power_dbm(amplitude, PORT_OHM) - pin[-1])
         return {"p1db_dbm": wave.compression_point(pin, gain), "gain_db": gain[0]}
@@ -114,20 +116,20 @@ def tran(folder):
         if not held:
             raise MeasureError("tone_v never holds a level for 2 ns after the tone starts")
         start, stop, level = held[0]
-        amplitude = wave.tone_amplitude(t, rfout, TONE_HZ, (start + stop) / 2, stop)
-        gain = wave.load_power_dbm(amplitude, PORT_OHM) - wave.available_power_dbm(level, PORT_OHM)
+        gain = _tone_gain(t, rfout, start, stop, level)
     return {"settle_ns": settle * 1e9, "gain_db": gain}
 
 
 def op(folder):
     path = folder / "op.dat"
-    table = wave.read_table(path, ["time", "supply_a", "vdd_v", "en_v", "x_v", "tone_v"])
+    table = wave.read_table(path, ["time", "supply_a", "vdd_v", "en_v", "x_v", "tone_v", "rfout_v"])
     t, supply, vdd = _real(table, "time"), _real(table, "supply_a"), _real(table, "vdd_v")
+    tone, rfout = _real(table, "tone_v"), _real(table, "rfout_v")
     figures = {}
 
     with _about(path, "the EN phases"):
         ramp_end = _ramp_end(t, vdd)
-        onsets = _tone_onsets(t, _real(table, "tone_v"))
+        onsets = _tone_onsets(t, tone)
         phases = _enable_phases(t, _real(table, "en_v") - vdd / 2, ramp_end)
 
     with _about(path, "power_mw"):
@@ -149,30 +151,80 @@ def op(folder):
         devices = _lv_devices(table)
         figures["lv_vmax_v"] = max(np.max(np.ptp(terminals, axis=0)) for terminals in devices.values())
 
-    with _about(path, "restart_ns"):
-        rising = [phase for phase in phases if phase.rising]
-        if not rising:
-            raise MeasureError("EN never rises after the supply ramp")
-        restarts = []
-        for phase in rising:
-            end = min([onset for onset in onsets if phase.start < onset < phase.stop], default=phase.stop)
-            if end - PHASE_WINDOW_S < phase.start:
-                raise MeasureError(f"the EN-high phase from {_ns(phase.start)} lasts {(end - phase.start) * 1e9:.4g} ns before "
-                                   f"its tone or falling edge, less than the {PHASE_WINDOW_S * 1e9:g} ns its settled current "
-                                   f"is taken over")
-            settled = wave.window_mean(t, supply, end - PHASE_WINDOW_S, end)
-            before = t <= end
-            restarts.append(wave.settle_time(t[before], supply[before], phase.start, settled, SETTLE_TOLERANCE))
-        figures["restart_ns"] = max(restarts) * 1e9
-
     with _about(path, "off_current_ua"):
         low = [phase for phase in phases if not phase.high]
         if not low:
             raise MeasureError("EN is never low after the supply ramp")
-        off = [wave.window_mean(t, supply, phase.stop - OFF_WINDOW_FRACTION * (phase.stop - phase.start), phase.stop)
-               for phase in low]
+        off = []
+        for phase in low:
+            stop = phase.stop - OFF_GUARD_S
+            start = stop - OFF_WINDOW_FRACTION * (phase.stop - phase.start)
+            if start <= phase.start:
+                raise MeasureError(f"the EN-low phase from {_ns(phase.start)} is too short for a window that ends "
+                                   f"{OFF_GUARD_S * 1e9:g} ns before its edge")
+            off.append(wave.window_mean(t, supply, start, stop))
         figures["off_current_ua"] = max(off) * 1e6
+
+    operating = _operating_current(folder / "op_reference.dat", max(off))
+
+    with _about(path, "restart_ns and restart_gain_db"):
+        rising = [phase for phase in phases if phase.rising]
+        if not rising:
+            raise MeasureError("EN never rises after the supply ramp")
+        restarts, gains = [], []
+        for phase in rising:
+            inside = [onset for onset in onsets if phase.start < onset < phase.stop]
+            if not inside:
+                raise MeasureError(f"no tone in the EN-high phase from {_ns(phase.start)} to {_ns(phase.stop)}")
+            restarts.append(_restart(t, supply, phase.start, inside[0], operating))
+            held = [plateau for plateau in wave.plateaus(t, tone) if inside[0] <= plateau[0] < phase.stop]
+            if not held:
+                raise MeasureError(f"the tone from {_ns(inside[0])} never holds a level for 2 ns")
+            start, stop, level = held[0]
+            gains.append(_tone_gain(t, rfout, start, stop, level))
+        figures["restart_ns"] = max(restarts) * 1e9
+        figures["restart_gain_db"] = min(gains)
     return figures
+
+
+def _operating_current(path, off_current):
+    """Supply current settled at the end of the run with EN high from power-up."""
+    with _about(path, "the operating current"):
+        table = wave.read_table(path, ["time", "supply_a", "vdd_v"])
+        t, supply = _real(table, "time"), _real(table, "supply_a")
+        stop = float(t[-1])
+        start = stop - PHASE_WINDOW_S
+        if start < _ramp_end(t, _real(table, "vdd_v")):
+            raise MeasureError(f"the record ends within {PHASE_WINDOW_S * 1e9:g} ns of the supply ramp")
+        operating = wave.window_mean(t, supply, start, stop)
+        window = supply[t >= start]
+        spread = np.max(np.abs(window - operating))
+        if not operating > 0 or spread > SETTLE_TOLERANCE * operating:
+            raise MeasureError(f"the supply current has not settled within {SETTLE_TOLERANCE:.0%} over the last "
+                               f"{PHASE_WINDOW_S * 1e9:g} ns (mean {operating * 1e3:.4g} mA, off by up to "
+                               f"{spread * 1e3:.3g} mA)")
+        if operating < OPERATING_OVER_OFF * off_current:
+            raise MeasureError(f"the operating current {operating * 1e3:.4g} mA is not {OPERATING_OVER_OFF:g} times "
+                               f"the {off_current * 1e6:.4g} uA drawn with EN low, so the amplifier never turned on")
+    return operating
+
+
+def _restart(t, supply, edge, end, operating):
+    """Delay from an EN rising edge until the supply current stays within 2% of the operating current.
+
+    A current still outside the band when the phase's tone starts has not restarted in that phase, and its delay
+    is given as the whole time from the edge to the tone, which is a lower bound.
+    """
+    before = t <= end
+    if abs(np.interp(end, t, supply) - operating) > SETTLE_TOLERANCE * operating:
+        return end - edge
+    return wave.settle_time(t[before], supply[before], edge, operating, SETTLE_TOLERANCE)
+
+
+def _tone_gain(t, rfout, start, stop, level):
+    """Transducer gain over the settled second half of a held tone."""
+    amplitude = wave.settled_amplitude(t, rfout, TONE_HZ, (start + stop) / 2, stop)
+    return wave.load_power_dbm(amplitude, PORT_OHM) - wave.available_power_dbm(level, PORT_OHM)
 
 
 @contextlib.contextmanager

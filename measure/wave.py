@@ -9,6 +9,7 @@ PLATEAU_TOLERANCE = 1e-3
 PLATEAU_MIN_S = 2e-9
 SETTLE_MARGIN_S = 10e-9
 POINTS_PER_PERIOD = 10
+SETTLED_TOLERANCE_DB = 0.05
 
 
 class Table(dict):
@@ -102,6 +103,20 @@ def tone_amplitude(t, y, frequency, start, stop):
     cosine = 2 / duration * _integral(times, values * np.cos(phase))
     sine = 2 / duration * _integral(times, values * np.sin(phase))
     return float(math.hypot(cosine, sine))
+
+
+def settled_amplitude(t, y, frequency, start, stop, tolerance_db=SETTLED_TOLERANCE_DB):
+    """Tone amplitude over start to stop, refused unless its two halves agree within tolerance_db."""
+    middle = (start + stop) / 2
+    first = tone_amplitude(t, y, frequency, start, middle)
+    second = tone_amplitude(t, y, frequency, middle, stop)
+    if not (first > 0 and second > 0):
+        raise MeasureError(f"no tone between {_ns(start)} and {_ns(stop)}")
+    drift = 20 * math.log10(second / first)
+    if abs(drift) > tolerance_db:
+        raise MeasureError(f"the tone amplitude moves {drift:+.3g} dB from the first to the second half of "
+                           f"{_ns(start)} to {_ns(stop)}, so it has not settled within {tolerance_db:g} dB")
+    return tone_amplitude(t, y, frequency, start, stop)
 
 
 def window_mean(t, y, start, stop):

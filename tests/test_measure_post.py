@@ -159,7 +159,7 @@ def test_noise_refuses_a_complex_column(tmp_path, capsys):
 A1, A3 = 2.0, 72.5
 
 
-def staircase(levels, hold=4e-9, ramp=0.5e-9):
+def staircase(levels, hold=12e-9, ramp=0.2e-9):
     times, values = [0.0, 1e-9], [0.0, 0.0]
     for level in levels:
         times += [times[-1] + ramp, times[-1] + ramp + hold]
@@ -167,11 +167,16 @@ def staircase(levels, hold=4e-9, ramp=0.5e-9):
     return np.array(times), np.array(values)
 
 
-def p1db_folder(folder, pin, amplifier=lambda x: A1 * x - A3 * x ** 3):
+def p1db_folder(folder, pin, amplifier=lambda x: A1 * x - A3 * x ** 3, excess=0.0, tau=1e-9):
     corners_t, corners_y = staircase(np.sqrt(8 * 50 * 1e-3 * 10 ** (np.asarray(pin) / 10)))
     t = jittered_time(0, corners_t[-1], PERIOD / 25)
     tone = np.interp(t, corners_t, corners_y)
     rfout = amplifier(tone * np.sin(2 * np.pi * TONE_HZ * t + 0.3))
+
+    # gain that starts each step high by excess and settles with tau, as a bias that moves with the level
+    step_starts = corners_t[2::2]
+    since = t - step_starts[np.clip(np.searchsorted(step_starts, t, side="right") - 1, 0, None)]
+    rfout = rfout * (1 + excess * np.exp(-np.clip(since, 0, None) / tau) * (t >= step_starts[0]))
     write_table(folder / "p1db.dat", {"time": t, "tone_v": tone, "rfout_v": rfout})
     return folder
 
@@ -188,6 +193,22 @@ def test_p1db_of_a_cubic(tmp_path, capsys):
     found = figures(out)
     assert found["p1db_dbm"] == pytest.approx(expected, abs=0.1)
     assert found["gain_db"] == pytest.approx(20 * math.log10(first) + 10 * math.log10(4), abs=0.02)
+
+
+@pytest.mark.parametrize("excess", [0.3, -0.3])
+def test_p1db_reads_the_settled_gain_of_each_step(tmp_path, capsys, excess):
+    pin = np.arange(-40.0, -14.0, 0.5)
+    code, out, err = run("p1db", p1db_folder(tmp_path, pin, excess=excess, tau=0.7e-9), capsys)
+    assert code == 0, err
+    settled_code, settled_out, _ = run("p1db", p1db_folder(tmp_path, pin), capsys)
+    assert settled_code == 0
+    assert figures(out) == pytest.approx(figures(settled_out), abs=0.02)
+
+
+def test_p1db_refuses_a_step_that_has_not_settled(tmp_path, capsys):
+    pin = np.arange(-40.0, -14.0, 0.5)
+    code, out, err = run("p1db", p1db_folder(tmp_path, pin, excess=0.3, tau=3e-9), capsys)
+    assert code == 1 and out == "" and "has not settled" in err
 
 
 def test_p1db_refuses_a_falling_staircase(tmp_path, capsys):
@@ -211,7 +232,7 @@ RAMP_S = 100e-9
 SUPPLY_A = 1.4e-3
 
 
-def tran_folder(folder, tau=300e-9, overshoot=False, tone_at=6e-6, emf=0.01, gain=3.16, ripple=0.0):
+def tran_folder(folder, tau=300e-9, overshoot=False, tone_at=6e-6, emf=0.01, gain=3.16, ripple=0.0, rise=0.0):
     coarse = np.arange(0, tone_at, 1e-9)
     t = np.concatenate((coarse, jittered_time(tone_at, tone_at + 20e-9, PERIOD / 25)[1:]))
     vdd = 2.5 * np.clip(t / RAMP_S, 0, 1)
@@ -224,6 +245,8 @@ def tran_folder(folder, tau=300e-9, overshoot=False, tone_at=6e-6, emf=0.01, gai
     supply *= 1 + ripple * np.sin(2 * np.pi * 10e6 * t)
     tone = np.interp(t, [0, tone_at, tone_at + 1e-9, t[-1]], [0, 0, emf, emf])
     rfout = gain * tone * np.sin(2 * np.pi * TONE_HZ * t + 0.5)
+    if rise:
+        rfout *= 1 - np.exp(-np.clip(t - tone_at, 0, None) / rise)
     write_table(folder / "tran.dat", {"time": t, "supply_a": supply, "vdd_v": vdd, "tone_v": tone, "rfout_v": rfout})
     return folder
 
@@ -235,6 +258,18 @@ def test_tran_figures(tmp_path, capsys, overshoot, spread):
     found = figures(out)
     assert found["settle_ns"] == pytest.approx(300 * math.log(spread), abs=0.5)
     assert found["gain_db"] == pytest.approx(20 * math.log10(3.16) + 10 * math.log10(4), abs=0.02)
+
+
+def test_tran_gain_of_a_tone_that_builds_up(tmp_path, capsys):
+    # a window from the onset would read about 0.45 dB low here
+    code, out, err = run("tran", tran_folder(tmp_path, rise=1e-9), capsys)
+    assert code == 0, err
+    assert figures(out)["gain_db"] == pytest.approx(20 * math.log10(3.16) + 10 * math.log10(4), abs=0.02)
+
+
+def test_tran_refuses_a_tone_still_building_up(tmp_path, capsys):
+    code, out, err = run("tran", tran_folder(tmp_path, rise=5e-9), capsys)
+    assert code == 1 and out == "" and "has not settled" in err
 
 
 def test_tran_refuses_a_tone_too_soon_after_the_ramp(tmp_path, capsys):
@@ -257,10 +292,11 @@ def test_tran_refuses_a_record_without_a_tone(tmp_path, capsys):
 # op
 
 ON_A = 1.4e-3
+EDGE_SPIKE_A = -20e-6
 
 
 def op_columns(taus=(100e-9, 150e-9), offs=(2e-6, 5e-6), spike="m2", bursts=((3e-6, 3.05e-6), (7.6e-6, 7.65e-6)),
-               edges=(1e-6, 4e-6, 6e-6)):
+               edges=(1e-6, 4e-6, 6e-6), gains=(6.0, 5.0), settled=(ON_A, ON_A)):
     t = np.arange(0, 8e-6 + 0.5e-9, 1e-9)
     vdd = 2.5 * np.clip(t / 100e-9, 0, 1)
     gate_t, gate_y = [0.0], [0.0]
@@ -276,86 +312,156 @@ def op_columns(taus=(100e-9, 150e-9), offs=(2e-6, 5e-6), spike="m2", bursts=((3e
     if len(edges) == 3:
         rise1, fall, rise2 = crossings
         phase = (t >= rise1) & (t < fall)
-        supply = np.where(phase, ON_A - (ON_A - offs[0]) * np.exp(-(t - rise1) / taus[0]), supply)
+        supply = np.where(phase, settled[0] - (settled[0] - offs[0]) * np.exp(-(t - rise1) / taus[0]), supply)
         phase = (t >= fall) & (t < rise2)
-        supply = np.where(phase, offs[1] + (ON_A - offs[1]) * np.exp(-np.clip(t - fall, 0, None) / 5e-9), supply)
+        supply = np.where(phase, offs[1] + (settled[0] - offs[1]) * np.exp(-np.clip(t - fall, 0, None) / 5e-9), supply)
         phase = t >= rise2
-        supply = np.where(phase, ON_A - (ON_A - offs[1]) * np.exp(-(t - rise2) / taus[1]), supply)
+        supply = np.where(phase, settled[1] - (settled[1] - offs[1]) * np.exp(-(t - rise2) / taus[1]), supply)
+
+    # each EN edge draws a displacement spike that an off-current window must leave out
+    for edge in edges:
+        supply = supply + EDGE_SPIKE_A * np.clip(1 - np.abs(t - edge - 1e-9) / 2e-9, 0, None)
 
     # a tone shifts the supply current, so a settled value taken over a burst would be off by 10%
     tone = np.zeros(t.size)
-    for start, stop in bursts:
-        tone += np.interp(t, [start, start + 1e-9, stop, stop + 1e-9], [0, 0.01, 0.01, 0], left=0, right=0)
+    rfout = np.zeros(t.size)
+    fine = np.arange(0, 8e-6, PERIOD / 25)
+    for (start, stop), gain in zip(bursts, gains):
+        burst = np.interp(t, [start, start + 1e-9, stop, stop + 1e-9], [0, 0.01, 0.01, 0], left=0, right=0)
+        tone += burst
+        rfout += gain * burst * np.sin(2 * np.pi * TONE_HZ * t + 0.4)
     supply = supply * (1 + 10 * tone)
-    scale = vdd / 2.5
-    bump = np.clip(1 - np.abs(t - 1.05e-6) / 10e-9, 0, None)
-    columns = {"time": t, "supply_a": supply, "vdd_v": vdd, "en_v": en, "x_v": 0.95 * scale + 0.15 * bump, "tone_v": tone}
+
+    # the bursts get the fine steps that a tone needs
+    inside = np.zeros(fine.size, bool)
+    for start, stop in bursts:
+        inside |= (fine > start - 2e-9) & (fine < stop + 2e-9)
+    fine_t = np.union1d(t, fine[inside])
+    columns = {"time": fine_t}
+    for name, values in (("supply_a", supply), ("vdd_v", vdd), ("en_v", en), ("tone_v", tone)):
+        columns[name] = np.interp(fine_t, t, values)
+    rfout = np.zeros(fine_t.size)
+    for (start, stop), gain in zip(bursts, gains):
+        burst = np.interp(fine_t, [start, start + 1e-9, stop, stop + 1e-9], [0, 0.01, 0.01, 0], left=0, right=0)
+        rfout += gain * burst * np.sin(2 * np.pi * TONE_HZ * fine_t + 0.4)
+    columns["rfout_v"] = rfout
+
+    scale = columns["vdd_v"] / 2.5
+    bump = np.clip(1 - np.abs(fine_t - 1.05e-6) / 10e-9, 0, None)
+    columns["x_v"] = 0.95 * scale + 0.15 * bump
     terminals = {"m1": (0.33, 0.56, 0.0, 0.0), "m2": (0.93, 0.95, 0.33, 0.0)}
     for device, volts in terminals.items():
         for terminal, volt in zip("dgsb", volts):
             columns[f"lv_{device}_{terminal}"] = volt * scale
-    spike_wave = np.clip(1 - np.abs(t - 1.02e-6) / 5e-9, 0, None)
+    spike_wave = np.clip(1 - np.abs(fine_t - 1.02e-6) / 5e-9, 0, None)
     columns[f"lv_{spike}_d"] = columns[f"lv_{spike}_d"] + (1.15 - columns[f"lv_{spike}_d"]) * spike_wave
     return columns, crossings
 
 
-def restart(tau, off, after, window=500e-9):
-    """Settling of ON_A - (ON_A - off) exp(-t / tau) into 2% of its mean over a window that starts after the edge."""
-    settled = ON_A - (ON_A - off) * tau / window * (math.exp(-after / tau) - math.exp(-(after + window) / tau))
-    return tau * math.log((ON_A - off) / (ON_A - 0.98 * settled))
+def reference_columns(operating=ON_A, tau=200e-9, ripple=0.0):
+    t = np.arange(0, 3e-6 + 0.5e-9, 1e-9)
+    vdd = 2.5 * np.clip(t / 100e-9, 0, 1)
+    supply = operating * (1 - np.exp(-t / tau)) * (1 + ripple * np.sin(2 * np.pi * 10e6 * t))
+    return {"time": t, "supply_a": supply, "vdd_v": vdd}
 
 
-@pytest.mark.parametrize("taus, offs, spike", [
-    ((100e-9, 150e-9), (2e-6, 5e-6), "m2"),
-    ((150e-9, 100e-9), (5e-6, 2e-6), "m1"),
+def op_folder(folder, reference=None, **options):
+    columns, _ = op_columns(**options)
+    write_table(folder / "op.dat", columns)
+    write_table(folder / "op_reference.dat", reference or reference_columns())
+    return folder
+
+
+def restart(tau, off):
+    """Settling of ON_A - (ON_A - off) exp(-t / tau) into 2% of ON_A."""
+    return tau * math.log((ON_A - off) / (0.02 * ON_A))
+
+
+@pytest.mark.parametrize("taus, offs, spike, gains", [
+    ((100e-9, 150e-9), (2e-6, 5e-6), "m2", (6.0, 5.0)),
+    ((150e-9, 100e-9), (5e-6, 2e-6), "m1", (5.0, 6.0)),
 ])
-def test_op_figures(tmp_path, capsys, taus, offs, spike):
-    columns, _ = op_columns(taus, offs, spike)
-    write_table(tmp_path / "op.dat", columns)
-    code, out, err = run("op", tmp_path, capsys)
+def test_op_figures(tmp_path, capsys, taus, offs, spike, gains):
+    code, out, err = run("op", op_folder(tmp_path, taus=taus, offs=offs, spike=spike, gains=gains), capsys)
     assert code == 0, err
     found = figures(out)
     assert found["power_mw"] == pytest.approx(ON_A * 2.5 * 1e3, rel=1e-4)
     assert found["v_shared_max_v"] == pytest.approx(1.10, abs=1e-6)
     assert found["lv_vmax_v"] == pytest.approx(1.15, abs=1e-6)
-    slowest = max(restart(taus[0], offs[0], 1.499e-6), restart(taus[1], offs[1], 1.099e-6))
-    assert slowest == pytest.approx(restart(150e-9, 0, 1e-6), abs=5e-9)
-    assert found["restart_ns"] == pytest.approx(slowest * 1e9, abs=0.3)
+    assert found["restart_ns"] == pytest.approx(restart(150e-9, 5e-6) * 1e9, abs=0.5)
+    assert found["restart_gain_db"] == pytest.approx(20 * math.log10(5.0) + 10 * math.log10(4), abs=0.02)
     assert found["off_current_ua"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_op_restart_that_settles_short_of_the_operating_current(tmp_path, capsys):
+    # A restart that settles at its own level, 10% under the current with EN high from power-up,
+    # has not restarted: the delay reads as the whole time from the edge to the tone.
+    code, out, err = run("op", op_folder(tmp_path, settled=(ON_A, 0.9 * ON_A)), capsys)
+    assert code == 0, err
+    assert figures(out)["restart_ns"] == pytest.approx((7.6e-6 - 6.001e-6) * 1e9, abs=1.5)
+
+    code, out, err = run("op", op_folder(tmp_path, settled=(0.9 * ON_A, ON_A)), capsys)
+    assert code == 0, err
+    assert figures(out)["restart_ns"] == pytest.approx((3e-6 - 1.001e-6) * 1e9, abs=1.5)
+
+
+def test_op_dead_restart_reads_over_the_limit(tmp_path, capsys):
+    code, out, err = run("op", op_folder(tmp_path, settled=(2e-6, 5e-6), gains=(0.01, 0.01)), capsys)
+    assert code == 0, err
+    found = figures(out)
+    assert found["restart_ns"] > 1900
+    assert found["restart_gain_db"] == pytest.approx(20 * math.log10(0.01) + 10 * math.log10(4), abs=0.05)
+
+
+def test_op_refuses_a_reference_that_never_turned_on(tmp_path, capsys):
+    code, out, err = run("op", op_folder(tmp_path, reference=reference_columns(operating=5e-6)), capsys)
+    assert code == 1 and out == "" and "never turned on" in err
+
+
+def test_op_refuses_a_reference_that_has_not_settled(tmp_path, capsys):
+    code, out, err = run("op", op_folder(tmp_path, reference=reference_columns(ripple=0.05)), capsys)
+    assert code == 1 and out == "" and "op_reference.dat" in err and "has not settled" in err
+
+
+def test_op_refuses_a_tone_that_has_not_settled(tmp_path, capsys):
+    columns, _ = op_columns()
+    t = columns["time"]
+    late = (t > 7.6e-6) & (t < 7.66e-6)
+    columns["rfout_v"] = np.where(late, columns["rfout_v"] * (1 + (t - 7.6e-6) / 10e-9), columns["rfout_v"])
+    write_table(tmp_path / "op.dat", columns)
+    write_table(tmp_path / "op_reference.dat", reference_columns())
+    code, out, err = run("op", tmp_path, capsys)
+    assert code == 1 and out == "" and "has not settled" in err
 
 
 def test_op_lv_spread_without_a_spike(tmp_path, capsys):
     columns, _ = op_columns()
     columns["lv_m2_d"] = columns["lv_m2_g"] * 0.93 / 0.95
     write_table(tmp_path / "op.dat", columns)
+    write_table(tmp_path / "op_reference.dat", reference_columns())
     code, out, err = run("op", tmp_path, capsys)
     assert code == 0, err
     assert figures(out)["lv_vmax_v"] == pytest.approx(0.95, abs=1e-6)
 
 
 def test_op_refuses_a_record_without_a_rising_edge(tmp_path, capsys):
-    columns, _ = op_columns(edges=(0.0,))
-    write_table(tmp_path / "op.dat", columns)
-    code, out, err = run("op", tmp_path, capsys)
-    assert code == 1 and out == "" and "never rises" in err
+    code, out, err = run("op", op_folder(tmp_path, edges=(0.0,)), capsys)
+    assert code == 1 and out == "" and ("never rises" in err or "never low" in err)
 
 
 def test_op_refuses_a_record_without_a_tone(tmp_path, capsys):
-    columns, _ = op_columns(bursts=())
-    write_table(tmp_path / "op.dat", columns)
-    code, out, err = run("op", tmp_path, capsys)
+    code, out, err = run("op", op_folder(tmp_path, bursts=()), capsys)
     assert code == 1 and out == "" and "no tone" in err
 
 
 def test_op_refuses_a_tone_outside_the_first_enable_phase(tmp_path, capsys):
-    columns, _ = op_columns(bursts=((5e-6, 5.05e-6), (7.6e-6, 7.65e-6)))
-    write_table(tmp_path / "op.dat", columns)
-    code, out, err = run("op", tmp_path, capsys)
+    code, out, err = run("op", op_folder(tmp_path, bursts=((5e-6, 5.05e-6), (7.6e-6, 7.65e-6))), capsys)
     assert code == 1 and out == "" and "no tone starts in the first EN-high phase" in err
 
 
 def test_op_refuses_missing_lv_columns(tmp_path, capsys):
     columns, _ = op_columns()
+    write_table(tmp_path / "op_reference.dat", reference_columns())
     del columns["lv_m2_b"]
     write_table(tmp_path / "op.dat", columns)
     code, _, err = run("op", tmp_path, capsys)
@@ -381,9 +487,10 @@ FOLDERS = {
     "noise": lambda folder: noise_folder(folder, np.full(BAND.size, 1.5)),
     "p1db": lambda folder: p1db_folder(folder, np.arange(-40.0, -14.0, 2.0)),
     "tran": lambda folder: tran_folder(folder),
-    "op": lambda folder: write_table(folder / "op.dat", op_columns()[0]),
+    "op": lambda folder: op_folder(folder),
 }
-FILES = {"sp": ["band.s2p", "wide.s2p"], "noise": ["noise.dat"], "p1db": ["p1db.dat"], "tran": ["tran.dat"], "op": ["op.dat"]}
+FILES = {"sp": ["band.s2p", "wide.s2p"], "noise": ["noise.dat"], "p1db": ["p1db.dat"], "tran": ["tran.dat"],
+         "op": ["op.dat", "op_reference.dat"]}
 
 
 @pytest.mark.parametrize("bench, name", [(bench, name) for bench, names in FILES.items() for name in names])

@@ -200,3 +200,17 @@ def test_plateaus_split_at_a_step_above_the_tolerance():
     envelope = np.where(t < 5e-9, 0.1, 0.1003)
     levels = [level for _, _, level in wave.plateaus(t, envelope)]
     assert levels == pytest.approx([0.1, 0.1003])
+
+
+@pytest.mark.parametrize("growth", [0.02, -0.02])
+def test_settled_amplitude_refuses_a_drifting_tone(growth):
+    t = np.linspace(0, 20e-9, 2001)
+    y = 0.1 * (1 + growth * t / 1e-9) * np.sin(2 * np.pi * 2.44e9 * t)
+    with pytest.raises(MeasureError, match="has not settled"):
+        wave.settled_amplitude(t, y, 2.44e9, 10e-9, 20e-9)
+
+
+def test_settled_amplitude_of_a_steady_tone():
+    t = np.linspace(0, 20e-9, 2001)
+    y = 0.1 * (1 - np.exp(-t / 1e-9)) * np.sin(2 * np.pi * 2.44e9 * t)
+    assert wave.settled_amplitude(t, y, 2.44e9, 10e-9, 20e-9) == pytest.approx(0.1, rel=1e-3)
