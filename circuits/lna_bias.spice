@@ -1,12 +1,28 @@
 * Bias: constant-gm reference, M4 mirror under an M2 replica, M5 replica of M3, dividers and enable.
 .subckt lna_bias en g1 g2 g3 x vdd vss
-* enable inverter, thick oxide since en swings to vdd
-xinvp enb en vdd vdd sg13_hv_pmos w=2u l=0.45u
-xinvn enb en vss vss sg13_hv_nmos w=1u l=0.45u
+* schmitt-trigger enable input, thick oxide since en swings to vdd
+* The feedback pair is a quarter of the input pair, which puts the thresholds near 0.57 and 0.45 of vdd
+* at every corner. Long input devices keep the through current under 1 uA at en of 0.3 or 0.7 of vdd.
+xenp1 pm en vdd vdd sg13_hv_pmos w=1u l=2u
+xenp2 enout en pm vdd sg13_hv_pmos w=1u l=2u
+xenp3 pm enout vss vdd sg13_hv_pmos w=0.5u l=8u
+xenn1 nm en vss vss sg13_hv_nmos w=0.5u l=4u
+xenn2 enout en nm vss sg13_hv_nmos w=0.5u l=4u
+xenn3 nm enout vdd vss sg13_hv_nmos w=0.5u l=16u
 
-* second stage opens the reference switch one gate after the pulls have closed
-xbufp en2 enb vdd vdd sg13_hv_pmos w=2u l=0.45u
-xbufn en2 enb vss vss sg13_hv_nmos w=1u l=0.45u
+* two inverters give enb for the pulls, which must close first at en falling
+xenap enbuf enout vdd vdd sg13_hv_pmos w=1u l=0.45u
+xenan enbuf enout vss vss sg13_hv_nmos w=0.5u l=0.45u
+xenbp enb enbuf vdd vdd sg13_hv_pmos w=4u l=0.45u
+xenbn enb enbuf vss vss sg13_hv_nmos w=2u l=0.45u
+
+* a third gives ens for the reference switch, its starve pulls and the start-up, one gate after the pulls
+xensp ens enb vdd vdd sg13_hv_pmos w=4u l=0.45u
+xensn ens enb vss vss sg13_hv_nmos w=2u l=0.45u
+
+* and a fourth the high-side starve signal
+xenb2p enb2 ens vdd vdd sg13_hv_pmos w=1u l=0.45u
+xenb2n enb2 ens vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * pmos unit of every copy, 5 um fingers at l 1 um for low vdsat at 29 uA
 xpa vc vp vdd vdd sg13_hv_pmos w=10u l=1u ng=2
@@ -24,18 +40,18 @@ xmb nb vn nr vss sg13_lv_nmos w=8u l=0.3u ng=4
 xrref nr ns vss rppd w=1u l=12.14u
 
 * the switch sits in the common source, so its drop adds to both branches and cancels
-xsw ns en2 vss vss sg13_hv_nmos w=10u l=0.45u
+xsw ns ens vss vss sg13_hv_nmos w=10u l=0.45u
 
 * starve pulls
-xoff vp en vdd vdd sg13_hv_pmos w=1u l=0.45u
-xvcoff vc enb vss vss sg13_hv_nmos w=1u l=0.45u
+xoff vp ens vdd vdd sg13_hv_pmos w=1u l=0.45u
+xvcoff vc enb2 vss vss sg13_hv_nmos w=1u l=0.45u
 
 * level-sensitive start-up
 * half a unit pulls t high against the 4 uA of the long pull-down while the reference runs
 xst t vp vdd vdd sg13_hv_pmos w=5u l=1u
-xstn t en tm vss sg13_hv_nmos w=0.5u l=10u
-xstn2 tm en vss vss sg13_hv_nmos w=0.5u l=10u
-xstp t en vdd vdd sg13_hv_pmos w=0.5u l=0.45u
+xstn t ens tm vss sg13_hv_nmos w=0.5u l=10u
+xstn2 tm ens vss vss sg13_hv_nmos w=0.5u l=10u
+xstp t ens vdd vdd sg13_hv_pmos w=0.5u l=0.45u
 
 * injects into the cascode diode whenever en is high and t is low
 xsu vc t vdd vdd sg13_hv_pmos w=1u l=0.45u

@@ -27,6 +27,15 @@ PHASE_WINDOW_S = 500e-9
 OFF_WINDOW_FRACTION = 0.2
 P1DB_WINDOW_FRACTION = 0.4
 LV_COLUMN = re.compile(r"lv_(.+)_([dgsb])")
+VIH_FRACTION = 0.7
+VIL_FRACTION = 0.3
+LEVEL_TOLERANCE = 0.01
+SLOW_FALLS_S = {"1us": 1e-6, "10us": 10e-6}
+FALL_TOLERANCE = 0.1
+FALL_TOP_FRACTION = 0.9
+FALL_BOTTOM_FRACTION = 0.1
+HOLD_WINDOW_S = 300e-9
+EDGE_MARGIN_S = 20e-9
 
 
 class Phase(NamedTuple):
@@ -175,6 +184,58 @@ def op(folder):
     return figures
 
 
+def enable(folder):
+    path = folder / "enable.dat"
+    table = wave.read_table(path, ["time", "supply_a", "vdd_v", "en_v", "x_v", "tone_v", "rfout_v"])
+    t, supply, vdd, en = _real(table, "time"), _real(table, "supply_a"), _real(table, "vdd_v"), _real(table, "en_v")
+    x = _real(table, "x_v")
+    figures = {}
+
+    with _about(path, "the EN falls"):
+        ramp_end = _ramp_end(t, vdd)
+        falls = _slow_falls(t, en, vdd, ramp_end)
+    with _about(path, "the sg13_lv pairs"):
+        devices = _lv_devices(table)
+        pairs = np.max([np.ptp(terminals, axis=0) for terminals in devices.values()], axis=0)
+    for name, duration in SLOW_FALLS_S.items():
+        with _about(path, f"x_fall_{name}_v and lv_fall_{name}_v"):
+            found = [(start, stop) for start, stop, length in falls if abs(length - duration) <= FALL_TOLERANCE * duration]
+            if len(found) != 1:
+                lengths = ", ".join(f"{length * 1e6:.4g} us" for _, _, length in falls) or "none"
+                raise MeasureError(f"{len(found)} falls of EN over {duration * 1e6:g} us where one is needed "
+                                   f"(falls from {FALL_TOP_FRACTION:g} to {FALL_BOTTOM_FRACTION:g} of VDD, scaled "
+                                   f"to the whole swing: {lengths})")
+            start, stop = found[0]
+            inside = (t >= start) & (t <= stop)
+            figures[f"x_fall_{name}_v"] = np.max(x[inside])
+            figures[f"lv_fall_{name}_v"] = np.max(pairs[inside])
+
+    with _about(path, "lv_node_min_v"):
+        after = t >= ramp_end
+        figures["lv_node_min_v"] = min(np.min(terminals[:, after]) for terminals in devices.values())
+
+    with _about(path, "gain_vih_db"):
+        gains = []
+        for start, stop, level in wave.plateaus(t, _real(table, "tone_v")):
+            begin = (start + stop) / 2
+            _hold_level(t, en, vdd, begin, stop, VIH_FRACTION)
+            amplitude = wave.tone_amplitude(t, _real(table, "rfout_v"), TONE_HZ, begin, stop)
+            gains.append(wave.load_power_dbm(amplitude, PORT_OHM) - wave.available_power_dbm(level, PORT_OHM))
+        if not gains:
+            raise MeasureError("tone_v never holds a level for 2 ns")
+        figures["gain_vih_db"] = min(gains)
+
+    with _about(path, "off_current_vil_ua"):
+        holds = _holds(t, en, vdd, VIL_FRACTION, ramp_end)
+        if not holds:
+            raise MeasureError(f"EN never stays within {LEVEL_TOLERANCE:g} of VDD of {VIL_FRACTION:g} VDD for "
+                               f"{(HOLD_WINDOW_S + EDGE_MARGIN_S) * 1e9:g} ns")
+        figures["off_current_vil_ua"] = max(
+            wave.window_mean(t, supply, stop - EDGE_MARGIN_S - HOLD_WINDOW_S, stop - EDGE_MARGIN_S)
+            for _, stop in holds) * 1e6
+    return figures
+
+
 @contextlib.contextmanager
 def _about(path, figure):
     """Name the file and the figure in an error that does not name them yet."""
@@ -267,11 +328,65 @@ def _lv_devices(table):
     return devices
 
 
+def _slow_falls(t, en, vdd, ramp_end):
+    """(start, stop, length) of each fall of EN from the top to the bottom fraction of VDD after the ramp.
+
+    The window runs from the top crossing to the next rise of EN through half of VDD, or to the end of the record,
+    and length is the time between the two crossings scaled to the whole swing.
+    """
+    after = t >= ramp_end
+    t, en, vdd = t[after], en[after], vdd[after]
+    top = _crossings(t, en - FALL_TOP_FRACTION * vdd)
+    bottom = _crossings(t, en - FALL_BOTTOM_FRACTION * vdd)
+    middle = _crossings(t, en - vdd / 2)
+    falls = []
+    for end, rising in bottom:
+        if rising:
+            continue
+        before = [(time, up) for time, up in top if time < end]
+        if not before or before[-1][1]:
+            continue
+        start = before[-1][0]
+        later = [time for time, up in middle if up and time > end]
+        stop = later[0] if later else float(t[-1])
+        falls.append((start, stop, (end - start) / (FALL_TOP_FRACTION - FALL_BOTTOM_FRACTION)))
+    return falls
+
+
+def _crossings(t, margin):
+    """(time, rising) of each sign change of margin, interpolated."""
+    above = margin > 0
+    found = []
+    for index in np.nonzero(above[1:] != above[:-1])[0] + 1:
+        fraction = margin[index - 1] / (margin[index - 1] - margin[index])
+        found.append((float(t[index - 1] + fraction * (t[index] - t[index - 1])), bool(above[index])))
+    return found
+
+
+def _holds(t, en, vdd, fraction, ramp_end):
+    """(start, stop) of each stretch after the ramp where EN stays at fraction of VDD long enough for a window."""
+    inside = (np.abs(en - fraction * vdd) <= LEVEL_TOLERANCE * vdd) & (t >= ramp_end)
+    edges = np.diff(np.concatenate(([0], inside.astype(int), [0])))
+    holds = []
+    for first, last in zip(np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0] - 1):
+        if t[last] - t[first] >= HOLD_WINDOW_S + EDGE_MARGIN_S:
+            holds.append((float(t[first]), float(t[last])))
+    return holds
+
+
+def _hold_level(t, en, vdd, start, stop, fraction):
+    inside = (t >= start) & (t <= stop)
+    level = en[inside] / vdd[inside]
+    if np.any(np.abs(level - fraction) > LEVEL_TOLERANCE):
+        raise MeasureError(f"EN moves from {level.min():.4g} to {level.max():.4g} of VDD between {_ns(start)} and "
+                           f"{_ns(stop)}, where the tone needs it at {fraction:g} of VDD")
+
+
 def _ns(time):
     return f"{time * 1e9:.6g} ns"
 
 
-BENCHES = {"sp": sp, "noise": noise, "p1db": p1db, "tran": tran, "op": op}
+BENCHES = {"sp": sp, "noise": noise, "p1db": p1db, "tran": tran, "op": op, "enable": enable}
 
 
 def main(argv=None):
