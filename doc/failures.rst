@@ -42,3 +42,23 @@ Cascode gate from a plain fraction of VDD
 -----------------------------------------
 
 A VB2 divider that is a plain fraction of VDD left M1 with less than 0.1 V of VDS margin at slow_cold and put the M2 replica into triode at fast_hot. The divider now ends in a sg13_lv diode, so VB2 follows the threshold of M2 and D1 sits between 0.30 and 0.38 V at every corner.
+
+Shared node lifted by a slow EN fall
+------------------------------------
+
+With EN falling linearly from VDD to 0 over 1 us through the 1 kohm EN resistor, X and D2 reached 1.46 V at fast_hot and 1.34 V at tt, and 1.25 V at fast_hot with a 10 us fall (enable bench on the schematic, `signoff sim signoff/lna.toml enable`). The reference switch and the start-up took raw EN and tripped near 0.62 to 0.66 of VDD, while the pulls on G3, VB3 and VB1 took ENB from an inverter that tripped near half of VDD. In between, the reference was starved and M1 lost its bias while G3 still held M3 on, so M3 charged C2. EN now enters through one sg13_hv Schmitt trigger, and every EN-derived gate is driven from it. The pulls take ENB two gates after the trigger, and the reference switch, its starve pulls and the start-up take ENS one gate later still, so G3 is at VSS within about 2 ns of the trip while G1 still holds M1 on. In the same bench X now stays at 0.97 V at fast_hot for both falls, as in operation, and the highest sg13_lv pair is 1.00 V at slow_cold.
+
+LNA off at VIH and drawing current at VIL
+-----------------------------------------
+
+With EN held at 0.7 of VDD the LNA stayed off at fast_hot (gain -35 dB), and with EN at 0.3 of VDD it drew 17.8 uA at fast_cold and 14.3 uA at fast_hot, above the specification's 10 uA (enable bench on the schematic). Raw EN drove gates whose trip points spread from half of VDD to 0.66 of VDD, and at 0.3 of VDD the enable inverter and the raw-EN gates conducted. Behind the Schmitt trigger, the gain at 0.7 of VDD is at least 14.95 dB (slow_cold) and the current at 0.3 of VDD at most 0.48 uA (fast_hot) in the same bench at the five corners.
+
+Schmitt trigger thresholds close to VIL and VIH
+-----------------------------------------------
+
+The first Schmitt trigger had its feedback pair as strong as its input pair, and a transient sweep of the trigger alone on the schematic put its thresholds at 0.65 to 0.66 and 0.33 to 0.36 of VDD over tt, ss and ff at -40, 27 and 85 C and 2.375 and 2.625 V. That left 0.03 of VDD to VIL at ss and -40 C. The feedback pair is now a quarter of the input pair, and the same sweep gives 0.56 to 0.58 and 0.44 to 0.47 of VDD.
+
+D1 and the reference common source below VSS while EN is low
+-------------------------------------------------------------
+
+While EN is low, D1 and the common source of the reference pair float between devices that are off, and the falling gates couple them below VSS. The lowest sg13_lv terminal in the enable bench on the schematic is -0.17 V at fast_cold and -0.13 V at slow_cold, and -0.19 V with ff transistors and wcs passives at -40 C. Those junctions stay well short of conduction, so the nodes are not held. A hold on D1 would load the RF node between M1 and M2, and one on the common source would undo the reference switch. The row lv_junctions keeps every sg13_lv terminal above -0.3 V at every corner.

@@ -7,7 +7,7 @@ This is a low-noise amplifier IP for the 2.40 to 2.48 GHz ISM band of a Bluetoot
                    Lout                           lna_bias
                    │ D3 ──Ca──┬── RFOUT           constant-gm reference (Rref),
     G3 ──────────M3           Cb                  M4 under an M2 replica, M5 replica of M3,
-  C1 ─┤ CG3 to X   │ X ── C2 ─┴── VSS             divider for VB2, EN inverter and switches
+  C1 ─┤ CG3 to X   │ X ── C2 ─┴── VSS             divider for VB2, EN Schmitt trigger and switches
   │                L1 ∥ RD                        VB1 → RB1 → G1, VB2 → G2, VB3 → RB3 → G3
   └─────────────── │ D2
             G2 ──M2
