@@ -1,8 +1,8 @@
 * Bias: constant-gm reference, M4 mirror under an M2 replica, M5 replica of M3, dividers and enable.
 .subckt lna_bias en g1 g2 g3 x vdd vss
 * schmitt-trigger enable input, thick oxide since en swings to vdd
-* The feedback pair is a quarter of the input pair, which puts the thresholds near 0.57 and 0.45 of vdd
-* at every corner. Long input devices keep the through current under 1 uA at en of 0.3 or 0.7 of vdd.
+* Feedback devices of a quarter (nmos) and an eighth (pmos) of the input w/l put the thresholds near
+* 0.57 and 0.45 of vdd at every corner. Long input devices keep the through current under 1 uA at en of 0.3 or 0.7 of vdd.
 xenp1 pm en vdd vdd sg13_hv_pmos w=1u l=2u
 xenp2 enout en pm vdd sg13_hv_pmos w=1u l=2u
 xenp3 pm enout vss vdd sg13_hv_pmos w=0.5u l=8u

@@ -56,7 +56,7 @@ With EN held at 0.7 of VDD the LNA stayed off at fast_hot (gain -35 dB), and wit
 Schmitt trigger thresholds close to VIL and VIH
 -----------------------------------------------
 
-The first Schmitt trigger had its feedback pair as strong as its input pair, and a transient sweep of the trigger alone on the schematic put its thresholds at 0.65 to 0.66 and 0.33 to 0.36 of VDD over tt, ss and ff at -40, 27 and 85 C and 2.375 and 2.625 V. That left 0.03 of VDD to VIL at ss and -40 C. The feedback pair is now a quarter of the input pair, and the same sweep gives 0.56 to 0.58 and 0.44 to 0.47 of VDD.
+The first Schmitt trigger had feedback devices as strong as its input devices, and a transient sweep of the trigger alone on the schematic put its thresholds at 0.65 to 0.66 and 0.33 to 0.36 of VDD over tt, ss and ff at -40, 27 and 85 C and 2.375 and 2.625 V. That left 0.03 of VDD to VIL at ss and -40 C. The feedback devices now have a quarter (NMOS) and an eighth (PMOS) of the W/L of the input devices, and the same sweep gives 0.56 to 0.58 and 0.44 to 0.47 of VDD.
 
 D1 and the reference common source below VSS while EN is low
 -------------------------------------------------------------
