@@ -2,7 +2,8 @@
 .subckt lna_bias en g1 g2 g3 x vdd vss
 * schmitt-trigger enable input, thick oxide since en swings to vdd
 * Feedback devices of a quarter (nmos) and an eighth (pmos) of the input w/l put the thresholds near
-* 0.57 and 0.45 of vdd at every corner. Long input devices keep the through current under 1 uA at en of 0.3 or 0.7 of vdd.
+* 0.57 and 0.45 of vdd at every corner. Long input devices keep the through current under 1 uA
+* at en of 0.3 or 0.7 of vdd.
 xenp1 pm en vdd vdd sg13_hv_pmos w=1u l=2u
 xenp2 enout en pm vdd sg13_hv_pmos w=1u l=2u
 xenp3 pm enout vss vdd sg13_hv_pmos w=0.5u l=8u
