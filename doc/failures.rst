@@ -46,7 +46,7 @@ A VB2 divider that is a plain fraction of VDD left M1 with less than 0.1 V of VD
 Shared node lifted by a slow EN fall
 ------------------------------------
 
-With EN falling linearly from VDD to 0 over 1 us through the 1 kohm EN resistor, X and D2 reached 1.46 V at fast_hot and 1.34 V at tt, and 1.25 V at fast_hot with a 10 us fall (enable bench on the schematic, `signoff sim signoff/lna.toml enable`). The reference switch and the start-up took raw EN and tripped near 0.62 to 0.66 of VDD, while the pulls on G3, VB3 and VB1 took ENB from an inverter that tripped near half of VDD. In between, the reference was starved and M1 lost its bias while G3 still held M3 on, so M3 charged C2. EN now enters through one sg13_hv Schmitt trigger, and every EN-derived gate is driven from it. The pulls take ENB two gates after the trigger, and the reference switch, its starve pulls and the start-up take ENS one gate later still, so G3 is at VSS within about 2 ns of the trip while G1 still holds M1 on. In the same bench X now stays at 0.97 V at fast_hot for both falls, as in operation, and the highest sg13_lv pair is 1.00 V at slow_cold.
+With EN falling linearly from VDD to 0 over 1 us through the 1 kohm EN resistor, X reached 1.46 V at fast_hot and 1.34 V at tt, and 1.25 V at fast_hot with a 10 us fall, with the highest sg13_lv pair within 10 mV of X (enable bench on the schematic, `signoff sim signoff/lna.toml enable`). The reference switch and the start-up took raw EN and tripped near 0.62 to 0.66 of VDD, while the pulls on G3, VB3 and VB1 took ENB from an inverter that tripped near half of VDD. In between, the reference was starved and M1 lost its bias while G3 still held M3 on, so M3 charged C2. EN now enters through one sg13_hv Schmitt trigger, and every EN-derived gate is driven from it. The pulls take ENB two gates after the trigger, and the reference switch, its starve pulls and the start-up take ENS one gate later still, so G3 is at VSS within about 2 ns of the trip while G1 still holds M1 on. In the same bench X now stays at 0.97 V at fast_hot for both falls, as in operation, and the highest sg13_lv pair is 1.00 V at slow_cold.
 
 LNA off at VIH and drawing current at VIL
 -----------------------------------------
