@@ -17,6 +17,10 @@ xlg pad rfin inductor l={l_g} q=40
 xlna rfin rfout en vdd 0 lna
 rload rfout 0 50
 
+* Gear steps of about 12 ps damp the tanks and read the tone gain 0.2 to 0.3 dB low, so the truncation
+* error is held seven times tighter than by default, which halves the step while a tone is on.
+.option trtol=1
+
 .control
 tran 2n 20u
 let supply_a = -i(vdd)

@@ -14,9 +14,9 @@ xlg pad rfin inductor l={l_g} q=40
 xlna rfin rfout en vdd 0 lna
 rload rfout 0 50
 
-* ngspice keeps one largest step for a whole run, and 1 ns damps the tanks and reads the tone gain low,
-* so a pulse train on a spare node holds the step to 5 ps while the tone is on
-vstep step 0 pulse(0 1 3u 5p 5p 5p 20p 1510)
+* Gear steps of about 12 ps damp the tanks and read the tone gain 0.2 to 0.3 dB low, so the truncation
+* error is held seven times tighter than by default, which halves the step while a tone is on.
+.option trtol=1
 
 .control
 tran 1n 3.03u

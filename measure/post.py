@@ -229,10 +229,8 @@ def enable(folder):
     with _about(path, "gain_vih_db"):
         gains = []
         for start, stop, level in wave.plateaus(t, _real(table, "tone_v")):
-            begin = (start + stop) / 2
-            _hold_level(t, en, vdd, begin, stop, VIH_FRACTION)
-            amplitude = wave.tone_amplitude(t, _real(table, "rfout_v"), TONE_HZ, begin, stop)
-            gains.append(wave.load_power_dbm(amplitude, PORT_OHM) - wave.available_power_dbm(level, PORT_OHM))
+            _hold_level(t, en, vdd, (start + stop) / 2, stop, VIH_FRACTION)
+            gains.append(_tone_gain(t, _real(table, "rfout_v"), start, stop, level))
         if not gains:
             raise MeasureError("tone_v never holds a level for 2 ns")
         figures["gain_vih_db"] = min(gains)
