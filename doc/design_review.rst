@@ -82,3 +82,43 @@ The plan was reviewed before any design work by reviewers who saw only the speci
      - serious
      - The start-up senses the reference itself whenever EN is high. The op bench measures the restart after each EN rising edge and the current while EN is low.
      - rows restart, off_current
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was reviewed by reviewers who had no part in it, one simulating the circuit in use and one recomputing every printed figure independently. Each case was simulated on the landed schematic. The table keeps each case with its fix as built and the row or test that covers it. Figures in the fix column come from `signoff sim` runs of the enable, op and tran benches on the schematic at the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - id
+     - failing case
+     - severity
+     - fix as built
+     - covered by
+   * - F1
+     - With EN falling linearly over 1 us at fast_hot, X and D2 reached 1.46 V. Raw EN drove the reference kill and the start-up (trip near 0.62 to 0.66 VDD) while the G3, VB3 and VB1 pulls took ENB from an inverter that tripped near 0.5 VDD.
+     - serious
+     - EN enters through one sg13_hv Schmitt trigger with trip points of 0.55 to 0.59 and 0.44 to 0.48 VDD over every transistor corner, supply and temperature. The pulls take ENB two gates after it, and the reference switch, starve pulls and start-up take ENS one gate later, so G3 is at VSS about 2 ns before the reference is starved. X stays at 0.97 V at fast_hot with both slow falls.
+     - rows shared_node_fall_1us, shared_node_fall_10us, lv_terminals_fall_1us, lv_terminals_fall_10us
+   * - F2
+     - At EN = 0.7 VDD the LNA stayed off at fast_hot (-35 dB), and at EN = 0.3 VDD it drew 17.8 uA at fast_cold.
+     - serious
+     - The Schmitt trigger of F1. The gain at 0.7 VDD is at least 14.95 dB and the current at 0.3 VDD at most 0.48 uA over the five corners.
+     - rows enable_vih, off_current_vil
+   * - F4
+     - A start-up kicked only by the supply ramp passed every op and tran row, because the restart figure settled to the record's own mean.
+     - serious
+     - The op bench first powers up with EN high and takes the operating current, then runs its EN sequence with the same mismatch draw. The restart figure waits for the supply current to hold within 2% of that operating current, and the tone gain is measured after each EN rising edge. The slip is planted as the fault startup_ramp_only, which reads a restart of 2,899 ns and a gain of -34 dB at tt.
+     - rows restart, restart_gain, fault startup_ramp_only
+   * - F5
+     - A P1dB window taking in each step's settling and a tran gain window from the tone onset passed every measure test. The off-current window took in the EN edge. Gear steps of about 12 ps read the tone gain 0.2 to 0.3 dB low.
+     - moderate
+     - Each tone amplitude is refused unless the two halves of its window agree within 0.05 dB, and known-answer tests with a settling transient hold the P1dB, tran and op gains. The off-current window ends 20 ns before the EN edge, so off_current_ua no longer reads negative and is judged as it is. The benches that read a tone run at trtol of 1, and the tran gain at tt reads 16.08 dB against 16.1 dB from the sp bench.
+     - measure tests
+   * - F6
+     - The noise budget did not print the closed-form four-term noise factor at its own sizes. While EN is low, D1 and the reference's common source float to -0.12 V and -0.2 V at slow_cold.
+     - minor
+     - The budget prints the four terms of equation (2) beside its network terms and how far the two differ, with a test against a case worked by hand. D1 and the common source are not held, since a hold would load the RF node or undo the reference switch. The lowest sg13_lv terminal over the enable bench is -0.17 V at fast_cold.
+     - test_budget_closed_form, row lv_junctions
