@@ -60,8 +60,47 @@ xcvb1 vb1 vss cap_cmim w=52u l=52u
 * cascode gate divider, 15 uA
 * the diode makes g2 follow the threshold of m2, which holds d1 near 0.33 V at every corner
 xgsw vgd enb vdd vdd sg13_hv_pmos w=4u l=0.45u
-xr4 vgd g2 vss rppd w=1u l=391u
-xr5 g2 y vss rppd w=1u l=100.8u
+* r4 and r5 are 31 and 8 equal segments, interleaved in the layout so that their ratio holds;
+* 12.35 um gives the totals of single 391 and 100.8 um bars with every segment's heads counted
+xr4_1 vgd r4_1 vss rppd w=1u l=12.35u
+xr4_2 r4_1 r4_2 vss rppd w=1u l=12.35u
+xr4_3 r4_2 r4_3 vss rppd w=1u l=12.35u
+xr4_4 r4_3 r4_4 vss rppd w=1u l=12.35u
+xr4_5 r4_4 r4_5 vss rppd w=1u l=12.35u
+xr4_6 r4_5 r4_6 vss rppd w=1u l=12.35u
+xr4_7 r4_6 r4_7 vss rppd w=1u l=12.35u
+xr4_8 r4_7 r4_8 vss rppd w=1u l=12.35u
+xr4_9 r4_8 r4_9 vss rppd w=1u l=12.35u
+xr4_10 r4_9 r4_10 vss rppd w=1u l=12.35u
+xr4_11 r4_10 r4_11 vss rppd w=1u l=12.35u
+xr4_12 r4_11 r4_12 vss rppd w=1u l=12.35u
+xr4_13 r4_12 r4_13 vss rppd w=1u l=12.35u
+xr4_14 r4_13 r4_14 vss rppd w=1u l=12.35u
+xr4_15 r4_14 r4_15 vss rppd w=1u l=12.35u
+xr4_16 r4_15 r4_16 vss rppd w=1u l=12.35u
+xr4_17 r4_16 r4_17 vss rppd w=1u l=12.35u
+xr4_18 r4_17 r4_18 vss rppd w=1u l=12.35u
+xr4_19 r4_18 r4_19 vss rppd w=1u l=12.35u
+xr4_20 r4_19 r4_20 vss rppd w=1u l=12.35u
+xr4_21 r4_20 r4_21 vss rppd w=1u l=12.35u
+xr4_22 r4_21 r4_22 vss rppd w=1u l=12.35u
+xr4_23 r4_22 r4_23 vss rppd w=1u l=12.35u
+xr4_24 r4_23 r4_24 vss rppd w=1u l=12.35u
+xr4_25 r4_24 r4_25 vss rppd w=1u l=12.35u
+xr4_26 r4_25 r4_26 vss rppd w=1u l=12.35u
+xr4_27 r4_26 r4_27 vss rppd w=1u l=12.35u
+xr4_28 r4_27 r4_28 vss rppd w=1u l=12.35u
+xr4_29 r4_28 r4_29 vss rppd w=1u l=12.35u
+xr4_30 r4_29 r4_30 vss rppd w=1u l=12.35u
+xr4_31 r4_30 g2 vss rppd w=1u l=12.35u
+xr5_1 g2 r5_1 vss rppd w=1u l=12.35u
+xr5_2 r5_1 r5_2 vss rppd w=1u l=12.35u
+xr5_3 r5_2 r5_3 vss rppd w=1u l=12.35u
+xr5_4 r5_3 r5_4 vss rppd w=1u l=12.35u
+xr5_5 r5_4 r5_5 vss rppd w=1u l=12.35u
+xr5_6 r5_5 r5_6 vss rppd w=1u l=12.35u
+xr5_7 r5_6 r5_7 vss rppd w=1u l=12.35u
+xr5_8 r5_7 y vss rppd w=1u l=12.35u
 xmy y y vss vss sg13_lv_nmos w=1u l=0.13u
 
 * 2 pF, a larger one gains under 0.05 dB and slows g2 at en rising
@@ -70,8 +109,23 @@ xcvb2 g2 vss cap_cmim w=37u l=37u
 * m5 source divider, 60 uA
 * 0.31 of vdd, lifted to 0.36 of vdd by the 14 uA of m5 at typical
 xdsw vdiv enb vdd vdd sg13_hv_pmos w=10u l=0.45u
-xr1 vdiv xs vss rppd w=1u l=110.5u
-xr3 xs vss vss rppd w=1u l=50.3u
+* r1 and r3 are 11 and 5 interleaved segments of 9.84 um, 0.3% off the ratio of 110.5 to 50.3 um bars
+xr1_1 vdiv r1_1 vss rppd w=1u l=9.84u
+xr1_2 r1_1 r1_2 vss rppd w=1u l=9.84u
+xr1_3 r1_2 r1_3 vss rppd w=1u l=9.84u
+xr1_4 r1_3 r1_4 vss rppd w=1u l=9.84u
+xr1_5 r1_4 r1_5 vss rppd w=1u l=9.84u
+xr1_6 r1_5 r1_6 vss rppd w=1u l=9.84u
+xr1_7 r1_6 r1_7 vss rppd w=1u l=9.84u
+xr1_8 r1_7 r1_8 vss rppd w=1u l=9.84u
+xr1_9 r1_8 r1_9 vss rppd w=1u l=9.84u
+xr1_10 r1_9 r1_10 vss rppd w=1u l=9.84u
+xr1_11 r1_10 xs vss rppd w=1u l=9.84u
+xr3_1 xs r3_1 vss rppd w=1u l=9.84u
+xr3_2 r3_1 r3_2 vss rppd w=1u l=9.84u
+xr3_3 r3_2 r3_3 vss rppd w=1u l=9.84u
+xr3_4 r3_3 r3_4 vss rppd w=1u l=9.84u
+xr3_5 r3_4 vss vss rppd w=1u l=9.84u
 
 * half a unit, 14 uA
 xp5 vb3 vp vdd vdd sg13_hv_pmos w=5u l=1u
@@ -80,7 +134,21 @@ xp5 vb3 vp vdd vdd sg13_hv_pmos w=5u l=1u
 xm5 vb3 vb3 xs vss sg13_hv_nmos w=0.8u l=0.45u
 
 * rb3 about 800 kohm, so the g3 feed is at least four times slower than the g1 feed while m3 is off
-xrb3 vb3 g3 vss rhigh w=0.5u l=270u
+* 14 segments of 19.19 um, the total of one 270 um bar with every segment's heads counted
+xrb3_1 vb3 rb3_1 vss rhigh w=0.5u l=19.19u
+xrb3_2 rb3_1 rb3_2 vss rhigh w=0.5u l=19.19u
+xrb3_3 rb3_2 rb3_3 vss rhigh w=0.5u l=19.19u
+xrb3_4 rb3_3 rb3_4 vss rhigh w=0.5u l=19.19u
+xrb3_5 rb3_4 rb3_5 vss rhigh w=0.5u l=19.19u
+xrb3_6 rb3_5 rb3_6 vss rhigh w=0.5u l=19.19u
+xrb3_7 rb3_6 rb3_7 vss rhigh w=0.5u l=19.19u
+xrb3_8 rb3_7 rb3_8 vss rhigh w=0.5u l=19.19u
+xrb3_9 rb3_8 rb3_9 vss rhigh w=0.5u l=19.19u
+xrb3_10 rb3_9 rb3_10 vss rhigh w=0.5u l=19.19u
+xrb3_11 rb3_10 rb3_11 vss rhigh w=0.5u l=19.19u
+xrb3_12 rb3_11 rb3_12 vss rhigh w=0.5u l=19.19u
+xrb3_13 rb3_12 rb3_13 vss rhigh w=0.5u l=19.19u
+xrb3_14 rb3_13 g3 vss rhigh w=0.5u l=19.19u
 xcvb3 vb3 vss cap_cmim w=36u l=36u
 
 * disable pulls

@@ -7,8 +7,9 @@ xcg3 g3 x cap_cmim w={sqrt(c_g3/mim_density)} l={sqrt(c_g3/mim_density)}
 * thick oxide, since its source sits near 1 V above the substrate
 xm3 d3 g3 x vss sg13_hv_nmos w={m3_w} l=0.45u ng={m3_ng}
 
-* ac ground of the shared node
-xc2 x vss cap_cmim w={sqrt(c_2/mim_density)} l={sqrt(c_2/mim_density)}
+* ac ground of the shared node, two units since one MIM may hold at most 5625 um2
+xc2a x vss cap_cmim w={sqrt(c_2/2/mim_density)} l={sqrt(c_2/2/mim_density)}
+xc2b x vss cap_cmim w={sqrt(c_2/2/mim_density)} l={sqrt(c_2/2/mim_density)}
 
 * damps L1 so that the load at D2 stays near Z1; 17.5 ohm at each end and 12 nm of width growth
 xrd d2 x vss rppd w=2u l={(r_d-35)*2.012u/260}

@@ -1,0 +1,494 @@
+import math
+import os
+import re
+import sys
+from collections import defaultdict
+
+kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [kit, kit + "/pycell4klayout-api/source/python"]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
+    "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
+    "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0), "nwell": (31, 0),
+}
+CUTS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4"),
+        "via4": ("metal4", "metal5")}
+CUT = 0.19
+CUT_PITCH = 0.48
+EDGE = 0.05
+
+
+def sizes():
+    text = open(os.path.join(os.path.dirname(__file__), "..", "circuits", "sizes.spice")).read()
+    values = {}
+    for name, value in re.findall(r"(\w+)=([0-9.eE+-]+[a-zA-Z]*)", text):
+        number = re.match(r"[0-9.eE+-]+", value).group()
+        scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}.get(value[len(number):], 1)
+        values[name] = float(number) * scale
+    return values
+
+
+SIZES = sizes()
+
+
+def mim_side(farad):
+    return round(math.sqrt(farad / SIZES["mim_density"]) * 1e6, 2)
+
+
+# Every transistor has fingers of the PCell's w / ng. A row group is one
+# substrate or well rail; its items are placed left to right with 3 um between
+# diffusions. Nets named in RAILS[kind] tie to the group's rail directly.
+def mos(name, pcell, w, l, ng, d, g, s):
+    return dict(kind="mos", name=name, pcell=pcell, w=w, l=l, ng=ng, d=d, g=g, s=s)
+
+
+def dummy(pcell, w, l, ng=1):
+    return dict(kind="dummy", pcell=pcell, w=w, l=l, ng=ng)
+
+
+def ring(side):
+    return dict(kind="ring", side=side)
+
+
+def resistors(pcell, w, l, chains, pitch, order):
+    return dict(kind="resistors", pcell=pcell, w=w, l=l, chains=chains, pitch=pitch, order=order)
+
+
+m1_finger = SIZES["m1_w"] / SIZES["m1_ng"] * 1e6
+m3_finger = SIZES["m3_w"] / SIZES["m3_ng"] * 1e6
+unit = f"{m1_finger:g}u"
+
+# the mirror units of 5 um at l 1 um share the gate vp in one row
+MIRROR = [
+    dummy("pmosHV", "5u", "1u"),
+    mos("xpb", "pmosHV", "10u", "1u", 2, "vp", "vp", "vdd"),
+    mos("xpa", "pmosHV", "10u", "1u", 2, "vc", "vp", "vdd"),
+    mos("xst", "pmosHV", "5u", "1u", 1, "t", "vp", "vdd"),
+    mos("xp5", "pmosHV", "5u", "1u", 1, "vb3", "vp", "vdd"),
+    mos("xp4", "pmosHV", "100u", "1u", 20, "vb1", "vp", "vdd"),
+    dummy("pmosHV", "5u", "1u"),
+]
+
+ENABLE_PMOS = [
+    mos("xinvp", "pmosHV", "2u", "0.45u", 1, "enb", "en", "vdd"),
+    mos("xbufp", "pmosHV", "2u", "0.45u", 1, "en2", "enb", "vdd"),
+    mos("xoff", "pmosHV", "1u", "0.45u", 1, "vp", "en", "vdd"),
+    mos("xstp", "pmosHV", "0.5u", "0.45u", 1, "t", "en", "vdd"),
+    mos("xsu", "pmosHV", "1u", "0.45u", 1, "vc", "t", "vdd"),
+    mos("xgsw", "pmosHV", "4u", "0.45u", 1, "vgd", "enb", "vdd"),
+    mos("xdsw", "pmosHV", "10u", "0.45u", 1, "vdiv", "enb", "vdd"),
+]
+
+# the constant-gm pair from 2 um units at l 0.3 um, then its cascodes and switch
+REFERENCE = [
+    dummy("nmos", "2u", "0.3u"),
+    mos("xma", "nmos", "2u", "0.3u", 1, "vn", "vn", "ns"),
+    mos("xmb", "nmos", "8u", "0.3u", 4, "nb", "vn", "nr"),
+    dummy("nmos", "2u", "0.3u"),
+    mos("xca", "nmosHV", "2u", "0.45u", 1, "vc", "vc", "vn"),
+    mos("xcb", "nmosHV", "2u", "0.45u", 1, "vp", "vc", "nb"),
+    mos("xsw", "nmosHV", "10u", "0.45u", 1, "ns", "en2", "vss"),
+]
+
+ENABLE_NMOS = [
+    mos("xinvn", "nmosHV", "1u", "0.45u", 1, "enb", "en", "vss"),
+    mos("xbufn", "nmosHV", "1u", "0.45u", 1, "en2", "enb", "vss"),
+    mos("xvcoff", "nmosHV", "1u", "0.45u", 1, "vc", "enb", "vss"),
+    mos("xstn", "nmosHV", "0.5u", "10u", 1, "t", "en", "tm"),
+    mos("xstn2", "nmosHV", "0.5u", "10u", 1, "tm", "en", "vss"),
+    mos("xvb1off", "nmosHV", "1u", "0.45u", 1, "vb1", "enb", "vss"),
+    mos("xg3off", "nmosHV", "2u", "0.45u", 1, "g3", "enb", "vss"),
+    mos("xvb3off", "nmosHV", "4u", "0.45u", 1, "vb3", "enb", "vss"),
+    mos("xg2off", "nmosHV", "0.5u", "2u", 1, "g2", "enb", "vss"),
+    mos("xxoff", "nmosHV", "0.5u", "2u", 1, "x", "enb", "vss"),
+    mos("xmy", "nmos", "1u", "0.13u", 1, "y", "y", "vss"),
+]
+
+# M4 beside M1 from the same unit fingers, inside the guard ring with M2
+INPUT = [
+    ring("left"),
+    dummy("nmos", unit, "0.13u"),
+    mos("xm4", "nmos", "20u", "0.13u", 4, "d4", "vb1", "vss"),
+    mos("xm1", "nmos", f"{SIZES['m1_w'] * 1e6:g}u", "0.13u", int(SIZES["m1_ng"]), "d1", "g1", "s1"),
+    dummy("nmos", unit, "0.13u"),
+    mos("xm2", "nmos", f"{SIZES['m2_w'] * 1e6:g}u", "0.13u", int(SIZES["m2_ng"]), "d2", "g2", "d1"),
+    ring("right"),
+    mos("xm2r", "nmos", "15u", "0.13u", 3, "vb1", "g2", "d4"),
+    mos("xclamp", "nmos", "5u", "0.13u", 1, "vb1", "vb1", "d4"),
+]
+
+# M5 beside M3 at its current density
+REUSE = [
+    dummy("nmosHV", f"{m3_finger:g}u", "0.45u"),
+    mos("xm5", "nmosHV", "0.8u", "0.45u", 1, "vb3", "vb3", "xs"),
+    mos("xm3", "nmosHV", f"{SIZES['m3_w'] * 1e6:g}u", "0.45u", int(SIZES["m3_ng"]), "d3", "g3", "x"),
+    dummy("nmosHV", f"{m3_finger:g}u", "0.45u"),
+]
+
+# Series segments of equal length, interleaved where two form a ratio. Each
+# chain lists its segments in series order; the first chain takes its links on
+# Metal2 at the heads, the second on Metal1 just beyond them.
+R4_R5 = resistors("rppd", "1u", "12.35u", {
+    "r4": ("vgd", "g2", 31),
+    "r5": ("g2", "y", 8),
+}, 2.0, "r4 r4 r5 r4 r4 r4 r4 r5 r4 r4 r4 r4 r5 r4 r4 r4 r4 r5 r4 r4 r4 r5 r4 r4 r4 r4 r5 r4 r4 r4 r4 r5 r4 r4 r4 r4 r5 r4 r4")
+R1_R3 = resistors("rppd", "1u", "9.84u", {
+    "r1": ("vdiv", "xs", 11),
+    "r3": ("xs", "vss", 5),
+}, 2.0, "r1 r3 r1 r1 r3 r1 r1 r1 r3 r1 r1 r3 r1 r1 r3 r1")
+RREF = resistors("rppd", "1u", "12.14u", {"rref": ("nr", "ns", 1)}, 2.0, "rref")
+RB1 = resistors("rhigh", "0.5u", "9u", {"rb1": ("vb1", "g1", 1)}, 1.6, "rb1")
+RB3 = resistors("rhigh", "0.5u", "19.19u", {"rb3": ("vb3", "g3", 14)}, 1.6, " ".join(["rb3"] * 14))
+RD = resistors("rppd", "2u", f"{(SIZES['r_d'] - 35) * 2.012 / 260:.2f}u", {"rd": ("d2", "x", 1)}, 3.0, "rd")
+
+ROW = [
+    ("nwell", MIRROR + ENABLE_PMOS),
+    ("substrate", ENABLE_NMOS + REFERENCE),
+    ("substrate", INPUT),
+    ("substrate", REUSE),
+    ("poly", [RD]),
+    ("poly", [RREF, RB1, RB3, R1_R3, R4_R5]),
+]
+
+# MIM units: (name, top plate, bottom plate, side in um); the top row sits above
+# the channel, the bottom row below the transistors
+CAPS_TOP = [
+    ("xcin", "rfin", "g1", mim_side(SIZES["c_in"])),
+    ("xcex", "g1", "s1", mim_side(SIZES["c_ex"])),
+    ("xc1", "d2", "g3", mim_side(SIZES["c_1"])),
+    ("xcg3", "g3", "x", mim_side(SIZES["c_g3"])),
+    ("xc2a", "x", "vss", mim_side(SIZES["c_2"] / 2)),
+    ("xc2b", "x", "vss", mim_side(SIZES["c_2"] / 2)),
+    ("xca", "d3", "rfout", mim_side(SIZES["c_a"])),
+    ("xcb", "rfout", "vss", mim_side(SIZES["c_b"])),
+]
+CAPS_BOTTOM = [
+    ("xcvdd", "vdd", "vss", 82.0),
+    ("xcvb2", "g2", "vss", 37.0),
+    ("xcvb1", "vb1", "vss", 52.0),
+    ("xcvb3", "vb3", "vss", 36.0),
+]
+
+# channel tracks from the bottom up: (net, width)
+TRACKS = [
+    ("vss", 3.0), ("vdd", 3.0), ("vp", 0.5), ("vc", 0.5), ("vn", 0.5), ("nb", 0.5), ("ns", 0.5),
+    ("nr", 0.5), ("t", 0.5), ("tm", 0.5), ("en", 0.5), ("enb", 0.5), ("en2", 0.5), ("vgd", 0.5),
+    ("vdiv", 0.5), ("y", 0.5), ("xs", 0.5), ("vb3", 0.5), ("vb1", 0.5), ("d4", 0.5), ("g2", 0.5),
+    ("d1", 1.0), ("s1", 1.0), ("g1", 1.0), ("g3", 0.5), ("d2", 1.0), ("x", 1.5), ("d3", 1.0),
+    ("rfin", 1.0), ("rfout", 1.0),
+]
+PORTS = ["rfin", "rfout", "en", "vdd", "vss", "s1", "d2", "x", "d3"]
+WIDE = {"vss": 1.0, "vdd": 1.0, "s1": 0.8, "d1": 0.8, "d2": 0.8, "x": 0.8, "d3": 0.8}
+RAIL_NET = {"substrate": "vss", "nwell": "vdd"}
+
+
+class Core:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.risers = defaultdict(list)
+        self.drops = defaultdict(list)
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        self.top.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def place(self, pcell, params, x, y):
+        cell = self.layout.create_cell(pcell, "SG13_dev", params)
+        if cell is None:
+            raise SystemExit(f"the kit has no PCell {pcell}")
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+        return cell
+
+    def shapes(self, cell, layer, x, y):
+        region = db.Region(cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer]))).merged()
+        boxes = [p.bbox().to_dtype(self.layout.dbu).moved(x, y) for p in region.each()]
+        return sorted(boxes, key=lambda b: (b.left, b.bottom))
+
+    def vias(self, cut, x1, y1, x2, y2):
+        """Fill a box with cuts of one kind, with both metals around them."""
+        size = {"topvia1": 0.42}.get(cut, CUT)
+        pitch = {"topvia1": 0.84}.get(cut, CUT_PITCH)
+        edge = {"topvia1": 0.42}.get(cut, EDGE)
+        nx = max(1, int((x2 - x1 - 2 * edge - size) / pitch) + 1)
+        ny = max(1, int((y2 - y1 - 2 * edge - size) / pitch) + 1)
+        cx, cy = (x1 + x2) / 2, (y1 + y2) / 2
+        for i in range(nx):
+            for j in range(ny):
+                vx = cx + (i - (nx - 1) / 2) * pitch
+                vy = cy + (j - (ny - 1) / 2) * pitch
+                self.box(cut, vx - size / 2, vy - size / 2, vx + size / 2, vy + size / 2)
+        if cut in CUTS:
+            for metal in CUTS[cut]:
+                half_x = max((x2 - x1) / 2, (nx - 1) * pitch / 2 + size / 2 + EDGE)
+                half_y = max((y2 - y1) / 2, (ny - 1) * pitch / 2 + size / 2 + EDGE)
+                self.box(metal, cx - half_x, cy - half_y, cx + half_x, cy + half_y)
+
+    def riser(self, net, x, y, width=None):
+        """Metal3 from a Metal2 landing at (x, y) up to the net's track."""
+        width = width or WIDE.get(net, 0.3)
+        half = max(width, 0.4) / 2
+        self.vias("via2", x - half, y - 0.2, x + half, y + 0.2)
+        self.risers[net].append((x, y, width))
+
+    def drop(self, net, x, y, width):
+        """Metal5 from a plate edge at (x, y) to the net's track."""
+        self.drops[net].append((x, y, width))
+
+
+def draw_mos(core, item, x0, rail_y, rail_net):
+    params = {"w": item["w"], "l": item["l"], "ng": item["ng"]}
+    cell = core.place(item["pcell"], params, x0, 0)
+    active = core.shapes(cell, "activ", x0, 0)[0]
+    strips = [b for b in core.shapes(cell, "metal1", x0, 0) if b.bottom >= -1e-6 and b.top <= active.top + 1e-6]
+    gates = core.shapes(cell, "poly", x0, 0)
+    top = active.top
+    right = active.right
+    dummy = item["kind"] == "dummy"
+    nets = dict(d=rail_net, g=rail_net, s=rail_net) if dummy else item
+
+    # gate bar with a contact above each finger and a pad on the left
+    centres = [(g.left + g.right) / 2 for g in gates] + [x0 - 0.72]
+    core.box("poly", x0 - 1.0, top + 0.18, max(gates[-1].right, max(centres) + 0.15), top + 0.48)
+    for c in centres:
+        core.box("cont", c - 0.08, top + 0.25, c + 0.08, top + 0.41)
+    core.box("metal1", x0 - 0.9, top + 0.2, max(centres) + 0.13, top + 0.46)
+
+    # source and drain strips on Metal2
+    source_bus = (-0.9, -0.5)
+    drain_bus = (top + 0.7, top + 1.1)
+    sources, drains = strips[0::2], strips[1::2]
+    for index, strip in enumerate(strips):
+        c = (strip.left + strip.right) / 2
+        core.box("metal1", c - 0.105, strip.bottom, c + 0.105, strip.top)
+        n = max(1, int((strip.height() - 0.3) / CUT_PITCH) + 1)
+        for j in range(n):
+            vy = strip.bottom + strip.height() / 2 + (j - (n - 1) / 2) * CUT_PITCH
+            core.box("via1", c - CUT / 2, vy - CUT / 2, c + CUT / 2, vy + CUT / 2)
+        is_source = index % 2 == 0
+        net = nets["s"] if is_source else nets["d"]
+        if net == rail_net:
+            core.box("metal2", c - 0.105, rail_y, c + 0.105, strip.top)
+        elif is_source:
+            core.box("metal2", c - 0.105, source_bus[0], c + 0.105, strip.top)
+        else:
+            core.box("metal2", c - 0.105, strip.bottom, c + 0.105, drain_bus[1])
+
+    if dummy:
+        core.box("metal1", x0 - 0.85, rail_y, x0 - 0.59, top + 0.46)
+        return right
+
+    # gate pad up to the channel
+    if nets["g"] == rail_net:
+        core.box("metal1", x0 - 0.85, rail_y, x0 - 0.59, top + 0.46)
+    else:
+        core.vias("via1", x0 - 0.92, top + 0.13, x0 - 0.52, top + 0.53)
+        core.riser(nets["g"], x0 - 0.72, top + 0.33, 0.3)
+
+    # source bus, risen at the first strip
+    if nets["s"] != rail_net:
+        c0 = (sources[0].left + sources[0].right) / 2
+        width = WIDE.get(nets["s"], 0.3)
+        last = (sources[-1].left + sources[-1].right) / 2
+        core.box("metal2", c0 - max(width, 0.4) / 2, source_bus[0], last + 0.105, source_bus[1])
+        core.riser(nets["s"], c0, (source_bus[0] + source_bus[1]) / 2, width)
+
+    # drain bus, risen past the right end
+    if nets["d"] != rail_net:
+        width = WIDE.get(nets["d"], 0.3)
+        c = right + 0.5 + max(width, 0.4) / 2
+        first = (drains[0].left + drains[0].right) / 2
+        core.box("metal2", first - 0.105, drain_bus[0], c + max(width, 0.4) / 2, drain_bus[1])
+        core.riser(nets["d"], c, (drain_bus[0] + drain_bus[1]) / 2, width)
+        right = c + max(width, 0.4) / 2
+    return right
+
+
+def draw_resistors(core, item, x0):
+    """Segments side by side, linked in series at alternate ends."""
+    order = item["order"].split()
+    slots = defaultdict(list)
+    for index, name in enumerate(order):
+        slots[name].append(index)
+    heads = {}
+    for index, name in enumerate(order):
+        cell = core.place(item["pcell"], {"w": item["w"], "l": item["l"], "b": 0}, x0 + index * item["pitch"], 0)
+        pins = core.shapes(cell, "metal1", x0 + index * item["pitch"], 0)
+        heads[index] = (pins[0], pins[-1])
+    for level, (name, (start, end, count)) in enumerate(item["chains"].items()):
+        indices = slots[name]
+        if len(indices) != count:
+            raise SystemExit(f"{name}: {len(indices)} segments placed, {count} listed")
+        offset = 0 if level == 0 else 0.8
+        ends = []
+        for k, index in enumerate(indices):
+            bottom, top = heads[index]
+            # the chain enters segment k at the bottom when k is even
+            for side, pin in (("bottom", bottom), ("top", top)):
+                linked_up = (side == "top") == (k % 2 == 0)
+                partner = k + 1 if linked_up else k - 1
+                sign = -1 if side == "bottom" else 1
+                y_pin = (pin.bottom + pin.top) / 2
+                y = y_pin + sign * offset
+                c = (pin.left + pin.right) / 2
+                if level and offset:
+                    core.box("metal1", pin.left, y_pin, pin.right, y + sign * 0.15)
+                if 0 <= partner < count:
+                    if partner > k:
+                        other = heads[indices[partner]][0 if side == "bottom" else 1]
+                        oc = (other.left + other.right) / 2
+                        if level == 0:
+                            core.vias("via1", c - 0.2, y - 0.15, c + 0.2, y + 0.15)
+                            core.vias("via1", oc - 0.2, y - 0.15, oc + 0.2, y + 0.15)
+                            core.box("metal2", c, y - 0.15, oc, y + 0.15)
+                        else:
+                            core.box("metal1", c, y - 0.15, oc, y + 0.15)
+                else:
+                    ends.append((side, pin, y))
+        if len(ends) != 2:
+            raise SystemExit(f"{name}: chain has {len(ends)} free ends")
+        for net, (side, pin, y) in zip((start, end), sorted(ends, key=lambda e: (e[1].left, e[0]))):
+            if side == "bottom":
+                x = (pin.left + pin.right) / 2
+                core.vias("via1", x - 0.2, y - 0.15, x + 0.2, y + 0.15)
+                core.riser(net, x, y, 0.25)
+            else:
+                x = pin.right + 0.4
+                core.box("metal1", pin.left, y - 0.15, x + 0.2, y + 0.15)
+                core.vias("via1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+                core.riser(net, x, y, 0.25)
+    return x0 + (len(order) - 1) * item["pitch"] + float(item["w"][:-1])
+
+
+def draw_ring(core, left, right, bottom, top):
+    """A substrate ring of abutted tap bars, bridged on Metal1 at the corners."""
+    height = f"{top - bottom:.2f}u"
+    core.place("ptap1", {"w": "0.78u", "l": height}, left, bottom)
+    core.place("ptap1", {"w": "0.78u", "l": height}, right, bottom)
+    core.place("ptap1", {"w": f"{right + 0.78 - left:.2f}u", "l": "0.78u"}, left, top)
+    for x in (left, right):
+        core.box("metal1", x + 0.14, bottom - 0.5, x + 0.64, bottom + 0.5)
+        core.box("metal1", x + 0.14, top - 0.5, x + 0.64, top + 0.5)
+
+
+def draw_row(core):
+    rail = (-2.4, -1.6)
+    x = 0.0
+    heights = []
+    for kind, items in ROW:
+        start = x
+        rail_net = RAIL_NET.get(kind)
+        x += 3.0
+        tops = []
+        for item in items:
+            if item["kind"] == "ring" and item["side"] == "left":
+                ring_left = x - 1.5
+                ring_from = len(tops)
+                x += 1.0
+            elif item["kind"] == "ring":
+                ring_top = max(tops[ring_from:]) + 1.5
+                draw_ring(core, ring_left, x - 1.5, rail[1] - 0.02, ring_top)
+                x += 1.0
+            elif item["kind"] == "resistors":
+                x = draw_resistors(core, item, x) + 3.0
+                tops.append(float(item["l"][:-1]) + 1.5)
+            else:
+                x = draw_mos(core, item, x, rail[0], rail_net) + 3.0
+                tops.append(float(item["w"][:-1]) / item["ng"] + 1.1)
+        end = x - 1.0
+        if kind == "substrate":
+            core.place("ptap1", {"w": f"{end - start:.2f}u", "l": "0.78u"}, start, rail[0])
+        elif kind == "nwell":
+            core.place("ntap1", {"w": f"{end - start:.2f}u", "l": "1u"}, start, rail[0] - 0.1)
+            core.box("nwell", start - 1.0, rail[0] - 1.2, end + 1.0, max(tops) + 1.0)
+        if rail_net:
+            core.box("metal2", start, rail[0], end, rail[1])
+            core.vias("via1", start + 0.3, rail[0], end - 0.3, rail[1])
+            core.riser(rail_net, start + 1.0, (rail[0] + rail[1]) / 2, 1.0)
+        heights += tops
+        x += 1.0
+    return x, max(heights)
+
+
+def draw_caps(core, caps, x0, y_edge, up):
+    """A row of MIM units with their plates brought out toward the channel."""
+    x = x0
+    for name, plus, minus, side in caps:
+        sign = 1 if up else -1
+        y0 = y_edge + sign * 4.5 if up else y_edge - 4.5 - side
+        core.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y0)
+        edge = y0 if up else y0 + side
+        plate = edge - sign * 0.6
+        pad_near = plate - sign * 1.5
+        pad_far = pad_near - sign * 2.6
+        core.box("topmetal1", x + side - 3.2, edge + sign * 1.0, x + side - 0.6, pad_far)
+        core.box("metal5", x + side - 3.2, pad_near, x + side - 0.6, pad_far)
+        core.vias("topvia1", x + side - 3.2, min(pad_near, pad_far), x + side - 0.6, max(pad_near, pad_far))
+        core.drop(plus, x + side - 1.9, pad_far, 2.0)
+        width = min(2.0, side - 3.8)
+        core.drop(minus, x - 0.6 + width / 2, plate, width)
+        x += side + 6.0
+    return x
+
+
+def draw_channel(core, y0):
+    y = y0
+    track_y = {}
+    for net, width in TRACKS:
+        track_y[net] = (y, y + width)
+        y += width + 0.6
+    for net in set(core.risers) | set(core.drops):
+        if net not in track_y:
+            raise SystemExit(f"net {net} has no track")
+    for layer, runs in (("metal3", core.risers), ("metal5", core.drops)):
+        spans = []
+        for net, items in runs.items():
+            for x, y_from, width in items:
+                low, high = track_y[net]
+                spans.append((net, x - width / 2, x + width / 2, min(y_from, low), max(y_from, high)))
+        clearance = 0.3 if layer == "metal3" else 1.0
+        for i, a in enumerate(spans):
+            for b in spans[i + 1:]:
+                if a[0] != b[0] and a[1] < b[2] + clearance and b[1] < a[2] + clearance and a[3] < b[4] and b[3] < a[4]:
+                    raise SystemExit(f"{layer} of {a[0]} at x {a[1]:.2f} meets {b[0]} at x {b[1]:.2f}")
+
+    for net, (low, high) in track_y.items():
+        points = [p[0] for p in core.risers[net] + core.drops[net]]
+        if not points:
+            continue
+        core.box("metal4", min(points) - 1.0, low, max(points) + 1.0, high)
+        for x, y_from, width in core.risers[net]:
+            core.box("metal3", x - width / 2, y_from, x + width / 2, high)
+            core.vias("via3", x - max(width, 0.4) / 2, low, x + max(width, 0.4) / 2, high)
+        for x, y_from, width in core.drops[net]:
+            core.box("metal5", x - width / 2, min(y_from, low), x + width / 2, max(y_from, high))
+            core.vias("via4", x - width / 2, low, x + width / 2, high)
+        if net in PORTS:
+            x = min(points) - 0.5
+            core.box("metal4", x - 0.3, low, x + 0.3, high)
+            index = core.layout.layer(50, 2)
+            core.top.shapes(index).insert(db.DBox(x - 0.3, low, x + 0.3, high))
+            text = core.layout.layer(50, 25)
+            core.top.shapes(text).insert(db.DText(net, db.DTrans(x, (low + high) / 2)))
+    return y
+
+
+def build(path):
+    core = Core("lna_core")
+    width, row_top = draw_row(core)
+    channel = row_top + 2.0
+    draw_caps(core, CAPS_BOTTOM, 10.0, -3.0, False)
+    height = sum(width + 0.6 for _, width in TRACKS)
+    draw_caps(core, CAPS_TOP, 40.0, channel + height, True)
+    draw_channel(core, channel)
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    core.layout.write(path)
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds")
