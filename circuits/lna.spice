@@ -1,4 +1,5 @@
 * Top cell: the core with its lumped inductors Ls, L1 and Lout of Q 10.
+.include sizes.spice
 .include inductor.spice
 
 .subckt lna rfin rfout en vdd vss

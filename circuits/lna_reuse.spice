@@ -1,7 +1,7 @@
 * Current-reuse stage: M3 stacked on the shared node X, fed from D2 through the C1, CG3 divider.
 .subckt lna_reuse d2 g3 x d3 vss
-* divider into the gate of M3
-xc1 d2 g3 cap_cmim w={sqrt(c_1/mim_density)} l={sqrt(c_1/mim_density)}
+* divider into the gate of M3; the bottom plate of c1 hangs on d2, which L1 tunes out
+xc1 g3 d2 cap_cmim w={sqrt(c_1/mim_density)} l={sqrt(c_1/mim_density)}
 xcg3 g3 x cap_cmim w={sqrt(c_g3/mim_density)} l={sqrt(c_g3/mim_density)}
 
 * thick oxide, since its source sits near 1 V above the substrate

@@ -101,10 +101,8 @@ ENABLE_NMOS = [
     mos("xstn", "nmosHV", "0.5u", "10u", 1, "t", "en", "tm"),
     mos("xstn2", "nmosHV", "0.5u", "10u", 1, "tm", "en", "vss"),
     mos("xvb1off", "nmosHV", "1u", "0.45u", 1, "vb1", "enb", "vss"),
-    mos("xg3off", "nmosHV", "2u", "0.45u", 1, "g3", "enb", "vss"),
     mos("xvb3off", "nmosHV", "4u", "0.45u", 1, "vb3", "enb", "vss"),
     mos("xg2off", "nmosHV", "0.5u", "2u", 1, "g2", "enb", "vss"),
-    mos("xxoff", "nmosHV", "0.5u", "2u", 1, "x", "enb", "vss"),
     mos("xmy", "nmos", "1u", "0.13u", 1, "y", "y", "vss"),
 ]
 
@@ -121,8 +119,10 @@ INPUT = [
     mos("xclamp", "nmos", "5u", "0.13u", 1, "vb1", "vb1", "d4"),
 ]
 
-# M5 beside M3 at its current density
+# M5 beside M3 at its current density, the G3 and X pulls at hand
 REUSE = [
+    mos("xg3off", "nmosHV", "2u", "0.45u", 1, "g3", "enb", "vss"),
+    mos("xxoff", "nmosHV", "0.5u", "2u", 1, "x", "enb", "vss"),
     dummy("nmosHV", f"{m3_finger:g}u", "0.45u"),
     mos("xm5", "nmosHV", "0.8u", "0.45u", 1, "vb3", "vb3", "xs"),
     mos("xm3", "nmosHV", f"{SIZES['m3_w'] * 1e6:g}u", "0.45u", int(SIZES["m3_ng"]), "d3", "g3", "x"),
@@ -148,29 +148,31 @@ RD = resistors("rppd", "2u", f"{(SIZES['r_d'] - 35) * 2.012 / 260:.2f}u", {"rd":
 ROW = [
     ("nwell", MIRROR + ENABLE_PMOS),
     ("substrate", ENABLE_NMOS + REFERENCE),
+    ("poly", [RREF, R1_R3, R4_R5]),
+    ("poly", [RB1]),
     ("substrate", INPUT),
+    ("poly", [RB3]),
     ("substrate", REUSE),
     ("poly", [RD]),
-    ("poly", [RREF, RB1, RB3, R1_R3, R4_R5]),
 ]
 
-# MIM units: (name, top plate, bottom plate, side in um); the top row sits above
-# the channel, the bottom row below the transistors
+# MIM units: (name, top plate, bottom plate, side in um, device to sit over);
+# the top row sits above the channel, the bottom row below the transistors
 CAPS_TOP = [
-    ("xcin", "rfin", "g1", mim_side(SIZES["c_in"])),
-    ("xcex", "g1", "s1", mim_side(SIZES["c_ex"])),
-    ("xc1", "d2", "g3", mim_side(SIZES["c_1"])),
-    ("xcg3", "g3", "x", mim_side(SIZES["c_g3"])),
-    ("xc2a", "x", "vss", mim_side(SIZES["c_2"] / 2)),
-    ("xc2b", "x", "vss", mim_side(SIZES["c_2"] / 2)),
-    ("xca", "d3", "rfout", mim_side(SIZES["c_a"])),
-    ("xcb", "rfout", "vss", mim_side(SIZES["c_b"])),
+    ("xcin", "g1", "rfin", mim_side(SIZES["c_in"]), "xrb1"),
+    ("xcex", "g1", "s1", mim_side(SIZES["c_ex"]), "xm2"),
+    ("xc1", "g3", "d2", mim_side(SIZES["c_1"]), "xm3"),
+    ("xcg3", "g3", "x", mim_side(SIZES["c_g3"]), "xm3"),
+    ("xca", "d3", "rfout", mim_side(SIZES["c_a"]), "xm3"),
+    ("xcb", "rfout", "vss", mim_side(SIZES["c_b"]), "xm3"),
 ]
 CAPS_BOTTOM = [
-    ("xcvdd", "vdd", "vss", 82.0),
-    ("xcvb2", "g2", "vss", 37.0),
-    ("xcvb1", "vb1", "vss", 52.0),
-    ("xcvb3", "vb3", "vss", 36.0),
+    ("xcvdd", "vdd", "vss", 82.0, "xpb"),
+    ("xcvb1", "vb1", "vss", 52.0, "xp4"),
+    ("xcvb3", "vb3", "vss", 36.0, "xp5"),
+    ("xcvb2", "g2", "vss", 37.0, "xr4"),
+    ("xc2a", "x", "vss", mim_side(SIZES["c_2"] / 2), "xm2"),
+    ("xc2b", "x", "vss", mim_side(SIZES["c_2"] / 2), "xm3"),
 ]
 
 # channel tracks from the bottom up: (net, width)
@@ -178,8 +180,8 @@ TRACKS = [
     ("vss", 3.0), ("vdd", 3.0), ("vp", 0.5), ("vc", 0.5), ("vn", 0.5), ("nb", 0.5), ("ns", 0.5),
     ("nr", 0.5), ("t", 0.5), ("tm", 0.5), ("en", 0.5), ("enb", 0.5), ("en2", 0.5), ("vgd", 0.5),
     ("vdiv", 0.5), ("y", 0.5), ("xs", 0.5), ("vb3", 0.5), ("vb1", 0.5), ("d4", 0.5), ("g2", 0.5),
-    ("d1", 1.0), ("s1", 1.0), ("g1", 1.0), ("g3", 0.5), ("d2", 1.0), ("x", 1.5), ("d3", 1.0),
-    ("rfin", 1.0), ("rfout", 1.0),
+    ("g1", 1.0), ("s1", 1.0), ("d1", 1.0), ("x", 1.5), ("g3", 0.5), ("d2", 1.0), ("d3", 1.0),
+    ("rfout", 1.0), ("rfin", 1.0),
 ]
 PORTS = ["rfin", "rfout", "en", "vdd", "vss", "s1", "d2", "x", "d3"]
 WIDE = {"vss": 1.0, "vdd": 1.0, "s1": 0.8, "d1": 0.8, "d2": 0.8, "x": 0.8, "d3": 0.8}
@@ -193,6 +195,7 @@ class Core:
         self.top = self.layout.create_cell(name)
         self.risers = defaultdict(list)
         self.drops = defaultdict(list)
+        self.where = {}
 
     def box(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*LAYERS[layer])
@@ -263,25 +266,34 @@ def draw_mos(core, item, x0, rail_y, rail_net):
     source_bus = (-0.9, -0.5)
     drain_bus = (top + 0.7, top + 1.1)
     sources, drains = strips[0::2], strips[1::2]
+    # Source Metal2 covers the lower 60% of a finger and drain Metal2 the
+    # upper 60%, which keeps the two from running side by side over it.
     for index, strip in enumerate(strips):
         c = (strip.left + strip.right) / 2
         core.box("metal1", c - 0.105, strip.bottom, c + 0.105, strip.top)
-        n = max(1, int((strip.height() - 0.3) / CUT_PITCH) + 1)
-        for j in range(n):
-            vy = strip.bottom + strip.height() / 2 + (j - (n - 1) / 2) * CUT_PITCH
-            core.box("via1", c - CUT / 2, vy - CUT / 2, c + CUT / 2, vy + CUT / 2)
         is_source = index % 2 == 0
         net = nets["s"] if is_source else nets["d"]
-        if net == rail_net:
-            core.box("metal2", c - 0.105, rail_y, c + 0.105, strip.top)
+        if strip.height() < 2.0:
+            low, high = strip.bottom, strip.top
         elif is_source:
-            core.box("metal2", c - 0.105, source_bus[0], c + 0.105, strip.top)
+            low, high = strip.bottom, strip.bottom + 0.6 * strip.height()
         else:
-            core.box("metal2", c - 0.105, strip.bottom, c + 0.105, drain_bus[1])
+            low, high = strip.top - 0.6 * strip.height(), strip.top
+        n = max(1, int((high - low - 0.3) / CUT_PITCH) + 1)
+        for j in range(n):
+            vy = (low + high) / 2 + (j - (n - 1) / 2) * CUT_PITCH
+            core.box("via1", c - CUT / 2, vy - CUT / 2, c + CUT / 2, vy + CUT / 2)
+        if net == rail_net:
+            core.box("metal2", c - 0.105, rail_y, c + 0.105, high)
+        elif is_source:
+            core.box("metal2", c - 0.105, source_bus[0], c + 0.105, high)
+        else:
+            core.box("metal2", c - 0.105, low, c + 0.105, drain_bus[1])
 
     if dummy:
         core.box("metal1", x0 - 0.85, rail_y, x0 - 0.59, top + 0.46)
         return right
+    core.where[item["name"]] = (x0, right)
 
     # gate pad up to the channel
     if nets["g"] == rail_net:
@@ -350,6 +362,8 @@ def draw_resistors(core, item, x0):
                             core.box("metal1", c, y - 0.15, oc, y + 0.15)
                 else:
                     ends.append((side, pin, y))
+        xs = [heads[i][0].left for i in indices] + [heads[i][0].right for i in indices]
+        core.where["x" + name] = (min(xs), max(xs))
         if len(ends) != 2:
             raise SystemExit(f"{name}: chain has {len(ends)} free ends")
         for net, (side, pin, y) in zip((start, end), sorted(ends, key=lambda e: (e[1].left, e[0]))):
@@ -415,12 +429,14 @@ def draw_row(core):
     return x, max(heights)
 
 
-def draw_caps(core, caps, x0, y_edge, up):
-    """A row of MIM units with their plates brought out toward the channel."""
-    x = x0
-    for name, plus, minus, side in caps:
+def draw_caps(core, caps, y_edge, up):
+    """A row of MIM units over their devices, with the plates brought out toward the channel."""
+    x = -math.inf
+    for name, plus, minus, side, anchor in caps:
+        left, right = core.where[anchor]
+        x = max(x, (left + right) / 2 - side / 2)
         sign = 1 if up else -1
-        y0 = y_edge + sign * 4.5 if up else y_edge - 4.5 - side
+        y0 = y_edge + 6.0 if up else y_edge - 6.0 - side
         core.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y0)
         edge = y0 if up else y0 + side
         plate = edge - sign * 0.6
@@ -433,7 +449,6 @@ def draw_caps(core, caps, x0, y_edge, up):
         width = min(2.0, side - 3.8)
         core.drop(minus, x - 0.6 + width / 2, plate, width)
         x += side + 6.0
-    return x
 
 
 def draw_channel(core, y0):
@@ -482,9 +497,9 @@ def build(path):
     core = Core("lna_core")
     width, row_top = draw_row(core)
     channel = row_top + 2.0
-    draw_caps(core, CAPS_BOTTOM, 10.0, -3.0, False)
+    draw_caps(core, CAPS_BOTTOM, -3.0, False)
     height = sum(width + 0.6 for _, width in TRACKS)
-    draw_caps(core, CAPS_TOP, 40.0, channel + height, True)
+    draw_caps(core, CAPS_TOP, channel + height, True)
     draw_channel(core, channel)
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     core.layout.write(path)
