@@ -42,3 +42,23 @@ Cascode gate from a plain fraction of VDD
 -----------------------------------------
 
 A VB2 divider that is a plain fraction of VDD left M1 with less than 0.1 V of VDS margin at slow_cold and put the M2 replica into triode at fast_hot. The divider now ends in a sg13_lv diode, so VB2 follows the threshold of M2 and D1 sits between 0.30 and 0.38 V at every corner.
+
+Drawn core loading the input and the gate of M3
+-----------------------------------------------
+
+The first floorplan put the bias feed resistors at the far end of the row and the MIM units in one packed row from the left, so the G1 and G3 tracks ran about 250 um. On the extracted core G1 carried 95 fF and G3 79 fF, 18.6 fF of it between the two, and `signoff sim signoff/lna.toml` at tt gave S21 of 14.7 dB, S11 of -10.8 dB and NF of 2.32 dB (extracted), against 16.1, -25.1 and 2.11 dB on the schematic. RB1 and RB3 now stand beside M1 and M3, each MIM unit lies over its device, the bottom plates of Cin and C1 hang on RFIN and D2 instead of G1 and G3, and the source and drain Metal2 of each finger cover its opposite ends. G1 fell to 48 fF and G3 to 47 fF, and the same runs gave 16.0 dB, -17.2 dB and 2.07 dB.
+
+Inductor values missing on the extracted core
+---------------------------------------------
+
+With the layout key set, the sp and noise runs stopped at "Undefined parameter [l_g]". The extracted netlist takes the place of lna_core.spice, which was the only file that included sizes.spice. The top cell lna.spice now includes it as well.
+
+Top-plate tabs apart from the plate
+-----------------------------------
+
+The first TopMetal1 tabs that bring the MIM top plates out ended at the MIM edge, 15 nm short of the PCell's own TopMetal1, and broke MIM.e and TM1.b. They now reach 1 um into the plate and stay 0.6 um inside its sides.
+
+Op bench blind on the extracted core
+------------------------------------
+
+The op bench reads the sg13_lv terminals inside the core, such as v(xlna.xcore.xinput.d1). signoff renames such a probe to the extracted net (xlna.xcore.xinput_d1) only where the deck instantiates the extracted cell itself, and the benches reach lna_core through lna, so every op run on the extracted core stops at "vector xlna.xcore.xinput.d1 is not available". A copy of the bench with the extracted names gave 4.62 mW, 0.90 V on X, 1.04 V on the sg13_lv pairs and 619 ns of restart at tt. The op rows stand in the pending list until the bench probes nets that keep their names, such as nets of the core itself.

@@ -39,9 +39,11 @@ def mim_side(farad):
     return round(math.sqrt(farad / SIZES["mim_density"]) * 1e6, 2)
 
 
-# Every transistor has fingers of the PCell's w / ng. A row group is one
-# substrate or well rail; its items are placed left to right with 3 um between
-# diffusions. Nets named in RAILS[kind] tie to the group's rail directly.
+# Each block is a list placed left to right in one row group, 3 um apart. A
+# substrate group has a vss tap rail under it and the nwell group a vdd one, and
+# a terminal on the rail's net is strapped to it. Every other terminal rises on
+# Metal3 to its net's Metal4 track in the channel above the row, and each MIM
+# plate drops to its track on Metal5. A transistor's fingers are w / ng wide.
 def mos(name, pcell, w, l, ng, d, g, s):
     return dict(kind="mos", name=name, pcell=pcell, w=w, l=l, ng=ng, d=d, g=g, s=s)
 

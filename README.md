@@ -17,11 +17,11 @@ This is a low-noise amplifier IP for the 2.40 to 2.48 GHz ISM band of a Bluetoot
                    Ls ── VSS
 ```
 
-The input network (off-chip Lg of Q 40, Cin, Cex and Ls) matches 50 ohm and sets the current gain of M1. The M2 drain is loaded by L1 damped with RD, and drives M3 through the divider C1, CG3. X, the source of M3, is the shared node held at AC ground by C2. M3 drives a tank of Lout with a capacitive tap (Ca, Cb) into the 50 ohm load. The inductors Ls, L1 and Lout are lumped models of Q 10 outside the drawn core. Every MOS takes its junction areas and perimeters from the kit's defaults for its finger count, and the nets that will be wired in the core carry estimated wire loads of the kit's cparasitic.
+The input network (off-chip Lg of Q 40, Cin, Cex and Ls) matches 50 ohm and sets the current gain of M1. The M2 drain is loaded by L1 damped with RD, and drives M3 through the divider C1, CG3. X, the source of M3, is the shared node held at AC ground by C2. M3 drives a tank of Lout with a capacitive tap (Ca, Cb) into the 50 ohm load. The inductors Ls, L1 and Lout are lumped models of Q 10 outside the drawn core. Every MOS takes its junction areas and perimeters from the kit's defaults for its finger count. The core is drawn, and every row simulates its extracted netlist.
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/lna.toml` on the schematic, with estimated wire loads, since the core is not drawn yet. The typical column is the tt corner (2.5 V, 27 C) and the worst column the worst of the five corners, with the bench that measured it. The mismatch rows take 20 fixed seeds.
+Every figure below comes from one whole run of `signoff run signoff/lna.toml` on the schematic, with estimated wire loads, made before the core was drawn. The section Drawn core gives the extracted figures. The typical column is the tt corner (2.5 V, 27 C) and the worst column the worst of the five corners, with the bench that measured it. The mismatch rows take 20 fixed seeds.
 
 | figure | bench | limit | typical | worst (corner) |
 |---|---|---|---|---|
@@ -42,7 +42,27 @@ Every figure below comes from one whole run of `signoff run signoff/lna.toml` on
 | start-up after the supply ramp | tran | at most 2000 ns | 535 ns | 866 ns (slow_cold) |
 | noise budget less .noise at 2.44 GHz | budget | within 0.5 dB at typical | 0.01 dB | |
 
-The largest |delta| lies at 0.1 GHz, where both ports reflect almost fully through their DC blocks. The Verilog-A model and the drawn core are not built yet, so the model's S21 agreement, the two-tone IIP3 and the area are not measured. They stand in signoff/pending with every other part still to come.
+The largest |delta| lies at 0.1 GHz, where both ports reflect almost fully through their DC blocks. The Verilog-A model is not built yet, so the model's S21 agreement and the two-tone IIP3 are not measured. They stand in signoff/pending with every other part still to come.
+
+## Drawn core
+
+layout/lna_core.py draws lna_core with the kit's PCells, and `make gds` writes build/gds/lna_core.gds. The transistors and resistors stand in one row over tap rails, a vss rail under the NMOS and a vdd rail in the one well of the PMOS. Each terminal rises on Metal3 to its own net's Metal4 track in a channel above the row, and each MIM unit lies above the channel or below the row, with its plates brought down or up to their tracks on Metal5. M4 stands beside M1 from the same 5 um fingers, and both sit with M2 inside a substrate ring with dummies at the ends. The constant-gm pair and the PMOS mirror units each form one row with dummies, M5 stands beside M3, and the segments of R4 and R5 and of R1 and R3 are interleaved. C2 is two MIM units and the long bias resistors are series segments, written the same way in the block files.
+
+![layout of lna_core](doc/layout.png)
+
+`signoff run signoff/lna_core.toml` checks DRC, LVS and extraction of the core and its own row, core_nf. The table compares the extracted core with the schematic at tt. The extracted figures come from `signoff sim signoff/lna.toml BENCH --corner tt --samples 0` with the layout key set.
+
+| figure | schematic | extracted |
+|---|---|---|
+| S21 at 2.44 GHz | 16.1 dB | 16.0 dB |
+| NF, 2.40 to 2.48 GHz | 2.11 dB | 2.07 dB |
+| S11, 2.40 to 2.48 GHz | -25.1 dB | -17.2 dB |
+| DC power | 4.62 mW | 4.62 mW |
+| shared node X, highest | 0.90 V | 0.90 V |
+
+S11 moves most, since the wiring adds 48 fF to G1. The extracted sp runs give a worst S21 of 15.4 dB (slow_hot) and a worst S11 of -12.0 dB (slow_cold), and core_nf is at most 2.55 dB (slow_hot). The op bench probes inner nets of the core that signoff does not rename on an extracted cell reached through lna, so the power and X figures come from a copy of that bench with the extracted names. The core measures 117,390 um2 (lna_core.area_um2).
+
+A device is one line in its block's list in layout/lna_core.py, with its PCell, size and nets in the order of the schematic line: `mos(name, pcell, w, l, ng, d, g, s)` for a transistor, one more name in a resistor list's order and chains for a segment, and `(name, top plate, bottom plate, side, device)` in CAPS_TOP or CAPS_BOTTOM for a MIM unit. A net that is new to the core also needs a track in TRACKS.
 
 ## Use
 
@@ -51,9 +71,9 @@ Two commands do all the set-up on a fresh machine that has the tools below:
 | command | what it does |
 |---|---|
 | `bash .ci/run table` | installs the Python packages, runs every bench once at the typical corner and prints the table of figures |
-| `bash .ci/run` | installs the Python packages and runs the tests, `make test`: pytest, then `signoff run signoff/lna.toml` |
+| `bash .ci/run` | installs the Python packages and runs the tests, `make test`: pytest, then `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` |
 
-`signoff` is the project's sign-off command and a required tool, next to ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints after every run.
+`signoff` is the project's sign-off command and a required tool, next to ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and a Python with the klayout module as `$PYTHON_EXE`, which draws the layout. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints after every run.
 
 ## Layout of the project
 
@@ -63,6 +83,7 @@ Two commands do all the set-up on a fresh machine that has the tools below:
 | benches/ | plain ngspice decks, one a bench |
 | budget/ | the noise budget, `python3 -m budget` |
 | measure/ | the measurements that turn bench output into figures |
-| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
+| layout/ | the core's layout script and the script of its picture |
+| signoff/ | the sign-off configurations, the locked limits copies and the pending list |
 | tests/ | pytest files, cases/ written here, faults/ with planted bugs |
 | doc/ | design review table and design failure notes |
