@@ -109,7 +109,7 @@ xcvb2 g2 vss cap_cmim w=37u l=37u
 * m5 source divider, 60 uA
 * 0.31 of vdd, lifted to 0.36 of vdd by the 14 uA of m5 at typical
 xdsw vdiv enb vdd vdd sg13_hv_pmos w=10u l=0.45u
-* r1 and r3 are 11 and 5 interleaved segments of 9.84 um, 0.3% off the ratio of 110.5 to 50.3 um bars
+* r1 and r3 are 11 and 5 interleaved segments of 9.84 um; r3 keeps the value of a 50.3 um bar and r1 is 0.4% above a 110.5 um one
 xr1_1 vdiv r1_1 vss rppd w=1u l=9.84u
 xr1_2 r1_1 r1_2 vss rppd w=1u l=9.84u
 xr1_3 r1_2 r1_3 vss rppd w=1u l=9.84u
