@@ -50,6 +50,8 @@ layout/lna_core.py draws lna_core with the kit's PCells, and `make gds` writes b
 
 ![layout of lna_core](doc/layout.png)
 
+`make layout-plot` draws this picture from the GDS with layout/plot.py.
+
 `signoff run signoff/lna_core.toml` checks DRC, LVS and extraction of the core and its own row, core_nf. The table compares the extracted core with the schematic at tt. The extracted figures come from `signoff sim signoff/lna.toml BENCH --corner tt --samples 0` with the layout key set.
 
 | figure | schematic | extracted |
