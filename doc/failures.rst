@@ -46,7 +46,7 @@ A VB2 divider that is a plain fraction of VDD left M1 with less than 0.1 V of VD
 Drawn core loading the input and the gate of M3
 -----------------------------------------------
 
-The first floorplan put the bias feed resistors at the far end of the row and the MIM units in one packed row from the left, so the G1 and G3 tracks ran about 250 um. On the extracted core G1 carried 95 fF and G3 79 fF, 18.6 fF of it between the two, and `signoff sim signoff/lna.toml` at tt gave S21 of 14.7 dB, S11 of -10.8 dB and NF of 2.32 dB (extracted), against 16.1, -25.1 and 2.11 dB on the schematic. RB1 and RB3 now stand beside M1 and M3, each MIM unit lies over its device, the bottom plates of Cin and C1 hang on RFIN and D2 instead of G1 and G3, and the source and drain Metal2 of each finger cover its opposite ends. G1 fell to 48 fF and G3 to 47 fF, and the same runs gave 16.0 dB, -17.2 dB and 2.07 dB.
+The first floorplan put the bias feed resistors at the far end of the row and the MIM units in one packed row from the left, so the G1 and G3 tracks ran about 250 um. On the extracted core G1 carried 95 fF and G3 79 fF, 18.6 fF of it between the two, and `signoff sim signoff/lna.toml` at tt gave S21 of 14.7 dB, S11 of -10.8 dB and NF of 2.32 dB (extracted), against 16.1, -25.1 and 2.11 dB on the schematic. RB1 and RB3 now stand beside M1 and M3, each MIM unit lies over its device, the bottom plates of Cin and C1 hang on RFIN and D2 instead of G1 and G3, and the source and drain Metal2 of each finger cover its opposite ends. G1 fell to 47 fF and G3 to 48 fF, and the same runs gave 16.0 dB, -17.2 dB and 2.07 dB.
 
 Inductor values missing on the extracted core
 ---------------------------------------------
