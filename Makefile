@@ -6,7 +6,7 @@ CORE := signoff/lna_core.toml
 GDS := build/gds/lna_core.gds
 BENCHES := op sp noise p1db tran budget
 
-.PHONY: all sizes gds layout-plot plots pytest signoff signoff-core test table clean
+.PHONY: all sizes gds rules layout-plot plots pytest signoff signoff-core test table crossings clean
 
 all: build/budget/sizes.spice $(GDS)
 
@@ -15,6 +15,9 @@ gds: $(GDS)
 
 $(GDS): layout/lna_core.py $(wildcard circuits/*.spice)
 	$(PYTHON_EXE) layout/lna_core.py $@
+
+rules: $(GDS)
+	$(PYTHON) layout/rules.py $(GDS)
 
 layout-plot: doc/layout.png
 
@@ -39,11 +42,22 @@ signoff: build/budget/sizes.spice $(GDS)
 signoff-core: $(GDS)
 	$(SIGNOFF) run $(CORE)
 
-test: pytest signoff signoff-core
+test: pytest rules signoff signoff-core
 
 table: $(GDS)
 	@for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 > /dev/null || exit 1; done
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; done
+
+# Each block's shortest benches at the crossings of the specification's ranges, outside CI.
+# Two runs at a time, each in its own folder; the figures go into doc/crossings.rst by hand.
+CROSSINGS := cross_slow_cold cross_fast_hot_low cross_slow_bcs_cold cross_slow_bcs_hot cross_fast_wcs_cold cross_fast_wcs_hot
+CROSSING_BENCHES := op enable sp noise
+
+crossings: $(GDS)
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
+	  xargs -P 2 -n 2 sh -c '$(SIGNOFF) sim crossings/lna.toml $$0 --corner $$1 --samples 0 --out build/crossings/$$0.$$1 \
+	    > build/crossings/$$0.$$1.log 2>&1; grep -h "^row" build/crossings/$$0.$$1.log'
 
 clean:
 	rm -rf build

@@ -31,8 +31,8 @@ class Spacing:
 SPACINGS = (
     Spacing("M1.e", "Metal1", 0.3, 1.0, 0.22, 2.0),
     Spacing("M1.f", "Metal1", 10.0, 10.0, 0.6, 3.0),
-    *(Spacing(f"M{n}.e", f"Metal{n}", 0.39, 1.0, 0.24, 2.0) for n in range(2, 6)),
-    *(Spacing(f"M{n}.f", f"Metal{n}", 10.0, 10.0, 0.6, 3.0) for n in range(2, 6)),
+    *(rule for n in range(2, 6) for rule in (Spacing(f"M{n}.e", f"Metal{n}", 0.39, 1.0, 0.24, 2.0),
+                                             Spacing(f"M{n}.f", f"Metal{n}", 10.0, 10.0, 0.6, 3.0))),
     Spacing("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0, 20.0),
 )
 
@@ -129,7 +129,7 @@ def check(path):
 
 
 def report(figures):
-    lines = [f"{'rule':7s} {'worst':>9s} {'limit':>9s}  {'':4s} measured"]
+    lines = [f"{'rule':7s} {'worst':>9s} {'limit':>9s} {'':4s} measured"]
     for figure in figures:
         worst = "none" if figure.worst_um is None else f"{figure.worst_um:.3f} um"
         bound = "at most" if figure.rule == "LU.b" else "at least"
