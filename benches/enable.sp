@@ -14,7 +14,13 @@ venvelope envelope 0 pwl(0 0 2.35u 0 2.3502u {emf} 2.45u {emf} 2.4502u 0)
 btone src 0 v=v(envelope)*sin(1.5331e10*time)
 rsrc src pad 50
 xlg pad rfin inductor l={l_g} q=40
-xlna rfin rfout en vdd 0 lna
+
+* The core and its lumped inductors are wired here rather than through lna, since signoff maps inner
+* probes such as xcore.xinput.d1 onto the extracted netlist only in a cell that the deck instantiates.
+xcore rfin rfout en vdd 0 s1 d2 x d3 lna_core
+xls s1 0 inductor l={l_s} q=10
+xl1 d2 x inductor l={l_1} q=10
+xlout vdd d3 inductor l={l_out} q=10
 rload rfout 0 50
 
 * Gear steps of about 12 ps damp the tanks and read the tone gain 0.2 to 0.3 dB low, so the truncation
@@ -26,42 +32,42 @@ tran 2n 20u
 let supply_a = -i(vdd)
 let vdd_v = v(vdd)
 let en_v = v(en)
-let x_v = v(xlna.x)
+let x_v = v(x)
 let tone_v = v(envelope)
 let rfout_v = v(rfout)
 let ground = v(vdd) - v(vdd)
 
 * terminals of every sg13_lv device
-let lv_m1_d = v(xlna.xcore.xinput.d1)
-let lv_m1_g = v(xlna.xcore.g1)
-let lv_m1_s = v(xlna.s1)
+let lv_m1_d = v(xcore.xinput.d1)
+let lv_m1_g = v(xcore.g1)
+let lv_m1_s = v(s1)
 let lv_m1_b = ground
-let lv_m2_d = v(xlna.d2)
-let lv_m2_g = v(xlna.xcore.g2)
-let lv_m2_s = v(xlna.xcore.xinput.d1)
+let lv_m2_d = v(d2)
+let lv_m2_g = v(xcore.g2)
+let lv_m2_s = v(xcore.xinput.d1)
 let lv_m2_b = ground
-let lv_ma_d = v(xlna.xcore.xbias.vn)
-let lv_ma_g = v(xlna.xcore.xbias.vn)
-let lv_ma_s = v(xlna.xcore.xbias.ns)
+let lv_ma_d = v(xcore.xbias.vn)
+let lv_ma_g = v(xcore.xbias.vn)
+let lv_ma_s = v(xcore.xbias.ns)
 let lv_ma_b = ground
-let lv_mb_d = v(xlna.xcore.xbias.nb)
-let lv_mb_g = v(xlna.xcore.xbias.vn)
-let lv_mb_s = v(xlna.xcore.xbias.nr)
+let lv_mb_d = v(xcore.xbias.nb)
+let lv_mb_g = v(xcore.xbias.vn)
+let lv_mb_s = v(xcore.xbias.nr)
 let lv_mb_b = ground
-let lv_m2r_d = v(xlna.xcore.xbias.vb1)
-let lv_m2r_g = v(xlna.xcore.g2)
-let lv_m2r_s = v(xlna.xcore.xbias.d4)
+let lv_m2r_d = v(xcore.xbias.vb1)
+let lv_m2r_g = v(xcore.g2)
+let lv_m2r_s = v(xcore.xbias.d4)
 let lv_m2r_b = ground
-let lv_m4_d = v(xlna.xcore.xbias.d4)
-let lv_m4_g = v(xlna.xcore.xbias.vb1)
+let lv_m4_d = v(xcore.xbias.d4)
+let lv_m4_g = v(xcore.xbias.vb1)
 let lv_m4_s = ground
 let lv_m4_b = ground
-let lv_clamp_d = v(xlna.xcore.xbias.vb1)
-let lv_clamp_g = v(xlna.xcore.xbias.vb1)
-let lv_clamp_s = v(xlna.xcore.xbias.d4)
+let lv_clamp_d = v(xcore.xbias.vb1)
+let lv_clamp_g = v(xcore.xbias.vb1)
+let lv_clamp_s = v(xcore.xbias.d4)
 let lv_clamp_b = ground
-let lv_my_d = v(xlna.xcore.xbias.y)
-let lv_my_g = v(xlna.xcore.xbias.y)
+let lv_my_d = v(xcore.xbias.y)
+let lv_my_g = v(xcore.xbias.y)
 let lv_my_s = ground
 let lv_my_b = ground
 

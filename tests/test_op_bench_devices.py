@@ -28,19 +28,18 @@ def expected_columns():
     for path in sorted((ROOT / "circuits").glob("lna*.spice")):
         blocks.update(subcircuits(path))
     core_ports, core_instances = blocks.pop("lna_core")
-    top_ports, top_instances = blocks.pop("lna")
-    core_line = next(words for words in top_instances if words[-1] == "lna_core")
-    core_to_top = dict(zip(core_ports, core_line[1:-1]))
+    blocks.pop("lna")
 
+    # the benches wire the core's ports to nets of the same names, with vss on ground
     def vector(block_instance, block_ports, port_map, node):
         if node in block_ports:
             core_net = port_map[node]
             if core_net == "vss":
                 return "ground"
             if core_net in core_ports:
-                return f"v(xlna.{core_to_top[core_net]})"
-            return f"v(xlna.xcore.{core_net})"
-        return f"v(xlna.xcore.{block_instance}.{node})"
+                return f"v({core_net})"
+            return f"v(xcore.{core_net})"
+        return f"v(xcore.{block_instance}.{node})"
 
     columns = {}
     for words in core_instances:
