@@ -10,7 +10,7 @@ ren enable en 1k
 vsrc src 0 dc 0 ac 1
 rsrc src pad 50
 xlg pad rfin inductor l={l_g} q=40
-xlna rfin rfout en vdd 0 lna
+xlna rfin rfout en vdd 0 0 lna
 rload rfout 0 50 noisy=0
 
 .control

@@ -12,7 +12,7 @@ venvelope envelope 0 pwl(0 0 5.9u 0 5.9002u {emf} 5.95u {emf} 5.9502u 0 10.9u 0 
 btone src 0 v=v(envelope)*sin(1.5331e10*time)
 rsrc src pad 50
 xlg pad rfin inductor l={l_g} q=40
-xlna rfin rfout en vdd 0 lna
+xlna rfin rfout en vdd 0 0 lna
 rload rfout 0 50
 
 .control

@@ -9,7 +9,7 @@ ren enable en 1k
 * application circuit
 vport1 pad 0 dc 0 ac 1 portnum 1 z0 50
 xlg pad rfin inductor l={l_g} q=40
-xlna rfin rfout en vdd 0 lna
+xlna rfin rfout en vdd 0 0 lna
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control

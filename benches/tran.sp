@@ -11,7 +11,7 @@ venvelope envelope 0 pwl(0 0 3u 0 3.0002u {emf} 3.03u {emf})
 btone src 0 v=v(envelope)*sin(1.5331e10*time)
 rsrc src pad 50
 xlg pad rfin inductor l={l_g} q=40
-xlna rfin rfout en vdd 0 lna
+xlna rfin rfout en vdd 0 0 lna
 rload rfout 0 50
 
 .control

@@ -94,6 +94,13 @@ xvb3off vb3 enb vss vss sg13_hv_nmos w=4u l=0.45u
 xg2off g2 enb vss vss sg13_hv_nmos w=0.5u l=2u
 xxoff x enb vss vss sg13_hv_nmos w=0.5u l=2u
 
-* supply decoupling, 10 pF
-xcvdd vdd vss cap_cmim w=82u l=82u
+* supply decoupling, 10 pF plain and 23 pF in series with 8.7 ohm
+* The resistor damps the resonance of the plain pair with the 1.2 nH of the supply and ground bond wires,
+* which would otherwise ring near 1.5 GHz with little loss.
+xcvdd1 vdd vss cap_cmim w=58u l=58u
+xcvdd2 vdd vss cap_cmim w=58u l=58u
+xcdamp1 vdd damp cap_cmim w=72u l=72u
+xcdamp2 vdd damp cap_cmim w=72u l=72u
+xcdamp3 vdd damp cap_cmim w=72u l=72u
+xrdamp damp vss vss rppd w=23u l=0.5u
 .ends lna_bias
