@@ -26,6 +26,12 @@ FINAL_WINDOW_S = 200e-9
 PHASE_WINDOW_S = 500e-9
 OFF_WINDOW_FRACTION = 0.2
 P1DB_WINDOW_FRACTION = 0.4
+QUIET_WINDOW_S = 200e-9
+QUIET_RING_DOWN_S = 1.5e-6
+QUIET_STEP_FRACTION = 0.005
+QUIET_STEP_DELAY_S = 500e-9
+QUIET_HOLD_FRACTION = 0.001
+QUIET_LARGEST_STEP_S = 1 / (4 * WIDE_STOP_HZ)
 LV_COLUMN = re.compile(r"lv_(.+)_([dgsb])")
 
 
@@ -48,20 +54,44 @@ def sp(folder):
     with _about(path, "s22_db"):
         figures["s22_db"] = _db(rf.at(freq, s[:, 1, 1], TONE_HZ))
 
-    path = folder / "wide.s2p"
-    freq, s = _s2p(path)
-    with _about(path, "k_min and delta_max"):
-        if freq[0] > WIDE_START_HZ * (1 + WIDE_SPAN_TOLERANCE) or freq[-1] < WIDE_STOP_HZ * (1 - WIDE_SPAN_TOLERANCE):
-            raise MeasureError(f"spans {freq[0] / 1e9:.4g} to {freq[-1] / 1e9:.4g} GHz, not "
-                               f"{WIDE_START_HZ / 1e9:g} to {WIDE_STOP_HZ / 1e9:g} GHz within 1%")
-        ratio = np.max(freq[1:] / freq[:-1]) if freq.size > 1 else math.inf
-        if ratio > 10 ** (1 / WIDE_POINTS_PER_DECADE) * 1.001:
-            raise MeasureError(f"a step of {ratio:.4g} times in frequency is coarser than "
-                               f"{WIDE_POINTS_PER_DECADE} points a decade")
-        k, delta = rf.rollett(s)
-    figures["k_min"] = np.min(k)
-    figures["delta_max"] = np.max(delta)
+    figures.update(_stability(folder / "wide.s2p"))
     return figures
+
+
+def sp_package(folder):
+    return _stability(folder / "wide.s2p")
+
+
+def quiet(folder):
+    path = folder / "quiet.dat"
+    table = wave.read_table(path, ["time", "supply_v", "rfout_v"])
+    t, supply, rfout = _real(table, "time"), _real(table, "supply_v"), _real(table, "rfout_v")
+
+    with _about(path, "rfout_pp_mv and kick_pp_mv"):
+        if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+            raise MeasureError("the time of the record does not increase")
+        ramp_end = _ramp_end(t, supply)
+        final = supply[-1]
+        later = t >= ramp_end + QUIET_STEP_DELAY_S
+        if not np.any(np.abs(supply[later] - final) >= QUIET_STEP_FRACTION * final):
+            raise MeasureError(f"the supply takes no step of {QUIET_STEP_FRACTION:.1%} or more from "
+                               f"{QUIET_STEP_DELAY_S * 1e9:g} ns after its ramp on, so nothing disturbs the amplifier "
+                               f"once it is biased")
+        moving = np.nonzero(np.abs(supply - final) > QUIET_HOLD_FRACTION * final)[0]
+        kick = float(t[moving[-1] + 1])
+        start = t[-1] - QUIET_WINDOW_S
+        if start - kick < QUIET_RING_DOWN_S:
+            raise MeasureError(f"the supply holds its last value for {(start - kick) * 1e9:.4g} ns before the last "
+                               f"{QUIET_WINDOW_S * 1e9:g} ns, less than the {QUIET_RING_DOWN_S * 1e9:g} ns "
+                               f"that a stable amplifier is given to ring down")
+
+        inside = t >= start
+        widest = np.max(np.diff(t[inside])) if np.count_nonzero(inside) > 1 else math.inf
+        if widest > QUIET_LARGEST_STEP_S:
+            raise MeasureError(f"a time step of {widest * 1e12:.4g} ps in the last {QUIET_WINDOW_S * 1e9:g} ns is "
+                               f"coarser than a quarter period at {WIDE_STOP_HZ / 1e9:g} GHz")
+        ringing = (t >= kick) & (t <= kick + QUIET_WINDOW_S)
+        return {"rfout_pp_mv": np.ptp(rfout[inside]) * 1e3, "kick_pp_mv": np.ptp(rfout[ringing]) * 1e3}
 
 
 def noise(folder):
@@ -175,6 +205,20 @@ def op(folder):
     return figures
 
 
+def _stability(path):
+    freq, s = _s2p(path)
+    with _about(path, "k_min and delta_max"):
+        if freq[0] > WIDE_START_HZ * (1 + WIDE_SPAN_TOLERANCE) or freq[-1] < WIDE_STOP_HZ * (1 - WIDE_SPAN_TOLERANCE):
+            raise MeasureError(f"spans {freq[0] / 1e9:.4g} to {freq[-1] / 1e9:.4g} GHz, not "
+                               f"{WIDE_START_HZ / 1e9:g} to {WIDE_STOP_HZ / 1e9:g} GHz within 1%")
+        ratio = np.max(freq[1:] / freq[:-1]) if freq.size > 1 else math.inf
+        if ratio > 10 ** (1 / WIDE_POINTS_PER_DECADE) * 1.001:
+            raise MeasureError(f"a step of {ratio:.4g} times in frequency is coarser than "
+                               f"{WIDE_POINTS_PER_DECADE} points a decade")
+        k, delta = rf.rollett(s)
+    return {"k_min": np.min(k), "delta_max": np.max(delta)}
+
+
 @contextlib.contextmanager
 def _about(path, figure):
     """Name the file and the figure in an error that does not name them yet."""
@@ -271,7 +315,7 @@ def _ns(time):
     return f"{time * 1e9:.6g} ns"
 
 
-BENCHES = {"sp": sp, "noise": noise, "p1db": p1db, "tran": tran, "op": op}
+BENCHES = {"sp": sp, "noise": noise, "p1db": p1db, "tran": tran, "op": op, "sp_package": sp_package, "quiet": quiet}
 
 
 def main(argv=None):

@@ -1,0 +1,30 @@
+LNA with a bond-wire supply and ground and no input: supply ramp, a 1% supply step at 1 us, then idle to 3 us
+.include ../circuits/lna.spice
+
+* The ramp seeds an oscillation only at nanovolts, because the bias comes up slowly, so a 25 mV step with a
+* 20 ps edge kicks every mode once the amplifier is biased.
+vsupply supply 0 pwl(0 0 100n {vdd} 1u {vdd} 1.00002u {1.01*vdd})
+
+* supply and core ground through their bond wires, EN, source and load on the board
+rsupply supply supply_wire 0.1
+lsupply supply_wire vdd 1n
+lground vss 0 0.2n
+ren supply en 1k
+
+* quiet source
+rsrc pad 0 50
+xlg pad rfin inductor l={l_g} q=40
+xlna rfin rfout en vdd vss 0 lna
+rload rfout 0 50
+
+.control
+* the largest step is a quarter period at 12 GHz, the top of the stability sweep
+save v(supply) v(rfout)
+tran 20p 3u 0 20p
+let supply_v = v(supply)
+let rfout_v = v(rfout)
+set wr_singlescale
+set wr_vecnames
+wrdata quiet.dat supply_v rfout_v
+.endc
+.end
