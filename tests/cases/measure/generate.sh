@@ -1,7 +1,8 @@
 #!/bin/sh
-# writes the ngspice examples in this folder from their decks
+# writes the examples in this folder from their decks and scripts
 set -e
 cd "$(dirname "$0")"
 for deck in unilateral.sp attenuator.sp table.sp; do
     ngspice -b "$deck" > /dev/null
 done
+python3 quiet.py

@@ -1,0 +1,160 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import post
+
+CASES = Path(__file__).parent / "cases" / "measure"
+WIDE = 1e8 * 10 ** (np.arange(416) / 200)
+
+
+def write_s2p(path, freq, s, z0=50):
+    rows = [f" {f:.6e} " + " ".join(f"{value.real: .6e} {value.imag: .6e}" for value in (m[0, 0], m[1, 0], m[0, 1], m[1, 1]))
+            for f, m in zip(freq, s)]
+    path.write_text("!2-port S-parameter file\n" f"# Hz S RI R {z0}\n" + "\n".join(rows) + "\n")
+
+
+def wide_s(freq, worst, s11=0.5, s12=0.1, s21=10.0, s22=0.5):
+    s = np.zeros((freq.size, 2, 2), complex)
+    s[:, 0, 0], s[:, 1, 1], s[:, 0, 1], s[:, 1, 0] = 0.2, 0.2, 0.05, 3.0
+    s[worst] = [[s11, s12], [s21, s22]]
+    return s
+
+
+def run(bench, folder, capsys):
+    code = post.main([bench, "--dir", str(folder)])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def figures(out):
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+
+
+def garble(path):
+    lines = path.read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].split()[0]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# sp_package
+
+@pytest.mark.parametrize("worst", [3, 410])
+def test_package_stability_of_an_unstable_point(tmp_path, capsys, worst):
+    # delta = 0.25 - 1 at the worst point, so K = (1 - 0.25 - 0.25 + 0.5625) / 2, where a swapped sign gives 1.03
+    write_s2p(tmp_path / "wide.s2p", WIDE, wide_s(WIDE, worst))
+    code, out, err = run("sp_package", tmp_path, capsys)
+    assert code == 0, err
+    found = figures(out)
+    assert list(found) == ["k_min", "delta_max"]
+    assert found["k_min"] == pytest.approx(0.53125, abs=1e-5)
+    assert found["delta_max"] == pytest.approx(0.75, abs=1e-5)
+
+
+@pytest.mark.parametrize("worst", [3, 410])
+def test_package_stability_of_a_stable_point(tmp_path, capsys, worst):
+    write_s2p(tmp_path / "wide.s2p", WIDE, wide_s(WIDE, worst, 0.5j, 0.05, 3.0, 0.4j))
+    code, out, err = run("sp_package", tmp_path, capsys)
+    assert code == 0, err
+    assert figures(out) == pytest.approx({"k_min": 0.7125 / 0.3, "delta_max": 0.35}, abs=1e-5)
+
+
+def test_package_and_ideal_benches_read_a_sweep_alike(tmp_path, capsys):
+    write_s2p(tmp_path / "wide.s2p", WIDE, wide_s(WIDE, 100))
+    band = np.linspace(2.40e9, 2.48e9, 17)
+    write_s2p(tmp_path / "band.s2p", band, wide_s(band, 0))
+    _, ideal, _ = run("sp", tmp_path, capsys)
+    _, package, _ = run("sp_package", tmp_path, capsys)
+    ideal = figures(ideal)
+    assert figures(package) == {"k_min": ideal["k_min"], "delta_max": ideal["delta_max"]}
+
+
+@pytest.mark.parametrize("wide, z0, reason", [
+    (WIDE[WIDE <= 1.0001e10], 50, "spans 0.1 to 10 GHz"),
+    (np.append(WIDE[::2], WIDE[-1]), 50, "coarser than 200 points a decade"),
+    (WIDE, 75, "not 50 ohm"),
+])
+def test_package_refuses_a_short_coarse_or_foreign_sweep(tmp_path, capsys, wide, z0, reason):
+    write_s2p(tmp_path / "wide.s2p", wide, wide_s(wide, 1), z0)
+    code, out, err = run("sp_package", tmp_path, capsys)
+    assert code == 1 and out == "" and reason in err
+
+
+def test_package_refuses_a_missing_or_garbled_sweep(tmp_path, capsys):
+    code, out, err = run("sp_package", tmp_path, capsys)
+    assert code == 1 and out == "" and "wide.s2p: no such" in err
+
+    write_s2p(tmp_path / "wide.s2p", WIDE, wide_s(WIDE, 3))
+    garble(tmp_path / "wide.s2p")
+    code, out, err = run("sp_package", tmp_path, capsys)
+    assert code == 1 and out == "" and "wide.s2p" in err
+
+
+# quiet
+
+def quiet_folder(folder, case):
+    shutil.copy(CASES / f"quiet_{case}.dat", folder / "quiet.dat")
+    return folder
+
+
+def test_quiet_reads_an_oscillation(tmp_path, capsys):
+    code, out, err = run("quiet", quiet_folder(tmp_path, "oscillating"), capsys)
+    assert code == 0, err
+    found = figures(out)
+    assert list(found) == ["rfout_pp_mv", "kick_pp_mv"]
+    assert found["rfout_pp_mv"] == pytest.approx(290, rel=2e-3)
+    assert found["kick_pp_mv"] == pytest.approx(290, rel=2e-3)
+
+
+def test_quiet_reads_a_ring_down(tmp_path, capsys):
+    code, out, err = run("quiet", quiet_folder(tmp_path, "settled"), capsys)
+    assert code == 0, err
+    found = figures(out)
+    assert found["rfout_pp_mv"] == pytest.approx(0.002, rel=1e-3)
+    crest_and_trough = 2 * (np.exp(-0.5e-9 / 100e-9) + np.exp(-1.5e-9 / 100e-9))
+    assert found["kick_pp_mv"] == pytest.approx(crest_and_trough, rel=1e-3)
+
+
+def test_quiet_refuses_a_missing_or_garbled_record(tmp_path, capsys):
+    code, out, err = run("quiet", tmp_path, capsys)
+    assert code == 1 and out == "" and "quiet.dat: no such table" in err
+
+    garble(quiet_folder(tmp_path, "settled") / "quiet.dat")
+    code, out, err = run("quiet", tmp_path, capsys)
+    assert code == 1 and out == "" and "values where the header names" in err
+
+
+def rewrite(folder, keep=None, supply=None):
+    table = np.loadtxt(folder / "quiet.dat", skiprows=1)
+    if supply is not None:
+        table[:, 1] = supply(table[:, 0])
+    if keep is not None:
+        table = table[keep(table[:, 0])]
+    np.savetxt(folder / "quiet.dat", table, fmt="%.6e", header=" time supply_v rfout_v", comments="")
+
+
+def test_quiet_refuses_a_record_without_a_supply_step(tmp_path, capsys):
+    rewrite(quiet_folder(tmp_path, "oscillating"), supply=lambda t: np.interp(t, [0, 100e-9], [0, 2.5]))
+    code, out, err = run("quiet", tmp_path, capsys)
+    assert code == 1 and out == "" and "takes no step of 0.5% or more" in err
+
+
+def test_quiet_refuses_a_window_too_soon_after_the_step(tmp_path, capsys):
+    rewrite(quiet_folder(tmp_path, "settled"), keep=lambda t: t <= 2.4e-6)
+    code, out, err = run("quiet", tmp_path, capsys)
+    assert code == 1 and out == "" and "less than the 1500 ns" in err
+
+
+def test_quiet_refuses_a_coarse_window(tmp_path, capsys):
+    rewrite(quiet_folder(tmp_path, "settled"), keep=lambda t: (t < 2.75e-6) | (np.arange(t.size) % 2 == 0))
+    code, out, err = run("quiet", tmp_path, capsys)
+    assert code == 1 and out == "" and "coarser than a quarter period at 12 GHz" in err
+
+
+def test_quiet_refuses_a_record_without_rfout(tmp_path, capsys):
+    table = np.loadtxt(quiet_folder(tmp_path, "settled") / "quiet.dat", skiprows=1)
+    np.savetxt(tmp_path / "quiet.dat", table[:, :2], fmt="%.6e", header=" time supply_v", comments="")
+    code, out, err = run("quiet", tmp_path, capsys)
+    assert code == 1 and out == "" and "no column 'rfout_v'" in err
