@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/lna.toml
-BENCHES := op sp noise p1db tran budget
+BENCHES := op sp noise p1db tran budget sp_package quiet
 
 .PHONY: all sizes pytest signoff test table clean
 

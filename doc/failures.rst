@@ -42,3 +42,13 @@ Cascode gate from a plain fraction of VDD
 -----------------------------------------
 
 A VB2 divider that is a plain fraction of VDD left M1 with less than 0.1 V of VDS margin at slow_cold and put the M2 replica into triode at fast_hot. The divider now ends in a sg13_lv diode, so VB2 follows the threshold of M2 and D1 sits between 0.30 and 0.38 V at every corner.
+
+Oscillation with a bond-wire supply and ground
+----------------------------------------------
+
+With VDD through 1 nH and 0.1 ohm and the core's VSS through 0.2 nH, Rollett K fell to -0.22 at 1.46 GHz at fast_cold (-0.23 at tt, -0.22 at slow_hot), and a transient with no input grew into a 0.29 V peak-to-peak oscillation at 1.46 GHz on RFOUT (sp_package and quiet benches run by `signoff sim` on the schematic). The 10 pF supply decoupling, a plain MIM with little loss, resonated with the 1.2 nH of the supply loop, and Ls returned through the same VSS bond wire as the RF current of M3 and the output tap, so the ground bounce fed the output back into the source of M1. Each half of the fix was tried alone at fast_cold. A damped decoupling with Ls still on VSS gave a lowest K of 1.27 at 2.16 GHz, and Ls on its own ground with the plain 10 pF gave 1.35 at 12 GHz. The decoupling is now 10 pF plain (two units) beside 23 pF in series with 8.7 ohm of rppd (three units), and Ls returns on its own pin of the top cell, LS_GROUND. The lowest K with the package is 1.20 at slow_hot, at the top of the sweep, where both ports reflect almost fully, and the quiet bench reads picovolts on RFOUT at every corner. The old 82 um square decoupling MIM also exceeded the 5,625 um2 that one MIM may hold.
+
+Quiet bench blind to a slow start of oscillation
+------------------------------------------------
+
+The first quiet bench only ramped the supply. On the oscillating schematic at fast_cold the mode was seeded at about 1 nV as the bias came up, and RFOUT reached 0.29 V peak to peak only 2.3 us into the record, so a weaker instability would have stayed below any limit within 3 us. The bench now steps the supply by 1% with a 20 ps edge at 1 us, which gives RFOUT a kick of about 4 mV peak to peak on a stable schematic and starts the same oscillation at 38 mV within 100 ns. The measurement refuses a record without such a step or with less than 1.5 us between the step and its window.

@@ -14,10 +14,12 @@ This is a low-noise amplifier IP for the 2.40 to 2.48 GHz ISM band of a Bluetoot
                    │ D1
  RFIN ── Cin ── G1 ─M1 ── Cex to S1
                    │ S1
-                   Ls ── VSS
+                   Ls ── LS_GROUND
 ```
 
 The input network (off-chip Lg of Q 40, Cin, Cex and Ls) matches 50 ohm and sets the current gain of M1. The M2 drain is loaded by L1 damped with RD, and drives M3 through the divider C1, CG3. X, the source of M3, is the shared node held at AC ground by C2. M3 drives a tank of Lout with a capacitive tap (Ca, Cb) into the 50 ohm load. The inductors Ls, L1 and Lout are lumped models of Q 10 outside the drawn core. Every MOS takes its junction areas and perimeters from the kit's defaults for its finger count, and the nets that will be wired in the core carry estimated wire loads of the kit's cparasitic.
+
+The IP must stay stable on bond wires, with VDD through 1 nH and 0.1 ohm and the core's VSS through 0.2 nH. The supply decoupling is therefore damped by an rppd resistor in series with part of it, and Ls returns on its own pin, LS_GROUND, apart from the VSS that carries the RF current of M3.
 
 ## Results
 
