@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lna.toml
 CORE := signoff/lna_core.toml
 GDS := build/gds/lna_core.gds
-BENCHES := op sp noise p1db tran budget
+BENCHES := op sp noise p1db tran budget enable sp_package quiet
 
 .PHONY: all sizes gds rules layout-plot plots pytest signoff signoff-core test table crossings clean
 

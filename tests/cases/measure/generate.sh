@@ -1,8 +1,9 @@
 #!/bin/sh
-# writes the ngspice examples in this folder from their decks, and the enable record
+# writes the examples in this folder from their decks and scripts
 set -e
 cd "$(dirname "$0")"
 for deck in unilateral.sp attenuator.sp table.sp; do
     ngspice -b "$deck" > /dev/null
 done
 python3 enable_record.py enable.dat
+python3 quiet.py
