@@ -52,11 +52,12 @@ table: $(GDS)
 # Two runs at a time, each in its own folder; the figures go into doc/crossings.rst by hand.
 CROSSINGS := cross_slow_cold cross_fast_hot_low cross_slow_bcs_cold cross_slow_bcs_hot cross_fast_wcs_cold cross_fast_wcs_hot
 CROSSING_BENCHES := op enable sp noise
+CROSSING_FLAGS ?=
 
 crossings: $(GDS)
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
-	  xargs -P 2 -n 2 sh -c '$(SIGNOFF) sim crossings/lna.toml $$0 --corner $$1 --samples 0 --out build/crossings/$$0.$$1 \
+	  xargs -P 2 -n 2 sh -c '$(SIGNOFF) sim crossings/lna.toml $$0 --corner $$1 --samples 0 $(CROSSING_FLAGS) --out build/crossings/$$0.$$1 \
 	    > build/crossings/$$0.$$1.log 2>&1; grep -h "^row" build/crossings/$$0.$$1.log'
 
 clean:
