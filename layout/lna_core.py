@@ -75,11 +75,18 @@ MIRROR = [
     dummy("pmosHV", "5u", "1u"),
 ]
 
+# The feedback devices xenp3 and xenn3 list their supply terminal as the drain,
+# so that its wide riser clears the gate pad at the left of the device.
 ENABLE_PMOS = [
-    mos("xinvp", "pmosHV", "2u", "0.45u", 1, "enb", "en", "vdd"),
-    mos("xbufp", "pmosHV", "2u", "0.45u", 1, "en2", "enb", "vdd"),
-    mos("xoff", "pmosHV", "1u", "0.45u", 1, "vp", "en", "vdd"),
-    mos("xstp", "pmosHV", "0.5u", "0.45u", 1, "t", "en", "vdd"),
+    mos("xenp1", "pmosHV", "1u", "2u", 1, "pm", "en", "vdd"),
+    mos("xenp2", "pmosHV", "1u", "2u", 1, "enout", "en", "pm"),
+    mos("xenp3", "pmosHV", "0.5u", "8u", 1, "vss", "enout", "pm"),
+    mos("xenap", "pmosHV", "1u", "0.45u", 1, "enbuf", "enout", "vdd"),
+    mos("xenbp", "pmosHV", "4u", "0.45u", 1, "enb", "enbuf", "vdd"),
+    mos("xensp", "pmosHV", "4u", "0.45u", 1, "ens", "enb", "vdd"),
+    mos("xenb2p", "pmosHV", "1u", "0.45u", 1, "enb2", "ens", "vdd"),
+    mos("xoff", "pmosHV", "1u", "0.45u", 1, "vp", "ens", "vdd"),
+    mos("xstp", "pmosHV", "0.5u", "0.45u", 1, "t", "ens", "vdd"),
     mos("xsu", "pmosHV", "1u", "0.45u", 1, "vc", "t", "vdd"),
     mos("xgsw", "pmosHV", "4u", "0.45u", 1, "vgd", "enb", "vdd"),
     mos("xdsw", "pmosHV", "10u", "0.45u", 1, "vdiv", "enb", "vdd"),
@@ -93,15 +100,20 @@ REFERENCE = [
     dummy("nmos", "2u", "0.3u"),
     mos("xca", "nmosHV", "2u", "0.45u", 1, "vc", "vc", "vn"),
     mos("xcb", "nmosHV", "2u", "0.45u", 1, "vp", "vc", "nb"),
-    mos("xsw", "nmosHV", "10u", "0.45u", 1, "ns", "en2", "vss"),
+    mos("xsw", "nmosHV", "10u", "0.45u", 1, "ns", "ens", "vss"),
 ]
 
 ENABLE_NMOS = [
-    mos("xinvn", "nmosHV", "1u", "0.45u", 1, "enb", "en", "vss"),
-    mos("xbufn", "nmosHV", "1u", "0.45u", 1, "en2", "enb", "vss"),
-    mos("xvcoff", "nmosHV", "1u", "0.45u", 1, "vc", "enb", "vss"),
-    mos("xstn", "nmosHV", "0.5u", "10u", 1, "t", "en", "tm"),
-    mos("xstn2", "nmosHV", "0.5u", "10u", 1, "tm", "en", "vss"),
+    mos("xenn1", "nmosHV", "0.5u", "4u", 1, "nm", "en", "vss"),
+    mos("xenn2", "nmosHV", "0.5u", "4u", 1, "enout", "en", "nm"),
+    mos("xenn3", "nmosHV", "0.5u", "16u", 1, "vdd", "enout", "nm"),
+    mos("xenan", "nmosHV", "0.5u", "0.45u", 1, "enbuf", "enout", "vss"),
+    mos("xenbn", "nmosHV", "2u", "0.45u", 1, "enb", "enbuf", "vss"),
+    mos("xensn", "nmosHV", "2u", "0.45u", 1, "ens", "enb", "vss"),
+    mos("xenb2n", "nmosHV", "0.5u", "0.45u", 1, "enb2", "ens", "vss"),
+    mos("xvcoff", "nmosHV", "1u", "0.45u", 1, "vc", "enb2", "vss"),
+    mos("xstn", "nmosHV", "0.5u", "10u", 1, "t", "ens", "tm"),
+    mos("xstn2", "nmosHV", "0.5u", "10u", 1, "tm", "ens", "vss"),
     mos("xvb1off", "nmosHV", "1u", "0.45u", 1, "vb1", "enb", "vss"),
     mos("xvb3off", "nmosHV", "4u", "0.45u", 1, "vb3", "enb", "vss"),
     mos("xg2off", "nmosHV", "0.5u", "2u", 1, "g2", "enb", "vss"),
@@ -180,7 +192,8 @@ CAPS_BOTTOM = [
 # channel tracks from the bottom up: (net, width)
 TRACKS = [
     ("vss", 3.0), ("vdd", 3.0), ("vp", 0.5), ("vc", 0.5), ("vn", 0.5), ("nb", 0.5), ("ns", 0.5),
-    ("nr", 0.5), ("t", 0.5), ("tm", 0.5), ("en", 0.5), ("enb", 0.5), ("en2", 0.5), ("vgd", 0.5),
+    ("nr", 0.5), ("t", 0.5), ("tm", 0.5), ("en", 0.5), ("pm", 0.5), ("nm", 0.5), ("enout", 0.5), ("enbuf", 0.5),
+    ("enb", 0.5), ("ens", 0.5), ("enb2", 0.5), ("vgd", 0.5),
     ("vdiv", 0.5), ("y", 0.5), ("xs", 0.5), ("vb3", 0.5), ("vb1", 0.5), ("d4", 0.5), ("g2", 0.5),
     ("g1", 1.0), ("s1", 1.0), ("d1", 1.0), ("x", 1.5), ("g3", 0.5), ("d2", 1.0), ("d3", 1.0),
     ("rfout", 1.0), ("rfin", 1.0),
