@@ -181,9 +181,12 @@ CAPS_TOP = [
     ("xcb", "rfout", "vss", mim_side(SIZES["c_b"]), "xm3"),
 ]
 CAPS_BOTTOM = [
-    ("xcvdd", "vdd", "vss", 82.0, "xpb"),
-    ("xcvb1", "vb1", "vss", 52.0, "xp4"),
     ("xcvb3", "vb3", "vss", 36.0, "xp5"),
+    ("xcvb1", "vb1", "vss", 52.0, "xp4"),
+
+    # supply decoupling under the enable block, with room for units up to xcvb2
+    ("xcvdd", "vdd", "vss", 82.0, "xenn1"),
+
     ("xcvb2", "g2", "vss", 37.0, "xr4"),
     ("xc2a", "x", "vss", mim_side(SIZES["c_2"] / 2), "xm2"),
     ("xc2b", "x", "vss", mim_side(SIZES["c_2"] / 2), "xm3"),
