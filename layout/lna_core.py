@@ -192,14 +192,14 @@ CAPS_BOTTOM = [
     ("xc2b", "x", "vss", mim_side(SIZES["c_2"] / 2), "xm3"),
 ]
 
-# channel tracks from the bottom up: (net, width)
+# Channel tracks from the bottom up: (nets, width). Nets that stay apart along
+# the row share a level, the enable and reference nets at the left under the RF
+# nets at the right, which keeps the channel and every RF riser and drop short.
 TRACKS = [
     ("vss", 3.0), ("vdd", 3.0), ("vp", 0.5), ("vc", 0.5), ("vn", 0.5), ("nb", 0.5), ("ns", 0.5),
-    ("nr", 0.5), ("t", 0.5), ("tm", 0.5), ("en", 0.5), ("pm", 0.5), ("nm", 0.5), ("enout", 0.5), ("enbuf", 0.5),
-    ("enb", 0.5), ("ens", 0.5), ("enb2", 0.5), ("vgd", 0.5),
-    ("vdiv", 0.5), ("y", 0.5), ("xs", 0.5), ("vb3", 0.5), ("vb1", 0.5), ("d4", 0.5), ("g2", 0.5),
-    ("g1", 1.0), ("s1", 1.0), ("d1", 1.0), ("x", 1.5), ("g3", 0.5), ("d2", 1.0), ("d3", 1.0),
-    ("rfout", 1.0), ("rfin", 1.0),
+    ("nr", 0.5), ("enb", 0.5), ("vgd", 0.5), ("vdiv", 0.5), ("y", 0.5), ("t xs", 0.5), ("vb3", 0.5),
+    ("vb1", 0.5), ("tm d4", 0.5), ("g2", 0.5), ("en g1", 1.0), ("pm s1", 1.0), ("nm d1", 1.0),
+    ("enout x", 1.5), ("enbuf g3", 0.5), ("ens d2", 1.0), ("enb2 d3", 1.0), ("rfout", 1.0), ("rfin", 1.0),
 ]
 PORTS = ["rfin", "rfout", "en", "vdd", "vss", "s1", "d2", "x", "d3"]
 WIDE = {"vss": 1.0, "vdd": 1.0, "s1": 0.8, "d1": 0.8, "d2": 0.8, "x": 0.8, "d3": 0.8}
@@ -472,12 +472,25 @@ def draw_caps(core, caps, y_edge, up):
 def draw_channel(core, y0):
     y = y0
     track_y = {}
-    for net, width in TRACKS:
-        track_y[net] = (y, y + width)
+    for nets, width in TRACKS:
+        for net in nets.split():
+            track_y[net] = (y, y + width)
         y += width + 0.6
     for net in set(core.risers) | set(core.drops):
         if net not in track_y:
             raise SystemExit(f"net {net} has no track")
+
+    # nets that share a level must keep 2 um apart along it
+    for nets, _ in TRACKS:
+        extents = []
+        for net in nets.split():
+            points = [p[0] for p in core.risers[net] + core.drops[net]]
+            if points:
+                extents.append((min(points) - 1.0, max(points) + 1.0, net))
+        extents.sort()
+        for a, b in zip(extents, extents[1:]):
+            if b[0] < a[1] + 2.0:
+                raise SystemExit(f"track of {a[2]} meets {b[2]} at x {b[0]:.2f}")
     for layer, runs in (("metal3", core.risers), ("metal5", core.drops)):
         spans = []
         for net, items in runs.items():
