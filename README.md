@@ -46,7 +46,7 @@ The largest |delta| lies at 0.1 GHz, where both ports reflect almost fully throu
 
 ## Drawn core
 
-layout/lna_core.py draws lna_core with the kit's PCells, and `make gds` writes build/gds/lna_core.gds. The transistors and resistors stand in one row over tap rails, a vss rail under the NMOS and a vdd rail in the one well of the PMOS. Each terminal rises on Metal3 to its own net's Metal4 track in a channel above the row, and each MIM unit lies above the channel or below the row, with its plates brought down or up to their tracks on Metal5. M4 stands beside M1 from the same 5 um fingers, and both sit with M2 inside a substrate ring with dummies at the ends. The constant-gm pair and the PMOS mirror units each form one row with dummies, M5 stands beside M3, and the segments of R4 and R5 and of R1 and R3 are interleaved. C2 is two MIM units and the long bias resistors are series segments, written the same way in the block files.
+layout/lna_core.py draws lna_core with the kit's PCells, and `make gds` writes build/gds/lna_core.gds. The transistors and resistors stand in one row over tap rails, a vss rail under the NMOS and a vdd rail in the one well of the PMOS. Each terminal rises on Metal3 to its own net's Metal4 track in a channel above the row, and each MIM unit lies above the channel or below the row, with its plates brought down or up to their tracks on Metal5. The enable and reference nets at the left of the row share track levels with the RF nets at the right, which keeps the channel low and the RF wiring short. M4 stands beside M1 from the same 5 um fingers, and both sit with M2 inside a substrate ring with dummies at the ends. The constant-gm pair and the PMOS mirror units each form one row with dummies, M5 stands beside M3, and the segments of R4 and R5 and of R1 and R3 are interleaved. C2 is two MIM units and the long bias resistors are series segments, written the same way in the block files.
 
 ![layout of lna_core](doc/layout.png)
 
@@ -56,15 +56,17 @@ layout/lna_core.py draws lna_core with the kit's PCells, and `make gds` writes b
 
 | figure | schematic | extracted |
 |---|---|---|
-| S21 at 2.44 GHz | 16.1 dB | 16.0 dB |
-| NF, 2.40 to 2.48 GHz | 2.11 dB | 2.07 dB |
-| S11, 2.40 to 2.48 GHz | -25.1 dB | -17.2 dB |
+| S21 at 2.44 GHz | 16.1 dB | 16.1 dB |
+| NF, 2.40 to 2.48 GHz | 2.11 dB | 2.06 dB |
+| S11, 2.40 to 2.48 GHz | -25.1 dB | -17.5 dB |
 | DC power | 4.62 mW | 4.62 mW |
 | shared node X, highest | 0.90 V | 0.90 V |
 
-S11 moves most, since the wiring adds 47 fF to G1. The extracted sp runs give a worst S21 of 15.4 dB (slow_hot) and a worst S11 of -12.0 dB (slow_cold), and core_nf is at most 2.55 dB (slow_hot). The op bench probes inner nets of the core that signoff does not rename on an extracted cell reached through lna, so the power and X figures come from a copy of that bench with the extracted names. The core measures 117,390 um2 (lna_core.area_um2).
+S11 moves most, since the wiring adds 46 fF to G1. The extracted sp runs give a worst S21 of 15.5 dB (slow_hot) and a worst S11 of -12.2 dB (slow_cold), and core_nf is at most 2.54 dB (slow_hot). The op bench probes inner nets of the core that signoff does not rename on an extracted cell reached through lna, so the power and X figures come from a copy of that bench with the extracted names, run on the drawing before the Schmitt-trigger enable input. The core measures 125,911 um2 (lna_core.area_um2).
 
-A device is one line in its block's list in layout/lna_core.py, with its PCell, size and nets in the order of the schematic line: `mos(name, pcell, w, l, ng, d, g, s)` for a transistor, one more name in a resistor list's order and chains for a segment, and `(name, top plate, bottom plate, side, device)` in CAPS_TOP or CAPS_BOTTOM for a MIM unit. A net that is new to the core also needs a track in TRACKS.
+A device is one line in its block's list in layout/lna_core.py, with its PCell, size and nets in the order of the schematic line: `mos(name, pcell, w, l, ng, d, g, s)` for a transistor, one more name in a resistor list's order and chains for a segment, and `(name, top plate, bottom plate, side, device)` in CAPS_TOP or CAPS_BOTTOM for a MIM unit. A net that is new to the core also needs a track in TRACKS. A net that stays apart from the nets of a level along the row can join that level, as in `("t xs", 0.5)`, and the build stops if two tracks on one level come within 2 um.
+
+The supply decoupling xcvdd sits in the bottom row under the enable block, and units with the same anchor follow each other there. Three units of 67 by 67 um (6.7 pF each, 20 pF in all) fit before xcvb2. A damping resistor goes into the first poly group, for example `RDAMP = resistors("rppd", "10u", "2u", {"rdamp": ("cd", "vss", 1)}, 12.0, "rdamp")` placed before RREF, with its inner net on a track of its own such as `("cd", 1.0)` after vdd. Drawn that way in a scratch copy, with xcvdd replaced by those units and resistor in lna_bias.spice, the core matched in LVS and passed DRC, and the row lna_core:drc:lna_core/MIM.g then has to leave signoff/pending.
 
 ## Use
 
