@@ -114,9 +114,12 @@ def wide_spacing(layout, top, rule):
         return Figure(rule.name, what, None, rule.space_um, True, f"no line wider than {rule.width_um:g} um")
 
     # The run must exceed the rule's, so the projection starts one database unit above it.
-    pairs = metal.separation_check(wide, round(rule.search_um / dbu), False, db.Metrics.Euclidian, None,
-                                   round(rule.run_um / dbu) + 1, None)
-    distances = [pair.distance() * dbu for pair in pairs.each()]
+    # The separation from the whole metal finds no neighbour that is wide itself (KLayout 0.30
+    # pairs no metal edge that lies on the wide region), so wide lines are checked against each other too.
+    search, run = round(rule.search_um / dbu), round(rule.run_um / dbu) + 1
+    pairs = list(metal.separation_check(wide, search, False, db.Metrics.Euclidian, None, run, None).each())
+    pairs += list(wide.space_check(search, False, db.Metrics.Euclidian, None, run, None).each())
+    distances = [pair.distance() * dbu for pair in pairs]
     if not distances:
         return Figure(rule.name, what, None, rule.space_um, True, f"no neighbour within {rule.search_um:g} um")
     worst = min(distances)

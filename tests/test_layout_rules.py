@@ -81,6 +81,13 @@ def test_wide_spacing_held_and_broken(tmp_path, rule, layer, wide, value, offset
     assert found.passed is passed
 
 
+@pytest.mark.parametrize("space, passed", [(0.245, True), (0.235, False)])
+def test_wide_spacing_between_two_wide_lines(tmp_path, space, passed):
+    found = figure(write(tmp_path / "m.gds", lines((50, 0), 0.5, 0.5, space)), "M4.e")
+    assert found.worst_um == pytest.approx(space, abs=1e-6)
+    assert found.passed is passed
+
+
 def test_wide_spacing_applies_only_beside_a_wide_line(tmp_path):
     found = figure(write(tmp_path / "m.gds", lines((10, 0), 0.38, 0.2, 0.2)), "M2.e")
     assert found.worst_um is None and found.passed
