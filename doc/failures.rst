@@ -82,3 +82,13 @@ Op bench blind on the extracted core
 ------------------------------------
 
 The op bench reads the sg13_lv terminals inside the core, such as v(xlna.xcore.xinput.d1). signoff renames such a probe to the extracted net (xlna.xcore.xinput_d1) only where the deck instantiates the extracted cell itself, and the benches reach lna_core through lna, so every op run on the extracted core stops at "vector xlna.xcore.xinput.d1 is not available". A copy of the bench with the extracted names gave 4.62 mW, 0.90 V on X, 1.04 V on the sg13_lv pairs and 619 ns of restart at tt. The op rows stand in the pending list until the bench probes nets that keep their names, such as nets of the core itself.
+
+Feedback device of the Schmitt trigger on its own gate pad
+----------------------------------------------------------
+
+The first drawing of the Schmitt-trigger enable input stopped the build with "metal3 of enout at x 81.53 meets vss at x 82.05". The feedback device xenp3 has its source on VSS inside the well, and the 1 um riser of that source at the first finger stood on the gate pad at the left of the device. xenp3 and xenn3 now list their supply terminal as the drain, which rises past the right end.
+
+Wide-metal spacing blind beside a wide neighbour
+------------------------------------------------
+
+layout/rules.py reported no neighbour within 2 um for M2.e, M4.e and M5.e on the drawn core, whose channel tracks of 0.5 um stand 0.6 um apart. The separation of the whole metal from its wide part found no neighbour that is wide itself, and the tests only put a narrow line beside a wide one. Wide lines are now also checked against each other, a test puts two wide lines side by side, and the core gives 0.70, 0.60 and 1.20 um.
