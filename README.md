@@ -62,7 +62,7 @@ layout/lna_core.py draws lna_core with the kit's PCells, and `make gds` writes b
 | DC power | 4.62 mW | 4.62 mW |
 | shared node X, highest | 0.90 V | 0.90 V |
 
-S11 moves most, since the wiring adds 46 fF to G1. The extracted sp runs give a worst S21 of 15.5 dB (slow_hot) and a worst S11 of -12.2 dB (slow_cold), and core_nf is at most 2.54 dB (slow_hot). The op bench probes inner nets of the core that signoff does not rename on an extracted cell reached through lna, so the power and X figures come from a copy of that bench with the extracted names, run on the drawing before the Schmitt-trigger enable input. The core measures 125,911 um2 (lna_core.area_um2).
+S11 moves most, since the wiring adds 46 fF to G1. The extracted sp runs give a worst S21 of 15.5 dB (slow_hot) and a worst S11 of -12.2 dB (slow_cold), and core_nf is at most 2.54 dB (slow_hot). The op bench probes inner nets of the core that signoff does not rename on an extracted cell reached through lna, so the power and X figures come from a copy of that bench with the extracted names. The core measures 125,911 um2 (lna_core.area_um2).
 
 A device is one line in its block's list in layout/lna_core.py, with its PCell, size and nets in the order of the schematic line: `mos(name, pcell, w, l, ng, d, g, s)` for a transistor, one more name in a resistor list's order and chains for a segment, and `(name, top plate, bottom plate, side, device)` in CAPS_TOP or CAPS_BOTTOM for a MIM unit. A net that is new to the core also needs a track in TRACKS. A net that stays apart from the nets of a level along the row can join that level, as in `("t xs", 0.5)`, and the build stops if two tracks on one level come within 2 um.
 
