@@ -491,6 +491,7 @@ def draw_channel(core, y0):
         for a, b in zip(extents, extents[1:]):
             if b[0] < a[1] + 2.0:
                 raise SystemExit(f"track of {a[2]} meets {b[2]} at x {b[0]:.2f}")
+
     for layer, runs in (("metal3", core.risers), ("metal5", core.drops)):
         spans = []
         for net, items in runs.items():
