@@ -92,3 +92,13 @@ Quiet bench blind to a slow start of oscillation
 ------------------------------------------------
 
 The first quiet bench only ramped the supply. On the oscillating schematic at fast_cold the mode was seeded at about 1 nV as the bias came up, and RFOUT reached 0.29 V peak to peak only 2.3 us into the record, so a weaker instability would have stayed below any limit within 3 us. The bench now steps the supply by 1% with a 20 ps edge at 1 us, which gives RFOUT a kick of about 4 mV peak to peak on a stable schematic and starts the same oscillation at 38 mV within 100 ns. The measurement refuses a record without such a step or with less than 1.5 us between the step and its window.
+
+Feedback device of the Schmitt trigger on its own gate pad
+----------------------------------------------------------
+
+The first drawing of the Schmitt-trigger enable input stopped the build with "metal3 of enout at x 81.53 meets vss at x 82.05". The feedback device xenp3 has its source on VSS inside the well, and the 1 um riser of that source at the first finger stood on the gate pad at the left of the device. xenp3 and xenn3 now list their supply terminal as the drain, which rises past the right end.
+
+Wide-metal spacing blind beside a wide neighbour
+------------------------------------------------
+
+layout/rules.py reported no neighbour within 2 um for M2.e, M4.e and M5.e on the drawn core, whose channel tracks of 0.5 um stand 0.6 um apart. The separation of the whole metal from its wide part found no neighbour that is wide itself, and the tests only put a narrow line beside a wide one. Wide lines are now also checked against each other, a test puts two wide lines side by side, and the core gives 0.70, 0.60 and 1.20 um.
