@@ -9,22 +9,30 @@ vsupply supply 0 pwl(0 0 100n {vdd} 1u {vdd} 1.00002u {1.01*vdd})
 rsupply supply supply_wire 0.1
 lsupply supply_wire vdd 1n
 lground vss 0 0.2n
+
+* Ls returns on its own downbond, of the same 0.2 nH as the core's ground
+lls_ground ls_ground 0 0.2n
 ren supply en 1k
 
 * quiet source
 rsrc pad 0 50
 xlg pad rfin inductor l={l_g} q=40
-xlna rfin rfout en vdd vss 0 lna
+xlna rfin rfout en vdd vss ls_ground lna
 rload rfout 0 50
+
+* Gear integration damps a weak mode at and above the band faster than it grows, so a tank with a Q of
+* -300 at 2.44 GHz reads quiet under gear; trapezoidal integration adds no damping of its own.
+.option method=trap
 
 .control
 * the largest step is a quarter period at 12 GHz, the top of the stability sweep
-save v(supply) v(rfout)
+save v(supply) v(rfout) v(xlna.x)
 tran 20p 3u 0 20p
 let supply_v = v(supply)
 let rfout_v = v(rfout)
+let x_v = v(xlna.x)
 set wr_singlescale
 set wr_vecnames
-wrdata quiet.dat supply_v rfout_v
+wrdata quiet.dat supply_v rfout_v x_v
 .endc
 .end

@@ -6,13 +6,16 @@ vsupply supply 0 {vdd}
 rsupply supply supply_wire 0.1
 lsupply supply_wire vdd 1n
 lground vss 0 0.2n
+
+* Ls returns on its own downbond, of the same 0.2 nH as the core's ground
+lls_ground ls_ground 0 0.2n
 ven enable 0 {vdd}
 ren enable en 1k
 
 * application circuit
 vport1 pad 0 dc 0 ac 1 portnum 1 z0 50
 xlg pad rfin inductor l={l_g} q=40
-xlna rfin rfout en vdd vss 0 lna
+xlna rfin rfout en vdd vss ls_ground lna
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control

@@ -157,12 +157,13 @@ R1_R3 = resistors("rppd", "1u", "9.84u", {
 RREF = resistors("rppd", "1u", "12.14u", {"rref": ("nr", "ns", 1)}, 2.0, "rref")
 RB1 = resistors("rhigh", "0.5u", "9u", {"rb1": ("vb1", "g1", 1)}, 1.6, "rb1")
 RB3 = resistors("rhigh", "0.5u", "19.19u", {"rb3": ("vb3", "g3", 14)}, 1.6, " ".join(["rb3"] * 14))
+RDAMP = resistors("rppd", "23u", "0.5u", {"rdamp": ("damp", "vss", 1)}, 25.0, "rdamp")
 RD = resistors("rppd", "2u", f"{(SIZES['r_d'] - 35) * 2.012 / 260:.2f}u", {"rd": ("d2", "x", 1)}, 3.0, "rd")
 
 ROW = [
     ("nwell", MIRROR + ENABLE_PMOS),
     ("substrate", ENABLE_NMOS + REFERENCE),
-    ("poly", [RREF, R1_R3, R4_R5]),
+    ("poly", [RDAMP, RREF, R1_R3, R4_R5]),
     ("poly", [RB1]),
     ("substrate", INPUT),
     ("poly", [RB3]),
@@ -173,6 +174,9 @@ ROW = [
 # MIM units: (name, top plate, bottom plate, side in um, device to sit over);
 # the top row sits above the channel, the bottom row below the transistors
 CAPS_TOP = [
+    ("xcdamp1", "vdd", "damp", 72.0, "xst"),
+    ("xcdamp2", "vdd", "damp", 72.0, "xst"),
+    ("xcdamp3", "vdd", "damp", 72.0, "xst"),
     ("xcin", "g1", "rfin", mim_side(SIZES["c_in"]), "xrb1"),
     ("xcex", "g1", "s1", mim_side(SIZES["c_ex"]), "xm2"),
     ("xc1", "g3", "d2", mim_side(SIZES["c_1"]), "xm3"),
@@ -184,8 +188,9 @@ CAPS_BOTTOM = [
     ("xcvb3", "vb3", "vss", 36.0, "xp5"),
     ("xcvb1", "vb1", "vss", 52.0, "xp4"),
 
-    # supply decoupling under the enable block, with room for units up to xcvb2
-    ("xcvdd", "vdd", "vss", 82.0, "xenn1"),
+    # plain supply decoupling under the enable block; its damped units sit above the channel at the left
+    ("xcvdd1", "vdd", "vss", 58.0, "xenn1"),
+    ("xcvdd2", "vdd", "vss", 58.0, "xenn1"),
 
     ("xcvb2", "g2", "vss", 37.0, "xr4"),
     ("xc2a", "x", "vss", mim_side(SIZES["c_2"] / 2), "xm2"),
@@ -196,7 +201,7 @@ CAPS_BOTTOM = [
 # the row share a level, the enable and reference nets at the left under the RF
 # nets at the right, which keeps the channel and every RF riser and drop short.
 TRACKS = [
-    ("vss", 3.0), ("vdd", 3.0), ("vp", 0.5), ("vc", 0.5), ("vn", 0.5), ("nb", 0.5), ("ns", 0.5),
+    ("vss", 3.0), ("vdd", 3.0), ("damp", 1.0), ("vp", 0.5), ("vc", 0.5), ("vn", 0.5), ("nb", 0.5), ("ns", 0.5),
     ("nr", 0.5), ("enb", 0.5), ("vgd", 0.5), ("vdiv", 0.5), ("y", 0.5), ("t xs", 0.5), ("vb3", 0.5),
     ("vb1", 0.5), ("tm d4", 0.5), ("g2", 0.5), ("en g1", 1.0), ("pm s1", 1.0), ("nm d1", 1.0),
     ("enout x", 1.5), ("enbuf g3", 0.5), ("ens d2", 1.0), ("enb2 d3", 1.0), ("rfout", 1.0), ("rfin", 1.0),

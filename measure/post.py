@@ -75,10 +75,10 @@ def sp_package(folder):
 
 def quiet(folder):
     path = folder / "quiet.dat"
-    table = wave.read_table(path, ["time", "supply_v", "rfout_v"])
-    t, supply, rfout = _real(table, "time"), _real(table, "supply_v"), _real(table, "rfout_v")
+    table = wave.read_table(path, ["time", "supply_v", "rfout_v", "x_v"])
+    t, supply, rfout, x = _real(table, "time"), _real(table, "supply_v"), _real(table, "rfout_v"), _real(table, "x_v")
 
-    with _about(path, "rfout_pp_mv and kick_pp_mv"):
+    with _about(path, "rfout_pp_mv, x_pp_mv and kick_pp_mv"):
         if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
             raise MeasureError("the time of the record does not increase")
         ramp_end = _ramp_end(t, supply)
@@ -102,7 +102,8 @@ def quiet(folder):
             raise MeasureError(f"a time step of {widest * 1e12:.4g} ps in the last {QUIET_WINDOW_S * 1e9:g} ns is "
                                f"coarser than a quarter period at {WIDE_STOP_HZ / 1e9:g} GHz")
         ringing = (t >= kick) & (t <= kick + QUIET_WINDOW_S)
-        return {"rfout_pp_mv": np.ptp(rfout[inside]) * 1e3, "kick_pp_mv": np.ptp(rfout[ringing]) * 1e3}
+        return {"rfout_pp_mv": np.ptp(rfout[inside]) * 1e3, "x_pp_mv": np.ptp(x[inside]) * 1e3,
+                "kick_pp_mv": np.ptp(rfout[ringing]) * 1e3}
 
 
 def noise(folder):

@@ -1,3 +1,4 @@
+import importlib.util
 import shutil
 from pathlib import Path
 
@@ -7,6 +8,9 @@ import pytest
 from measure import post
 
 CASES = Path(__file__).parent / "cases" / "measure"
+_spec = importlib.util.spec_from_file_location("quiet_cases", CASES / "quiet.py")
+quiet_cases = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(quiet_cases)
 WIDE = 1e8 * 10 ** (np.arange(416) / 200)
 
 
@@ -94,30 +98,42 @@ def test_package_refuses_a_missing_or_garbled_sweep(tmp_path, capsys):
 
 # quiet
 
-def quiet_folder(folder, case):
-    shutil.copy(CASES / f"quiet_{case}.dat", folder / "quiet.dat")
+@pytest.fixture(scope="module")
+def quiet_records(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("quiet")
+    quiet_cases.write_cases(folder)
     return folder
 
 
-def test_quiet_reads_an_oscillation(tmp_path, capsys):
+@pytest.fixture
+def quiet_folder(quiet_records):
+    def copy(folder, case):
+        shutil.copy(quiet_records / f"quiet_{case}.dat", folder / "quiet.dat")
+        return folder
+    return copy
+
+
+def test_quiet_reads_an_oscillation(tmp_path, capsys, quiet_folder):
     code, out, err = run("quiet", quiet_folder(tmp_path, "oscillating"), capsys)
     assert code == 0, err
     found = figures(out)
-    assert list(found) == ["rfout_pp_mv", "kick_pp_mv"]
+    assert list(found) == ["rfout_pp_mv", "x_pp_mv", "kick_pp_mv"]
     assert found["rfout_pp_mv"] == pytest.approx(290, rel=2e-3)
+    assert found["x_pp_mv"] == pytest.approx(10 * (1 - np.sin(0.8 * np.pi)), rel=1e-3)
     assert found["kick_pp_mv"] == pytest.approx(290, rel=2e-3)
 
 
-def test_quiet_reads_a_ring_down(tmp_path, capsys):
+def test_quiet_reads_a_ring_down(tmp_path, capsys, quiet_folder):
     code, out, err = run("quiet", quiet_folder(tmp_path, "settled"), capsys)
     assert code == 0, err
     found = figures(out)
     assert found["rfout_pp_mv"] == pytest.approx(0.002, rel=1e-3)
+    assert found["x_pp_mv"] == pytest.approx(0.002, rel=1e-3)
     crest_and_trough = 2 * (np.exp(-0.5e-9 / 100e-9) + np.exp(-1.5e-9 / 100e-9))
     assert found["kick_pp_mv"] == pytest.approx(crest_and_trough, rel=1e-3)
 
 
-def test_quiet_refuses_a_missing_or_garbled_record(tmp_path, capsys):
+def test_quiet_refuses_a_missing_or_garbled_record(tmp_path, capsys, quiet_folder):
     code, out, err = run("quiet", tmp_path, capsys)
     assert code == 1 and out == "" and "quiet.dat: no such table" in err
 
@@ -132,29 +148,31 @@ def rewrite(folder, keep=None, supply=None):
         table[:, 1] = supply(table[:, 0])
     if keep is not None:
         table = table[keep(table[:, 0])]
-    np.savetxt(folder / "quiet.dat", table, fmt="%.6e", header=" time supply_v rfout_v", comments="")
+    np.savetxt(folder / "quiet.dat", table, fmt="%.8e", header=" time supply_v rfout_v x_v", comments="")
 
 
-def test_quiet_refuses_a_record_without_a_supply_step(tmp_path, capsys):
+def test_quiet_refuses_a_record_without_a_supply_step(tmp_path, capsys, quiet_folder):
     rewrite(quiet_folder(tmp_path, "oscillating"), supply=lambda t: np.interp(t, [0, 100e-9], [0, 2.5]))
     code, out, err = run("quiet", tmp_path, capsys)
     assert code == 1 and out == "" and "takes no step of 0.5% or more" in err
 
 
-def test_quiet_refuses_a_window_too_soon_after_the_step(tmp_path, capsys):
+def test_quiet_refuses_a_window_too_soon_after_the_step(tmp_path, capsys, quiet_folder):
     rewrite(quiet_folder(tmp_path, "settled"), keep=lambda t: t <= 2.4e-6)
     code, out, err = run("quiet", tmp_path, capsys)
     assert code == 1 and out == "" and "less than the 1500 ns" in err
 
 
-def test_quiet_refuses_a_coarse_window(tmp_path, capsys):
+def test_quiet_refuses_a_coarse_window(tmp_path, capsys, quiet_folder):
     rewrite(quiet_folder(tmp_path, "settled"), keep=lambda t: (t < 2.75e-6) | (np.arange(t.size) % 2 == 0))
     code, out, err = run("quiet", tmp_path, capsys)
     assert code == 1 and out == "" and "coarser than a quarter period at 12 GHz" in err
 
 
-def test_quiet_refuses_a_record_without_rfout(tmp_path, capsys):
+@pytest.mark.parametrize("columns, missing", [((0, 1, 3), "rfout_v"), ((0, 1, 2), "x_v")])
+def test_quiet_refuses_a_record_without_rfout_or_x(tmp_path, capsys, quiet_folder, columns, missing):
     table = np.loadtxt(quiet_folder(tmp_path, "settled") / "quiet.dat", skiprows=1)
-    np.savetxt(tmp_path / "quiet.dat", table[:, :2], fmt="%.6e", header=" time supply_v", comments="")
+    names = " ".join(["time", "supply_v", "rfout_v", "x_v"][index] for index in columns)
+    np.savetxt(tmp_path / "quiet.dat", table[:, columns], fmt="%.8e", header=" " + names, comments="")
     code, out, err = run("quiet", tmp_path, capsys)
-    assert code == 1 and out == "" and "no column 'rfout_v'" in err
+    assert code == 1 and out == "" and f"no column '{missing}'" in err
