@@ -107,6 +107,11 @@ The first cut on transistors was reviewed by reviewers who had no part in it, on
      - serious
      - The Schmitt trigger of F1. The gain at 0.7 VDD is at least 14.95 dB and the current at 0.3 VDD at most 0.48 uA over the five corners.
      - rows enable_vih, off_current_vil
+   * - F3
+     - With VDD through 1 nH and 0.1 ohm and the core's VSS through 0.2 nH, K fell to -0.22 at 1.46 GHz at fast_cold, tt and slow_hot, and RFOUT oscillated at 0.29 V peak to peak with no input at fast_cold. The lossless 10 pF decoupling rang with the supply loop, and Ls returned through the VSS that carries M3's RF current.
+     - serious
+     - The decoupling is two plain MIM units of 5 pF beside three of 7.8 pF in series with 8.7 ohm of rppd. Ls returns on its own pin, LS_GROUND, which the package benches take to the board through a 0.2 nH downbond. The quiet bench kicks the biased amplifier with a 1% supply step, integrates with the trapezoidal rule, since gear damps a weak mode faster than it grows, and reads X as well as RFOUT, since RFOUT is blind to a bias-loop oscillation under 10 MHz. A reading of the change by a reviewer who had no part in it found the layout still undamped, the LS_GROUND return ideal and the two blind spots of the quiet bench, and each was mended before the rows were taken.
+     - rows k_package, delta_package, quiet, quiet_shared_node
    * - F4
      - A start-up kicked only by the supply ramp passed every op and tran row, because the restart figure settled to the record's own mean.
      - serious

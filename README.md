@@ -19,7 +19,22 @@ This is a low-noise amplifier IP for the 2.40 to 2.48 GHz ISM band of a Bluetoot
 
 The input network (off-chip Lg of Q 40, Cin, Cex and Ls) matches 50 ohm and sets the current gain of M1. The M2 drain is loaded by L1 damped with RD, and drives M3 through the divider C1, CG3. X, the source of M3, is the shared node held at AC ground by C2. M3 drives a tank of Lout with a capacitive tap (Ca, Cb) into the 50 ohm load. The inductors Ls, L1 and Lout are lumped models of Q 10 outside the drawn core. Every MOS takes its junction areas and perimeters from the kit's defaults for its finger count. The core is drawn, and every row simulates its extracted netlist.
 
-The IP must stay stable on bond wires, with VDD through 1 nH and 0.1 ohm and the core's VSS through 0.2 nH. The supply decoupling is therefore damped by an rppd resistor in series with part of it, and Ls returns on its own pin, LS_GROUND, apart from the VSS that carries the RF current of M3.
+EN enters through one sg13_hv Schmitt trigger with trip points between 0.44 and 0.59 of VDD at every corner. The pulls that turn M3 off act two gates after it, and the reference switch, its starve pulls and the start-up one gate later, so that M3 is off before the reference is starved at any EN edge, however slow. The start-up senses the reference whenever EN is high.
+
+The IP must stay stable on bond wires, with VDD through 1 nH and 0.1 ohm and the core's VSS through 0.2 nH. The supply decoupling is therefore 10 pF of MIM beside 23 pF in series with 8.7 ohm of rppd, which damps the resonance of the supply loop near 1.5 GHz and draws no DC current. Ls returns on its own pin, LS_GROUND, apart from the VSS that carries the RF current of M3.
+
+## Ports
+
+| port | cell | direction | description |
+|---|---|---|---|
+| RFIN | lna, lna_core | input | RF input, pad side of the off-chip Lg, DC blocked by Cin |
+| RFOUT | lna, lna_core | output | 50 ohm RF output from the tap, DC blocked by Ca |
+| EN | lna, lna_core | input | 1 enables; VIH 0.7 VDD, VIL 0.3 VDD |
+| VDD, VSS | lna, lna_core | supply | 2.375 to 2.625 V; VSS is the substrate |
+| LS_GROUND | lna | supply | return of Ls, carrying the whole stack current |
+| S1, D2, X, D3 | lna_core | inout | terminals of Ls, L1 and Lout |
+
+LS_GROUND must never be left open, since the stack current returns through it. It goes to the board ground through its own downbond of at most 0.2 nH, which the package benches model, and must not be joined to VSS on the chip. Tied to VSS, the amplifier stays stable, but the VSS bond wire adds to Ls and S11 reaches -7.7 dB at fast_hot in a scratch copy of the sp_package bench with LS_GROUND on VSS, run on the schematic.
 
 ## Results
 
