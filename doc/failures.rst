@@ -81,12 +81,12 @@ The first TopMetal1 tabs that bring the MIM top plates out ended at the MIM edge
 Op bench blind on the extracted core
 ------------------------------------
 
-The op bench reads the sg13_lv terminals inside the core, such as v(xlna.xcore.xinput.d1). signoff renames such a probe to the extracted net (xlna.xcore.xinput_d1) only where the deck instantiates the extracted cell itself, and the benches reach lna_core through lna, so every op run on the extracted core stops at "vector xlna.xcore.xinput.d1 is not available". A copy of the bench with the extracted names gave 4.62 mW, 0.90 V on X, 1.04 V on the sg13_lv pairs and 619 ns of restart at tt. The op rows stand in the pending list until the bench probes nets that keep their names, such as nets of the core itself.
+The op bench reads the sg13_lv terminals inside the core, such as v(xlna.xcore.xinput.d1). signoff renames such a probe to the extracted net only where the deck instantiates the extracted cell itself, and then only once LVS has matched the nets, so every op run on the extracted core stopped at "vector xlna.xcore.xinput.d1 is not available". The op and enable benches now wire lna_core and its lumped inductors themselves, and their probes such as v(xcore.xinput.d1) reach the extracted nets. The same bench gives 4.62 mW, 0.90 V on X, 1.05 V on the sg13_lv pairs and 644 ns of restart at tt on the extracted core.
 
 Oscillation with a bond-wire supply and ground
 ----------------------------------------------
 
-With VDD through 1 nH and 0.1 ohm and the core's VSS through 0.2 nH, Rollett K fell to -0.22 at 1.46 GHz at fast_cold (-0.23 at tt, -0.22 at slow_hot), and a transient with no input grew into a 0.29 V peak-to-peak oscillation at 1.46 GHz on RFOUT (sp_package and quiet benches run by `signoff sim` on the schematic). The 10 pF supply decoupling, a plain MIM with little loss, resonated with the 1.2 nH of the supply loop, and Ls returned through the same VSS bond wire as the RF current of M3 and the output tap, so the ground bounce fed the output back into the source of M1. Each half of the fix was tried alone at fast_cold. A damped decoupling with Ls still on VSS gave a lowest K of 1.27 at 2.16 GHz, and Ls on its own ground with the plain 10 pF gave 1.35 at 12 GHz. The decoupling is now 10 pF plain (two units) beside 23 pF in series with 8.7 ohm of rppd (three units), and Ls returns on its own pin of the top cell, LS_GROUND. The lowest K with the package is 1.20 at slow_hot, at the top of the sweep, where both ports reflect almost fully, and the quiet bench reads picovolts on RFOUT at every corner. The old 82 um square decoupling MIM also exceeded the 5,625 um2 that one MIM may hold.
+With VDD through 1 nH and 0.1 ohm and the core's VSS through 0.2 nH, Rollett K fell to -0.22 at 1.46 GHz at fast_cold (-0.23 at tt, -0.22 at slow_hot), and a transient with no input grew into a 0.29 V peak-to-peak oscillation at 1.46 GHz on RFOUT (sp_package and quiet benches run by `signoff sim` on the schematic). The 10 pF supply decoupling, a plain MIM with little loss, resonated with the 1.2 nH of the supply loop, and Ls returned through the same VSS bond wire as the RF current of M3 and the output tap, so the ground bounce fed the output back into the source of M1. Each half of the fix was tried alone at fast_cold. A damped decoupling with Ls still on VSS gave a lowest K of 1.27 at 2.16 GHz, and Ls on its own ground with the plain 10 pF gave 1.35 at 12 GHz. The decoupling is now 10 pF plain (two units) beside 23 pF in series with 8.7 ohm of rppd (three units), and Ls returns on its own pin of the top cell, LS_GROUND. On the schematic the lowest K with the package was then 1.20 at slow_hot, at the top of the sweep, where both ports reflect almost fully, and the quiet bench read picovolts on RFOUT at every corner. The old 82 um square decoupling MIM also exceeded the 5,625 um2 that one MIM may hold.
 
 Quiet bench blind to a slow start of oscillation
 ------------------------------------------------
@@ -102,3 +102,8 @@ Wide-metal spacing blind beside a wide neighbour
 ------------------------------------------------
 
 layout/rules.py reported no neighbour within 2 um for M2.e, M4.e and M5.e on the drawn core, whose channel tracks of 0.5 um stand 0.6 um apart. The separation of the whole metal from its wide part found no neighbour that is wide itself, and the tests only put a narrow line beside a wide one. Wide lines are now also checked against each other, a test puts two wide lines side by side, and the core gives 0.70, 0.60 and 1.20 um.
+
+Package benches too kind to the mend
+------------------------------------
+
+A reading of the supply and ground mend against the specification found three ways in which its benches flattered it. The layout still drew the single undamped decoupling MIM, so the extracted rows judged a circuit without the damping. LS_GROUND went straight to the ideal ground, although a real pin needs a downbond, and a 1 nH wire there cost 3.3 dB of S21 and 9 dB of S11 at fast_hot. The quiet bench integrated with gear, which damped a test tank of Q -300 at 2.44 GHz faster than it grew, and read only RFOUT, which the output tap couples 66 dB under X at 1 MHz. The decoupling units and the damping resistor are now drawn, the package benches take LS_GROUND to the board through 0.2 nH, the quiet bench runs the trapezoidal rule and reads X as well, and the extracted core gives a lowest K with the package of 1.21 at slow_hot.
