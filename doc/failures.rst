@@ -106,4 +106,4 @@ layout/rules.py reported no neighbour within 2 um for M2.e, M4.e and M5.e on the
 Package benches too kind to the mend
 ------------------------------------
 
-A reading of the supply and ground mend against the specification found three ways in which its benches flattered it. The layout still drew the single undamped decoupling MIM, so the extracted rows judged a circuit without the damping. LS_GROUND went straight to the ideal ground, although a real pin needs a downbond, and a 1 nH wire there cost 3.3 dB of S21 and 9 dB of S11 at fast_hot. The quiet bench integrated with gear, which damped a test tank of Q -300 at 2.44 GHz faster than it grew, and read only RFOUT, which the output tap couples 66 dB under X at 1 MHz. The decoupling units and the damping resistor are now drawn, the package benches take LS_GROUND to the board through 0.2 nH, the quiet bench runs the trapezoidal rule and reads X as well, and the extracted core gives a lowest K with the package of 1.21 at slow_hot.
+A reading of the supply and ground mend against the specification found three ways in which its benches flattered it. The layout still drew the single undamped decoupling MIM, so the extracted rows judged a circuit without the damping. LS_GROUND went straight to the ideal ground, although a real pin needs a downbond. With a 1 nH wire there, S21 fell to 12.8 dB and S11 rose to -7.2 dB at fast_hot, and with 0.2 nH they were 14.6 dB and -9.3 dB (scratch copies of the sp_package bench on the schematic). The quiet bench integrated with gear, which damped a test tank of Q -300 at 2.44 GHz faster than it grew, and read only RFOUT, which the output tap couples 66 dB under X at 1 MHz. The decoupling units and the damping resistor are now drawn, the package benches take LS_GROUND to the board through 0.2 nH, the quiet bench runs the trapezoidal rule and reads X as well, and the extracted core gives a lowest K with the package of 1.21 at slow_hot.
