@@ -127,3 +127,8 @@ The first cut on transistors was reviewed by reviewers who had no part in it, on
      - minor
      - The budget prints the four terms of equation (2) beside its network terms and how far the two differ, with a test against a case worked by hand. D1 and the common source are not held, since a hold would load the RF node or undo the reference switch. The lowest sg13_lv terminal over the enable bench is -0.17 V at fast_cold.
      - test_budget_closed_form, row lv_junctions
+   * - F7
+     - The corners pair slow transistors with slow passives and fast with fast, so a block could fail where the ranges cross (slow and cold, fast and hot at low supply, passives against transistors) and no run would show it.
+     - moderate
+     - Each block's shortest benches (op, enable, sp, noise) ran once at six crossings on the extracted core and on the schematic, outside CI. Every row was met. The closest approach is S11 of -9.65 dB at ss transistors with bcs passives at 85 C on the schematic, -21.1 dB on the extracted core. The figures are in doc/crossings.rst.
+     - `make crossings`
