@@ -115,12 +115,12 @@ The first cut on transistors was reviewed by reviewers who had no part in it, on
    * - F4
      - A start-up kicked only by the supply ramp passed every op and tran row, because the restart figure settled to the record's own mean.
      - serious
-     - The op bench first powers up with EN high and takes the operating current, then runs its EN sequence with the same mismatch draw. The restart figure waits for the supply current to hold within 2% of that operating current, and the tone gain is measured after each EN rising edge. The slip is planted as the fault startup_ramp_only, which reads a restart of 2,899 ns and a gain of -34 dB at tt.
+     - The op bench first powers up with EN high and takes the operating current, then runs its EN sequence with the same mismatch draw. The restart figure waits for the supply current to hold within 2% of that operating current, and the tone gain is measured after each EN rising edge. The slip is planted, in the schematic and the layout alike, as the fault startup_ramp_only, which reads a restart of 2,899 ns and a gain of -33 dB at tt on the extracted core.
      - rows restart, restart_gain, fault startup_ramp_only
    * - F5
      - A P1dB window taking in each step's settling and a tran gain window from the tone onset passed every measure test. The off-current window took in the EN edge. Gear steps of about 12 ps read the tone gain 0.2 to 0.3 dB low.
      - moderate
-     - Each tone amplitude is refused unless the two halves of its window agree within 0.05 dB, and known-answer tests with a settling transient hold the P1dB, tran and op gains. The off-current window ends 20 ns before the EN edge, and off_current_ua no longer reads negative. It stays in as_printed, since a few nA against a 10 uA limit looks to signoff like a missing unit prefix. The benches that read a tone run at trtol of 1, and the tran gain at tt reads 16.08 dB against 16.1 dB from the sp bench.
+     - Each tone amplitude is refused unless the two halves of its window agree within 0.05 dB, and known-answer tests with a settling transient hold the P1dB, tran and op gains. The off-current window ends 20 ns before the EN edge, and off_current_ua no longer reads negative. It stays in as_printed, since a few nA against a 10 uA limit looks to signoff like a missing unit prefix. The tran bench runs at trtol of 1 and reads 16.08 dB at tt against 16.1 dB from the sp bench. The op and enable benches keep the default, since their tone gains only show that the amplifier is on, and read about 0.1 dB low.
      - measure tests
    * - F6
      - The noise budget did not print the closed-form four-term noise factor at its own sizes. While EN is low, D1 and the reference's common source float to -0.12 V and -0.2 V at slow_cold.

@@ -63,27 +63,13 @@ The largest |delta| lies at 0.1 GHz, where both ports reflect almost fully throu
 
 ## Drawn core
 
-layout/lna_core.py draws lna_core with the kit's PCells, and `make gds` writes build/gds/lna_core.gds. The transistors and resistors stand in one row over tap rails, a vss rail under the NMOS and a vdd rail in the one well of the PMOS. Each terminal rises on Metal3 to its own net's Metal4 track in a channel above the row, and each MIM unit lies above the channel or below the row, with its plates brought down or up to their tracks on Metal5. The enable and reference nets at the left of the row share track levels with the RF nets at the right, which keeps the channel low and the RF wiring short. M4 stands beside M1 from the same 5 um fingers, and both sit with M2 inside a substrate ring with dummies at the ends. The constant-gm pair and the PMOS mirror units each form one row with dummies, M5 stands beside M3, and the segments of R4 and R5 and of R1 and R3 are interleaved. C2 is two MIM units and the long bias resistors are series segments, written the same way in the block files.
+layout/lna_core.py draws lna_core with the kit's PCells, and `make gds` writes build/gds/lna_core.gds. The transistors and resistors stand in one row over tap rails, a vss rail under the NMOS and a vdd rail in the one well of the PMOS. Each terminal rises on Metal3 to its own net's Metal4 track in a channel above the row, and each MIM unit lies above the channel or below the row, with its plates brought down or up to their tracks on Metal5. The enable and reference nets at the left of the row share track levels with the RF nets at the right, which keeps the channel low and the RF wiring short. M4 stands beside M1 from the same 5 um fingers, and both sit with M2 inside a substrate ring with dummies at the ends. The constant-gm pair and the PMOS mirror units each form one row with dummies, M5 stands beside M3, and the segments of R4 and R5 and of R1 and R3 are interleaved. C2 and the supply decoupling are MIM units of at most 5,625 um2 each, and the long bias resistors are series segments, written the same way in the block files.
 
 ![layout of lna_core](doc/layout.png)
 
-`make layout-plot` draws this picture from the GDS with layout/plot.py.
-
-`signoff run signoff/lna_core.toml` checks DRC, LVS and extraction of the core and its own row, core_nf. The table compares the extracted core with the schematic at tt. The extracted figures come from `signoff sim signoff/lna.toml BENCH --corner tt --samples 0` with the layout key set.
-
-| figure | schematic | extracted |
-|---|---|---|
-| S21 at 2.44 GHz | 16.1 dB | 16.1 dB |
-| NF, 2.40 to 2.48 GHz | 2.11 dB | 2.06 dB |
-| S11, 2.40 to 2.48 GHz | -25.1 dB | -17.5 dB |
-| DC power | 4.62 mW | 4.62 mW |
-| shared node X, highest | 0.90 V | 0.90 V |
-
-S11 moves most, since the wiring adds 46 fF to G1. The extracted sp runs give a worst S21 of 15.5 dB (slow_hot) and a worst S11 of -12.2 dB (slow_cold), and core_nf is at most 2.54 dB (slow_hot). The op bench probes inner nets of the core that signoff does not rename on an extracted cell reached through lna, so the power and X figures come from a copy of that bench with the extracted names. The core measures 125,911 um2 (lna_core.area_um2).
+`make layout-plot` draws this picture from the GDS with layout/plot.py. `make rules` measures LU.b and the wide-metal spacing rules on the GDS with layout/rules.py, and the tests run it on the core. The worst N+ area lies 11.6 um from a substrate tie, against 20 um.
 
 A device is one line in its block's list in layout/lna_core.py, with its PCell, size and nets in the order of the schematic line: `mos(name, pcell, w, l, ng, d, g, s)` for a transistor, one more name in a resistor list's order and chains for a segment, and `(name, top plate, bottom plate, side, device)` in CAPS_TOP or CAPS_BOTTOM for a MIM unit. A net that is new to the core also needs a track in TRACKS. A net that stays apart from the nets of a level along the row can join that level, as in `("t xs", 0.5)`, and the build stops if two tracks on one level come within 2 um.
-
-The supply decoupling xcvdd sits in the bottom row under the enable block, and units with the same anchor follow each other there. Three units of 67 by 67 um (6.7 pF each, 20 pF in all) fit before xcvb2. A damping resistor goes into the first poly group, for example `RDAMP = resistors("rppd", "10u", "2u", {"rdamp": ("cd", "vss", 1)}, 12.0, "rdamp")` placed before RREF, with its inner net on a track of its own such as `("cd", 1.0)` after vdd. Drawn that way in a scratch copy, with xcvdd replaced by those units and resistor in lna_bias.spice, the core matched in LVS and passed DRC, and the row lna_core:drc:lna_core/MIM.g then has to leave signoff/pending.
 
 ## Use
 
@@ -92,7 +78,7 @@ Two commands do all the set-up on a fresh machine that has the tools below:
 | command | what it does |
 |---|---|
 | `bash .ci/run table` | installs the Python packages, runs every bench once at the typical corner and prints the table of figures |
-| `bash .ci/run` | installs the Python packages and runs the tests, `make test`: pytest, then `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` |
+| `bash .ci/run` | installs the Python packages and runs the tests, `make test`: pytest, the rules script on the drawn core, then `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` |
 
 `signoff` is the project's sign-off command and a required tool, next to ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and a Python with the klayout module as `$PYTHON_EXE`, which draws the layout. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints after every run.
 
@@ -104,7 +90,8 @@ Two commands do all the set-up on a fresh machine that has the tools below:
 | benches/ | plain ngspice decks, one a bench |
 | budget/ | the noise budget, `python3 -m budget` |
 | measure/ | the measurements that turn bench output into figures |
-| layout/ | the core's layout script and the script of its picture |
+| layout/ | the core's layout script, the rules script and the script of the layout picture |
+| crossings/ | the configuration that adds the crossings of the specification's ranges, for `make crossings` |
 | signoff/ | the sign-off configurations, the locked limits copies and the pending list |
 | tests/ | pytest files, cases/ written here, faults/ with planted bugs |
-| doc/ | design review table and design failure notes |
+| doc/ | design review table, design failure notes, the crossings and the layout picture |
