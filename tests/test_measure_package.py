@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from measure import post
+from test_measure_post import figures, garble, run, write_s2p
 
 CASES = Path(__file__).parent / "cases" / "measure"
 _spec = importlib.util.spec_from_file_location("quiet_cases", CASES / "quiet.py")
@@ -14,33 +15,11 @@ _spec.loader.exec_module(quiet_cases)
 WIDE = 1e8 * 10 ** (np.arange(416) / 200)
 
 
-def write_s2p(path, freq, s, z0=50):
-    rows = [f" {f:.6e} " + " ".join(f"{value.real: .6e} {value.imag: .6e}" for value in (m[0, 0], m[1, 0], m[0, 1], m[1, 1]))
-            for f, m in zip(freq, s)]
-    path.write_text("!2-port S-parameter file\n" f"# Hz S RI R {z0}\n" + "\n".join(rows) + "\n")
-
-
 def wide_s(freq, worst, s11=0.5, s12=0.1, s21=10.0, s22=0.5):
     s = np.zeros((freq.size, 2, 2), complex)
     s[:, 0, 0], s[:, 1, 1], s[:, 0, 1], s[:, 1, 0] = 0.2, 0.2, 0.05, 3.0
     s[worst] = [[s11, s12], [s21, s22]]
     return s
-
-
-def run(bench, folder, capsys):
-    code = post.main([bench, "--dir", str(folder)])
-    out, err = capsys.readouterr()
-    return code, out, err
-
-
-def figures(out):
-    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
-
-
-def garble(path):
-    lines = path.read_text().splitlines()
-    lines[len(lines) // 2] = lines[len(lines) // 2].split()[0]
-    path.write_text("\n".join(lines) + "\n")
 
 
 # sp_package
