@@ -5,7 +5,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import post
 from test_measure_post import figures, garble, run, write_s2p
 
 CASES = Path(__file__).parent / "cases" / "measure"
