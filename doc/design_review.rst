@@ -86,7 +86,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
 Review of the first cut
 -----------------------
 
-The first cut on transistors was reviewed by reviewers who had no part in it, one simulating the circuit in use and one recomputing every printed figure independently. Each case was simulated on the landed schematic. The table keeps each case with its fix as built and the row or test that covers it. Figures in the fix column come from `signoff sim` runs of the enable, op and tran benches on the schematic at the five corners.
+The first cut on transistors was reviewed by reviewers who had no part in it, one simulating the circuit in use and one recomputing every printed figure independently. Each case was simulated on the landed schematic. The table keeps each case with its fix as built and the row or test that covers it. Figures in the fix column of F1, F2, F5 and F6 come from `signoff sim` runs of the enable, op and tran benches on the schematic at the five corners. Those of F3 and F4 come from the same runs on the extracted core, and F7 names both.
 
 .. list-table::
    :header-rows: 1

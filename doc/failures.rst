@@ -101,7 +101,7 @@ The first drawing of the Schmitt-trigger enable input stopped the build with "me
 Wide-metal spacing blind beside a wide neighbour
 ------------------------------------------------
 
-layout/rules.py reported no neighbour within 2 um for M2.e, M4.e and M5.e on the drawn core, whose channel tracks of 0.5 um stand 0.6 um apart. The separation of the whole metal from its wide part found no neighbour that is wide itself, and the tests only put a narrow line beside a wide one. Wide lines are now also checked against each other, a test puts two wide lines side by side, and the core gives 0.70, 0.60 and 1.20 um.
+layout/rules.py reported no neighbour within 2 um for M2.e, M4.e and M5.e on the drawn core, whose channel tracks of 0.5 um stand 0.6 um apart. The separation of the whole metal from its wide part found no neighbour that is wide itself, and the tests only put a narrow line beside a wide one. Wide lines are now also checked against each other, a test puts two wide lines side by side, and `make rules` on the drawn core gives 0.70, 0.60 and 1.20 um.
 
 Package benches too kind to the mend
 ------------------------------------

@@ -78,7 +78,7 @@ layout/lna_core.py draws lna_core with the kit's PCells, and `make gds` writes b
 
 ![layout of lna_core](doc/layout.png)
 
-`make layout-plot` draws this picture from the GDS with layout/plot.py. `make rules` measures LU.b and the wide-metal spacing rules on the GDS with layout/rules.py, and the tests run it on the core. The worst N+ area lies 11.6 um from a substrate tie, against 20 um.
+`make layout-plot` draws this picture from the GDS with layout/plot.py. `make rules` measures LU.b and the wide-metal spacing rules on the GDS with layout/rules.py, and the tests run it on the core. On the drawn core, `make rules` puts the worst N+ area 11.6 um from a substrate tie, against 20 um.
 
 A device is one line in its block's list in layout/lna_core.py, with its PCell, size and nets in the order of the schematic line: `mos(name, pcell, w, l, ng, d, g, s)` for a transistor, one more name in a resistor list's order and chains for a segment, and `(name, top plate, bottom plate, side, device)` in CAPS_TOP or CAPS_BOTTOM for a MIM unit. A net that is new to the core also needs a track in TRACKS. A net that stays apart from the nets of a level along the row can join that level, as in `("t xs", 0.5)`, and the build stops if two tracks on one level come within 2 um.
 
