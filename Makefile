@@ -4,17 +4,23 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lna.toml
 CORE := signoff/lna_core.toml
 GDS := build/gds/lna_core.gds
-BENCHES := op sp noise p1db tran budget enable sp_package quiet
+OSDI := build/model/lna.osdi
+BENCHES := op sp noise p1db tran budget enable model sp_package quiet
 
 .PHONY: all sizes gds rules layout-plot plots pytest signoff signoff-core test table crossings clean
 
-all: build/budget/sizes.spice $(GDS)
+all: build/budget/sizes.spice $(GDS) $(OSDI)
 
 # the kit's PCells load in the Python that carries the klayout module
 gds: $(GDS)
 
 $(GDS): layout/lna_core.py $(wildcard circuits/*.spice)
 	$(PYTHON_EXE) layout/lna_core.py $@
+
+# the model, compiled from source; the sign-off loads it into every ngspice run
+$(OSDI): model/lna.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 rules: $(GDS)
 	$(PYTHON) layout/rules.py $(GDS)
@@ -36,7 +42,7 @@ sizes:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build/budget/sizes.spice $(GDS)
+signoff: build/budget/sizes.spice $(GDS) $(OSDI)
 	$(SIGNOFF) run $(CONFIG)
 
 signoff-core: $(GDS)
@@ -44,7 +50,7 @@ signoff-core: $(GDS)
 
 test: pytest rules signoff signoff-core
 
-table: $(GDS)
+table: $(GDS) $(OSDI)
 	@for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 > /dev/null || exit 1; done
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; done
 
@@ -54,7 +60,7 @@ CROSSINGS := cross_slow_cold cross_fast_hot_low cross_slow_bcs_cold cross_slow_b
 CROSSING_BENCHES := op enable sp noise
 CROSSING_FLAGS ?=
 
-crossings: $(GDS)
+crossings: $(GDS) $(OSDI)
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
 	  xargs -P 2 -n 2 sh -c '$(SIGNOFF) sim crossings/lna.toml $$0 --corner $$1 --samples 0 $(CROSSING_FLAGS) --out build/crossings/$$0.$$1 \

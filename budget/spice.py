@@ -13,8 +13,11 @@ class SimulationError(BudgetError):
     pass
 
 
-def run(deck_text, folder, name):
-    """Runs one deck in batch mode and returns its log; any ngspice error is raised."""
+def run(deck_text, folder, name, timeout_s=TIMEOUT_S, init=None):
+    """Runs one deck in batch mode and returns its log; any ngspice error is raised.
+
+    With init, ngspice starts from those lines alone, written to the folder's own start-up file.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -27,7 +30,10 @@ def run(deck_text, folder, name):
 
     # The sign-off points ngspice at its own start-up file. By hand the kit's file is copied
     # beside the deck, and it needs PDK to name the kit.
-    if not environment.get("SPICE_USERINIT_DIR"):
+    if init is not None:
+        (folder / ".spiceinit").write_text("".join(f"{line}\n" for line in init))
+        environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
+    elif not environment.get("SPICE_USERINIT_DIR"):
         init = kit_models().parent / ".spiceinit"
         if not init.is_file():
             raise SimulationError(f"the kit has no ngspice start-up file at {init}")
@@ -36,9 +42,9 @@ def run(deck_text, folder, name):
 
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=TIMEOUT_S)
+                                capture_output=True, text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran longer than {TIMEOUT_S} s on {deck}") from None
+        raise SimulationError(f"ngspice ran longer than {timeout_s} s on {deck}") from None
     text = result.stdout + result.stderr
     log.write_text(text)
 

@@ -1,0 +1,2 @@
+class ModelError(Exception):
+    """A simulation, a result file or a fit of the LNA model failed."""

@@ -1,0 +1,103 @@
+import os
+import sys
+from pathlib import Path
+
+from budget import BudgetError
+from budget import spice
+from budget.process import corner_from_header
+from measure import MeasureError
+from model import ModelError, decks, fit, results
+
+SIMULATION_TIMEOUT_S = 1500
+SIZES = Path("circuits/sizes.spice")
+TOP = Path("circuits/lna.spice")
+
+
+def figures(transistors, model, parameters, iip3_dbm):
+    s21 = results.db(results.at_tone(transistors.freq, transistors.s21))
+    s21_model = results.db(results.at_tone(model.freq, model.s21))
+    s11 = results.db(results.at_tone(transistors.freq, transistors.s11))
+    s11_model = results.db(results.at_tone(model.freq, model.s11))
+    nf = results.at_tone(transistors.freq, transistors.nf_db)
+    nf_model = results.at_tone(model.freq, model.nf_db)
+    p = parameters
+    return {
+        "s21_db": s21,
+        "s21_model_db": s21_model,
+        "s21_error_db": s21_model - s21,
+        "s11_db": s11,
+        "s11_model_db": s11_model,
+        "nf_db": nf,
+        "nf_model_db": nf_model,
+        "nf_error_db": nf_model - nf,
+        "iip3_dbm": iip3_dbm,
+        "r_in_ohm": p.r_in,
+        "l_in_nh": p.l_in * 1e9,
+        "c_in_ff": p.c_in * 1e15,
+        "gm_ms": p.gm * 1e3,
+        "k3_per_v2": p.k3,
+        "f1_ghz": p.f1 / 1e9,
+        "q1": p.q1,
+        "g_tank_ms": p.g_tank * 1e3,
+        "c_tank_ff": p.c_tank * 1e15,
+        "l_tank_nh": p.l_tank * 1e9,
+        "c_a_ff": p.c_a * 1e15,
+        "c_b_ff": p.c_b * 1e15,
+        "e_n_nv": p.e_n * 1e9,
+        "i_n_pa": p.i_n * 1e12,
+    }
+
+
+def main():
+    try:
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise ModelError(f"{', '.join(missing)} not set; the fit runs inside the sign-off")
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        if not TOP.is_file():
+            raise ModelError(f"{TOP} is not there; run from the project's root")
+        sizes = results.read_sizes(SIZES, ("l_g", "c_a"))
+        corner = corner_from_header(header.read_text())
+        application = fit.Application(l_g=sizes["l_g"], temperature_c=corner.temperature_c)
+
+        # transistors
+        for name in ("forward.dat", "reverse.dat", "noise.dat", "tone.dat"):
+            (folder / name).unlink(missing_ok=True)
+        spice.run(decks.transistor_small_signal(header, netlist, TOP.resolve(), application), folder,
+                  "transistors_small_signal", SIMULATION_TIMEOUT_S)
+        transistors = results.read_small_signal(folder, application)
+        spice.run(decks.transistor_tone(header, netlist, TOP.resolve(), application), folder,
+                  "transistors_tone", SIMULATION_TIMEOUT_S)
+        emf, gain = results.read_tone(folder / "tone.dat", application)
+
+        # fit
+        parameters = fit.fit(transistors.fit_input(), application, sizes["c_a"])
+        control = fit.response(parameters, application, [decks.TONE_HZ]).control[0]
+        parameters = parameters._replace(k3=fit.fit_cubic(emf, gain, control))
+        (folder / "lna_model.card").write_text(parameters.model_card() + "\n")
+
+        # model in the same application circuit, from the compiled file that the sign-off loads
+        model_folder = folder / "model"
+        model_folder.mkdir(exist_ok=True)
+        for name in ("forward.dat", "reverse.dat", "noise.dat", "two_tone.dat"):
+            (model_folder / name).unlink(missing_ok=True)
+        spice.run(decks.model_small_signal(parameters, application), model_folder, "model_small_signal",
+                  SIMULATION_TIMEOUT_S)
+        model = results.read_small_signal(model_folder, application)
+        spice.run(decks.model_two_tone(parameters, application), model_folder, "model_two_tone",
+                  SIMULATION_TIMEOUT_S)
+        iip3_dbm = results.read_two_tone(model_folder / "two_tone.dat", application)
+
+        for name, value in figures(transistors, model, parameters, iip3_dbm).items():
+            print(f"{name} = {value:.6g}")
+    except (ModelError, BudgetError, MeasureError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
