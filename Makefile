@@ -7,7 +7,7 @@ GDS := build/gds/lna_core.gds
 OSDI := build/model/lna.osdi
 BENCHES := op sp noise p1db tran budget enable model sp_package quiet
 
-.PHONY: all sizes gds rules layout-plot plots pytest signoff signoff-core test table crossings clean
+.PHONY: all sizes gds rules layout-plot plots pytest signoff signoff-core test table crossings model-runs sparams iip3 clean
 
 all: build/budget/sizes.spice $(GDS) $(OSDI)
 
@@ -65,6 +65,27 @@ crossings: $(GDS) $(OSDI)
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
 	  xargs -P 2 -n 2 sh -c '$(SIGNOFF) sim crossings/lna.toml $$0 --corner $$1 --samples 0 $(CROSSING_FLAGS) --out build/crossings/$$0.$$1 \
 	    > build/crossings/$$0.$$1.log 2>&1; grep -h "^row" build/crossings/$$0.$$1.log'
+
+# The model's make targets fit it at each corner through the model bench, beside the transistors' sp bench,
+# two runs at a time; their figures go into doc/model.rst by hand.
+CORNERS := tt slow_hot slow_cold fast_hot fast_cold
+
+model-runs: $(GDS) $(OSDI)
+	@mkdir -p build/model
+	@for corner in $(CORNERS); do for bench in model sp; do echo "$$bench $$corner"; done; done | \
+	  xargs -P 2 -n 2 sh -c '$(SIGNOFF) sim $(CONFIG) $$0 --corner $$1 --samples 0 --out build/model/$$0.$$1 \
+	    > build/model/$$0.$$1.log 2>&1 || { echo "$$0 at $$1 failed, see build/model/$$0.$$1.log"; exit 255; }'
+
+sparams: model-runs
+	@for corner in $(CORNERS); do echo "$$corner"; \
+	  $(PYTHON) -m model.wide sparams --card build/model/model.$$corner/spec/model/$$corner/lna_model.card \
+	    --transistors build/model/sp.$$corner/spec/sp/$$corner/wide.s2p \
+	    --folder build/model/wide.$$corner --out build/model/$$corner.s2p || exit 1; done
+
+iip3: model-runs
+	@for corner in $(CORNERS); do echo "$$corner"; \
+	  $(PYTHON) -m model.wide iip3 --card build/model/model.$$corner/spec/model/$$corner/lna_model.card \
+	    --folder build/model/two_tone.$$corner || exit 1; done
 
 clean:
 	rm -rf build

@@ -4,7 +4,6 @@ from pathlib import Path
 
 from budget import BudgetError
 from budget import spice
-from budget.process import corner_from_header
 from measure import MeasureError
 from model import ModelError, decks, fit, results
 
@@ -60,8 +59,7 @@ def main():
         if not TOP.is_file():
             raise ModelError(f"{TOP} is not there; run from the project's root")
         sizes = results.read_sizes(SIZES, ("l_g", "c_a"))
-        corner = corner_from_header(header.read_text())
-        application = fit.Application(l_g=sizes["l_g"], temperature_c=corner.temperature_c)
+        application = fit.Application(l_g=sizes["l_g"], temperature_c=results.header_temperature(header.read_text()))
 
         # transistors
         for name in ("forward.dat", "reverse.dat", "noise.dat", "tone.dat"):

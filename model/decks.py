@@ -51,8 +51,10 @@ ren en vdd 1k
 """
 
 
-def _model_head(title, parameters):
+def _model_head(title, parameters, app):
+    # the corner's temperature, which sets the noise of Lg's loss and, through dtemp, holds the source at 290 K
     return f"""{title}
+.temp {app.temperature_c:g}
 {parameters.model_card()}
 """
 
@@ -83,11 +85,11 @@ def transistor_small_signal(header, netlist, top, app):
 
 
 def model_small_signal(parameters, app):
-    return (_model_head("* LNA model: small signal and noise", parameters)
+    return (_model_head("* LNA model: small signal and noise", parameters, app)
             + "\n" + application(app, MODEL) + "\n" + _small_signal_control())
 
 
-def transistor_tone(header, netlist, top, app):
+def _tone_source(app):
     # staircase of available power, the first step the small-signal reference
     points = ["0 0", f"{TONE_RAMP_S:.4g} 0"]
     start = TONE_RAMP_S
@@ -98,8 +100,7 @@ def transistor_tone(header, netlist, top, app):
         points.append(f"{start:.4g} {level:.6g}")
     source = (f"venvelope envelope 0 pwl({' '.join(points)})\n"
               f"btone src 0 v=v(envelope)*sin({2 * math.pi * TONE_HZ:.8g}*time)")
-    return (_transistor_head("* LNA model fit: transistors, stepped tone at 2.44 GHz", header, netlist, top)
-            + "\n" + application(app, TRANSISTORS, source) + f"""
+    return source, f"""
 .control
 tran 2p {start:.4g} 0 4p
 set wr_singlescale
@@ -107,7 +108,18 @@ set wr_vecnames
 wrdata tone.dat v(envelope) v(rfout)
 .endc
 .end
-""")
+"""
+
+
+def transistor_tone(header, netlist, top, app):
+    source, control = _tone_source(app)
+    return (_transistor_head("* LNA model fit: transistors, stepped tone at 2.44 GHz", header, netlist, top)
+            + "\n" + application(app, TRANSISTORS, source) + control)
+
+
+def model_tone(parameters, app):
+    source, control = _tone_source(app)
+    return _model_head("* LNA model: stepped tone at 2.44 GHz", parameters, app) + "\n" + application(app, MODEL, source) + control
 
 
 def model_two_tone(parameters, app, dbm=TWO_TONE_DBM):
@@ -116,7 +128,7 @@ def model_two_tone(parameters, app, dbm=TWO_TONE_DBM):
     stop = TWO_TONE_SETTLE_S + TWO_TONE_WINDOW_S
     # The tones rise over 5 ns so that the tanks start without a kick.
     source = (f"btone src 0 v={level:.6g}*min(time/5n,1)*(sin({first:.10g}*time)+sin({second:.10g}*time))")
-    return (_model_head("* LNA model: two tones 1 MHz apart at 2.44 GHz", parameters)
+    return (_model_head("* LNA model: two tones 1 MHz apart at 2.44 GHz", parameters, app)
             + "\n" + application(app, MODEL, source) + f"""
 .control
 tran 5p {stop:.6g} 0 10p
@@ -129,7 +141,7 @@ wrdata two_tone.dat v(rfout)
 
 
 def model_wide(parameters, app, start_hz=0.1e9, stop_hz=12.1e9, per_decade=200):
-    return (_model_head("* LNA model: S-parameters, wide sweep", parameters) + f"""
+    return (_model_head("* LNA model: S-parameters, wide sweep", parameters, app) + f"""
 vport1 pad 0 dc 0 ac 1 portnum 1 z0 {app.source_ohm:g}
 lg pad lgloss {app.l_g:.6g}
 rlg lgloss rfin {app.r_g:.6g}

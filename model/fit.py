@@ -49,6 +49,28 @@ class Parameters(NamedTuple):
         values = " ".join(f"{field}={value:.8g}" for field, value in zip(self._fields, self))
         return f".model {name} lna {values}"
 
+    @classmethod
+    def from_card(cls, text):
+        """The parameters of a .model line that model_card wrote."""
+        words = text.split()
+        if words[:1] != [".model"] or len(words) < 3 or words[2] != "lna":
+            raise ModelError("not a .model line of the lna model")
+        values = {}
+        for word in words[3:]:
+            name, _, value = word.partition("=")
+            try:
+                values[name] = float(value)
+            except ValueError:
+                raise ModelError(f"cannot read '{word}' in the model card") from None
+        missing = [field for field in cls._fields if field not in values]
+        unknown = [name for name in values if name not in cls._fields]
+        if missing or unknown:
+            raise ModelError(f"the model card lacks {', '.join(missing) or 'nothing'} and has unknown "
+                             f"{', '.join(unknown) or 'nothing'}")
+        if not all(math.isfinite(value) for value in values.values()):
+            raise ModelError("the model card holds a value that is not finite")
+        return cls(**values)
+
 
 class Response(NamedTuple):
     """The model's small-signal answers in the application circuit, one value a frequency."""

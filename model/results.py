@@ -49,6 +49,18 @@ def read_sizes(path, names):
     return found
 
 
+def header_temperature(text):
+    """The circuit temperature in C that a corner header sets with .temp."""
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() == ".temp":
+            try:
+                return float(words[1])
+            except (IndexError, ValueError):
+                raise ModelError(f"cannot read the temperature in '{line.strip()}'") from None
+    raise ModelError("the corner header sets no .temp")
+
+
 def read_small_signal(folder, application):
     """The forward, reverse and noise runs of the small-signal deck, with the EMF at 1 V and 1 A into RFOUT."""
     folder = Path(folder)
