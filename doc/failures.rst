@@ -107,3 +107,13 @@ Package benches too kind to the mend
 ------------------------------------
 
 A reading of the supply and ground mend against the specification found three ways in which its benches flattered it. The layout still drew the single undamped decoupling MIM, so the extracted rows judged a circuit without the damping. LS_GROUND went straight to the ideal ground, although a real pin needs a downbond. With a 1 nH wire there, S21 fell to 12.8 dB and S11 rose to -7.2 dB at fast_hot, and with 0.2 nH they were 14.6 dB and -9.3 dB (scratch copies of the sp_package bench on the schematic). The quiet bench integrated with gear, which damped a test tank of Q -300 at 2.44 GHz faster than it grew, and read only RFOUT, which the output tap couples 66 dB under X at 1 MHz. The decoupling units and the damping resistor are now drawn, the package benches take LS_GROUND to the board through 0.2 nH, the quiet bench runs the trapezoidal rule and reads X as well, and the extracted core gives a lowest K with the package of 1.21 at slow_hot.
+
+Model noise figure read at 27 C at every corner
+-----------------------------------------------
+
+The first model decks set no temperature, so ngspice ran the model at 27 C at every corner while the source's dtemp was set for the corner. At slow_hot the source then made the noise of 232 K, and the model's NF read 1.94 dB against 2.47 dB for the transistors (`signoff sim signoff/lna.toml model --corner slow_hot` on the extracted core). The model decks now carry the corner's .temp, and tests/test_model_va.py compares the compiled model's NF with its equations at -40, 27 and 85 C.
+
+Model noise fitted over the whole sweep
+---------------------------------------
+
+The first fit took e_n and i_n from 1.74 to 3.14 GHz, and the model's NF at 2.44 GHz lay 0.17 dB over that of the transistors (schematic, tt). The transistors' NF rises off the band faster than two white sources can follow. The noise is now fitted from 2.24 to 2.64 GHz, which gave 0.05 dB on the schematic at tt and at most 0.04 dB on the extracted core at the five corners.

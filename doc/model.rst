@@ -1,0 +1,197 @@
+Verilog-A model
+===============
+
+model/lna.va is a behavioural two-port of the whole LNA between RFIN and RFOUT, for system simulation of the receiver. It is continuous-time only, and OpenVAF compiles it to build/model/lna.osdi (`make build/model/lna.osdi`), which the sign-off loads into every ngspice run through `[spice] osdi`. Its parameters are fitted at each corner by the `model` bench from the extracted core, so a model card holds for one corner.
+
+Equations
+---------
+
+The input is a series branch from RFIN to ground, Z_in = r_in + j w l_in + 1 / (j w c_in). The control voltage v is the voltage across c_in, as Vgs is across Cgs in the transistors. A transconductor drives i = v - k3 v^3 into a unit resistor that resonates at f1 with quality q1, so that for a small signal its voltage is v / (1 + j q1 (f / f1 - f1 / f)). That voltage times gm is the current into the output tank, g_tank, c_tank and l_tank in parallel, which reaches RFOUT through c_a in series and c_b to ground, as the tap does in the circuit. A white noise voltage e_n lies in series with the input and a white noise current i_n flows into RFOUT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - r_in, l_in, c_in
+     - input impedance at RFIN, without Lg
+   * - gm, f1, q1
+     - transconductance into the tank at the peak of the interstage response, and that response's centre and quality
+   * - k3
+     - cubic term of the transconductor in 1/V^2, positive when the gain compresses
+   * - g_tank, c_tank, l_tank
+     - output tank
+   * - c_a, c_b
+     - tap from the tank to RFOUT
+   * - e_n, i_n
+     - input noise voltage and output noise current densities
+
+The model is unilateral, so it has no S12, and its K is not defined. Its parameters do not follow temperature or supply within a corner. The cubic term describes the compression up to about the P1dB point and is not meant beyond it.
+
+Fit
+---
+
+The `model` bench of signoff/lna.toml runs `python3 -m model` once at each corner, on the netlist that the sign-off gives for lna_core (the extracted core). It simulates the whole circuit in the application circuit of the other benches, a 50 ohm source through Lg of Q 40 into RFIN and a 50 ohm load on RFOUT, in .noise, two AC runs and a transient.
+
+1. .noise from 1.74 to 3.14 GHz, with the source at 290 K and a noiseless load, as the noise bench does. The LNA's own output noise is the total less the shares of the source and of Lg's loss.
+2. An AC run from the source, which gives the current into RFIN, its voltage and RFOUT.
+3. An AC run of 1 A into RFOUT with the source at zero, which gives the admittance into RFOUT.
+4. A tone at 2.44 GHz stepped through -40, -24 and -20 dBm of available power, 8 ns a step, whose output amplitude is read over the last 40% of each step.
+
+The fit then takes each part in turn. r_in is the mean resistance at RFIN, and l_in and c_in come from a linear fit of the reactance. The tap's c_a is held at its drawn value, since the admittance at one pin fixes only four of the five output elements, and c_b is searched for the tank behind the tap that fits a parallel RLC best. The transconductance into the tank follows from the measured RFIN current, c_in and the fitted output network. Its magnitude fits gm / |1 + j q1 (f / f1 - f1 / f)|, which is linear in 1, f^2 and 1 / f^2 when inverted and squared. e_n and i_n come from a least-squares fit of the LNA's own output noise from 2.24 to 2.64 GHz, since two white sources cannot follow the transistors' NF over the whole sweep. k3 solves the gain ratios of the tone steps, each r = (1 - 0.75 k3 a^2) / (1 - 0.75 k3 a0^2) for the control amplitude a of the model's own input network.
+
+The bench then simulates the compiled model in the same application circuit, AC and .noise over the same sweep, and two tones of -30 dBm each at 2.44 and 2.441 GHz for 1 us after 20 ns of settling. It prints the transistors' and the model's S21, S11 and NF at 2.44 GHz, s21_error_db (the model less the transistors), iip3_dbm and every fitted parameter, and it writes the card to lna_model.card in its run folder. It writes no cache, so every run fits afresh. It exits non-zero when a simulation, a result file or a fit fails. tests/test_model_fit.py fits a synthetic amplifier back and checks the readers on missing and garbled files, and tests/test_model_va.py compiles the model and checks its AC, noise, compression and two-tone answers against the equations above.
+
+Results at the corners
+----------------------
+
+From `signoff sim signoff/lna.toml model --corner CORNER --samples 0` at each corner, as `make iip3` runs it, on the extracted core. Row model_s21 holds the model's S21 within 1 dB of the transistors at every corner. The rows model_gain and model_nf hold the model's S21 and NF to the specification's limits for the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at 2.44 GHz
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_hot
+     - fast_cold
+   * - S21, transistors (dB)
+     - 16.07
+     - 15.47
+     - 15.51
+     - 15.95
+     - 16.05
+   * - S21, model (dB)
+     - 16.02
+     - 15.40
+     - 15.44
+     - 15.94
+     - 16.03
+   * - s21_error_db
+     - -0.05
+     - -0.07
+     - -0.07
+     - -0.01
+     - -0.01
+   * - NF, transistors (dB)
+     - 2.03
+     - 2.47
+     - 1.83
+     - 2.20
+     - 1.60
+   * - NF, model (dB)
+     - 2.04
+     - 2.51
+     - 1.85
+     - 2.20
+     - 1.60
+   * - IIP3, model, two tones of -30 dBm (dBm)
+     - -7.85
+     - -8.09
+     - -8.91
+     - -7.43
+     - -8.45
+   * - gm (mS)
+     - 20.5
+     - 17.3
+     - 17.2
+     - 24.7
+     - 24.3
+   * - k3 (1/V^2)
+     - 8.07
+     - 8.93
+     - 10.47
+     - 7.50
+     - 8.94
+
+Full-band S-parameters
+----------------------
+
+`make sparams` fits the model at each corner as above, runs the transistors' sp bench beside it, and writes the model's Touchstone file from 0.1 to 12.1 GHz to build/model/CORNER.s2p with `python3 -m model.wide sparams`. It prints both S21 at a few frequencies. At tt, on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - frequency (GHz)
+     - 0.5
+     - 1
+     - 2
+     - 2.44
+     - 3
+     - 5
+     - 10
+   * - S21, model (dB)
+     - -36.8
+     - -16.5
+     - 10.58
+     - 16.01
+     - 10.19
+     - -13.1
+     - -40.1
+   * - S21, transistors (dB)
+     - -33.3
+     - -15.2
+     - 10.62
+     - 16.06
+     - 10.03
+     - -11.1
+     - -32.1
+
+From 2 to 3 GHz the model stays within 0.2 dB of the transistors at every corner. Outside that span it is not held, and it falls below the transistors by up to 3.9 dB at 0.5 GHz and by 6.6 to 8.8 dB at 10 GHz over the corners, where the transistors' coupling through the bias, the tap and the parasitics is not in the model.
+
+Two-tone IIP3
+-------------
+
+`make iip3` runs two tones 1 MHz apart at 2.44 GHz through the model fitted at each corner, at -40, -30 and -20 dBm a tone, with `python3 -m model.wide iip3`. IIP3 is the tone level plus half the distance from the tones to the third-order products at the output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tone level
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_hot
+     - fast_cold
+   * - -40 dBm
+     - -7.77
+     - -8.01
+     - -8.82
+     - -7.36
+     - -8.36
+   * - -30 dBm
+     - -7.85
+     - -8.09
+     - -8.91
+     - -7.43
+     - -8.45
+   * - -20 dBm
+     - -8.68
+     - -8.97
+     - -10.04
+     - -8.19
+     - -9.47
+
+At -20 dBm a tone the two tones together come near the compression point, so the products grow faster than three times the tone and the reading falls. The stretch row iip3_stretch (at least -10 dBm at tt) reads the -30 dBm level from the model bench. The model's IIP3 is that of a pure cubic fitted below P1dB, about 9.6 dB over the model's own P1dB, and two-tone runs of the transistors were not made.
+
+Planted fault
+-------------
+
+tests/faults/swapped_tank_inductors.patch exchanges the values of L1 and Lout in the top cell. The fit still succeeds, and the model follows the transistors to a lower gain, which row model_gain catches. From `signoff sim signoff/lna.toml model --corner tt --samples 0` on the extracted core, in a copy of the project without and with the patch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at 2.44 GHz, tt
+     - without the fault
+     - with the fault
+   * - S21, model (dB)
+     - 16.02
+     - 9.95
+   * - s21_error_db
+     - -0.05
+     - -0.12
+   * - NF, model (dB)
+     - 2.04
+     - 2.48
