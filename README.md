@@ -21,6 +21,8 @@ The input network (off-chip Lg of Q 40, Cin, Cex and Ls) matches 50 ohm and sets
 
 EN enters through one sg13_hv Schmitt trigger with trip points between 0.44 and 0.59 of VDD at every corner. The pulls that turn M3 off act two gates after it, and the reference switch, its starve pulls and the start-up one gate later, so that M3 is off before the reference is starved at any EN edge, however slow. The start-up senses the reference whenever EN is high.
 
+The IP has no clocked logic, since EN is a static level, so no logic bench, flow or logic fault applies.
+
 The IP must stay stable on bond wires, with VDD through 1 nH and 0.1 ohm and the core's VSS through 0.2 nH. The supply decoupling is therefore 10 pF of MIM beside 23 pF in series with 8.7 ohm of rppd, which damps the resonance of the supply loop near 1.5 GHz and draws no DC current. Ls returns on its own pin, LS_GROUND, apart from the VSS that carries the RF current of M3.
 
 ## Ports
@@ -82,6 +84,10 @@ layout/lna_core.py draws lna_core with the kit's PCells, and `make gds` writes b
 
 A device is one line in its block's list in layout/lna_core.py, with its PCell, size and nets in the order of the schematic line: `mos(name, pcell, w, l, ng, d, g, s)` for a transistor, one more name in a resistor list's order and chains for a segment, and `(name, top plate, bottom plate, side, device)` in CAPS_TOP or CAPS_BOTTOM for a MIM unit. A net that is new to the core also needs a track in TRACKS. A net that stays apart from the nets of a level along the row can join that level, as in `("t xs", 0.5)`, and the build stops if two tracks on one level come within 2 um.
 
+## Model
+
+model/lna.va is a Verilog-A two-port of the whole LNA for system simulation, with the input impedance, the gain into the output tank and its tap, white noise sources at the input and the output, and a cubic compression term. The `model` bench fits its parameters at each corner from the extracted core and simulates the compiled model in the same application circuit, and row model_s21 holds its S21 within 1 dB of the transistors. doc/model.rst gives the equations, the fit, its results at the five corners and the two make targets on the model, `make sparams` and `make iip3`.
+
 ## Use
 
 Two commands do all the set-up on a fresh machine that has the tools below:
@@ -91,7 +97,9 @@ Two commands do all the set-up on a fresh machine that has the tools below:
 | `bash .ci/run table` | installs the Python packages, runs every bench once at the typical corner and prints the table of figures |
 | `bash .ci/run` | installs the Python packages and runs the tests, `make test`: pytest, the rules script on the drawn core, then `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` |
 
-`signoff` is the project's sign-off command and a required tool, next to ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and a Python with the klayout module as `$PYTHON_EXE`, which draws the layout. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints after every run.
+Outside CI, since they take several minutes at each corner, `make sparams` writes the model's Touchstone files from 0.1 to 12 GHz at each corner into build/model/, `make iip3` runs two tones through the model at each corner, and `make crossings` runs the shortest benches at the crossings of the specification's ranges.
+
+`signoff` is the project's sign-off command and a required tool, next to ngspice 45, OpenVAF, which compiles the model, the IHP SG13G2 kit under `$PDK_ROOT` and a Python with the klayout module as `$PYTHON_EXE`, which draws the layout. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints after every run.
 
 ## Layout of the project
 
@@ -100,6 +108,7 @@ Two commands do all the set-up on a fresh machine that has the tools below:
 | circuits/ | one block a file, and sizes.spice written by the noise budget |
 | benches/ | plain ngspice decks, one a bench |
 | budget/ | the noise budget, `python3 -m budget` |
+| model/ | the Verilog-A model, its fit bench `python3 -m model` and the make targets' script |
 | measure/ | the measurements that turn bench output into figures |
 | layout/ | the core's layout script, the rules script and the script of the layout picture |
 | crossings/ | the configuration that adds the crossings of the specification's ranges, for `make crossings` |
