@@ -69,7 +69,7 @@ def main():
         transistors = results.read_small_signal(folder, application)
         spice.run(decks.transistor_tone(header, netlist, TOP.resolve(), application), folder,
                   "transistors_tone", SIMULATION_TIMEOUT_S)
-        emf, gain = results.read_tone(folder / "tone.dat", application)
+        emf, gain = results.read_tone(folder / "tone.dat")
 
         # fit
         parameters = fit.fit(transistors.fit_input(), application, sizes["c_a"])

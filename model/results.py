@@ -103,7 +103,7 @@ def read_small_signal(folder, application):
     return SmallSignal(freq, z_in, y_out, gain, np.sqrt(own), s21, s11, nf_db)
 
 
-def read_tone(path, application):
+def read_tone(path):
     """EMF and voltage gain of each step of the stepped tone, settled over the last part of each step."""
     table = wave.read_table(path, ["time", "v(envelope)", "v(rfout)"])
     t, envelope, rfout = (_real(table, name, path) for name in ("time", "v(envelope)", "v(rfout)"))

@@ -46,7 +46,7 @@ def test_the_compiled_model_answers_as_its_equations(osdi, tmp_path, temperature
 def test_the_compiled_model_compresses_as_its_cubic_term(osdi, tmp_path):
     # at -20 dBm the cubic term takes about 0.5 dB, so a doubled or reversed term is plain
     simulate(decks.model_tone(amplifier.PARAMETERS, amplifier.APPLICATION), tmp_path, "tone", osdi)
-    emf, gain = results.read_tone(tmp_path / "tone.dat", amplifier.APPLICATION)
+    emf, gain = results.read_tone(tmp_path / "tone.dat")
     _, expected = amplifier.tone_gains()
     compression = 20 * np.log10(gain[1:] / gain[0])
     assert compression[-1] == pytest.approx(20 * math.log10(expected[-1] / expected[0]), abs=0.02)
