@@ -210,3 +210,16 @@ def test_the_bench_fails_when_a_simulation_fails(tmp_path):
     result = _bench(environment)
     assert result.returncode == 1 and result.stdout == ""
     assert "ngspice failed" in result.stderr
+
+
+def test_a_tone_record_with_a_step_missing_fails(tmp_path):
+    t = np.arange(0, 18e-9, 20e-12)
+    envelope = np.where(t < 2e-9, 0.0, np.where(t < 10e-9, 0.01, 0.05))
+    rfout = 3 * envelope * np.sin(2 * np.pi * 2.44e9 * t)
+    path = tmp_path / "tone.dat"
+    np.savetxt(path, np.column_stack((t, envelope, rfout)), fmt="%.10e", header=" time v(envelope) v(rfout)",
+               comments="")
+    with pytest.raises(ModelError, match="2 tone steps where the deck makes 3"):
+        results.read_tone(path)
+    with pytest.raises(MeasureError, match="no such table"):
+        results.read_tone(tmp_path / "missing.dat")
