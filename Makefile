@@ -29,6 +29,11 @@ layout-plot: doc/layout.png
 
 plots: layout-plot
 
+# the datasheet's table of figures, from the values that a whole `make signoff` leaves
+.PHONY: figures
+figures:
+	$(PYTHON) -m doc.figures --config $(CONFIG) --values build/signoff/lna/spec/values.csv --out doc/figures.rst
+
 doc/layout.png: layout/plot.py $(GDS)
 	$(PYTHON_EXE) layout/plot.py $(GDS) $@
 

@@ -1,0 +1,20 @@
+include = "tests/cases/figures/lna.limits.toml"
+
+[[cell]]
+name = "lna_core"
+schematic = "circuits/lna_core.spice"
+layout = "build/gds/lna_core.gds"
+
+[[spec]]
+name = "model_gain"
+figure = "model.s21_model_db"
+min = 13
+unit = "dB"
+about = "S21 of the model"
+
+[[spec]]
+name = "area"
+figure = "lna_core.area_um2"
+stretch = true
+unit = "um2"
+about = "bounding box of the drawn core"
