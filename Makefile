@@ -27,7 +27,9 @@ rules: $(GDS)
 
 layout-plot: doc/layout.png
 
-plots: layout-plot
+# The datasheet's curves simulate the extracted core at every corner, two runs at a time, for about 15 minutes.
+plots: layout-plot $(GDS) $(OSDI)
+	$(PYTHON) -m doc.plots --signoff $(SIGNOFF)
 
 # the datasheet's table of figures, from the values that a whole `make signoff` leaves
 .PHONY: figures
