@@ -1,0 +1,164 @@
+2.4 GHz current-reuse LNA datasheet
+===================================
+
+The lna IP is a low-noise amplifier for the 2.40 to 2.48 GHz ISM band of a Bluetooth LE and 802.15.4 receiver, in IHP SG13G2. An inductively degenerated cascode (M1, M2, sg13_lv) is stacked under a common-source second stage (M3, sg13_hv), so that both gain stages share one bias current. A constant-gm reference with its own start-up biases the stack, and a static CMOS input, EN, turns the amplifier on and off. The drawn cell lna_core holds the transistors, resistors and MIM capacitors. The inductors Ls, L1 and Lout lie outside it, and the top cell lna adds them as lumped models.
+
+Block diagram
+-------------
+
+::
+
+    VDD ──────────────┬──────────────────────────────┐
+                      Lout                           lna_bias
+                      │ D3 ──Ca──┬── RFOUT           constant-gm reference (Rref),
+       G3 ──────────M3           Cb                  M4 under an M2 replica, M5 replica of M3,
+     C1 ─┤ CG3 to X   │ X ── C2 ─┴── VSS             divider for VB2, EN Schmitt trigger and switches
+     │                L1 ∥ RD                        VB1 → RB1 → G1, VB2 → G2, VB3 → RB3 → G3
+     └─────────────── │ D2
+               G2 ──M2
+                      │ D1
+    RFIN ── Cin ── G1 ─M1 ── Cex to S1
+                      │ S1
+                      Ls ── LS_GROUND
+
+The input network of Lg, Cin, Cex and Ls matches the 50 ohm source and sets the current gain of M1. L1, damped by RD, loads the drain of M2, and the divider of C1 and CG3 passes its signal to the gate of M3. The source of M3 is the shared node X, held at AC ground by C2. M3 drives the tank of Lout, whose capacitive tap of Ca and Cb matches the 50 ohm load. M4 mirrors the reference current into M1, and M5, a replica of M3, sets the gate of M3 so that X stays within the rating of the sg13_lv devices below it.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - cell
+     - direction
+     - description
+   * - RFIN
+     - lna, lna_core
+     - input
+     - RF input, pad side of the off-chip Lg, DC blocked by Cin
+   * - RFOUT
+     - lna, lna_core
+     - output
+     - 50 ohm RF output from the tap, DC blocked by Ca
+   * - EN
+     - lna, lna_core
+     - input
+     - static enable, high turns the amplifier on
+   * - VDD, VSS
+     - lna, lna_core
+     - supply
+     - supply and ground; VSS is the substrate
+   * - LS_GROUND
+     - lna
+     - supply
+     - return of Ls, carrying the whole stack current
+   * - S1, D2, X, D3
+     - lna_core
+     - inout
+     - terminals of Ls, L1 and Lout
+
+Application circuit
+-------------------
+
+The source reaches RFIN through Lg off chip, and RFOUT drives a 50 ohm load directly. The other three inductors connect to the terminals of lna_core as the top cell lna places them. Every bench simulates each inductor as the project's lumped model in circuits/inductor.spice, an ideal inductance with the series resistance that gives its quality factor at 2.44 GHz. The values are those of circuits/sizes.spice, which the noise budget writes (`python3 -m budget`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - inductor
+     - between
+     - value in circuits/sizes.spice
+     - Q at 2.44 GHz
+   * - Lg
+     - the source and RFIN, off chip
+     - l_g = 10.1 nH
+     - 40
+   * - Ls
+     - S1 and LS_GROUND
+     - l_s = 1.48 nH
+     - 10
+   * - L1
+     - D2 and X
+     - l_1 = 18.1 nH
+     - 10
+   * - Lout
+     - VDD and D3
+     - l_out = 9.78 nH
+     - 10
+
+LS_GROUND must never be left open, since the whole stack current returns through it. It goes to the board ground through its own downbond, of no more inductance than the package rows of the table of figures give it, and must not be joined to VSS on the chip. Tied to VSS, the amplifier stays stable, but the VSS bond wire adds to Ls and S11 misses its limit at fast_hot, as the README's section on ports records from a scratch run on the schematic.
+
+The supply decoupling is inside lna_core. It is a MIM capacitor beside a second one in series with an rppd damping resistor, which damps the resonance of the supply bond wire and draws no DC current, and the README gives its values. The package rows of the table of figures put VDD, VSS and LS_GROUND behind the bond wires that their descriptions give, with an ideal source at the board end of the VDD wire. The board must therefore decouple VDD where the wire lands.
+
+Operating conditions
+--------------------
+
+The supply and temperature ranges are those of the specification, 2.4 GHz current-reuse LNA in IHP SG13G2. The five corners of the sign-off reach both ends of each: slow_hot and slow_cold at the lowest supply, fast_hot and fast_cold at the highest, and the typical corner tt between them. The EN levels are those at which the enable bench holds the amplifier on and off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+   * - VDD
+     - 2.375 to 2.625 V
+   * - temperature
+     - -40 to 85 C
+   * - EN high
+     - at least 0.7 VDD
+   * - EN low
+     - at most 0.3 VDD
+   * - source and load
+     - 50 ohm
+
+EN enters through a Schmitt trigger, and every deck drives it through a 1 kohm resistor. The rows of the enable bench show that EN may also fall slowly.
+
+Figures
+-------
+
+The table below is generated by `make figures` from a whole run of `signoff run signoff/lna.toml` on the extracted core, typical being tt at 2.5 V and 27 C. The least and greatest values are taken over the corners that the row names, and a mismatch row gives them over its seeds. The source column says whether a figure comes from the extracted layout, the Verilog-A model, the Python noise budget or the drawing itself.
+
+.. include:: figures.rst
+
+The area of lna_core is the bounding box of the drawn core. It is reported without a limit, as a stretch row of the table.
+
+Enable and start-up
+-------------------
+
+After the supply ramps with EN high, the reference starts by itself. The tran bench ramps the supply in 100 ns, and the start-up row of the table of figures gives the time from the end of the ramp until the supply current has settled. The whole circuit then amplifies a tone, as the row on the tone gain of the whole circuit shows.
+
+The op bench ramps the supply with EN low, raises EN, drops it for a while and raises it again. The restart row gives the time after each rising edge of EN until the supply current has settled at the operating current, which the same bench measures with EN high from power-up. The row on the tone gain after each EN rising edge shows that the amplifier works in every EN-high phase.
+
+With EN low, M3 is turned off first and the reference is then switched off. The off-current row gives the supply current in each EN-low phase of the op bench, read just before the next edge. The enable bench holds EN at the levels of the operating conditions and lets it fall slowly, and its rows give the tone gain at the high level, the supply current at the low level, and the highest voltages that a slow fall raises on the shared node and across the sg13_lv devices.
+
+Curves
+------
+
+Every curve below comes from the extracted core at the five corners. `make plots` runs `signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0` for each bench and corner, and doc/plots.py reads the files of those runs with the readers of measure/.
+
+.. figure:: sparameters.png
+
+   S21 and S11 against frequency, with the band shaded. Drawn by `make plots` from the sp bench on the extracted core.
+
+.. figure:: noise_figure.png
+
+   NF against frequency across the band, with a 50 ohm source at 290 K. Drawn by `make plots` from the noise bench on the extracted core.
+
+.. figure:: compression.png
+
+   Transducer gain against available input power at 2.44 GHz, one point for each level of the tone, and the input 1 dB compression point of each corner as a circle. Drawn by `make plots` from the p1db bench on the extracted core.
+
+.. figure:: layout.png
+
+   The drawn core, lna_core. Drawn by `make layout-plot` (layout/plot.py) from the GDS that `make gds` writes.
+
+Verilog-A model
+---------------
+
+model/lna.va is a behavioural model of lna between RFIN and RFOUT, with its input impedance, gain, a cubic compression term and white noise sources at the input and output. OpenVAF compiles it (`make build/model/lna.osdi`). The model bench, `python3 -m model`, simulates the extracted core at each corner, fits the model's parameters there and compares the fitted model with the transistors, and the model rows of the table hold the results. The two-tone IIP3 comes from the model alone, as the specification asks. doc/model.rst describes the parameters and the fit.
+
+Logic
+-----
+
+The IP has no clocked logic, since EN is a static level, so no logic bench, flow or logic fault applies.
