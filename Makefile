@@ -7,7 +7,7 @@ GDS := build/gds/lna_core.gds
 OSDI := build/model/lna.osdi
 BENCHES := op sp noise p1db tran budget enable model sp_package quiet
 
-.PHONY: all sizes gds rules layout-plot plots pytest signoff signoff-core test table crossings model-runs sparams iip3 clean
+.PHONY: all sizes gds rules layout-plot plots figures pytest signoff signoff-core test table crossings model-runs sparams iip3 clean
 
 all: build/budget/sizes.spice $(GDS) $(OSDI)
 
@@ -32,7 +32,6 @@ plots: layout-plot $(GDS) $(OSDI)
 	$(PYTHON) -m doc.plots --signoff $(SIGNOFF)
 
 # the datasheet's table of figures, from the values that a whole `make signoff` leaves
-.PHONY: figures
 figures:
 	$(PYTHON) -m doc.figures --config $(CONFIG) --values build/signoff/lna/spec/values.csv --out doc/figures.rst
 

@@ -94,7 +94,7 @@ The supply decoupling is inside lna_core. It is a MIM capacitor beside a second 
 Operating conditions
 --------------------
 
-The supply and temperature ranges are those of the specification, 2.4 GHz current-reuse LNA in IHP SG13G2. The five corners of the sign-off reach both ends of each: slow_hot and slow_cold at the lowest supply, fast_hot and fast_cold at the highest, and the typical corner tt between them. The EN levels are those at which the enable bench holds the amplifier on and off.
+The supply and temperature ranges are those of the specification, "Specification: 2.4 GHz current-reuse LNA in IHP SG13G2", in its opening description of the IP. The five corners of the sign-off reach both ends of each: slow_hot and slow_cold at the lowest supply, fast_hot and fast_cold at the highest, and the typical corner tt between them. The EN levels are those at which the enable bench holds the amplifier on and off.
 
 .. list-table::
    :header-rows: 1

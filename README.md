@@ -40,39 +40,9 @@ LS_GROUND must never be left open, since the stack current returns through it. I
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/lna.toml` on the extracted core, with the layout key of lna_core in force. The typical column is the tt corner (2.5 V, 27 C) and the worst column the worst of the five corners. The mismatch rows take 20 fixed seeds. The package rows put VDD through 1 nH and 0.1 ohm and VSS and LS_GROUND each through 0.2 nH.
+Every row of signoff/lna.toml runs on the extracted core at the five corners, with the layout key of lna_core in force, and the last whole run of `signoff run signoff/lna.toml` met every row and caught every planted fault. The datasheet, doc/datasheet.rst, gives each row's least, typical and greatest figure in a table that `make figures` generates from that run, with the curves of `make plots`. The typical corner is tt at 2.5 V and 27 C, the mismatch rows take 20 fixed seeds, and the package rows put VDD through 1 nH and 0.1 ohm and VSS and LS_GROUND each through 0.2 nH.
 
-| figure | bench | limit | typical | worst (corner) |
-|---|---|---|---|---|
-| S21 at 2.44 GHz | sp | at least 13 dB | 16.1 dB | 15.5 dB (slow_hot) |
-| S21 under mismatch | sp | at least 13 dB | | 14.7 dB (slow_hot) |
-| NF, 2.40 to 2.48 GHz | noise | at most 3.5 dB | 2.07 dB | 2.54 dB (slow_hot) |
-| S11, 2.40 to 2.48 GHz | sp | at most -9 dB | -17.4 dB | -12.1 dB (slow_cold) |
-| Rollett K, 0.1 to 12 GHz | sp | above 1 | 67 | 64 (slow_hot) |
-| Rollett \|delta\|, 0.1 to 12 GHz | sp | below 1 | 0.997 | 0.998 (slow_cold) |
-| input P1dB at 2.44 GHz | p1db | at least -25 dBm | -17.7 dBm | -18.7 dBm (slow_cold) |
-| DC power, bias included | op | at most 6 mW at typical | 4.62 mW | |
-| shared node X, highest | op | at most 1.2 V | 0.90 V | 0.98 V (fast_hot) |
-| X under mismatch | op | at most 1.2 V | | 1.01 V (fast_hot) |
-| sg13_lv terminal pair, highest, with a -25 dBm tone | op | at most 1.2 V | 1.04 V | 1.12 V (fast_hot) |
-| restart after EN rising | op | at most 2000 ns | 643 ns | 980 ns (slow_cold) |
-| tone gain after EN rising | op | at least 13 dB | 15.7 dB | 15.0 dB (slow_cold) |
-| supply current with EN low | op | at most 10 uA | 0.0004 uA | 0.0023 uA (fast_hot) |
-| X, EN falling over 1 us or 10 us | enable | at most 1.2 V | 0.90 V | 0.97 V (fast_hot) |
-| sg13_lv terminal pair, EN falling over 1 us or 10 us | enable | at most 1.2 V | 0.97 V | 1.00 V (slow_cold) |
-| sg13_lv terminal, lowest | enable | at least -0.3 V | -0.05 V | -0.11 V (slow_cold) |
-| tone gain with EN at 0.7 VDD | enable | at least 13 dB | 15.8 dB | 15.0 dB (slow_hot) |
-| supply current with EN at 0.3 VDD | enable | at most 10 uA | 0.19 uA | 0.48 uA (fast_hot) |
-| tone gain of the whole circuit | tran | at least 13 dB | 16.0 dB | 15.4 dB (slow_hot) |
-| start-up after the supply ramp | tran | at most 2000 ns | 554 ns | 893 ns (slow_cold) |
-| Rollett K with the package | sp_package | above 1 | 1.24 | 1.21 (slow_hot) |
-| Rollett \|delta\| with the package | sp_package | below 1 | 0.997 | 0.998 (slow_cold) |
-| RFOUT peak to peak, no input, package | quiet | at most 0.01 mV | 1.7e-8 mV | 2.8e-8 mV (fast_cold) |
-| X peak to peak, no input, package | quiet | at most 0.1 mV | 3.1e-5 mV | 0.038 mV (slow_cold) |
-| noise budget less .noise at 2.44 GHz | budget | within 0.5 dB at typical | 0.07 dB | |
-| area of lna_core | | none | 145,593 um2 | |
-
-The largest |delta| lies at 0.1 GHz, where both ports reflect almost fully through their DC blocks, and the lowest K with the package at 12 GHz. The X reading of the quiet bench at slow_cold is the slow settling of the bias after the supply step, not an oscillation. `signoff run signoff/lna_core.toml` passes DRC, LVS and its own row core_nf, NF at most 3.5 dB on the drawn core, at 2.54 dB (slow_hot). The crossings of the specification's ranges are in doc/crossings.rst. The Verilog-A model is not built yet, so the model's S21 agreement and the two-tone IIP3 are not measured. They stand in signoff/pending with the datasheet and the second circuit fault.
+The largest |delta| lies at 0.1 GHz, where both ports reflect almost fully through their DC blocks, and the lowest K with the package at 12 GHz. The X reading of the quiet bench at slow_cold is the slow settling of the bias after the supply step, not an oscillation. `signoff run signoff/lna_core.toml` passes DRC, LVS and its own row core_nf, NF at most 3.5 dB on the drawn core, at 2.54 dB (slow_hot). The crossings of the specification's ranges are in doc/crossings.rst.
 
 ## Drawn core
 
@@ -97,7 +67,7 @@ Two commands do all the set-up on a fresh machine that has the tools below:
 | `bash .ci/run table` | installs the Python packages, runs every bench once at the typical corner and prints the table of figures |
 | `bash .ci/run` | installs the Python packages and runs the tests, `make test`: pytest, the rules script on the drawn core, then `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` |
 
-Outside CI, since they take several minutes at each corner, `make sparams` writes the model's Touchstone files from 0.1 to 12 GHz at each corner into build/model/, `make iip3` runs two tones through the model at each corner, and `make crossings` runs the shortest benches at the crossings of the specification's ranges.
+Outside CI, since they take several minutes at each corner, `make sparams` writes the model's Touchstone files from 0.1 to 12 GHz at each corner into build/model/, `make iip3` runs two tones through the model at each corner, and `make crossings` runs the shortest benches at the crossings of the specification's ranges. `make plots` draws the datasheet's curves with matplotlib, and `make figures` writes the datasheet's table from the values that the last whole `make signoff` left in build/signoff/lna/spec/values.csv.
 
 `signoff` is the project's sign-off command and a required tool, next to ngspice 45, OpenVAF, which compiles the model, the IHP SG13G2 kit under `$PDK_ROOT` and a Python with the klayout module as `$PYTHON_EXE`, which draws the layout. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints after every run.
 
@@ -114,4 +84,4 @@ Outside CI, since they take several minutes at each corner, `make sparams` write
 | crossings/ | the configuration that adds the crossings of the specification's ranges, for `make crossings` |
 | signoff/ | the sign-off configurations, the locked limits copies and the pending list |
 | tests/ | pytest files, cases/ written here, faults/ with planted bugs |
-| doc/ | design review table, design failure notes, the crossings and the layout picture |
+| doc/ | the datasheet with its generated table and plots, the model, the design review table, design failure notes and the crossings |
