@@ -13,7 +13,7 @@ import numpy as np
 
 from doc.figures import CONFIG, FiguresError, read_specification
 from measure import MeasureError, rf, touchstone, wave
-from measure.post import BAND_START_HZ, BAND_STEP_HZ, BAND_STOP_HZ, P1DB_WINDOW_FRACTION, PORT_OHM, TONE_HZ
+from measure.post import BAND_START_HZ, BAND_STEP_HZ, BAND_STOP_HZ, PORT_OHM, compression_sweep
 
 RUNS = Path("build/plots")
 BENCHES = ("p1db", "noise", "sp")
@@ -131,14 +131,7 @@ def compression(corner):
     table = wave.read_table(path, ["time", "tone_v", "rfout_v"])
     t, tone, rfout = table["time"], table["tone_v"], table["rfout_v"]
     try:
-        levels = wave.plateaus(t, tone)
-        if len(levels) < 2:
-            raise MeasureError(f"tone_v holds {len(levels)} levels of 2 ns or more")
-        pin, gain = [], []
-        for start, stop, level in levels:
-            amplitude = wave.settled_amplitude(t, rfout, TONE_HZ, stop - P1DB_WINDOW_FRACTION * (stop - start), stop)
-            pin.append(wave.available_power_dbm(level, PORT_OHM))
-            gain.append(wave.load_power_dbm(amplitude, PORT_OHM) - pin[-1])
+        pin, gain = compression_sweep(t, tone, rfout)
         return np.array(pin), np.array(gain), wave.compression_point(pin, gain)
     except MeasureError as error:
         raise PlotError(f"{path}: {error}") from None

@@ -124,15 +124,21 @@ def p1db(folder):
     t, tone, rfout = _real(table, "time"), _real(table, "tone_v"), _real(table, "rfout_v")
 
     with _about(path, "p1db_dbm"):
-        levels = wave.plateaus(t, tone)
-        if len(levels) < 2:
-            raise MeasureError(f"tone_v holds {len(levels)} levels of 2 ns or more, where a compression sweep needs several")
-        pin, gain = [], []
-        for start, stop, level in levels:
-            amplitude = wave.settled_amplitude(t, rfout, TONE_HZ, stop - P1DB_WINDOW_FRACTION * (stop - start), stop)
-            pin.append(wave.available_power_dbm(level, PORT_OHM))
-            gain.append(wave.load_power_dbm(amplitude, PORT_OHM) - pin[-1])
+        pin, gain = compression_sweep(t, tone, rfout)
         return {"p1db_dbm": wave.compression_point(pin, gain), "gain_db": gain[0]}
+
+
+def compression_sweep(t, tone, rfout):
+    """Available input power and transducer gain in dB at each level of a stepped tone."""
+    levels = wave.plateaus(t, tone)
+    if len(levels) < 2:
+        raise MeasureError(f"tone_v holds {len(levels)} levels of 2 ns or more, where a compression sweep needs several")
+    pin, gain = [], []
+    for start, stop, level in levels:
+        amplitude = wave.settled_amplitude(t, rfout, TONE_HZ, stop - P1DB_WINDOW_FRACTION * (stop - start), stop)
+        pin.append(wave.available_power_dbm(level, PORT_OHM))
+        gain.append(wave.load_power_dbm(amplitude, PORT_OHM) - pin[-1])
+    return pin, gain
 
 
 def tran(folder):

@@ -3,6 +3,7 @@ import math
 import numpy as np
 
 from model import decks, fit
+from test_measure_post import write_table
 
 APPLICATION = fit.Application(l_g=10.1e-9, temperature_c=27.0)
 
@@ -19,19 +20,6 @@ def grid():
     return np.linspace(decks.FIT_START_HZ, decks.FIT_STOP_HZ, decks.FIT_POINTS)
 
 
-def _write(path, columns):
-    names, values = [], []
-    for name, column in columns:
-        column = np.asarray(column)
-        if np.iscomplexobj(column):
-            names += [name, name]
-            values += [column.real, column.imag]
-        else:
-            names.append(name)
-            values.append(column)
-    np.savetxt(path, np.column_stack(values), fmt="%.12e", header=" " + " ".join(names), comments="")
-
-
 def write_small_signal(folder, parameters=PARAMETERS, application=APPLICATION):
     """forward.dat, reverse.dat and noise.dat as the small-signal deck writes them, for an amplifier that is the
     model's equations at these parameters."""
@@ -43,11 +31,11 @@ def write_small_signal(folder, parameters=PARAMETERS, application=APPLICATION):
     # forward: 1 V of EMF
     z_in = p.r_in + 1j * w * p.l_in + 1 / (1j * w * p.c_in)
     current = 1 / (a.source_ohm + a.r_g + 1j * w * a.l_g + z_in)
-    _write(folder / "forward.dat", [("frequency", freq), ("v(rfin)", current * z_in), ("i(vsense)", current),
-                                    ("v(rfout)", answer.gain)])
+    write_table(folder / "forward.dat", {"frequency": freq, "v(rfin)": current * z_in, "i(vsense)": current,
+                                         "v(rfout)": answer.gain})
 
     # reverse: 1 A into RFOUT
-    _write(folder / "reverse.dat", [("frequency", freq), ("v(rfout)", answer.output_impedance)])
+    write_table(folder / "reverse.dat", {"frequency": freq, "v(rfout)": answer.output_impedance})
 
     # noise
     gain = np.abs(answer.gain)
@@ -55,8 +43,8 @@ def write_small_signal(folder, parameters=PARAMETERS, application=APPLICATION):
     inductor = gain * math.sqrt(4 * fit.BOLTZMANN * (a.temperature_c + fit.KELVIN) * a.r_g)
     own = np.sqrt(gain ** 2 * p.e_n ** 2 + np.abs(answer.output_impedance) ** 2 * p.i_n ** 2)
     total = np.sqrt(source ** 2 + inductor ** 2 + own ** 2)
-    _write(folder / "noise.dat", [("frequency", freq), ("onoise_spectrum", total), ("inoise_spectrum", total / gain),
-                                  ("onoise_rsrc", source), ("onoise_rlg", inductor)])
+    write_table(folder / "noise.dat", {"frequency": freq, "onoise_spectrum": total, "inoise_spectrum": total / gain,
+                                       "onoise_rsrc": source, "onoise_rlg": inductor})
 
 
 def tone_gains(parameters=PARAMETERS, application=APPLICATION, levels_dbm=decks.TONE_STEPS_DBM):
