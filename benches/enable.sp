@@ -7,6 +7,7 @@ vdd vdd 0 pwl(0 0 100n {vdd})
 ven enable 0 pwl(0 0 100n {0.7*vdd} 2.5u {0.7*vdd} 2.501u {0.3*vdd} 3.5u {0.3*vdd} 3.501u {vdd}
 + 5.5u {vdd} 6.5u 0 7u 0 7.001u {vdd} 9u {vdd} 19u 0)
 ren enable en 1k
+rgain vdd gain 1k
 
 * -40 dBm tone for 100 ns, ending 50 ns before EN leaves 0.7 of vdd
 .param emf={sqrt(0.4*pow(10,-40/10))}
@@ -17,7 +18,7 @@ xlg pad rfin inductor l={l_g} q=40
 
 * The core and its lumped inductors are wired here rather than through lna, since signoff maps inner
 * probes such as xcore.xinput.d1 onto the extracted netlist only in a cell that the deck instantiates.
-xcore rfin rfout en vdd 0 s1 d2 x d3 lna_core
+xcore rfin rfout en gain vdd 0 s1 d2 x d3 lna_core
 xls s1 0 inductor l={l_s} q=10
 xl1 d2 x inductor l={l_1} q=10
 xlout vdd d3 inductor l={l_out} q=10

@@ -1,16 +1,19 @@
 LNA noise figure from .noise
 .include ../circuits/lna.spice
 
-* supply and enable
+* supply, enable and gain, high gain unless a row sets gain_level to 0
+.param gain_level=1
 vdd vdd 0 {vdd}
 ven enable 0 {vdd}
 ren enable en 1k
+vgain gain_source 0 {gain_level*vdd}
+rgain gain_source gain 1k
 
 * noiseless load; the source resistor is set to 290 K below
 vsrc src 0 dc 0 ac 1
 rsrc src pad 50
 xlg pad rfin inductor l={l_g} q=40
-xlna rfin rfout en vdd 0 0 lna
+xlna rfin rfout en gain vdd 0 0 lna
 rload rfout 0 50 noisy=0
 
 .control

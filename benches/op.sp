@@ -7,6 +7,7 @@ LNA operating point over power-up, enable edges and a -25 dBm tone
 vdd vdd 0 pwl(0 0 100n {vdd})
 ven enable 0 pwl(0 0 100n {en_first*vdd} 3u {en_first*vdd} 3.001u {vdd} 6u {vdd} 6.001u 0 8u 0 8.001u {vdd})
 ren enable en 1k
+rgain vdd gain 1k
 
 * -25 dBm tone for 50 ns before each falling edge or the end
 .param emf={sqrt(0.4*pow(10,-25/10))}
@@ -17,7 +18,7 @@ xlg pad rfin inductor l={l_g} q=40
 
 * The core and its lumped inductors are wired here rather than through lna, since signoff maps inner
 * probes such as xcore.xinput.d1 onto the extracted netlist only in a cell that the deck instantiates.
-xcore rfin rfout en vdd 0 s1 d2 x d3 lna_core
+xcore rfin rfout en gain vdd 0 s1 d2 x d3 lna_core
 xls s1 0 inductor l={l_s} q=10
 xl1 d2 x inductor l={l_1} q=10
 xlout vdd d3 inductor l={l_out} q=10

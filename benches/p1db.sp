@@ -5,6 +5,7 @@ LNA input compression point, tone stepped in available power
 vdd vdd 0 {vdd}
 ven enable 0 {vdd}
 ren enable en 1k
+rgain vdd gain 1k
 
 * staircase of available power: -40, -30, then -26 to -12 dBm in 1 dB steps, 12 ns each
 .param emf0={sqrt(0.4*pow(10,-40/10))}
@@ -38,7 +39,7 @@ venvelope envelope 0 pwl(
 btone src 0 v=v(envelope)*sin(1.5331e10*time)
 rsrc src pad 50
 xlg pad rfin inductor l={l_g} q=40
-xlna rfin rfout en vdd 0 0 lna
+xlna rfin rfout en gain vdd 0 0 lna
 rload rfout 0 50
 
 .control

@@ -13,11 +13,12 @@ lground vss 0 0.2n
 * Ls returns on its own downbond, of the same 0.2 nH as the core's ground
 lls_ground ls_ground 0 0.2n
 ren supply en 1k
+rgain supply gain 1k
 
 * quiet source
 rsrc pad 0 50
 xlg pad rfin inductor l={l_g} q=40
-xlna rfin rfout en vdd vss ls_ground lna
+xlna rfin rfout en gain vdd vss ls_ground lna
 rload rfout 0 50
 
 * Gear integration damps a weak mode at and above the band faster than it grows, so a tank with a Q of

@@ -5,11 +5,12 @@ LNA S-parameters, band and wide sweeps
 vdd vdd 0 {vdd}
 ven enable 0 {vdd}
 ren enable en 1k
+rgain vdd gain 1k
 
 * application circuit
 vport1 pad 0 dc 0 ac 1 portnum 1 z0 50
 xlg pad rfin inductor l={l_g} q=40
-xlna rfin rfout en vdd 0 0 lna
+xlna rfin rfout en gain vdd 0 0 lna
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control

@@ -11,11 +11,12 @@ lground vss 0 0.2n
 lls_ground ls_ground 0 0.2n
 ven enable 0 {vdd}
 ren enable en 1k
+rgain enable gain 1k
 
 * application circuit
 vport1 pad 0 dc 0 ac 1 portnum 1 z0 50
 xlg pad rfin inductor l={l_g} q=40
-xlna rfin rfout en vdd vss ls_ground lna
+xlna rfin rfout en gain vdd vss ls_ground lna
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control

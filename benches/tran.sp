@@ -4,6 +4,7 @@ LNA whole circuit: supply ramp with EN high, self-start, then a 2.44 GHz tone
 * supply ramps with EN tied high, so the reference must start by itself
 vdd vdd 0 pwl(0 0 100n {vdd})
 ren vdd en 1k
+rgain vdd gain 1k
 
 * small tone at -40 dBm from 3 us
 .param emf={sqrt(0.4*pow(10,-40/10))}
@@ -11,7 +12,7 @@ venvelope envelope 0 pwl(0 0 3u 0 3.0002u {emf} 3.03u {emf})
 btone src 0 v=v(envelope)*sin(1.5331e10*time)
 rsrc src pad 50
 xlg pad rfin inductor l={l_g} q=40
-xlna rfin rfout en vdd 0 0 lna
+xlna rfin rfout en gain vdd 0 0 lna
 rload rfout 0 50
 
 * Gear steps of about 12 ps damp the tanks and read the tone gain 0.2 to 0.3 dB low, so the truncation

@@ -31,7 +31,7 @@ rsrc src lgin 50 dtemp={SOURCE_TEMPERATURE_K - KELVIN - temperature_c:.6g}
 xlg lgin rfin inductor l={{l_g}} q=40
 ren en vdd 1k
 vdd vdd 0 {{vdd}}
-xlna rfin rfout en vdd 0 0 lna
+xlna rfin rfout en en vdd 0 0 lna
 rload rfout 0 50 noisy=0
 .control
 set num_threads=1

@@ -140,6 +140,8 @@ class Amplifier:
 
         for node, farad in p.wires.items():
             net.capacitor(node, "0", farad * c.wire_factor)
+        for node, farad in p.switch_loads.items():
+            net.capacitor(node, "0", farad)
 
         return net
 

@@ -75,6 +75,9 @@ class Process:
         "g3": 10e-15, "x": 25e-15, "d3": 25e-15, "rfout": 30e-15,
     })
 
+    # off-state loads of the mode switches: the bypass switch at RFIN, and at D3 through Cbp
+    switch_loads: dict = field(default_factory=lambda: {"rfin": 19e-15, "d3": 18e-15})
+
     @property
     def omega(self):
         return 2 * math.pi * self.frequency_hz

@@ -2,8 +2,8 @@
 .include sizes.spice
 .include inductor.spice
 
-.subckt lna rfin rfout en vdd vss ls_ground
-xcore rfin rfout en vdd vss s1 d2 x d3 lna_core
+.subckt lna rfin rfout en gain vdd vss ls_ground
+xcore rfin rfout en gain vdd vss s1 d2 x d3 lna_core
 
 * Ls returns on its own ground pin, since a VSS bond wire shared with the M3 return feeds the output back to M1.
 xls s1 ls_ground inductor l={l_s} q=10

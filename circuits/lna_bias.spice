@@ -1,5 +1,5 @@
 * Bias: constant-gm reference, M4 mirror under an M2 replica, M5 replica of M3, dividers and enable.
-.subckt lna_bias en g1 g2 g3 x vdd vss
+.subckt lna_bias en gain low lowb g1 g2 g3 x vdd vss
 * schmitt-trigger enable input, thick oxide since en swings to vdd
 * Feedback devices of a quarter (nmos) and an eighth (pmos) of the input w/l put the thresholds near
 * 0.57 and 0.45 of vdd at every corner. Long input devices keep the through current under 1 uA
@@ -24,6 +24,31 @@ xensn ens enb vss vss sg13_hv_nmos w=2u l=0.45u
 * and a fourth the high-side starve signal
 xenb2p enb2 ens vdd vdd sg13_hv_pmos w=1u l=0.45u
 xenb2n enb2 ens vss vss sg13_hv_nmos w=0.5u l=0.45u
+
+* schmitt-trigger gain input, the same as that of en
+xgnp1 gpm gain vdd vdd sg13_hv_pmos w=1u l=2u
+xgnp2 gainout gain gpm vdd sg13_hv_pmos w=1u l=2u
+xgnp3 gpm gainout vss vdd sg13_hv_pmos w=0.5u l=8u
+xgnn1 gnm gain vss vss sg13_hv_nmos w=0.5u l=4u
+xgnn2 gainout gain gnm vss sg13_hv_nmos w=0.5u l=4u
+xgnn3 gnm gainout vdd vss sg13_hv_nmos w=0.5u l=16u
+xgnap gainbuf gainout vdd vdd sg13_hv_pmos w=1u l=0.45u
+xgnan gainbuf gainout vss vss sg13_hv_nmos w=0.5u l=0.45u
+
+* The stack stops when en or gain is low. The nand takes enbuf, so that its output rises as fast as enb
+* at an en fall and the g3 pull still acts before the reference is starved.
+xstopp1 stop enbuf vdd vdd sg13_hv_pmos w=2u l=0.45u
+xstopp2 stop gainbuf vdd vdd sg13_hv_pmos w=2u l=0.45u
+xstopn1 stop enbuf stopm vss sg13_hv_nmos w=2u l=0.45u
+xstopn2 stopm gainbuf vss vss sg13_hv_nmos w=2u l=0.45u
+
+* low gain: en high and gain low, a nor of enb and gainbuf
+xlowp1 lowm enb vdd vdd sg13_hv_pmos w=4u l=0.45u
+xlowp2 low gainbuf lowm vdd sg13_hv_pmos w=4u l=0.45u
+xlown1 low enb vss vss sg13_hv_nmos w=1u l=0.45u
+xlown2 low gainbuf vss vss sg13_hv_nmos w=1u l=0.45u
+xlowbp lowb low vdd vdd sg13_hv_pmos w=1u l=0.45u
+xlowbn lowb low vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * pmos unit of every copy, 5 um fingers at l 1 um for low vdsat at 29 uA
 xpa vc vp vdd vdd sg13_hv_pmos w=10u l=1u ng=2
@@ -169,15 +194,15 @@ xrb3_14 rb3_13 g3 vss rhigh w=0.5u l=19.19u
 xcvb3 vb3 vss cap_cmim w=36u l=36u
 
 * disable pulls
-xvb1off vb1 enb vss vss sg13_hv_nmos w=1u l=0.45u
+xvb1off vb1 stop vss vss sg13_hv_nmos w=4u l=0.45u
 
 * g3 falls in a few ns so that m3 turns off before m1, and stays small beside c1 and cg3
-xg3off g3 enb vss vss sg13_hv_nmos w=2u l=0.45u
+xg3off g3 stop vss vss sg13_hv_nmos w=2u l=0.45u
 xvb3off vb3 enb vss vss sg13_hv_nmos w=4u l=0.45u
 
 * weak pulls: g2 would stall at the threshold of the divider diode, x only needs holding
 xg2off g2 enb vss vss sg13_hv_nmos w=0.5u l=2u
-xxoff x enb vss vss sg13_hv_nmos w=0.5u l=2u
+xxoff x stop vss vss sg13_hv_nmos w=0.5u l=2u
 
 * supply decoupling, 10 pF plain and 23 pF in series with 8.7 ohm
 * The resistor damps the resonance of the plain pair with the 1.2 nH of the supply and ground bond wires,

@@ -90,6 +90,15 @@ ENABLE_PMOS = [
     mos("xsu", "pmosHV", "1u", "0.45u", 1, "vc", "t", "vdd"),
     mos("xgsw", "pmosHV", "4u", "0.45u", 1, "vgd", "enb", "vdd"),
     mos("xdsw", "pmosHV", "10u", "0.45u", 1, "vdiv", "enb", "vdd"),
+    mos("xgnp1", "pmosHV", "1u", "2u", 1, "gpm", "gain", "vdd"),
+    mos("xgnp2", "pmosHV", "1u", "2u", 1, "gainout", "gain", "gpm"),
+    mos("xgnp3", "pmosHV", "0.5u", "8u", 1, "vss", "gainout", "gpm"),
+    mos("xgnap", "pmosHV", "1u", "0.45u", 1, "gainbuf", "gainout", "vdd"),
+    mos("xstopp1", "pmosHV", "2u", "0.45u", 1, "stop", "enbuf", "vdd"),
+    mos("xstopp2", "pmosHV", "2u", "0.45u", 1, "stop", "gainbuf", "vdd"),
+    mos("xlowp1", "pmosHV", "4u", "0.45u", 1, "lowm", "enb", "vdd"),
+    mos("xlowp2", "pmosHV", "4u", "0.45u", 1, "low", "gainbuf", "lowm"),
+    mos("xlowbp", "pmosHV", "1u", "0.45u", 1, "lowb", "low", "vdd"),
 ]
 
 # the constant-gm pair from 2 um units at l 0.3 um, then its cascodes and switch
@@ -114,10 +123,19 @@ ENABLE_NMOS = [
     mos("xvcoff", "nmosHV", "1u", "0.45u", 1, "vc", "enb2", "vss"),
     mos("xstn", "nmosHV", "0.5u", "10u", 1, "t", "ens", "tm"),
     mos("xstn2", "nmosHV", "0.5u", "10u", 1, "tm", "ens", "vss"),
-    mos("xvb1off", "nmosHV", "1u", "0.45u", 1, "vb1", "enb", "vss"),
+    mos("xvb1off", "nmosHV", "4u", "0.45u", 1, "vb1", "stop", "vss"),
     mos("xvb3off", "nmosHV", "4u", "0.45u", 1, "vb3", "enb", "vss"),
     mos("xg2off", "nmosHV", "0.5u", "2u", 1, "g2", "enb", "vss"),
     mos("xmy", "nmos", "1u", "0.13u", 1, "y", "y", "vss"),
+    mos("xgnn1", "nmosHV", "0.5u", "4u", 1, "gnm", "gain", "vss"),
+    mos("xgnn2", "nmosHV", "0.5u", "4u", 1, "gainout", "gain", "gnm"),
+    mos("xgnn3", "nmosHV", "0.5u", "16u", 1, "vdd", "gainout", "gnm"),
+    mos("xgnan", "nmosHV", "0.5u", "0.45u", 1, "gainbuf", "gainout", "vss"),
+    mos("xstopn1", "nmosHV", "2u", "0.45u", 1, "stop", "enbuf", "stopm"),
+    mos("xstopn2", "nmosHV", "2u", "0.45u", 1, "stopm", "gainbuf", "vss"),
+    mos("xlown1", "nmosHV", "1u", "0.45u", 1, "low", "enb", "vss"),
+    mos("xlown2", "nmosHV", "1u", "0.45u", 1, "low", "gainbuf", "vss"),
+    mos("xlowbn", "nmosHV", "0.5u", "0.45u", 1, "lowb", "low", "vss"),
 ]
 
 # M4 beside M1 from the same unit fingers, inside the guard ring with M2
@@ -135,8 +153,10 @@ INPUT = [
 
 # M5 beside M3 at its current density, the G3 and X pulls at hand
 REUSE = [
-    mos("xg3off", "nmosHV", "2u", "0.45u", 1, "g3", "enb", "vss"),
-    mos("xxoff", "nmosHV", "0.5u", "2u", 1, "x", "enb", "vss"),
+    mos("xgoff", "nmosHV", "1u", "0.45u", 1, "gate", "lowb", "vss"),
+    mos("xswitch", "nmosHV", "20u", "0.45u", 2, "rfin", "gate", "a"),
+    mos("xg3off", "nmosHV", "2u", "0.45u", 1, "g3", "stop", "vss"),
+    mos("xxoff", "nmosHV", "0.5u", "2u", 1, "x", "stop", "vss"),
     dummy("nmosHV", f"{m3_finger:g}u", "0.45u"),
     mos("xm5", "nmosHV", "0.8u", "0.45u", 1, "vb3", "vb3", "xs"),
     mos("xm3", "nmosHV", f"{SIZES['m3_w'] * 1e6:g}u", "0.45u", int(SIZES["m3_ng"]), "d3", "g3", "x"),
@@ -158,6 +178,7 @@ RREF = resistors("rppd", "1u", "12.14u", {"rref": ("nr", "ns", 1)}, 2.0, "rref")
 RB1 = resistors("rhigh", "0.5u", "9u", {"rb1": ("vb1", "g1", 1)}, 1.6, "rb1")
 RB3 = resistors("rhigh", "0.5u", "19.19u", {"rb3": ("vb3", "g3", 14)}, 1.6, " ".join(["rb3"] * 14))
 RDAMP = resistors("rppd", "23u", "0.5u", {"rdamp": ("damp", "vss", 1)}, 25.0, "rdamp")
+RBYPASS = resistors("rhigh", "0.5u", "20u", {"rg": ("low", "gate", 1), "rbp": ("a", "x", 1)}, 1.6, "rg rbp")
 RD = resistors("rppd", "2u", f"{(SIZES['r_d'] - 35) * 2.012 / 260:.2f}u", {"rd": ("d2", "x", 1)}, 3.0, "rd")
 
 ROW = [
@@ -166,7 +187,7 @@ ROW = [
     ("poly", [RDAMP, RREF, R1_R3, R4_R5]),
     ("poly", [RB1]),
     ("substrate", INPUT),
-    ("poly", [RB3]),
+    ("poly", [RB3, RBYPASS]),
     ("substrate", REUSE),
     ("poly", [RD]),
 ]
@@ -181,6 +202,7 @@ CAPS_TOP = [
     ("xcex", "g1", "s1", mim_side(SIZES["c_ex"]), "xm2"),
     ("xc1", "g3", "d2", mim_side(SIZES["c_1"]), "xm3"),
     ("xcg3", "g3", "x", mim_side(SIZES["c_g3"]), "xm3"),
+    ("xcbp", "a", "d3", 28.0, "xswitch"),
     ("xca", "d3", "rfout", mim_side(SIZES["c_a"]), "xm3"),
     ("xcb", "rfout", "vss", mim_side(SIZES["c_b"]), "xm3"),
 ]
@@ -203,10 +225,12 @@ CAPS_BOTTOM = [
 TRACKS = [
     ("vss", 3.0), ("vdd", 3.0), ("damp", 1.0), ("vp", 0.5), ("vc", 0.5), ("vn", 0.5), ("nb", 0.5), ("ns", 0.5),
     ("nr", 0.5), ("enb", 0.5), ("vgd", 0.5), ("vdiv", 0.5), ("y", 0.5), ("t xs", 0.5), ("vb3", 0.5),
-    ("vb1", 0.5), ("tm d4", 0.5), ("g2", 0.5), ("en g1", 1.0), ("pm s1", 1.0), ("nm d1", 1.0),
-    ("enout x", 1.5), ("enbuf g3", 0.5), ("ens d2", 1.0), ("enb2 d3", 1.0), ("rfout", 1.0), ("rfin", 1.0),
+    ("vb1", 0.5), ("rfin", 0.5), ("tm d4", 0.5), ("g2", 0.5), ("en g1", 1.0), ("pm s1", 1.0), ("nm d1", 1.0),
+    ("enout x", 1.5), ("enbuf g3", 0.5), ("ens d2", 1.0), ("enb2 d3", 1.0), ("rfout", 1.0),
+    ("gain", 0.5), ("gpm", 0.5), ("gainout", 0.5), ("gnm", 0.5), ("gainbuf", 0.5), ("stop", 0.5),
+    ("stopm", 0.5), ("lowm", 0.5), ("low", 0.5), ("lowb", 0.5), ("gate", 0.5), ("a", 0.5),
 ]
-PORTS = ["rfin", "rfout", "en", "vdd", "vss", "s1", "d2", "x", "d3"]
+PORTS = ["rfin", "rfout", "en", "gain", "vdd", "vss", "s1", "d2", "x", "d3"]
 WIDE = {"vss": 1.0, "vdd": 1.0, "s1": 0.8, "d1": 0.8, "d2": 0.8, "x": 0.8, "d3": 0.8}
 RAIL_NET = {"substrate": "vss", "nwell": "vdd"}
 

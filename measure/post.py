@@ -34,7 +34,8 @@ QUIET_STEP_FRACTION = 0.005
 QUIET_STEP_DELAY_S = 500e-9
 QUIET_HOLD_FRACTION = 0.001
 QUIET_LARGEST_STEP_S = 1 / (4 * WIDE_STOP_HZ)
-LV_COLUMN = re.compile(r"lv_(.+)_([dgsb])")
+DEVICE_TYPES = {"lv": "sg13_lv", "hv": "sg13_hv"}
+STRONG_WINDOW_S = 300e-9
 VIH_FRACTION = 0.7
 VIL_FRACTION = 0.3
 LEVEL_TOLERANCE = 0.01
@@ -67,6 +68,41 @@ def sp(folder):
 
     figures.update(_stability(folder / "wide.s2p"))
     return figures
+
+
+def sp_low(folder):
+    """Low-gain S-parameters and the step from the high-gain S21 of the same run."""
+    figures = {}
+    high_path, low_path = folder / "band_high.s2p", folder / "band_low.s2p"
+    freq_high, s_high = _s2p(high_path)
+    freq_low, s_low = _s2p(low_path)
+    with _about(low_path, "s21_low_db and gain_step_db"):
+        s21_high = _db(rf.at(freq_high, s_high[:, 1, 0], TONE_HZ))
+        figures["s21_low_db"] = _db(rf.at(freq_low, s_low[:, 1, 0], TONE_HZ))
+        figures["gain_step_db"] = s21_high - figures["s21_low_db"]
+    with _about(low_path, "s11_low_max_db"):
+        _, s11 = rf.in_band(freq_low, s_low[:, 0, 0], BAND_START_HZ, BAND_STOP_HZ, BAND_STEP_HZ)
+        figures["s11_low_max_db"] = np.max(_db(s11))
+    stability = _stability(folder / "wide_low.s2p")
+    figures["k_low_min"], figures["delta_low_max"] = stability["k_min"], stability["delta_max"]
+    return figures
+
+
+def strong(folder):
+    """Highest sg13_lv and sg13_hv terminal pairs while a strong tone holds its level."""
+    path = folder / "strong.dat"
+    table = wave.read_table(path, ["time", "tone_v"])
+    t, tone = _real(table, "time"), _real(table, "tone_v")
+    with _about(path, "lv_vmax_v and hv_vmax_v"):
+        held = [(start, stop) for start, stop, _ in wave.plateaus(t, tone) if stop - start >= STRONG_WINDOW_S]
+        if len(held) != 1:
+            raise MeasureError(f"the tone holds {len(held)} levels for {STRONG_WINDOW_S * 1e9:g} ns, where one is needed")
+        start, stop = held[0]
+        inside = (t >= start) & (t <= stop)
+        lv = _devices(table, "lv", "dgsb")
+        hv = _devices(table, "hv", "dgs")
+        return {"lv_vmax_v": max(np.max(np.ptp(terminals[:, inside], axis=0)) for terminals in lv.values()),
+                "hv_vmax_v": max(np.max(np.ptp(terminals[:, inside], axis=0)) for terminals in hv.values())}
 
 
 def sp_package(folder):
@@ -410,22 +446,30 @@ def _enable_phases(t, margin, ramp_end):
 
 def _lv_devices(table):
     """{device: terminal voltages of shape (4, n)} from the columns lv_DEVICE_TERMINAL."""
+    return _devices(table, "lv", "dgsb")
+
+
+def _devices(table, kind, names):
+    """{device: terminal voltages of shape (len(names), n)} from the columns KIND_DEVICE_TERMINAL."""
+    pattern = re.compile(rf"{kind}_(.+)_([{names}])")
+    device_type = DEVICE_TYPES[kind]
     terminals = {}
     for name in table:
-        if not name.startswith("lv_"):
+        if not name.startswith(kind + "_"):
             continue
-        match = LV_COLUMN.fullmatch(name)
+        match = pattern.fullmatch(name)
         if not match:
-            raise MeasureError(f"the column '{name}' does not name a terminal d, g, s or b as lv_DEVICE_TERMINAL")
+            raise MeasureError(f"the column '{name}' does not name a terminal {', '.join(names)} as "
+                               f"{kind}_DEVICE_TERMINAL")
         terminals.setdefault(match[1], {})[match[2]] = _real(table, name)
     if not terminals:
-        raise MeasureError("no lv_DEVICE_TERMINAL column, so no sg13_lv device is checked")
+        raise MeasureError(f"no {kind}_DEVICE_TERMINAL column, so no {device_type} device is checked")
     devices = {}
     for device, found in sorted(terminals.items()):
-        missing = [terminal for terminal in "dgsb" if terminal not in found]
+        missing = [terminal for terminal in names if terminal not in found]
         if missing:
-            raise MeasureError(f"sg13_lv device {device} lacks the terminal column(s) {', '.join(missing)}")
-        devices[device] = np.array([found[terminal] for terminal in "dgsb"])
+            raise MeasureError(f"{device_type} device {device} lacks the terminal column(s) {', '.join(missing)}")
+        devices[device] = np.array([found[terminal] for terminal in names])
     return devices
 
 
@@ -488,7 +532,7 @@ def _ns(time):
 
 
 BENCHES = {"sp": sp, "noise": noise, "p1db": p1db, "tran": tran, "op": op, "enable": enable,
-           "sp_package": sp_package, "quiet": quiet}
+           "sp_package": sp_package, "quiet": quiet, "sp_low": sp_low, "strong": strong}
 
 
 def main(argv=None):

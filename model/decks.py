@@ -14,7 +14,7 @@ TWO_TONE_HZ = (2.440e9, 2.441e9)
 TWO_TONE_DBM = -30.0
 TWO_TONE_SETTLE_S = 20e-9
 TWO_TONE_WINDOW_S = 1e-6
-TRANSISTORS = "xlna rfin rfout en vdd 0 0 lna"
+TRANSISTORS = "xlna rfin rfout en en vdd 0 0 lna"
 MODEL = "nlna rfin rfout lna_model"
 
 
