@@ -44,6 +44,8 @@ FALL_TOP_FRACTION = 0.9
 FALL_BOTTOM_FRACTION = 0.1
 HOLD_WINDOW_S = 300e-9
 EDGE_MARGIN_S = 20e-9
+COLLAPSE_FRACTION = 0.01
+COLLAPSE_SETTLE_S = 1e-6
 
 
 class Phase(NamedTuple):
@@ -283,6 +285,34 @@ def enable(folder):
     return figures
 
 
+def collapse(folder):
+    path = folder / "collapse.dat"
+    table = wave.read_table(path, ["time", "vdd_v"])
+    t, vdd = _real(table, "time"), _real(table, "vdd_v")
+
+    with _about(path, "the supply collapse"):
+        ramp_end = _ramp_end(t, vdd)
+        final = vdd[-1]
+        after = t > ramp_end
+        falling = after & (vdd < SUPPLY_UP_FRACTION * final)
+        if not np.any(falling):
+            raise MeasureError(f"the supply never falls below {SUPPLY_UP_FRACTION:g} of its last value after its ramp")
+        start = float(t[np.argmax(falling)])
+        if start - ramp_end < COLLAPSE_SETTLE_S:
+            raise MeasureError(f"the supply falls {(start - ramp_end) * 1e9:.4g} ns after its ramp, less than the "
+                               f"{COLLAPSE_SETTLE_S * 1e9:g} ns that the amplifier is given to settle")
+        inside = t >= start
+        if not np.min(vdd[inside]) <= COLLAPSE_FRACTION * final:
+            raise MeasureError(f"the supply falls only to {np.min(vdd[inside]):.4g} V, not to "
+                               f"{COLLAPSE_FRACTION:g} of its last value")
+
+    with _about(path, "lv_collapse_min_v and lv_collapse_max_v"):
+        devices = _lv_devices(table)
+        lowest = min(np.min(terminals[:, inside]) for terminals in devices.values())
+        highest = max(np.max(np.ptp(terminals[:, inside], axis=0)) for terminals in devices.values())
+    return {"lv_collapse_min_v": lowest, "lv_collapse_max_v": highest}
+
+
 def _operating_current(path, off_current):
     """Supply current settled at the end of the run with EN high from power-up."""
     with _about(path, "the operating current"):
@@ -488,7 +518,7 @@ def _ns(time):
 
 
 BENCHES = {"sp": sp, "noise": noise, "p1db": p1db, "tran": tran, "op": op, "enable": enable,
-           "sp_package": sp_package, "quiet": quiet}
+           "sp_package": sp_package, "quiet": quiet, "collapse": collapse}
 
 
 def main(argv=None):
