@@ -117,3 +117,8 @@ Model noise fitted over the whole sweep
 ---------------------------------------
 
 The first fit took e_n and i_n from 1.74 to 3.14 GHz, and the model's NF at 2.44 GHz lay 0.17 dB over that of the transistors (schematic, tt). The transistors' NF rises off the band faster than two white sources can follow. The noise is now fitted from 2.24 to 2.64 GHz, which gave 0.05 dB on the schematic at tt and at most 0.04 dB on the extracted core at the five corners.
+
+Reference nodes below -0.3 V at a supply collapse
+-------------------------------------------------
+
+With VDD falling from its settled level to 0 V in 50 ns and EN tied to VDD through 1 kohm, the drain of the reference device mb reached -0.383 V at slow_cold, and its source and the common source of the pair about -0.34 V (`signoff sim signoff/lna.toml collapse --corner slow_cold` on the extracted core, -0.460 V on the schematic). Once VDD falls below about 0.8 V the reference switch opens, and nb, nr and ns float while the gates of the pair and of the cascode xcb are still falling, which couples them down. They stay there for hundreds of nanoseconds and recover when VDD returns. A MIM unit of 0.29 pF from nb to VSS now holds them. On the schematic at slow_cold, 0.38 pF on ns instead left -0.28 V, 0.15 pF on nb left -0.35 V and 0.29 pF on nb left -0.08 V. On the extracted core the lowest sg13_lv terminal over the collapse is now -0.095 V at slow_cold.

@@ -192,6 +192,7 @@ CAPS_BOTTOM = [
     ("xcvdd1", "vdd", "vss", 58.0, "xenn1"),
     ("xcvdd2", "vdd", "vss", 58.0, "xenn1"),
 
+    ("xcnb", "nb", "vss", 14.0, "xmb"),
     ("xcvb2", "g2", "vss", 37.0, "xr4"),
     ("xc2a", "x", "vss", mim_side(SIZES["c_2"] / 2), "xm2"),
     ("xc2b", "x", "vss", mim_side(SIZES["c_2"] / 2), "xm3"),
