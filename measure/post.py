@@ -71,6 +71,18 @@ def sp(folder):
     return figures
 
 
+def sp_lg(folder):
+    worst = {}
+    for name in ("low", "high"):
+        path = folder / f"band_lg_{name}.s2p"
+        freq, s = _s2p(path)
+        with _about(path, f"s11_lg_{name}_db"):
+            _, s11 = rf.in_band(freq, s[:, 0, 0], BAND_START_HZ, BAND_STOP_HZ, BAND_STEP_HZ)
+            worst[f"s11_lg_{name}_db"] = np.max(_db(s11))
+    worst["s11_lg_max_db"] = max(worst.values())
+    return worst
+
+
 def sp_package(folder):
     return _stability(folder / "wide.s2p")
 
@@ -518,7 +530,8 @@ def _ns(time):
 
 
 BENCHES = {"sp": sp, "noise": noise, "p1db": p1db, "tran": tran, "op": op, "enable": enable,
-           "sp_package": sp_package, "quiet": quiet, "collapse": collapse}
+           "sp_package": sp_package, "quiet": quiet, "collapse": collapse,
+           "sp_lg": sp_lg}
 
 
 def main(argv=None):
