@@ -37,8 +37,8 @@ xcb vp vc nb vss sg13_hv_nmos w=2u l=0.45u
 xma vn vn ns vss sg13_lv_nmos w=2u l=0.3u
 xmb nb vn nr vss sg13_lv_nmos w=8u l=0.3u ng=4
 
-* Hold nb with about 0.29 pF, so that the gate of xcb falling with a supply collapse cannot couple nb, and through
-* mb ns and nr, below -0.3 V while the reference switch is off. 0.15 pF leaves -0.35 V at slow_cold on the schematic.
+* The hold keeps nb, and through mb also nr and ns, near ground when a supply collapse opens the reference switch
+* while the gates of the pair and of xcb still fall. Half its 0.29 pF leaves them below -0.3 V at slow_cold.
 xcnb nb vss cap_cmim w=14u l=14u
 
 * rref about 3.2 kohm, 29 uA a branch and 1.4 mA in the stack at typical
