@@ -7,7 +7,10 @@ vdd vdd 0 pwl(0 0 100n {vdd})
 ven enable 0 pwl(0 0 100n {0.7*vdd} 2.5u {0.7*vdd} 2.501u {0.3*vdd} 3.5u {0.3*vdd} 3.501u {vdd}
 + 5.5u {vdd} 6.5u 0 7u 0 7.001u {vdd} 9u {vdd} 19u 0)
 ren enable en 1k
-rgain vdd gain 1k
+* gain high unless a row sets gain_level to 0, ramped with the supply
+.param gain_level=1
+vgain gain_source 0 pwl(0 0 100n {gain_level*vdd})
+rgain gain_source gain 1k
 
 * -40 dBm tone for 100 ns, ending 50 ns before EN leaves 0.7 of vdd
 .param emf={sqrt(0.4*pow(10,-40/10))}

@@ -7,7 +7,10 @@ LNA operating point over power-up, enable edges and a -25 dBm tone
 vdd vdd 0 pwl(0 0 100n {vdd})
 ven enable 0 pwl(0 0 100n {en_first*vdd} 3u {en_first*vdd} 3.001u {vdd} 6u {vdd} 6.001u 0 8u 0 8.001u {vdd})
 ren enable en 1k
-rgain vdd gain 1k
+* gain high unless a row sets gain_level to 0, ramped with the supply
+.param gain_level=1
+vgain gain_source 0 pwl(0 0 100n {gain_level*vdd})
+rgain gain_source gain 1k
 
 * -25 dBm tone for 50 ns before each falling edge or the end
 .param emf={sqrt(0.4*pow(10,-25/10))}

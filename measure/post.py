@@ -36,6 +36,10 @@ QUIET_HOLD_FRACTION = 0.001
 QUIET_LARGEST_STEP_S = 1 / (4 * WIDE_STOP_HZ)
 DEVICE_TYPES = {"lv": "sg13_lv", "hv": "sg13_hv"}
 STRONG_WINDOW_S = 300e-9
+EDGE_SETTLE_S = 1e-6
+EDGE_CHECK_S = 30e-9
+EDGE_REFERENCE_S = 30e-9
+BURST_SETTLE_S = 5e-9
 VIH_FRACTION = 0.7
 VIL_FRACTION = 0.3
 LEVEL_TOLERANCE = 0.01
@@ -117,6 +121,60 @@ def sp_lg(folder):
             worst[f"s11_lg_{name}_db"] = np.max(_db(s11))
     worst["s11_lg_max_db"] = max(worst.values())
     return worst
+
+
+def gain_edges(folder):
+    """Tone gain 1 us after each GAIN edge against the settled gain of the new mode, and the terminal pairs."""
+    path = folder / "gain_edges.dat"
+    table = wave.read_table(path, ["time", "vdd_v", "gain_v", "tone_v", "rfout_v"])
+    t, vdd, gain = _real(table, "time"), _real(table, "vdd_v"), _real(table, "gain_v")
+    tone, rfout = _real(table, "tone_v"), _real(table, "rfout_v")
+    figures = {}
+
+    with _about(path, "the GAIN edges"):
+        edges = _crossings(t, gain - vdd / 2)
+        if [rising for _, rising in edges] != [False, True]:
+            raise MeasureError(f"GAIN crosses half of VDD {len(edges)} times, where one fall and then one rise "
+                               f"are needed")
+        (fall, _), (rise, _) = edges
+        bursts = wave.plateaus(t, tone)
+        high = _burst_gain(t, rfout, bursts, fall - EDGE_REFERENCE_S, fall)
+
+    low_path = folder / "gain_low.dat"
+    low_table = wave.read_table(low_path, ["time", "gain_v", "tone_v", "rfout_v"])
+    with _about(low_path, "the low-gain value"):
+        low_t = _real(low_table, "time")
+        if np.any(_real(low_table, "gain_v") > _real(table, "vdd_v")[-1] / 2):
+            raise MeasureError("GAIN is not low throughout the run that gives the low-gain value")
+        held = wave.plateaus(low_t, _real(low_table, "tone_v"))
+        if len(held) != 1:
+            raise MeasureError(f"the tone holds {len(held)} levels, where one is needed")
+        start, stop, level = held[0]
+        low = _tone_gain(low_t, _real(low_table, "rfout_v"), start, stop, level)
+
+    for name, edge, settled in (("fall", fall, low), ("rise", rise, high)):
+        with _about(path, f"gain_error_{name}_db"):
+            check = edge + EDGE_SETTLE_S
+            figures[f"gain_error_{name}_db"] = abs(_burst_gain(t, rfout, bursts, check, check + EDGE_CHECK_S) - settled)
+    figures["gain_error_db"] = max(figures["gain_error_fall_db"], figures["gain_error_rise_db"])
+    figures["gain_high_db"], figures["gain_low_db"] = high, low
+
+    with _about(path, "lv_vmax_v and hv_vmax_v"):
+        lv = _devices(table, "lv", "dgsb")
+        hv = _devices(table, "hv", "dgs")
+        figures["lv_vmax_v"] = max(np.max(np.ptp(terminals, axis=0)) for terminals in lv.values())
+        figures["hv_vmax_v"] = max(np.max(np.ptp(terminals, axis=0)) for terminals in hv.values())
+    return figures
+
+
+def _burst_gain(t, rfout, bursts, start, stop):
+    """Transducer gain over start to stop, which must lie inside one tone burst and 5 ns after its start."""
+    inside = [level for first, last, level in bursts if first + BURST_SETTLE_S <= start and stop <= last]
+    if not inside:
+        raise MeasureError(f"no tone burst holds its level from {_ns(start)} to {_ns(stop)}, "
+                           f"{BURST_SETTLE_S * 1e9:g} ns after its start")
+    amplitude = wave.settled_amplitude(t, rfout, TONE_HZ, start, stop)
+    return wave.load_power_dbm(amplitude, PORT_OHM) - wave.available_power_dbm(inside[0], PORT_OHM)
 
 
 def sp_package(folder):
@@ -575,7 +633,7 @@ def _ns(time):
 
 BENCHES = {"sp": sp, "noise": noise, "p1db": p1db, "tran": tran, "op": op, "enable": enable,
            "sp_package": sp_package, "quiet": quiet, "collapse": collapse, "sp_lg": sp_lg,
-           "sp_low": sp_low, "strong": strong}
+           "sp_low": sp_low, "strong": strong, "gain_edges": gain_edges}
 
 
 def main(argv=None):

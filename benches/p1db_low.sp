@@ -1,0 +1,49 @@
+LNA input compression point in low gain, tone stepped in available power
+.include ../circuits/lna.spice
+
+* supply, enable, and gain held low
+vdd vdd 0 {vdd}
+ven enable 0 {vdd}
+ren enable en 1k
+rgain gain 0 1k
+
+* staircase of available power: -30, -20, -10, -6, -3, 0, 2, 4, 5, 6, 7, 8, 9, 10 dBm, 12 ns each
+.param emf0={sqrt(0.4*pow(10,-30/10))}
+.param emf1={sqrt(0.4*pow(10,-20/10))}
+.param emf2={sqrt(0.4*pow(10,-10/10))}
+.param emf3={sqrt(0.4*pow(10,-6/10))}
+.param emf4={sqrt(0.4*pow(10,-3/10))}
+.param emf5={sqrt(0.4*pow(10,0/10))}
+.param emf6={sqrt(0.4*pow(10,2/10))}
+.param emf7={sqrt(0.4*pow(10,4/10))}
+.param emf8={sqrt(0.4*pow(10,5/10))}
+.param emf9={sqrt(0.4*pow(10,6/10))}
+.param emf10={sqrt(0.4*pow(10,7/10))}
+.param emf11={sqrt(0.4*pow(10,8/10))}
+.param emf12={sqrt(0.4*pow(10,9/10))}
+.param emf13={sqrt(0.4*pow(10,10/10))}
+venvelope envelope 0 pwl(
++ 0 0 2n 0 2.2n {emf0} 14.0n {emf0}
++ 14.2n {emf1} 26.0n {emf1} 26.2n {emf2} 38.0n {emf2}
++ 38.2n {emf3} 50.0n {emf3} 50.2n {emf4} 62.0n {emf4}
++ 62.2n {emf5} 74.0n {emf5} 74.2n {emf6} 86.0n {emf6}
++ 86.2n {emf7} 98.0n {emf7} 98.2n {emf8} 110.0n {emf8}
++ 110.2n {emf9} 122.0n {emf9} 122.2n {emf10} 134.0n {emf10}
++ 134.2n {emf11} 146.0n {emf11} 146.2n {emf12} 158.0n {emf12}
++ 158.2n {emf13} 170.0n {emf13} )
+* 2.44 GHz tone under the envelope
+btone src 0 v=v(envelope)*sin(1.5331e10*time)
+rsrc src pad 50
+xlg pad rfin inductor l={l_g} q=40
+xlna rfin rfout en gain vdd 0 0 lna
+rload rfout 0 50
+
+.control
+tran 2p 170.0n 0 4p
+let tone_v = v(envelope)
+let rfout_v = v(rfout)
+set wr_singlescale
+set wr_vecnames
+wrdata p1db.dat tone_v rfout_v
+.endc
+.end
