@@ -9,14 +9,14 @@ ren enable en 1k
 vgain gain_source 0 pwl(0 {gain_start*vdd} 60n {gain_start*vdd} 61n 0 1160n 0 1161n {vdd})
 rgain gain_source gain 1k
 
-* The tone is on from 30 ns before each edge to 150 ns after it, and again from 1000 to 1030 ns after it,
+* The tone is on from 40 ns before each edge to 150 ns after it, and again from 990 to 1035 ns after it,
 * since a tone through the whole record would take the run many times longer. The first 30 ns of the first
-* burst give the high-gain value; a second run that starts in low gain gives that of low gain.
+* burst before the fall give the high-gain value; a second run that starts in low gain gives that of low gain.
 .param emf={sqrt(0.4*pow(10,-20/10))}
 venvelope envelope 0 pwl(0 0 10n 0 10.2n {emf} 210n {emf} 210.2n 0
-+ 1060n 0 1060.2n {emf} 1090n {emf} 1090.2n 0
++ 1050n 0 1050.2n {emf} 1095n {emf} 1095.2n 0
 + 1120n 0 1120.2n {emf} 1310n {emf} 1310.2n 0
-+ 2160n 0 2160.2n {emf} 2190n {emf} 2190.2n 0)
++ 2150n 0 2150.2n {emf} 2195n {emf} 2195.2n 0)
 btone src 0 v=v(envelope)*sin(1.5331e10*time)
 rsrc src pad 50
 xlg pad rfin inductor l={l_g} q=40
@@ -30,8 +30,9 @@ xlout vdd d3 inductor l={l_out} q=10
 rload rfout 0 50
 
 .control
-* 10 ps steps put 41 points in a period, which reads a peak within 0.3%
-tran 10p 2190.2n 0 10p
+* The truncation error control takes steps of about 12 ps while the tone is on and far longer ones between
+* the bursts, which a fixed largest step would not allow.
+tran 1n 2195.2n
 let vdd_v = v(vdd)
 let gain_v = v(gain)
 let tone_v = v(envelope)
@@ -102,7 +103,7 @@ wrdata gain_edges.dat vdd_v gain_v tone_v rfout_v
 * low-gain value from a run that starts in low gain
 alterparam gain_start=0
 reset
-tran 10p 60n 0 10p
+tran 1n 60n
 let gain_v = v(gain)
 let tone_v = v(envelope)
 let rfout_v = v(rfout)

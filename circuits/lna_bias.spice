@@ -153,9 +153,9 @@ xmy y y vss vss sg13_lv_nmos w=1u l=0.13u
 xcvb2 g2 vss cap_cmim w=37u l=37u
 
 * m5 source divider, 60 uA
-* 0.31 of vdd, lifted to 0.36 of vdd by the 14 uA of m5 at typical
+* 0.28 of vdd, lifted to 0.33 of vdd by the 14 uA of m5 at typical, which keeps d2 under 1.2 V at -20 dBm
 xdsw vdiv enb vdd vdd sg13_hv_pmos w=10u l=0.45u
-* r1 and r3 are 11 and 5 interleaved segments of 9.84 um; r3 keeps the value of a 50.3 um bar and r1 is 0.4% above a 110.5 um one
+* r1 and r3 are 13 and 5 interleaved segments of 9.84 um
 xr1_1 vdiv r1_1 vss rppd w=1u l=9.84u
 xr1_2 r1_1 r1_2 vss rppd w=1u l=9.84u
 xr1_3 r1_2 r1_3 vss rppd w=1u l=9.84u
@@ -166,7 +166,9 @@ xr1_7 r1_6 r1_7 vss rppd w=1u l=9.84u
 xr1_8 r1_7 r1_8 vss rppd w=1u l=9.84u
 xr1_9 r1_8 r1_9 vss rppd w=1u l=9.84u
 xr1_10 r1_9 r1_10 vss rppd w=1u l=9.84u
-xr1_11 r1_10 xs vss rppd w=1u l=9.84u
+xr1_11 r1_10 r1_11 vss rppd w=1u l=9.84u
+xr1_12 r1_11 r1_12 vss rppd w=1u l=9.84u
+xr1_13 r1_12 xs vss rppd w=1u l=9.84u
 xr3_1 xs r3_1 vss rppd w=1u l=9.84u
 xr3_2 r3_1 r3_2 vss rppd w=1u l=9.84u
 xr3_3 r3_2 r3_3 vss rppd w=1u l=9.84u

@@ -171,9 +171,9 @@ R4_R5 = resistors("rppd", "1u", "12.35u", {
     "r5": ("g2", "y", 8),
 }, 2.0, "r4 r4 r5 r4 r4 r4 r4 r5 r4 r4 r4 r4 r5 r4 r4 r4 r4 r5 r4 r4 r4 r5 r4 r4 r4 r4 r5 r4 r4 r4 r4 r5 r4 r4 r4 r4 r5 r4 r4")
 R1_R3 = resistors("rppd", "1u", "9.84u", {
-    "r1": ("vdiv", "xs", 11),
+    "r1": ("vdiv", "xs", 13),
     "r3": ("xs", "vss", 5),
-}, 2.0, "r1 r3 r1 r1 r3 r1 r1 r1 r3 r1 r1 r3 r1 r1 r3 r1")
+}, 2.0, "r1 r1 r3 r1 r1 r1 r3 r1 r1 r1 r3 r1 r1 r1 r3 r1 r3 r1")
 RREF = resistors("rppd", "1u", "12.14u", {"rref": ("nr", "ns", 1)}, 2.0, "rref")
 RB1 = resistors("rhigh", "0.5u", "9u", {"rb1": ("vb1", "g1", 1)}, 1.6, "rb1")
 RB3 = resistors("rhigh", "0.5u", "19.19u", {"rb3": ("vb3", "g3", 14)}, 1.6, " ".join(["rb3"] * 14))

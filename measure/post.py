@@ -39,6 +39,7 @@ STRONG_WINDOW_S = 300e-9
 EDGE_SETTLE_S = 1e-6
 EDGE_CHECK_S = 30e-9
 EDGE_REFERENCE_S = 30e-9
+EDGE_GUARD_S = 5e-9
 BURST_SETTLE_S = 5e-9
 VIH_FRACTION = 0.7
 VIL_FRACTION = 0.3
@@ -138,7 +139,7 @@ def gain_edges(folder):
                                f"are needed")
         (fall, _), (rise, _) = edges
         bursts = wave.plateaus(t, tone)
-        high = _burst_gain(t, rfout, bursts, fall - EDGE_REFERENCE_S, fall)
+        high = _burst_gain(t, rfout, bursts, fall - EDGE_GUARD_S - EDGE_REFERENCE_S, fall - EDGE_GUARD_S)
 
     low_path = folder / "gain_low.dat"
     low_table = wave.read_table(low_path, ["time", "gain_v", "tone_v", "rfout_v"])

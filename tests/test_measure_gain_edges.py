@@ -1,0 +1,133 @@
+import math
+
+import numpy as np
+import pytest
+
+from test_measure_post import figures, garble, run, write_table
+
+TONE_HZ = 2.44e9
+VDD = 2.5
+EMF = math.sqrt(0.4 * 10 ** (-20 / 10))
+FALL, RISE = 60e-9, 1160e-9
+# the middle of the 30 ns window that starts 1 us after the GAIN source crosses half of VDD, half a ns after its corner
+CHECK_MIDDLE = 1.0155e-6
+BURSTS = [(10e-9, 210e-9), (1050e-9, 1095e-9), (1120e-9, 1310e-9), (2150e-9, 2195e-9)]
+
+
+def time_base(stop, bursts):
+    """Steps of 16 ps inside the tone bursts and of 1 ns between them."""
+    pieces, now = [], 0.0
+    for start, end in bursts:
+        if start > now:
+            pieces.append(np.arange(now, start, 1e-9))
+        pieces.append(np.arange(start, min(end + 1e-9, stop), 1 / TONE_HZ / 25))
+        now = min(end + 1e-9, stop)
+    if now < stop:
+        pieces.append(np.arange(now, stop, 1e-9))
+    return np.append(np.concatenate(pieces), stop)
+
+
+def envelope(t, bursts):
+    corners_t, corners_y = [0.0], [0.0]
+    for start, end in bursts:
+        corners_t += [start, start + 0.2e-9, end, end + 0.2e-9]
+        corners_y += [0.0, EMF, EMF, 0.0]
+    return np.interp(t, corners_t, corners_y)
+
+
+def ratio(db):
+    """Voltage ratio from the source EMF to RFOUT that gives a transducer gain of db into 50 ohm."""
+    return 10 ** ((db - 10 * math.log10(4)) / 20)
+
+
+def edges_columns(high_db=16.0, low_db=-4.0, fall_error_db=0.0, rise_error_db=0.0, lv_peak=1.0, hv_peak=2.8):
+    stop = BURSTS[-1][1] + 0.2e-9
+    t = time_base(stop, BURSTS)
+    tone = envelope(t, BURSTS)
+
+    # gain that settles to each mode, off by the given error in the middle of the window 1 us after its edge
+    settle = 400e-9
+    fall_start = fall_error_db * math.exp(CHECK_MIDDLE / settle)
+    rise_start = rise_error_db * math.exp(CHECK_MIDDLE / settle)
+    gain_db = np.where(t < FALL, high_db, low_db + fall_start * np.exp(-(t - FALL) / settle))
+    gain_db = np.where(t < RISE, gain_db, high_db + rise_start * np.exp(-(t - RISE) / settle))
+    rfout = ratio(gain_db) * tone * np.sin(2 * np.pi * TONE_HZ * t)
+
+    gain = np.interp(t, [0, FALL, FALL + 1e-9, RISE, RISE + 1e-9, stop], [VDD, VDD, 0, 0, VDD, VDD])
+    bump = np.exp(-((t - 100e-9) / 2e-9) ** 2)
+    columns = {"time": t, "vdd_v": np.full(t.size, VDD), "gain_v": gain, "tone_v": tone, "rfout_v": rfout}
+    columns.update({"lv_m1_d": 0.3 + (lv_peak - 0.3) * bump, "lv_m1_g": 0.5 + 0 * t, "lv_m1_s": 0 * t,
+                    "lv_m1_b": 0 * t})
+    columns.update({"hv_m3_d": 2.0 + (hv_peak - 2.0) * bump, "hv_m3_g": 0 * t, "hv_m3_s": 0 * t})
+    return columns
+
+
+def low_columns(low_db=-4.0):
+    t = time_base(60e-9, [(10e-9, 60e-9)])
+    tone = envelope(t, [(10e-9, 60e-9)])
+    return {"time": t, "gain_v": 0 * t, "tone_v": tone,
+            "rfout_v": ratio(low_db) * tone * np.sin(2 * np.pi * TONE_HZ * t)}
+
+
+def folder_with(folder, low_db=-4.0, **variant):
+    write_table(folder / "gain_edges.dat", edges_columns(low_db=low_db, **variant))
+    write_table(folder / "gain_low.dat", low_columns(low_db))
+    return folder
+
+
+@pytest.mark.parametrize("fall_error, rise_error", [(0.3, -0.7), (-0.7, 0.3)])
+def test_gain_errors_one_microsecond_after_each_edge(tmp_path, capsys, fall_error, rise_error):
+    code, out, err = run("gain_edges", folder_with(tmp_path, fall_error_db=fall_error, rise_error_db=rise_error),
+                         capsys)
+    assert code == 0, err
+    found = figures(out)
+    assert list(found) == ["gain_error_fall_db", "gain_error_rise_db", "gain_error_db", "gain_high_db",
+                           "gain_low_db", "lv_vmax_v", "hv_vmax_v"]
+    assert found["gain_error_fall_db"] == pytest.approx(abs(fall_error), abs=0.05)
+    assert found["gain_error_rise_db"] == pytest.approx(abs(rise_error), abs=0.05)
+    assert found["gain_error_db"] == pytest.approx(0.7, abs=0.05)
+    assert found["gain_high_db"] == pytest.approx(16.0, abs=0.02)
+    assert found["gain_low_db"] == pytest.approx(-4.0, abs=0.02)
+    assert found["lv_vmax_v"] == pytest.approx(1.0, abs=1e-3)
+    assert found["hv_vmax_v"] == pytest.approx(2.8, abs=1e-3)
+
+
+def test_the_low_gain_value_comes_from_its_own_run(tmp_path, capsys):
+    folder_with(tmp_path, low_db=-4.0)
+    write_table(tmp_path / "gain_low.dat", low_columns(-6.0))
+    code, out, err = run("gain_edges", tmp_path, capsys)
+    assert code == 0, err
+    found = figures(out)
+    assert found["gain_low_db"] == pytest.approx(-6.0, abs=0.02)
+    assert found["gain_error_fall_db"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_refuses_a_record_without_both_edges(tmp_path, capsys):
+    folder_with(tmp_path)
+    columns = edges_columns()
+    columns["gain_v"] = np.full(columns["time"].size, VDD)
+    write_table(tmp_path / "gain_edges.dat", columns)
+    code, out, err = run("gain_edges", tmp_path, capsys)
+    assert code == 1 and out == "" and "crosses half of VDD 0 times" in err
+
+
+def test_refuses_a_low_gain_run_with_gain_high(tmp_path, capsys):
+    folder_with(tmp_path)
+    columns = low_columns()
+    columns["gain_v"] = np.full(columns["time"].size, VDD)
+    write_table(tmp_path / "gain_low.dat", columns)
+    code, out, err = run("gain_edges", tmp_path, capsys)
+    assert code == 1 and out == "" and "GAIN is not low" in err
+
+
+@pytest.mark.parametrize("name", ["gain_edges.dat", "gain_low.dat"])
+def test_refuses_a_missing_or_garbled_record(tmp_path, capsys, name):
+    folder_with(tmp_path)
+    (tmp_path / name).unlink()
+    code, out, err = run("gain_edges", tmp_path, capsys)
+    assert code == 1 and out == "" and name in err
+
+    folder_with(tmp_path)
+    garble(tmp_path / name)
+    code, out, err = run("gain_edges", tmp_path, capsys)
+    assert code == 1 and out == "" and name in err
