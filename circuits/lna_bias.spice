@@ -152,7 +152,7 @@ xmy y y vss vss sg13_lv_nmos w=1u l=0.13u
 * 2 pF, a larger one gains under 0.05 dB and slows g2 at en rising
 xcvb2 g2 vss cap_cmim w=37u l=37u
 
-* m5 source divider, 60 uA
+* m5 source divider, 53 uA
 * 0.28 of vdd, lifted to 0.33 of vdd by the 14 uA of m5 at typical, which keeps d2 under 1.2 V at -20 dBm
 xdsw vdiv enb vdd vdd sg13_hv_pmos w=10u l=0.45u
 * r1 and r3 are 13 and 5 interleaved segments of 9.84 um

@@ -122,3 +122,26 @@ Reference nodes below -0.3 V at a supply collapse
 -------------------------------------------------
 
 With VDD falling from its settled level to 0 V in 50 ns and EN tied to VDD through 1 kohm, the drain of the reference device mb reached -0.383 V at slow_cold, and its source and the common source of the pair about -0.34 V (`signoff sim signoff/lna.toml collapse --corner slow_cold` on the extracted core, -0.460 V on the schematic). Once VDD falls below about 0.8 V the reference switch opens, and nb, nr and ns float while the gates of the pair and of the cascode xcb are still falling, which couples them down. They stay there for hundreds of nanoseconds and recover when VDD returns. A MIM unit of 0.29 pF from nb to VSS now holds them. On the schematic at slow_cold, 0.38 pF on ns instead left -0.28 V, 0.15 pF on nb left -0.35 V and 0.29 pF on nb left -0.08 V. On the extracted core the lowest sg13_lv terminal over the collapse is now -0.095 V at slow_cold.
+
+Low-gain step above 20 dB and S11 above -9 dB at the slow corners
+-----------------------------------------------------------------
+
+The rows gain_step and s11_low ask for a low-gain S21 12 to 20 dB below the high-gain S21 of the same corner and for S11 of at most -9 dB in low gain. Three attempts are recorded here, and both rows stay in signoff/pending with the best figures of the whole run, as the README's results give them.
+
+The first bypass was a T of two series sg13_hv switches of 40 um with a shunt switch between them, from RFIN through a 2 pF block to D3. Scratch .sp runs of the schematic at tt, with the stack held off by EN low, gave a low-gain S21 of -4.6 to -5.4 dB, a step near 21 dB. The off capacitance of three switches loaded nodes that stand near 400 ohm. One series switch with its far side biased from X replaced it.
+
+The second attempt fed the gate of that switch through an rhigh resistor, so that its capacitance floats at RF in low gain. A floating gate while off coupled RFIN to D3 through its two halves, raised the high-gain S21 by 0.5 dB and cut the lowest K from 86 to 4.7, so the gate is now held at VSS while the bypass is off. On the schematic at tt the step came to 19.95 dB with a 40 um switch and 0.29 pF to D3. On the extracted core the wires added 53 fF to RFIN, 36 fF to the switch's far side, 28 fF to its gate and 32 fF to D3, the low-gain match fell below the band, and the same sizes gave -4.5 dB of S21, -6.5 dB of S11 and a step of 20.6 dB (`signoff sim signoff/lna.toml sp_low --corner tt`).
+
+The third attempt pulls VB1 to VSS in low gain, so that M1 carries no channel and the input network loads RFIN less, keeps the reference running, and sweeps the switch and the block on the extracted core. A 20 um switch and a 1.2 pF block gave a low-gain S21 of -4.0 dB, a step of 19.8 dB and S11 of -12.6 dB at tt, but S11 of -8.5 dB at slow_hot (a 12 um switch gave -8.9 dB with a step of 20.0 dB, a 30 um one -7.8 dB). A shunt MIM at the switch's far side made both worse.
+
+The loss sets a floor under the step. With an ideal series capacitor in place of the switch and no wire loads, the bypass loses 3.0 dB on the schematic at tt. 2.1 dB of that is the loss of Lout at Q 10, which stands beside the 980 ohm into which the tap raises the 50 ohm load, and the rest lies in Lg and the input network. With a high-gain S21 of 15.2 to 16.1 dB, the step cannot fall much below 19 dB without a lower-loss landing point for the bypass, and the wire loads at RFIN, at the bypass and at D3 leave the low-gain match too capacitive at the slow corners, where the MIM and wire capacitance is largest.
+
+D2 above 1.2 V at -20 dBm in high gain
+--------------------------------------
+
+With EN and GAIN high and -20 dBm at 2.44 GHz, the drain of M2 reached 1.249 V against the grounded bulk at fast_hot (`signoff sim signoff/lna.toml strong --corner fast_hot` on the extracted core). D2 sits at X, which stood at 0.89 V there, and swings by 0.36 V. The M5 source divider now takes 13 segments for r1 instead of 11, which puts X at 0.28 of VDD before the lift of M5, 0.82 V at tt and 0.75 V at slow_cold. The same run gives 1.172 V. M2 keeps a VDS of at least 0.4 V at slow_cold.
+
+D2 above 1.2 V while a -10 dBm packet arrives in high gain
+---------------------------------------------------------
+
+With -10 dBm in high gain, D2 reaches 1.52 V against the bulk at fast_hot on the schematic, with the lower X of the entry above, and M3 sees 3.33 V from drain to source (`signoff sim signoff/lna.toml strong --corner fast_hot --schematic --at gain_level=1 --at tone_dbm=-10`). The row lv_terminals_ramp asks that a -10 dBm packet arriving on a 1 us ramp be brought within 1.2 V from 100 ns after the ramp starts. A clamp at D2 would have to sink about 1.3 mA at 1.2 V. An sg13_lv PMOS from D2 to X, its well on D2, only reaches its threshold near that level, so it would need a width whose capacitance retunes D2, and NMOS clamps to X lose 0.2 V of threshold to the body effect at a source near 0.8 V. The remaining way is a detector on D2 that forces low gain within 100 ns and holds it until GAIN is taken low, and it is not built. The row stays in signoff/pending with the figure of the whole run. Lowering X, the first of its attempts, took the -20 dBm case within the rating and leaves this one over it.

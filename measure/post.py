@@ -41,6 +41,10 @@ EDGE_CHECK_S = 30e-9
 EDGE_REFERENCE_S = 30e-9
 EDGE_GUARD_S = 5e-9
 BURST_SETTLE_S = 5e-9
+RAMP_S = 1e-6
+RAMP_TOLERANCE = 0.1
+RAMP_TOP_FRACTION = 0.99
+RAMP_GRACE_S = 100e-9
 VIH_FRACTION = 0.7
 VIL_FRACTION = 0.3
 LEVEL_TOLERANCE = 0.01
@@ -166,6 +170,23 @@ def gain_edges(folder):
         figures["lv_vmax_v"] = max(np.max(np.ptp(terminals, axis=0)) for terminals in lv.values())
         figures["hv_vmax_v"] = max(np.max(np.ptp(terminals, axis=0)) for terminals in hv.values())
     return figures
+
+
+def ramp(folder):
+    """Highest sg13_lv pair from 100 ns after a tone starts its ramp to the end of the record."""
+    path = folder / "ramp.dat"
+    table = wave.read_table(path, ["time", "tone_v"])
+    t, tone = _real(table, "time"), _real(table, "tone_v")
+    with _about(path, "lv_ramp_v"):
+        start = _tone_onsets(t, tone)[0]
+        top = np.max(tone)
+        reached = float(t[np.argmax(tone >= RAMP_TOP_FRACTION * top)])
+        length = (reached - start) / RAMP_TOP_FRACTION
+        if abs(length - RAMP_S) > RAMP_TOLERANCE * RAMP_S:
+            raise MeasureError(f"the tone ramps to its top in {length * 1e9:.4g} ns, not {RAMP_S * 1e9:g} ns")
+        inside = t >= start + RAMP_GRACE_S
+        devices = _lv_devices(table)
+        return {"lv_ramp_v": max(np.max(np.ptp(terminals[:, inside], axis=0)) for terminals in devices.values())}
 
 
 def _burst_gain(t, rfout, bursts, start, stop):
@@ -634,7 +655,7 @@ def _ns(time):
 
 BENCHES = {"sp": sp, "noise": noise, "p1db": p1db, "tran": tran, "op": op, "enable": enable,
            "sp_package": sp_package, "quiet": quiet, "collapse": collapse, "sp_lg": sp_lg,
-           "sp_low": sp_low, "strong": strong, "gain_edges": gain_edges}
+           "sp_low": sp_low, "strong": strong, "gain_edges": gain_edges, "ramp": ramp}
 
 
 def main(argv=None):
