@@ -15,7 +15,9 @@ TWO_TONE_DBM = -30.0
 TWO_TONE_SETTLE_S = 20e-9
 TWO_TONE_WINDOW_S = 1e-6
 TRANSISTORS = "xlna rfin rfout en en vdd 0 0 lna"
+TRANSISTORS_LOW = "xlna rfin rfout en gain vdd 0 0 lna"
 MODEL = "nlna rfin rfout lna_model"
+MODEL_LOW = "nlna rfin rfout lna_model_low"
 
 
 def emf_peak(dbm, source_ohm=50.0):
@@ -59,7 +61,9 @@ def _model_head(title, parameters, app):
 """
 
 
-def _small_signal_control():
+def _small_signal_control(two_port=False):
+    # in low gain the reverse run also records the input side, which with the forward run gives the whole two-port
+    reverse = "v(rfout) v(rfin) i(vsense)" if two_port else "v(rfout)"
     sweep = f"lin {FIT_POINTS} {FIT_START_HZ:.6g} {FIT_STOP_HZ:.6g}"
     # .noise runs first so that its spectra are plot noise1, and the reverse run drives 1 A into RFOUT with the EMF at zero
     return f""".control
@@ -73,7 +77,7 @@ wrdata forward.dat v(rfin) i(vsense) v(rfout)
 alter vsrc acmag=0
 alter iout acmag=1
 ac {sweep}
-wrdata reverse.dat v(rfout)
+wrdata reverse.dat {reverse}
 .endc
 .end
 """
@@ -87,6 +91,16 @@ def transistor_small_signal(header, netlist, top, app):
 def model_small_signal(parameters, app):
     return (_model_head("* LNA model: small signal and noise", parameters, app)
             + "\n" + application(app, MODEL) + "\n" + _small_signal_control())
+
+
+def transistor_low_gain(header, netlist, top, app):
+    return (_transistor_head("* LNA model fit: transistors in low gain, small signal and noise", header, netlist, top)
+            + "rgain gain 0 1k\n\n" + application(app, TRANSISTORS_LOW) + "\n" + _small_signal_control(two_port=True))
+
+
+def model_low_gain(parameters, app):
+    return (_model_head("* LNA model in low gain: small signal and noise", parameters, app)
+            + "\n" + application(app, MODEL_LOW) + "\n" + _small_signal_control(two_port=True))
 
 
 def _tone_source(app):

@@ -310,3 +310,132 @@ def _checked(freq, values, what):
     if not (np.all(np.isfinite(freq)) and np.all(freq > 0) and np.all(np.isfinite(values))):
         raise ModelError(f"the {what} holds a value that is not finite, or a frequency that is not positive")
     return freq, values
+
+
+class LowParameters(NamedTuple):
+    """The low-gain card: the input branch at RFIN, the bypass from RFIN into the tank, and the tank and tap."""
+
+    r_in: float
+    l_in: float
+    c_in: float
+    r_bypass: float
+    c_bypass: float
+    g_tank: float
+    c_tank: float
+    l_tank: float
+    c_a: float
+    c_b: float
+
+    def model_card(self, name="lna_model_low"):
+        values = " ".join(f"{field}={value:.8g}" for field, value in zip(self._fields, self))
+        return f".model {name} lna gain=0 {values}"
+
+
+class TwoPort(NamedTuple):
+    """Admittance parameters at RFIN and RFOUT, one value a frequency, Y21 taken equal to Y12."""
+
+    freq: np.ndarray
+    y11: np.ndarray
+    y12: np.ndarray
+    y22: np.ndarray
+
+
+class LowResponse(NamedTuple):
+    z_in: np.ndarray
+    gain: np.ndarray
+    s11: np.ndarray
+    s21: np.ndarray
+
+
+def low_admittance(parameters, freq):
+    """Y11, Y12 and Y22 of the low-gain network: the bypass, the tank and c_a form a T, with the input branch at
+    RFIN and c_b at RFOUT."""
+    p = parameters
+    w = 2 * np.pi * np.asarray(freq, float)
+    y_input = 1 / (p.r_in + 1j * w * p.l_in + 1 / (1j * w * p.c_in))
+    z_bypass = p.r_bypass + 1 / (1j * w * p.c_bypass)
+    z_tank = 1 / (p.g_tank + 1j * w * p.c_tank + 1 / (1j * w * p.l_tank))
+    z_tap = 1 / (1j * w * p.c_a)
+    determinant = z_bypass * z_tap + z_tank * (z_bypass + z_tap)
+    return ((z_tap + z_tank) / determinant + y_input, -z_tank / determinant,
+            (z_bypass + z_tank) / determinant + 1j * w * p.c_b)
+
+
+def low_response(parameters, application, freq):
+    """The low-gain model's input impedance, voltage gain from the EMF, S11 and S21 in the application circuit."""
+    a = application
+    freq = np.asarray(freq, float)
+    w = 2 * np.pi * freq
+    y11, y12, y22 = low_admittance(parameters, freq)
+    z_in = 1 / (y11 - y12 ** 2 / (y22 + 1 / a.load_ohm))
+    z_port = a.r_g + 1j * w * a.l_g + z_in
+    y_source = 1 / (a.source_ohm + z_port - z_in)
+    gain = -y12 * y_source / ((y11 + y_source) * (y22 + 1 / a.load_ohm) - y12 ** 2)
+    s11 = (z_port - a.source_ohm) / (z_port + a.source_ohm)
+    s21 = 2 * gain * math.sqrt(a.source_ohm / a.load_ohm)
+    return LowResponse(z_in, gain, s11, s21)
+
+
+LOW_FREE = ("r_in", "c_in", "r_bypass", "c_bypass", "g_tank", "c_tank", "l_tank", "c_b")
+LOW_MISFIT_LIMIT = 0.05
+LOW_ROUNDS = 300
+
+
+def fit_low(two_port, start):
+    """The low-gain card that fits the two-port best, l_in and c_a held at start's values.
+
+    Every other element is free, in logarithms so that none turns negative, and the misfit of Y11, Y12 and Y22
+    is taken relative to |Y12|, the weakest of the three.
+    """
+    freq, y11 = _checked(two_port.freq, two_port.y11, "low-gain Y11")
+    _, y12 = _checked(freq, two_port.y12, "low-gain Y12")
+    _, y22 = _checked(freq, two_port.y22, "low-gain Y22")
+    if not all(getattr(start, name) > 0 for name in LOW_FREE + ("c_a",)) or start.l_in < 0:
+        raise ModelError("the starting low-gain card needs every element positive")
+    scale = np.abs(y12)
+    if not np.all(scale > 0):
+        raise ModelError("the low-gain two-port passes nothing from RFIN to RFOUT at some frequency")
+
+    def card(x):
+        return start._replace(**{name: float(np.exp(value)) for name, value in zip(LOW_FREE, x)})
+
+    def residual(x):
+        parts = [(model - measured) / scale for model, measured in zip(low_admittance(card(x), freq), (y11, y12, y22))]
+        return np.concatenate([part.real for part in parts] + [part.imag for part in parts])
+
+    x = _least_squares(residual, np.log([getattr(start, name) for name in LOW_FREE]))
+    misfit = float(np.sqrt(np.mean(residual(x) ** 2)))
+    if not misfit <= LOW_MISFIT_LIMIT:
+        raise ModelError(f"the low-gain two-port does not fit the bypass and tank (misfit {misfit:.3g} of |Y12|)")
+    return card(x)
+
+
+def _least_squares(residual, x):
+    # Levenberg-Marquardt with a forward-difference Jacobian
+    damping = 1e-2
+    r = residual(x)
+    cost = float(r @ r)
+    for _ in range(LOW_ROUNDS):
+        jacobian = np.empty((r.size, x.size))
+        for index in range(x.size):
+            step = np.zeros_like(x)
+            step[index] = 1e-6
+            jacobian[:, index] = (residual(x + step) - r) / 1e-6
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ r
+        diagonal = np.diag(normal) + 1e-9 * np.max(np.diag(normal))
+        while True:
+            trial = x + np.linalg.lstsq(normal + damping * np.diag(diagonal), -gradient, rcond=None)[0]
+            trial_r = residual(trial)
+            trial_cost = float(trial_r @ trial_r)
+            if trial_cost < cost:
+                break
+            damping *= 4
+            if damping > 1e9:
+                return x
+        x, r, damping = trial, trial_r, max(damping / 3, 1e-9)
+        settled = cost - trial_cost < 1e-12 * cost
+        cost = trial_cost
+        if settled:
+            break
+    return x

@@ -4,7 +4,7 @@
 module lna(rfin, rfout);
     inout rfin, rfout;
     electrical rfin, rfout;
-    electrical m, g, x, tank;
+    electrical m, g, x, tank, bypass;
     branch (x) interstage_l;
     branch (tank) tank_l;
 
@@ -30,14 +30,23 @@ module lna(rfin, rfout);
     parameter real e_n = 0 from [0:inf);
     parameter real i_n = 0 from [0:inf);
 
-    real v, w1;
+    // gain mode: 1 high, 0 low, where the transconductor is off and a series r_bypass, c_bypass joins rfin to the tank
+    parameter integer gain = 1 from [0:1];
+    parameter real r_bypass = 100 from (0:inf);
+    parameter real c_bypass = 1e-12 from (0:inf);
+
+    real v, w1, high, low;
 
     analog begin
         w1 = 2 * `M_PI * f1;
 
+        // OpenVAF drops a ddt contribution under an if on a parameter, so the mode weighs each contribution instead.
+        high = gain;
+        low = 1 - gain;
+
         // input impedance
         I(rfin, m) <+ V(rfin, m) / r_in;
-        I(rfin, m) <+ white_noise(pow(e_n / r_in, 2), "input");
+        I(rfin, m) <+ white_noise(high * pow(e_n / r_in, 2) + low * 4 * `P_K * $temperature / r_in, "input");
         V(m, g) <+ l_in * ddt(I(m, g));
         I(g) <+ c_in * ddt(V(g));
 
@@ -48,7 +57,7 @@ module lna(rfin, rfout);
         V(interstage_l) <+ 1 / (q1 * w1) * ddt(I(interstage_l));
 
         // gain into the output tank
-        I(tank) <+ -gm * V(x);
+        I(tank) <+ -high * gm * V(x);
         I(tank) <+ g_tank * V(tank) + c_tank * ddt(V(tank));
         V(tank_l) <+ l_tank * ddt(I(tank_l));
 
@@ -56,5 +65,11 @@ module lna(rfin, rfout);
         I(tank, rfout) <+ c_a * ddt(V(tank, rfout));
         I(rfout) <+ c_b * ddt(V(rfout));
         I(rfout) <+ white_noise(pow(i_n, 2), "output");
+
+        // passive bypass in low gain, where each resistance makes its own thermal noise
+        I(rfin, bypass) <+ V(rfin, bypass) / r_bypass;
+        I(rfin, bypass) <+ white_noise(low * 4 * `P_K * $temperature / r_bypass, "bypass");
+        I(bypass, tank) <+ low * c_bypass * ddt(V(bypass, tank));
+        I(tank) <+ white_noise(low * 4 * `P_K * $temperature * g_tank, "tank");
     end
 endmodule

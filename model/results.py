@@ -11,6 +11,7 @@ from model import ModelError, decks, fit
 
 TONE_WINDOW_FRACTION = 0.4
 GRID_TOLERANCE_HZ = 1.0
+RECIPROCITY_TOLERANCE = 0.01
 
 
 class SmallSignal(NamedTuple):
@@ -101,6 +102,39 @@ def read_small_signal(folder, application):
     s11 = (z_port - application.source_ohm) / (z_port + application.source_ohm)
     s21 = 2 * gain * math.sqrt(application.source_ohm / application.load_ohm)
     return SmallSignal(freq, z_in, y_out, gain, np.sqrt(own), s21, s11, nf_db)
+
+
+def read_two_port(folder, application):
+    """The admittance parameters of the low-gain network from the forward run (1 V of EMF) and the reverse run
+    (1 A into RFOUT), each with RFIN's voltage and current and RFOUT's voltage."""
+    folder = Path(folder)
+    names = ["frequency", "v(rfin)", "i(vsense)", "v(rfout)"]
+    forward = wave.read_table(folder / "forward.dat", names)
+    reverse = wave.read_table(folder / "reverse.dat", names)
+    freq = _frequency(forward, folder / "forward.dat")
+    other = _frequency(reverse, folder / "reverse.dat")
+    if other.shape != freq.shape or np.any(np.abs(other - freq) > GRID_TOLERANCE_HZ):
+        raise ModelError(f"{folder / 'reverse.dat'} is not on the frequency grid of forward.dat")
+
+    # port currents flow into the network, RFOUT's from the injected 1 A less the load's share
+    columns = [[_complex(table, name, folder / file) for table, file in ((forward, "forward.dat"),
+                                                                       (reverse, "reverse.dat"))]
+               for name in ("v(rfin)", "i(vsense)", "v(rfout)")]
+    (v1_forward, v1_reverse), (i1_forward, i1_reverse), (v2_forward, v2_reverse) = columns
+    voltages = np.array([[v1_forward, v1_reverse], [v2_forward, v2_reverse]]).transpose(2, 0, 1)
+    currents = np.array([[i1_forward, i1_reverse],
+                         [-v2_forward / application.load_ohm, 1 - v2_reverse / application.load_ohm]]).transpose(2, 0, 1)
+    if np.any(np.abs(np.linalg.det(voltages)) == 0):
+        raise ModelError(f"{folder}: the forward and reverse runs do not tell the two ports apart")
+    y = currents @ np.linalg.inv(voltages)
+
+    # A network that is not reciprocal has its stack on, and the bypass model cannot describe it.
+    y12, y21 = y[:, 0, 1], y[:, 1, 0]
+    mismatch = float(np.max(np.abs(y12 - y21) / np.abs(y21)))
+    if not mismatch <= RECIPROCITY_TOLERANCE:
+        raise ModelError(f"{folder}: Y12 and Y21 differ by {mismatch:.3g} of |Y21|, so the low-gain network is "
+                         "not passive")
+    return fit.TwoPort(freq, y[:, 0, 0], (y12 + y21) / 2, y[:, 1, 1])
 
 
 def read_tone(path):
