@@ -148,6 +148,11 @@ def fit_input(freq, z_in):
     u = freq / REFERENCE_HZ
     w0 = 2 * math.pi * REFERENCE_HZ
     (inductive, capacitive), *_ = np.linalg.lstsq(np.column_stack([u, -1 / u]), z_in.imag, rcond=None)
+    if inductive < 0:
+        # The off bypass switch leaves RFIN a little more capacitive than a series C at the fast corners, so l_in is
+        # held at 0 there rather than refused.
+        (capacitive,), *_ = np.linalg.lstsq(np.column_stack([-1 / u]), z_in.imag, rcond=None)
+        inductive = 0.0
     r_in = float(np.mean(z_in.real))
     if not (r_in > 0 and inductive >= 0 and capacitive > 0):
         raise ModelError(f"the input impedance is not a series R, L and C (r {r_in:.4g} ohm, "
@@ -403,8 +408,10 @@ def fit_low(two_port, start):
         parts = [(model - measured) / scale for model, measured in zip(low_admittance(card(x), freq), (y11, y12, y22))]
         return np.concatenate([part.real for part in parts] + [part.imag for part in parts])
 
-    x = _least_squares(residual, np.log([getattr(start, name) for name in LOW_FREE]))
-    misfit = float(np.sqrt(np.mean(residual(x) ** 2)))
+    # A trial step far from the network overflows, and its residual then counts as no better.
+    with np.errstate(all="ignore"):
+        x = _least_squares(residual, np.log([getattr(start, name) for name in LOW_FREE]))
+        misfit = float(np.sqrt(np.mean(residual(x) ** 2)))
     if not misfit <= LOW_MISFIT_LIMIT:
         raise ModelError(f"the low-gain two-port does not fit the bypass and tank (misfit {misfit:.3g} of |Y12|)")
     return card(x)

@@ -64,7 +64,7 @@ module lna(rfin, rfout);
         // tap to the output pin
         I(tank, rfout) <+ c_a * ddt(V(tank, rfout));
         I(rfout) <+ c_b * ddt(V(rfout));
-        I(rfout) <+ white_noise(pow(i_n, 2), "output");
+        I(rfout) <+ white_noise(high * pow(i_n, 2), "output");
 
         // passive bypass in low gain, where each resistance makes its own thermal noise
         I(rfin, bypass) <+ V(rfin, bypass) / r_bypass;

@@ -10,7 +10,8 @@ import pytest
 
 from measure import MeasureError
 from model import ModelError, fit, results
-from model.__main__ import figures
+from test_measure_post import write_table
+from model.__main__ import LOW_START, figures, low_figures
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "model"
@@ -23,6 +24,16 @@ _spec.loader.exec_module(amplifier)
 def synthetic(tmp_path):
     amplifier.write_small_signal(tmp_path)
     return tmp_path
+
+
+@pytest.fixture
+def low_gain(tmp_path):
+    amplifier.write_low_gain(tmp_path)
+    return tmp_path
+
+
+def drawn_start():
+    return fit.LowParameters(**LOW_START, l_tank=9.78e-9, c_a=amplifier.LOW_PARAMETERS.c_a, c_b=717e-15)
 
 
 # synthetic amplifier
@@ -60,6 +71,14 @@ def test_an_input_that_is_not_a_series_resonance_is_refused():
     freq = amplifier.grid()
     with pytest.raises(ModelError, match="not a series R, L and C"):
         fit.fit_input(freq, np.full(freq.size, 50 + 100j))
+
+
+def test_an_input_a_little_more_capacitive_than_a_series_c_holds_l_in_at_zero():
+    freq = amplifier.grid()
+    w = 2 * np.pi * freq
+    r_in, l_in, c_in = fit.fit_input(freq, 45 - 1j * w * 0.05e-9 + 1 / (1j * w * 450e-15))
+    assert r_in == pytest.approx(45) and l_in == 0.0
+    assert c_in == pytest.approx(450e-15, rel=0.05)
 
 
 def test_a_gain_without_a_band_pass_shape_is_refused():
@@ -123,6 +142,83 @@ def test_the_model_card_reads_back():
         fit.Parameters.from_card(card.replace(" k3=8", ""))
     with pytest.raises(ModelError, match="cannot read"):
         fit.Parameters.from_card(card.replace("gm=0.0205", "gm=0.0205x"))
+
+
+# low gain
+def test_the_two_port_reader_gives_the_admittance_of_the_network(low_gain):
+    read = results.read_two_port(low_gain, amplifier.APPLICATION)
+    expected = fit.low_admittance(amplifier.LOW_PARAMETERS, read.freq)
+    for got, want in zip((read.y11, read.y12, read.y22), expected):
+        assert np.allclose(got, want, rtol=1e-6)
+
+
+def test_the_low_gain_response_is_that_of_the_network(low_gain):
+    read = results.read_small_signal(low_gain, amplifier.APPLICATION)
+    answer = fit.low_response(amplifier.LOW_PARAMETERS, amplifier.APPLICATION, read.freq)
+    assert np.allclose(answer.s21, read.s21, rtol=1e-6)
+    assert np.allclose(answer.s11, read.s11, atol=1e-6)
+    assert -4.6 < results.db(results.at_tone(read.freq, answer.s21)) < -3.6
+
+
+def test_a_synthetic_low_gain_network_is_fitted_back_from_the_drawn_start(low_gain):
+    fitted = fit.fit_low(results.read_two_port(low_gain, amplifier.APPLICATION), drawn_start())
+    for name, expected in zip(fit.LowParameters._fields, amplifier.LOW_PARAMETERS):
+        assert getattr(fitted, name) == pytest.approx(expected, rel=1e-4, abs=1e-30), name
+
+
+@pytest.mark.parametrize("name, factor", [("c_bypass", 2.0), ("r_bypass", 0.5), ("l_tank", 1.2)])
+def test_a_changed_element_is_fitted_back(tmp_path, name, factor):
+    parameters = amplifier.LOW_PARAMETERS._replace(**{name: factor * getattr(amplifier.LOW_PARAMETERS, name)})
+    amplifier.write_low_gain(tmp_path, parameters)
+    fitted = fit.fit_low(results.read_two_port(tmp_path, amplifier.APPLICATION), drawn_start())
+    assert getattr(fitted, name) == pytest.approx(getattr(parameters, name), rel=1e-4)
+
+
+def test_a_two_port_that_is_not_the_bypass_is_refused(low_gain):
+    read = results.read_two_port(low_gain, amplifier.APPLICATION)
+    with pytest.raises(ModelError, match="does not fit the bypass"):
+        fit.fit_low(read._replace(y12=-read.y12), drawn_start())
+    with pytest.raises(ModelError, match="every element positive"):
+        fit.fit_low(read, drawn_start()._replace(r_bypass=0.0))
+
+
+def test_a_network_that_is_not_reciprocal_is_refused(low_gain):
+    # the stack left on: RFIN drives RFOUT harder than RFOUT drives RFIN
+    path = low_gain / "forward.dat"
+    table = results.wave.read_table(path)
+    table["v(rfout)"] = 3 * table["v(rfout)"]
+    write_table(path, table)
+    with pytest.raises(ModelError, match="not passive"):
+        results.read_two_port(low_gain, amplifier.APPLICATION)
+
+
+def test_a_reverse_run_without_the_input_side_fails(low_gain):
+    path = low_gain / "reverse.dat"
+    table = results.wave.read_table(path)
+    write_table(path, {"frequency": table["frequency"], "v(rfout)": table["v(rfout)"]})
+    with pytest.raises(MeasureError, match="no column 'v\\(rfin\\)'"):
+        results.read_two_port(low_gain, amplifier.APPLICATION)
+    path.unlink()
+    with pytest.raises(MeasureError, match="no such table"):
+        results.read_two_port(low_gain, amplifier.APPLICATION)
+
+
+def test_the_low_gain_errors_are_the_model_less_the_transistors(low_gain):
+    transistors = results.read_small_signal(low_gain, amplifier.APPLICATION)
+    louder = transistors._replace(s21=transistors.s21 * 10 ** (0.5 / 20))
+    printed = low_figures(transistors, louder, amplifier.LOW_PARAMETERS)
+    assert printed["s21_low_error_db"] == pytest.approx(0.5, abs=1e-9)
+    printed = low_figures(louder, transistors, amplifier.LOW_PARAMETERS)
+    assert printed["s21_low_error_db"] == pytest.approx(-0.5, abs=1e-9)
+    assert printed["s21_low_db"] - printed["s21_low_model_db"] == pytest.approx(0.5, abs=1e-9)
+    assert printed["c_bypass_ff"] == pytest.approx(1320)
+    assert printed["r_bypass_ohm"] == pytest.approx(88)
+
+
+def test_the_low_gain_card_sets_the_mode():
+    card = amplifier.LOW_PARAMETERS.model_card()
+    assert card.startswith(".model lna_model_low lna gain=0 ")
+    assert "c_bypass=1.32e-12" in card and "gm=" not in card
 
 
 # missing or garbled results

@@ -66,3 +66,34 @@ def test_a_missing_or_garbled_two_tone_record_fails(osdi, tmp_path):
     (tmp_path / "two_tone.dat").write_text(" time v(rfout)\n0 0\n1e-9 nan\n")
     with pytest.raises(Exception, match="not finite"):
         results.read_two_tone(tmp_path / "two_tone.dat", amplifier.APPLICATION)
+
+
+@pytest.mark.parametrize("temperature_c", [-40.0, 85.0])
+def test_the_compiled_model_in_low_gain_answers_as_its_network(osdi, tmp_path, temperature_c):
+    # the high-gain parameters on the card must change nothing in low gain
+    application = amplifier.APPLICATION._replace(temperature_c=temperature_c)
+    card = amplifier.LOW_PARAMETERS.model_card()
+    deck = decks.model_low_gain(amplifier.LOW_PARAMETERS, application)
+    simulate(deck.replace(card, card + " gm=0.05 e_n=1e-9 i_n=1e-10"), tmp_path, "low_gain", osdi)
+    read = results.read_small_signal(tmp_path, application)
+    answer = fit.low_response(amplifier.LOW_PARAMETERS, application, read.freq)
+    assert np.allclose(20 * np.log10(np.abs(read.s21 / answer.s21)), 0, atol=1e-3)
+    assert np.allclose(read.s11, answer.s11, atol=1e-4)
+    two_port = results.read_two_port(tmp_path, application)
+    for got, want in zip((two_port.y11, two_port.y12, two_port.y22),
+                         fit.low_admittance(amplifier.LOW_PARAMETERS, read.freq)):
+        assert np.allclose(got, want, rtol=1e-4)
+    (tmp_path / "expected").mkdir()
+    _, expected = amplifier.write_low_gain(tmp_path / "expected", amplifier.LOW_PARAMETERS, application)
+    assert np.allclose(read.nf_db, expected, atol=0.01)
+
+
+def test_the_bypass_parameters_leave_high_gain_alone(osdi, tmp_path):
+    card = amplifier.PARAMETERS.model_card()
+    deck = decks.model_small_signal(amplifier.PARAMETERS, amplifier.APPLICATION)
+    simulate(deck.replace(card, card + " r_bypass=10 c_bypass=5e-12"), tmp_path, "small_signal", osdi)
+    read = results.read_small_signal(tmp_path, amplifier.APPLICATION)
+    answer = fit.response(amplifier.PARAMETERS, amplifier.APPLICATION, read.freq)
+    assert np.allclose(20 * np.log10(np.abs(read.s21 / answer.s21)), 0, atol=1e-3)
+    assert np.allclose(read.nf_db, fit.noise_figure_db(amplifier.PARAMETERS, amplifier.APPLICATION, read.freq),
+                       atol=0.01)

@@ -60,3 +60,68 @@ def iip3_dbm(parameters=PARAMETERS, application=APPLICATION):
     control = abs(fit.response(parameters, application, [decks.TONE_HZ]).control[0])
     emf = math.sqrt(4 / (3 * parameters.k3)) / control
     return 10 * math.log10(emf ** 2 / (8 * application.source_ohm) / 1e-3)
+
+
+# near the low-gain fit of the extracted core at tt
+LOW_PARAMETERS = fit.LowParameters(
+    r_in=5.4, l_in=0.0, c_in=465e-15, r_bypass=88.0, c_bypass=1.32e-12,
+    g_tank=0.71e-3, c_tank=97e-15, l_tank=9.37e-9, c_a=386e-15, c_b=717e-15,
+)
+
+
+def _low_network(parameters, application, freq):
+    """Nodal admittance of the low-gain network with the source and load, on the nodes rfin, bypass, tank and rfout,
+    written out element by element apart from the model's own two-port equations."""
+    p, a = parameters, application
+    w = 2 * np.pi * freq
+    z_source = a.source_ohm + a.r_g + 1j * w * a.l_g
+    y_input = 1 / (p.r_in + 1j * w * p.l_in + 1 / (1j * w * p.c_in))
+    elements = [
+        (0, None, 1 / z_source + y_input),
+        (0, 1, np.full(freq.size, 1 / p.r_bypass, complex)),
+        (1, 2, 1j * w * p.c_bypass),
+        (2, None, p.g_tank + 1j * w * p.c_tank + 1 / (1j * w * p.l_tank)),
+        (2, 3, 1j * w * p.c_a),
+        (3, None, 1j * w * p.c_b + 1 / a.load_ohm),
+    ]
+    y = np.zeros((freq.size, 4, 4), complex)
+    for first, second, admittance in elements:
+        y[:, first, first] += admittance
+        if second is not None:
+            y[:, second, second] += admittance
+            y[:, first, second] -= admittance
+            y[:, second, first] -= admittance
+    return np.linalg.inv(y), z_source, y_input
+
+
+def write_low_gain(folder, parameters=LOW_PARAMETERS, application=APPLICATION):
+    """forward.dat, reverse.dat and noise.dat as the low-gain deck writes them, for the bypass network with its
+    resistances at the circuit's temperature."""
+    p, a = parameters, application
+    freq = grid()
+    z, z_source, y_input = _low_network(p, a, freq)
+
+    # forward: 1 V of EMF, whose Norton current enters rfin
+    forward = z[:, :, 0] / z_source[:, None]
+    write_table(folder / "forward.dat", {"frequency": freq, "v(rfin)": forward[:, 0],
+                                         "i(vsense)": (1 - forward[:, 0]) / z_source, "v(rfout)": forward[:, 3]})
+
+    # reverse: 1 A into rfout
+    reverse = z[:, :, 3]
+    write_table(folder / "reverse.dat", {"frequency": freq, "v(rfout)": reverse[:, 3], "v(rfin)": reverse[:, 0],
+                                         "i(vsense)": -reverse[:, 0] / z_source})
+
+    # noise: each series resistance as its Norton current across its branch
+    kelvin = a.temperature_c + fit.KELVIN
+    thermal = 4 * fit.BOLTZMANN * kelvin
+    to_rfin = np.abs(z[:, 3, 0] / z_source)
+    source = to_rfin * math.sqrt(4 * fit.BOLTZMANN * fit.SOURCE_KELVIN * a.source_ohm)
+    inductor = to_rfin * math.sqrt(thermal * a.r_g)
+    own = np.sqrt(np.abs(z[:, 3, 0] * y_input) ** 2 * thermal * p.r_in
+                  + np.abs(z[:, 3, 0] - z[:, 3, 1]) ** 2 * thermal / p.r_bypass
+                  + np.abs(z[:, 3, 2]) ** 2 * thermal * p.g_tank)
+    total = np.sqrt(source ** 2 + inductor ** 2 + own ** 2)
+    gain = np.abs(forward[:, 3])
+    write_table(folder / "noise.dat", {"frequency": freq, "onoise_spectrum": total, "inoise_spectrum": total / gain,
+                                       "onoise_rsrc": source, "onoise_rlg": inductor})
+    return freq, 10 * np.log10(total ** 2 / source ** 2)
