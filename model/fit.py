@@ -382,6 +382,7 @@ def low_response(parameters, application, freq):
 
 
 LOW_FREE = ("r_in", "c_in", "r_bypass", "c_bypass", "g_tank", "c_tank", "l_tank", "c_b")
+LOW_FLOORS = {"r_in": 0.1}
 LOW_MISFIT_LIMIT = 0.05
 LOW_ROUNDS = 300
 
@@ -395,14 +396,18 @@ def fit_low(two_port, start):
     freq, y11 = _checked(two_port.freq, two_port.y11, "low-gain Y11")
     _, y12 = _checked(freq, two_port.y12, "low-gain Y12")
     _, y22 = _checked(freq, two_port.y22, "low-gain Y22")
-    if not all(getattr(start, name) > 0 for name in LOW_FREE + ("c_a",)) or start.l_in < 0:
+    if not all(getattr(start, name) > LOW_FLOORS.get(name, 0) for name in LOW_FREE + ("c_a",)) or start.l_in < 0:
         raise ModelError("the starting low-gain card needs every element positive")
     scale = np.abs(y12)
     if not np.all(scale > 0):
         raise ModelError("the low-gain two-port passes nothing from RFIN to RFOUT at some frequency")
 
+    # The fit drives r_in to 0 at the fast corners, where the off stack leaves RFIN nearly a pure capacitance, and the
+    # model divides by r_in, so r_in stays 0.1 ohm above 0.
+    floors = np.array([LOW_FLOORS.get(name, 0.0) for name in LOW_FREE])
+
     def card(x):
-        return start._replace(**{name: float(np.exp(value)) for name, value in zip(LOW_FREE, x)})
+        return start._replace(**{name: float(value) for name, value in zip(LOW_FREE, floors + np.exp(x))})
 
     def residual(x):
         parts = [(model - measured) / scale for model, measured in zip(low_admittance(card(x), freq), (y11, y12, y22))]
@@ -410,7 +415,7 @@ def fit_low(two_port, start):
 
     # A trial step far from the network overflows, and its residual then counts as no better.
     with np.errstate(all="ignore"):
-        x = _least_squares(residual, np.log([getattr(start, name) for name in LOW_FREE]))
+        x = _least_squares(residual, np.log([getattr(start, name) for name in LOW_FREE] - floors))
         misfit = float(np.sqrt(np.mean(residual(x) ** 2)))
     if not misfit <= LOW_MISFIT_LIMIT:
         raise ModelError(f"the low-gain two-port does not fit the bypass and tank (misfit {misfit:.3g} of |Y12|)")
