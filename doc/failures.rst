@@ -122,3 +122,23 @@ Reference nodes below -0.3 V at a supply collapse
 -------------------------------------------------
 
 With VDD falling from its settled level to 0 V in 50 ns and EN tied to VDD through 1 kohm, the drain of the reference device mb reached -0.383 V at slow_cold, and its source and the common source of the pair about -0.34 V (`signoff sim signoff/lna.toml collapse --corner slow_cold` on the extracted core, -0.460 V on the schematic). Once VDD falls below about 0.8 V the reference switch opens, and nb, nr and ns float while the gates of the pair and of the cascode xcb are still falling, which couples them down. They stay there for hundreds of nanoseconds and recover when VDD returns. A MIM unit of 0.29 pF from nb to VSS now holds them. On the schematic at slow_cold, 0.38 pF on ns instead left -0.28 V, 0.15 pF on nb left -0.35 V and 0.29 pF on nb left -0.08 V. On the extracted core the lowest sg13_lv terminal over the collapse is now -0.095 V at slow_cold.
+
+Model input fit refused at the fast corners
+-------------------------------------------
+
+After the bypass switch was added at RFIN, the model bench stopped at fast_hot with "the input impedance is not a series R, L and C (r 47.7 ohm, reactance terms -4.835 and 147.4 ohm)", and at fast_cold with -2.836 and 146.4 ohm (`signoff sim signoff/lna.toml model --corner fast_hot --samples 0` and the same at fast_cold, extracted core). At the fast corners the reactance at RFIN now rises with frequency a little more slowly than that of a series C alone, so the linear fit gave l_in below 0. Where it does so, the fit now holds l_in at 0 and fits c_in alone, and s21_error_db is 0.04 dB at fast_hot and 0.03 dB at fast_cold in the same runs.
+
+Low-gain bypass lost under an if in the model
+---------------------------------------------
+
+The first low-gain model put the bypass capacitor and the thermal noise under `if (gain == 0)` in model/lna.va. OpenVAF compiled it, but RFOUT stayed at 0 V in low gain, and the model bench at tt stopped with "a gain of zero has no value in dB" (`signoff sim signoff/lna.toml model --corner tt --samples 0`, extracted core). A scratch deck of the compiled model with the same capacitor outside the if gave the expected gain. The model now weighs each contribution by the mode instead, and tests/test_model_va.py checks the compiled model in low gain against the bypass network written out element by element.
+
+Low-gain fit split frequency by frequency
+-----------------------------------------
+
+A first low-gain fit split the transistors' two-port into the input branch, the bypass and the tank at each frequency, with a search over c_b as in the high-gain output fit. On the tt run of the extracted core, in a scratch script, it gave a bypass with inductive reactance and a negative c_bypass, and an S21 up to 3.4 dB off the transistors in the band. The fit now takes every element at once by Levenberg-Marquardt from the drawn network, which gave s21_low_error_db of -0.26 dB at tt.
+
+Low-gain input resistance driven to 0
+-------------------------------------
+
+At fast_hot the low-gain fit drove r_in to 7e-20 ohm, and the model's S11 in low gain read +2.98 dB, while at fast_cold it reached 0 and ngspice refused the card (`signoff sim signoff/lna.toml model --corner fast_hot --samples 0` and the same at fast_cold, extracted core). The off stack leaves RFIN nearly a pure capacitance there, and the model divides by r_in. r_in now stays 0.1 ohm above 0, which moves S21 by less than 0.01 dB, and s21_low_error_db is -0.34 dB at fast_hot and -0.36 dB at fast_cold.

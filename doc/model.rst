@@ -25,6 +25,10 @@ The input is a series branch from RFIN to ground, Z_in = r_in + j w l_in + 1 / (
      - tap from the tank to RFOUT
    * - e_n, i_n
      - input noise voltage and output noise current densities
+   * - gain
+     - gain mode, 1 for high gain and 0 for low gain
+   * - r_bypass, c_bypass
+     - series bypass from RFIN to the tank, in low gain only
 
 The model is unilateral, so it has no S12, and its K is not defined. Its parameters do not follow temperature or supply within a corner. The cubic term describes the compression up to about the P1dB point and is not meant beyond it.
 
@@ -38,14 +42,14 @@ The `model` bench of signoff/lna.toml runs `python3 -m model` once at each corne
 3. An AC run of 1 A into RFOUT with the source at zero, which gives the admittance into RFOUT.
 4. A tone at 2.44 GHz stepped through -40, -24 and -20 dBm of available power, 8 ns a step, whose output amplitude is read over the last 40% of each step.
 
-The fit then takes each part in turn. r_in is the mean resistance at RFIN, and l_in and c_in come from a linear fit of the reactance. The tap's c_a is held at its drawn value, since the admittance at one pin fixes only four of the five output elements, and c_b is searched for the tank behind the tap that fits a parallel RLC best. The transconductance into the tank follows from the measured RFIN current, c_in and the fitted output network. Its magnitude fits gm / |1 + j q1 (f / f1 - f1 / f)|, which is linear in 1, f^2 and 1 / f^2 when inverted and squared. e_n and i_n come from a least-squares fit of the LNA's own output noise from 2.24 to 2.64 GHz, since two white sources cannot follow the transistors' NF over the whole sweep. k3 solves the gain ratios of the tone steps, each r = (1 - 0.75 k3 a^2) / (1 - 0.75 k3 a0^2) for the control amplitude a of the model's own input network.
+The fit then takes each part in turn. r_in is the mean resistance at RFIN, and l_in and c_in come from a linear fit of the reactance. Where that fit makes l_in negative, as it does at the fast corners since the bypass switch was added, l_in is held at 0 and c_in is fitted alone. The tap's c_a is held at its drawn value, since the admittance at one pin fixes only four of the five output elements, and c_b is searched for the tank behind the tap that fits a parallel RLC best. The transconductance into the tank follows from the measured RFIN current, c_in and the fitted output network. Its magnitude fits gm / |1 + j q1 (f / f1 - f1 / f)|, which is linear in 1, f^2 and 1 / f^2 when inverted and squared. e_n and i_n come from a least-squares fit of the LNA's own output noise from 2.24 to 2.64 GHz, since two white sources cannot follow the transistors' NF over the whole sweep. k3 solves the gain ratios of the tone steps, each r = (1 - 0.75 k3 a^2) / (1 - 0.75 k3 a0^2) for the control amplitude a of the model's own input network.
 
-The bench then simulates the compiled model in the same application circuit, AC and .noise over the same sweep, and two tones of -30 dBm each at 2.44 and 2.441 GHz for 1 us after 20 ns of settling. It prints the transistors' and the model's S21, S11 and NF at 2.44 GHz, s21_error_db (the model less the transistors), iip3_dbm and every fitted parameter, and it writes the card to lna_model.card in its run folder. It writes no cache, so every run fits afresh. It exits non-zero when a simulation, a result file or a fit fails. tests/test_model_fit.py fits a synthetic amplifier back and checks the readers on missing and garbled files, and tests/test_model_va.py compiles the model and checks its AC, noise, compression and two-tone answers against the equations above.
+The bench then simulates the compiled model in the same application circuit, AC and .noise over the same sweep, and two tones of -30 dBm each at 2.44 and 2.441 GHz for 1 us after 20 ns of settling. It prints the transistors' and the model's S21, S11 and NF at 2.44 GHz, s21_error_db (the model less the transistors), iip3_dbm and every fitted parameter, and it writes the card to lna_model.card in its run folder. The low-gain fit and its figures follow in the section on low gain. It writes no cache, so every run fits afresh. It exits non-zero when a simulation, a result file or a fit fails. tests/test_model_fit.py fits a synthetic amplifier back and checks the readers on missing and garbled files, and tests/test_model_va.py compiles the model and checks its AC, noise, compression and two-tone answers against the equations above.
 
 Results at the corners
 ----------------------
 
-From `signoff sim signoff/lna.toml model --corner CORNER --samples 0` at each corner, as `make iip3` runs it, on the extracted core. Row model_s21 holds the model's S21 within 1 dB of the transistors at every corner. The rows model_gain and model_nf hold the model's S21 and NF to the specification's limits for the transistors.
+From `signoff sim signoff/lna.toml model --corner CORNER --samples 0` at each corner, as `make iip3` runs it, on the extracted core. Row model_s21 holds the model's S21 within 1 dB of the transistors at every corner. The rows model_gain and model_nf hold the model's S21 and NF to the specification's limits for the transistors. The sections on the full-band S-parameters, the two-tone IIP3 and the planted fault below give runs made before the GAIN input was added, which were not repeated.
 
 .. list-table::
    :header-rows: 1
@@ -57,53 +61,136 @@ From `signoff sim signoff/lna.toml model --corner CORNER --samples 0` at each co
      - fast_hot
      - fast_cold
    * - S21, transistors (dB)
-     - 16.07
-     - 15.47
-     - 15.51
+     - 15.79
+     - 14.95
+     - 14.89
      - 15.95
-     - 16.05
+     - 15.99
    * - S21, model (dB)
+     - 15.64
+     - 14.68
+     - 14.64
+     - 16.00
      - 16.02
-     - 15.40
-     - 15.44
-     - 15.94
-     - 16.03
    * - s21_error_db
-     - -0.05
-     - -0.07
-     - -0.07
-     - -0.01
-     - -0.01
+     - -0.15
+     - -0.28
+     - -0.25
+     - 0.04
+     - 0.03
    * - NF, transistors (dB)
-     - 2.03
-     - 2.47
-     - 1.83
-     - 2.20
-     - 1.60
+     - 2.18
+     - 2.68
+     - 2.00
+     - 2.33
+     - 1.71
    * - NF, model (dB)
-     - 2.04
-     - 2.51
-     - 1.85
-     - 2.20
-     - 1.60
+     - 2.19
+     - 2.75
+     - 2.05
+     - 2.21
+     - 1.63
    * - IIP3, model, two tones of -30 dBm (dBm)
-     - -7.85
-     - -8.09
-     - -8.91
-     - -7.43
-     - -8.45
+     - -7.57
+     - -8.11
+     - -8.83
+     - -7.11
+     - -7.56
    * - gm (mS)
-     - 20.5
-     - 17.3
-     - 17.2
-     - 24.7
-     - 24.3
+     - 19.9
+     - 16.5
+     - 16.6
+     - 23.8
+     - 23.8
    * - k3 (1/V^2)
-     - 8.07
-     - 8.93
-     - 10.47
-     - 7.50
-     - 8.94
+     - 8.62
+     - 9.88
+     - 11.45
+     - 7.75
+     - 8.34
+
+Low gain
+--------
+
+A card with gain=0 describes the low-gain mode, in which the stack is off and the bypass switch and its MIM join RFIN to D3. The transconductor is off, and a series r_bypass and c_bypass joins RFIN to the tank node. The input branch keeps r_in and c_in with l_in at 0, and the tank and tap take values of their own. The network is passive and linear, so it has no cubic term, and r_in, r_bypass and g_tank make their thermal noise at the circuit's temperature in place of e_n and i_n. Its admittance parameters are those of a T of the bypass, the tank and c_a, with the input branch across RFIN and c_b across RFOUT.
+
+The `model` bench runs the small-signal deck a second time with GAIN tied to VSS through 1 kohm, and its reverse run then also records the voltage and current at RFIN. The forward and reverse runs together give Y11, Y12 and Y22 of the transistors, and the bench stops when Y12 and Y21 differ by more than 1%, which would mean that the stack is on. A Levenberg-Marquardt fit takes the logarithms of r_in, c_in, r_bypass, c_bypass, g_tank, c_tank, l_tank and c_b to the three admittances, each relative to |Y12|. It starts from the drawn network, with 1.2 pF of bypass behind 90 ohm and Lout in the tank, and holds c_a at its drawn value as the high-gain fit does. It fails when its misfit exceeds 5% of |Y12|. r_in stays 0.1 ohm above 0, since the fit drives it to 0 at the fast corners, where the off stack leaves RFIN nearly a pure capacitance.
+
+The bench writes the card to lna_model_low.card, simulates it in the same application circuit, and prints s21_low_db, s21_low_model_db and s21_low_error_db (the model less the transistors), S11 and NF in low gain, and the low-gain parameters. Row model_s21_low holds s21_low_error_db within 1 dB at every corner. The low-gain runs and fit add 2 to 4 s to the bench at each corner. tests/test_model_fit.py fits a synthetic bypass network back and refuses a network that is not reciprocal or not the bypass, and tests/test_model_va.py checks the compiled model's S21, S11, admittances and NF in low gain against that network.
+
+From `signoff sim signoff/lna.toml model --corner CORNER --samples 0` at each corner, on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at 2.44 GHz, low gain
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_hot
+     - fast_cold
+   * - S21, transistors (dB)
+     - -4.00
+     - -4.56
+     - -4.16
+     - -4.17
+     - -3.83
+   * - S21, model (dB)
+     - -4.26
+     - -4.89
+     - -4.64
+     - -4.51
+     - -4.20
+   * - s21_low_error_db
+     - -0.26
+     - -0.32
+     - -0.48
+     - -0.34
+     - -0.36
+   * - S11, transistors (dB)
+     - -16.5
+     - -10.4
+     - -10.2
+     - -30.5
+     - -28.9
+   * - S11, model (dB)
+     - -14.0
+     - -8.9
+     - -8.7
+     - -30.2
+     - -26.1
+   * - NF, transistors (dB)
+     - 3.17
+     - 4.09
+     - 2.57
+     - 3.65
+     - 2.32
+   * - NF, model (dB)
+     - 3.33
+     - 4.36
+     - 2.89
+     - 3.98
+     - 2.61
+   * - r_bypass (ohm)
+     - 88.1
+     - 132.1
+     - 82.7
+     - 88.3
+     - 57.2
+   * - c_bypass (fF)
+     - 1322
+     - 1300
+     - 1324
+     - 1269
+     - 1207
+   * - l_tank (nH)
+     - 9.37
+     - 10.87
+     - 10.60
+     - 8.45
+     - 8.56
+
+The model's S21 lies 0.26 to 0.48 dB under that of the transistors at every corner, and its NF 0.17 to 0.33 dB over it.
 
 Full-band S-parameters
 ----------------------

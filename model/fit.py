@@ -149,8 +149,8 @@ def fit_input(freq, z_in):
     w0 = 2 * math.pi * REFERENCE_HZ
     (inductive, capacitive), *_ = np.linalg.lstsq(np.column_stack([u, -1 / u]), z_in.imag, rcond=None)
     if inductive < 0:
-        # The off bypass switch leaves RFIN a little more capacitive than a series C at the fast corners, so l_in is
-        # held at 0 there rather than refused.
+        # Hold l_in at 0 rather than refuse the input, since at the fast corners RFIN's reactance rises a little more
+        # slowly than a series C's.
         (capacitive,), *_ = np.linalg.lstsq(np.column_stack([-1 / u]), z_in.imag, rcond=None)
         inductive = 0.0
     r_in = float(np.mean(z_in.real))

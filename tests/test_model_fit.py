@@ -174,6 +174,17 @@ def test_a_changed_element_is_fitted_back(tmp_path, name, factor):
     assert getattr(fitted, name) == pytest.approx(getattr(parameters, name), rel=1e-4)
 
 
+def test_a_lossless_input_branch_stays_above_the_floor(tmp_path):
+    parameters = amplifier.LOW_PARAMETERS._replace(r_in=1e-3)
+    amplifier.write_low_gain(tmp_path, parameters)
+    read = results.read_small_signal(tmp_path, amplifier.APPLICATION)
+    fitted = fit.fit_low(results.read_two_port(tmp_path, amplifier.APPLICATION), drawn_start())
+    assert 0.1 <= fitted.r_in < 0.2
+    s21 = fit.low_response(fitted, amplifier.APPLICATION, read.freq).s21
+    assert results.db(results.at_tone(read.freq, s21)) == pytest.approx(results.db(results.at_tone(read.freq, read.s21)),
+                                                                         abs=0.05)
+
+
 def test_a_two_port_that_is_not_the_bypass_is_refused(low_gain):
     read = results.read_two_port(low_gain, amplifier.APPLICATION)
     with pytest.raises(ModelError, match="does not fit the bypass"):

@@ -58,7 +58,7 @@ A device is one line in its block's list in layout/lna_core.py, with its PCell, 
 
 ## Model
 
-model/lna.va is a Verilog-A two-port of the whole LNA for system simulation, with the input impedance, the gain into the output tank and its tap, white noise sources at the input and the output, and a cubic compression term. The `model` bench fits its parameters at each corner from the extracted core and simulates the compiled model in the same application circuit, and row model_s21 holds its S21 within 1 dB of the transistors. doc/model.rst gives the equations, the fit, its results at the five corners and the two make targets on the model, `make sparams` and `make iip3`.
+model/lna.va is a Verilog-A two-port of the whole LNA for system simulation, with the input impedance, the gain into the output tank and its tap, white noise sources at the input and the output, and a cubic compression term. The `model` bench fits its parameters at each corner from the extracted core and simulates the compiled model in the same application circuit, and row model_s21 holds its S21 within 1 dB of the transistors. A second card, with gain=0, describes the low-gain mode as a passive bypass from RFIN into the tank, and row model_s21_low holds its S21 within 1 dB of the transistors in low gain. doc/model.rst gives the equations, the fit, its results at the five corners and the two make targets on the model, `make sparams` and `make iip3`.
 
 ## Use
 
