@@ -145,3 +145,23 @@ D2 above 1.2 V while a -10 dBm packet arrives in high gain
 ---------------------------------------------------------
 
 With -10 dBm in high gain, D2 reaches 1.52 V against the bulk at fast_hot on the schematic, with the lower X of the entry above, and M3 sees 3.33 V from drain to source (`signoff sim signoff/lna.toml strong --corner fast_hot --schematic --at gain_level=1 --at tone_dbm=-10`). The row lv_terminals_ramp asks that a -10 dBm packet arriving on a 1 us ramp be brought within 1.2 V from 100 ns after the ramp starts. A clamp at D2 would have to sink about 1.3 mA at 1.2 V. An sg13_lv PMOS from D2 to X, its well on D2, only reaches its threshold near that level, so it would need a width whose capacitance retunes D2, and NMOS clamps to X lose 0.2 V of threshold to the body effect at a source near 0.8 V. The remaining way is a detector on D2 that forces low gain within 100 ns and holds it until GAIN is taken low, and it is not built. The row stays in signoff/pending with the figure of the whole run. Lowering X, the first of its attempts, took the -20 dBm case within the rating and leaves this one over it.
+
+Model input fit refused at the fast corners
+-------------------------------------------
+
+After the bypass switch was added at RFIN, the model bench stopped at fast_hot with "the input impedance is not a series R, L and C (r 47.7 ohm, reactance terms -4.835 and 147.4 ohm)", and at fast_cold with -2.836 and 146.4 ohm (`signoff sim signoff/lna.toml model --corner fast_hot --samples 0` and the same at fast_cold, extracted core). At the fast corners the reactance at RFIN now rises with frequency a little more slowly than that of a series C alone, so the linear fit gave l_in below 0. Where it does so, the fit now holds l_in at 0 and fits c_in alone, and s21_error_db is 0.04 dB at fast_hot and 0.03 dB at fast_cold in the same runs.
+
+Low-gain bypass lost under an if in the model
+---------------------------------------------
+
+The first low-gain model put the bypass capacitor and the thermal noise under `if (gain == 0)` in model/lna.va. OpenVAF compiled it, but RFOUT stayed at 0 V in low gain, and the model bench at tt stopped with "a gain of zero has no value in dB" (`signoff sim signoff/lna.toml model --corner tt --samples 0`, extracted core). A scratch deck of the compiled model with the same capacitor outside the if gave the expected gain. The model now weighs each contribution by the mode instead, and tests/test_model_va.py checks the compiled model in low gain against the bypass network written out element by element.
+
+Low-gain fit split frequency by frequency
+-----------------------------------------
+
+A first low-gain fit split the transistors' two-port into the input branch, the bypass and the tank at each frequency, with a search over c_b as in the high-gain output fit. On the tt run of the extracted core, in a scratch script, it gave a bypass with inductive reactance and a negative c_bypass, and an S21 up to 3.4 dB off the transistors in the band. The fit now takes every element at once by Levenberg-Marquardt from the drawn network, which gave s21_low_error_db of -0.26 dB at tt.
+
+Low-gain input resistance driven to 0
+-------------------------------------
+
+At fast_hot the low-gain fit drove r_in to 7e-20 ohm, and the model's S11 in low gain read +2.98 dB, while at fast_cold it reached 0 and ngspice refused the card (`signoff sim signoff/lna.toml model --corner fast_hot --samples 0` and the same at fast_cold, extracted core). The off stack leaves RFIN nearly a pure capacitance there, and the model divides by r_in. r_in now stays 0.1 ohm above 0, which moves S21 by less than 0.01 dB, and s21_low_error_db is -0.34 dB at fast_hot and -0.36 dB at fast_cold.
