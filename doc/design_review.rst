@@ -132,3 +132,73 @@ The first cut on transistors was reviewed by reviewers who had no part in it, on
      - moderate
      - Each block's shortest benches (op, enable, sp, noise) ran once at six crossings on the extracted core and on the schematic, outside CI. Every row was met. The closest approach is S11 of -9.65 dB at ss transistors with bcs passives at 85 C on the schematic, -21.1 dB on the extracted core. The figures are in doc/crossings.rst.
      - `make crossings`
+
+Review of the drawn core
+------------------------
+
+The signed-off core was reviewed by one reviewer who had no part in it, simulating the extracted core with decks of its own. The table keeps each case with its fix as built and the row that covers it. The figures in the fix column come from the whole run of `signoff run signoff/lna.toml` on the extracted core, which the README's results give.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - id
+     - failing case
+     - severity
+     - fix as built
+     - covered by
+   * - G1
+     - With EN low and 0 dBm at RFIN at fast_hot, G1 swung from -1.57 to +1.51 V and M1 saw 1.82 V from gate to source (3.67 V at +6 dBm), since nothing damped the input with M1 off.
+     - serious
+     - An sg13_hv NMOS of 100 um holds G1 at VSS while EN is low. Its gate rises through a long weak pull-up from ENS, so G1 falls over some hundred ns after the G3 pull has turned M3 off, and a strong pull-down opens it within a few ns of EN rising. Its drain is counted in the G1 load of the noise budget, which keeps the match. The off_impedance bench gives the off-state input impedance at RFIN for the datasheet.
+     - rows off_input_lv_pairs, off_input_lv_junctions, shared_node_fall_1us, shared_node_fall_10us, fault off_hold_polarity
+   * - G2
+     - With VDD collapsing to 0 V in 50 ns and EN held high, the reference node nb reached -0.342 V at slow_cold.
+     - minor
+     - A MIM unit of 0.29 pF holds nb, and through the pair also nr and ns.
+     - rows collapse_lv_junctions, collapse_lv_terminals
+   * - G3
+     - With EN high and -20 dBm at fast_hot, D2 reached 1.262 V against the grounded bulk, and 1.558 V at -10 dBm, with M3 at 3.31 V from drain to source.
+     - serious
+     - X now sits at 0.28 of VDD before the lift of M5, which keeps D2 under 1.2 V at -20 dBm. The low-gain mode takes inputs above -20 dBm. A detector that forces low gain while a strong packet arrives in high gain is not built, and its row stands in signoff/pending.
+     - rows lv_terminals_strong_high, lv_terminals_ramp, lv_terminals_strong_low, hv_terminals_strong_low
+
+Reading of the planned modes
+----------------------------
+
+One reader checked the planned gain and power modes against the landed circuit by hand arithmetic, before any design work on them. The low-power mode and the bias overhead (M1) are later work and have no fix yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - id
+     - failing case
+     - severity
+     - fix as built
+     - covered by
+   * - M1
+     - The bias outside the stack is 23% of the supply current at tt, and a 1/n mirror branch alone cannot go under 1/(n+1).
+     - serious
+     - Not built. The bias overhead belongs to the low-power work.
+     - none yet
+   * - M2
+     - The match fixes the current gain of M1, so a step behind M1 leaves M1 swinging 4 to 6 mA at -10 dBm, and a 16 dB step ahead of M3 gives NF near 10 dB.
+     - blocking
+     - Low gain bypasses the stack. One sg13_hv switch with a floating gate joins RFIN through a 1.2 pF MIM to D3, which the tap raises near the impedance that Lg and the input network present at RFIN, while G3 and X are pulled to VSS and VB1 to VSS. The reference keeps running, so high gain returns without a restart.
+     - rows gain_step, s11_low, k_low, delta_low, nf_low, p1db_low, lv_terminals_strong_low, hv_terminals_strong_low
+   * - M3
+     - A strong packet arrives in high gain before the receiver's gain control acts, so D2 reaches 1.558 V at -10 dBm.
+     - serious
+     - Not built. The detector of G3 is the fix, and the row stands in signoff/pending.
+     - row lv_terminals_ramp
+   * - M4
+     - A G1 hold of 35 ohm on ENB empties G1 in under 1 ns at EN falling and turns M1 off before M3, so X and D2 rise.
+     - serious
+     - The hold's gate rises through a long weak pull-up from ENS, after the G3 pull.
+     - rows shared_node_fall_1us, shared_node_fall_10us, lv_terminals_fall_1us, lv_terminals_fall_10us
+   * - M5
+     - The enable rows keep 13 dB tone-gain limits, which low gain fails by design.
+     - moderate
+     - The enable rows run again in low gain, with the floor of the low-gain S21, 13 dB less the largest step of 20 dB, as their gain limit.
+     - rows restart_low, restart_gain_low, off_current_low, shared_node_low, lv_terminals_low, the slow-fall rows with the suffix _low, enable_vih_low, off_current_vil_low
