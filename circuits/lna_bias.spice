@@ -179,6 +179,14 @@ xvb3off vb3 enb vss vss sg13_hv_nmos w=4u l=0.45u
 xg2off g2 enb vss vss sg13_hv_nmos w=0.5u l=2u
 xxoff x enb vss vss sg13_hv_nmos w=0.5u l=2u
 
+* input hold while en is low
+* about 25 ohm on keeps g1 within 0.3 V of vss with +6 dBm at rfin at slow_hot, 5 um fingers as in m1.
+* The weak long pull-up brings its gate up over some hundred ns after ens falls, so m1 turns off
+* well after m3. The strong pull-down opens the hold within a few ns of ens rising.
+xhold g1 hold_gate vss vss sg13_hv_nmos w=100u l=0.45u ng=20
+xhold_up hold_gate ens vdd vdd sg13_hv_pmos w=0.5u l=80u
+xhold_down hold_gate ens vss vss sg13_hv_nmos w=2u l=0.45u
+
 * supply decoupling, 10 pF plain and 23 pF in series with 8.7 ohm
 * The resistor damps the resonance of the plain pair with the 1.2 nH of the supply and ground bond wires,
 * which would otherwise ring near 1.5 GHz with little loss.

@@ -90,6 +90,7 @@ ENABLE_PMOS = [
     mos("xsu", "pmosHV", "1u", "0.45u", 1, "vc", "t", "vdd"),
     mos("xgsw", "pmosHV", "4u", "0.45u", 1, "vgd", "enb", "vdd"),
     mos("xdsw", "pmosHV", "10u", "0.45u", 1, "vdiv", "enb", "vdd"),
+    mos("xhold_up", "pmosHV", "0.5u", "80u", 1, "hold_gate", "ens", "vdd"),
 ]
 
 # the constant-gm pair from 2 um units at l 0.3 um, then its cascodes and switch
@@ -117,11 +118,13 @@ ENABLE_NMOS = [
     mos("xvb1off", "nmosHV", "1u", "0.45u", 1, "vb1", "enb", "vss"),
     mos("xvb3off", "nmosHV", "4u", "0.45u", 1, "vb3", "enb", "vss"),
     mos("xg2off", "nmosHV", "0.5u", "2u", 1, "g2", "enb", "vss"),
+    mos("xhold_down", "nmosHV", "2u", "0.45u", 1, "hold_gate", "ens", "vss"),
     mos("xmy", "nmos", "1u", "0.13u", 1, "y", "y", "vss"),
 ]
 
-# M4 beside M1 from the same unit fingers, inside the guard ring with M2
+# M4 beside M1 from the same unit fingers, inside the guard ring with M2, and the G1 hold at hand
 INPUT = [
+    mos("xhold", "nmosHV", "100u", "0.45u", 20, "g1", "hold_gate", "vss"),
     ring("left"),
     dummy("nmos", unit, "0.13u"),
     mos("xm4", "nmos", "20u", "0.13u", 4, "d4", "vb1", "vss"),
@@ -204,7 +207,7 @@ TRACKS = [
     ("vss", 3.0), ("vdd", 3.0), ("damp", 1.0), ("vp", 0.5), ("vc", 0.5), ("vn", 0.5), ("nb", 0.5), ("ns", 0.5),
     ("nr", 0.5), ("enb", 0.5), ("vgd", 0.5), ("vdiv", 0.5), ("y", 0.5), ("t xs", 0.5), ("vb3", 0.5),
     ("vb1", 0.5), ("tm d4", 0.5), ("g2", 0.5), ("en g1", 1.0), ("pm s1", 1.0), ("nm d1", 1.0),
-    ("enout x", 1.5), ("enbuf g3", 0.5), ("ens d2", 1.0), ("enb2 d3", 1.0), ("rfout", 1.0), ("rfin", 1.0),
+    ("enout x", 1.5), ("enbuf g3", 0.5), ("ens d2", 1.0), ("enb2 d3", 1.0), ("hold_gate rfout", 1.0), ("rfin", 1.0),
 ]
 PORTS = ["rfin", "rfout", "en", "vdd", "vss", "s1", "d2", "x", "d3"]
 WIDE = {"vss": 1.0, "vdd": 1.0, "s1": 0.8, "d1": 0.8, "d2": 0.8, "x": 0.8, "d3": 0.8}
