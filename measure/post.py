@@ -44,6 +44,7 @@ FALL_TOP_FRACTION = 0.9
 FALL_BOTTOM_FRACTION = 0.1
 HOLD_WINDOW_S = 300e-9
 EDGE_MARGIN_S = 20e-9
+OFF_IMPEDANCE_HZ = (2.40e9, 2.44e9, 2.48e9)
 
 
 class Phase(NamedTuple):
@@ -283,6 +284,46 @@ def enable(folder):
     return figures
 
 
+def off_input(folder):
+    path = folder / "off_input.dat"
+    table = wave.read_table(path, ["time", "vdd_v", "en_v", "tone_v"])
+    t, vdd, en, tone = _real(table, "time"), _real(table, "vdd_v"), _real(table, "en_v"), _real(table, "tone_v")
+
+    with _about(path, "off_lv_pair_v and off_lv_node_min_v"):
+        onsets = _tone_onsets(t, tone)
+        if len(onsets) != 1:
+            raise MeasureError(f"the tone starts {len(onsets)} times where one tone is needed")
+        stops = np.nonzero((tone[1:] <= 0) & (tone[:-1] > 0))[0]
+        if stops.size == 0:
+            raise MeasureError("the tone never ends")
+        inside = (t >= onsets[0]) & (t <= t[stops[0] + 1])
+        if np.any(en[inside] > VIL_FRACTION * vdd[inside]):
+            raise MeasureError(f"EN rises above {VIL_FRACTION:g} of VDD during the tone, where it must be low")
+        devices = _lv_devices(table)
+        pairs = max(np.max(np.ptp(terminals[:, inside], axis=0)) for terminals in devices.values())
+        lowest = min(np.min(terminals[:, inside]) for terminals in devices.values())
+    return {"off_lv_pair_v": pairs, "off_lv_node_min_v": lowest}
+
+
+def off_impedance(folder):
+    path = folder / "off_impedance.dat"
+    table = wave.read_table(path, ["frequency", "s11"])
+    freq, s11 = _real(table, "frequency"), table["s11"]
+    figures = {}
+    with _about(path, "the off-state input impedance"):
+        if not np.iscomplexobj(s11):
+            raise MeasureError("the column 's11' is real, where the complex reflection is needed")
+        for frequency in OFF_IMPEDANCE_HZ:
+            reflection = rf.at(freq, s11, frequency)
+            if abs(1 - reflection) < 1e-9:
+                raise MeasureError(f"S11 is 1 at {frequency / 1e9:g} GHz, an open input")
+            impedance = PORT_OHM * (1 + reflection) / (1 - reflection)
+            name = f"{frequency / 1e6:.0f}"
+            figures[f"off_z_real_{name}_ohm"] = impedance.real
+            figures[f"off_z_imag_{name}_ohm"] = impedance.imag
+    return figures
+
+
 def _operating_current(path, off_current):
     """Supply current settled at the end of the run with EN high from power-up."""
     with _about(path, "the operating current"):
@@ -488,7 +529,8 @@ def _ns(time):
 
 
 BENCHES = {"sp": sp, "noise": noise, "p1db": p1db, "tran": tran, "op": op, "enable": enable,
-           "sp_package": sp_package, "quiet": quiet}
+           "sp_package": sp_package, "quiet": quiet, "off_input": off_input,
+           "off_impedance": off_impedance}
 
 
 def main(argv=None):
