@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -72,8 +73,10 @@ def test_terms_add_up_to_the_noise_factor(process, corner, devices, sized):
 
 
 def test_hand_sizes_predict_the_schematic_noise_figure(process, corner, devices):
-    # the schematic with the ideal bias of the hand design gives 2.27 dB at 290 K from .noise
-    factor, _ = Amplifier(HAND, devices, corner, process).noise()
+    # The schematic with the ideal bias of the hand design gives 2.27 dB at 290 K from .noise. That run
+    # came before the input hold, so the load of its drain is taken off G1 here.
+    before_hold = replace(process, wires=process.wires | {"g1": 15e-15})
+    factor, _ = Amplifier(HAND, devices, corner, before_hold).noise()
     assert 10 * math.log10(factor) == pytest.approx(2.27, abs=0.15)
 
 
