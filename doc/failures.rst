@@ -117,3 +117,18 @@ Model noise fitted over the whole sweep
 ---------------------------------------
 
 The first fit took e_n and i_n from 1.74 to 3.14 GHz, and the model's NF at 2.44 GHz lay 0.17 dB over that of the transistors (schematic, tt). The transistors' NF rises off the band faster than two white sources can follow. The noise is now fitted from 2.24 to 2.64 GHz, which gave 0.05 dB on the schematic at tt and at most 0.04 dB on the extracted core at the five corners.
+
+Input swung by a tone while the amplifier is off
+------------------------------------------------
+
+With EN low and +6 dBm available at RFIN through 50 ohm and Lg, the highest sg13_lv pair reached 3.67 V and the lowest sg13_lv terminal -3.16 V at fast_hot (off_input bench on the schematic, `signoff sim signoff/lna.toml off_input --corner fast_hot --schematic`). With M1 off nothing damped the input, and Lg resonated with Cin, Cex and the gate of M1 at high Q. An sg13_hv NMOS of 100 um now holds G1 at VSS while EN is low. A hold of 80 um left the lowest terminal at -0.25 V at slow_hot in the same bench, too close to -0.3 V, so the hold has 100 um.
+
+Input hold closing within 50 ns of EN falling
+---------------------------------------------
+
+The first gate stage of the hold had a pull-up of 0.5 um by 10 um. In a scratch rerun of the op deck at fast_hot on the schematic, its gate passed 0.67 V 50 ns after EN fell, and G1 was empty by then. M1 then turns off almost as soon as M3, and the margin that the G3 pull gives at EN falling is lost. The pull-up is now 80 um long, and in the same run the hold's gate stays under 0.37 V for 300 ns, so G1 falls through RB1 as it did before the hold.
+
+S11 over -9 dB at slow_cold with the hold on G1
+-----------------------------------------------
+
+With the hold drawn and the earlier sizes, S11 reached -8.42 dB at slow_cold and -9.01 dB at slow_hot (sp bench on the extracted core). The hold's drain adds about 45 fF to G1, which the budget did not know. The budget now counts it in its estimate of the G1 wire load, and `make sizes` moved Lg from 10.1 to 9.52 nH and Ls from 1.48 to 1.81 nH.

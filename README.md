@@ -21,6 +21,8 @@ The input network (off-chip Lg of Q 40, Cin, Cex and Ls) matches 50 ohm and sets
 
 EN enters through one sg13_hv Schmitt trigger with trip points between 0.44 and 0.59 of VDD at every corner. The pulls that turn M3 off act two gates after it, and the reference switch, its starve pulls and the start-up one gate later, so that M3 is off before the reference is starved at any EN edge, however slow. The start-up senses the reference whenever EN is high.
 
+While EN is low, an sg13_hv NMOS of 100 um holds G1 at VSS, so that a transmitter that shares the antenna pin cannot swing the undamped input. Its gate stage follows ENS, and its weak pull-up of 80 um length brings the hold on some hundred ns after the EN fall, well after G3 is pulled, while its strong pull-down opens the hold within a few ns of EN rising. The hold's drain is part of the input match while EN is high, and the budget counts it in the load of G1. The off_input bench puts +6 dBm at RFIN with EN low, and the off_impedance bench gives the input impedance at RFIN with EN low, without a limit.
+
 The IP has no clocked logic, since EN is a static level, so no logic bench, flow or logic fault applies.
 
 The IP must stay stable on bond wires, with VDD through 1 nH and 0.1 ohm and the core's VSS through 0.2 nH. The supply decoupling is therefore 10 pF of MIM beside 23 pF in series with 8.7 ohm of rppd, which damps the resonance of the supply loop near 1.5 GHz and draws no DC current. Ls returns on its own pin, LS_GROUND, apart from the VSS that carries the RF current of M3.
