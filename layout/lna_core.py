@@ -99,6 +99,7 @@ ENABLE_PMOS = [
     mos("xlowp1", "pmosHV", "4u", "0.45u", 1, "lowm", "enb", "vdd"),
     mos("xlowp2", "pmosHV", "4u", "0.45u", 1, "low", "gainbuf", "lowm"),
     mos("xlowbp", "pmosHV", "1u", "0.45u", 1, "lowb", "low", "vdd"),
+    mos("xhold_up", "pmosHV", "0.5u", "80u", 1, "hold_gate", "ens", "vdd"),
 ]
 
 # the constant-gm pair from 2 um units at l 0.3 um, then its cascodes and switch
@@ -126,6 +127,7 @@ ENABLE_NMOS = [
     mos("xvb1off", "nmosHV", "4u", "0.45u", 1, "vb1", "stop", "vss"),
     mos("xvb3off", "nmosHV", "4u", "0.45u", 1, "vb3", "enb", "vss"),
     mos("xg2off", "nmosHV", "0.5u", "2u", 1, "g2", "enb", "vss"),
+    mos("xhold_down", "nmosHV", "2u", "0.45u", 1, "hold_gate", "ens", "vss"),
     mos("xmy", "nmos", "1u", "0.13u", 1, "y", "y", "vss"),
     mos("xgnn1", "nmosHV", "0.5u", "4u", 1, "gnm", "gain", "vss"),
     mos("xgnn2", "nmosHV", "0.5u", "4u", 1, "gainout", "gain", "gnm"),
@@ -138,8 +140,9 @@ ENABLE_NMOS = [
     mos("xlowbn", "nmosHV", "0.5u", "0.45u", 1, "lowb", "low", "vss"),
 ]
 
-# M4 beside M1 from the same unit fingers, inside the guard ring with M2
+# M4 beside M1 from the same unit fingers, inside the guard ring with M2, and the G1 hold at hand
 INPUT = [
+    mos("xhold", "nmosHV", "100u", "0.45u", 20, "g1", "hold_gate", "vss"),
     ring("left"),
     dummy("nmos", unit, "0.13u"),
     mos("xm4", "nmos", "20u", "0.13u", 4, "d4", "vb1", "vss"),
@@ -227,7 +230,7 @@ TRACKS = [
     ("vss", 3.0), ("vdd", 3.0), ("damp", 1.0), ("vp", 0.5), ("vc", 0.5), ("vn", 0.5), ("nb", 0.5), ("ns", 0.5),
     ("nr", 0.5), ("enb", 0.5), ("vgd", 0.5), ("vdiv", 0.5), ("y", 0.5), ("t xs", 0.5), ("vb3", 0.5),
     ("vb1", 0.5), ("rfin", 0.5), ("tm d4", 0.5), ("g2", 0.5), ("en g1", 1.0), ("pm s1", 1.0), ("nm d1", 1.0),
-    ("enout x", 1.5), ("enbuf g3", 0.5), ("ens d2", 1.0), ("enb2 d3", 1.0), ("rfout", 1.0),
+    ("enout x", 1.5), ("enbuf g3", 0.5), ("ens d2", 1.0), ("enb2 d3", 1.0), ("hold_gate rfout", 1.0),
     ("gain", 0.5), ("gpm", 0.5), ("gainout", 0.5), ("gnm", 0.5), ("gainbuf", 0.5), ("stop", 0.5),
     ("stopm", 0.5), ("lowm", 0.5), ("low", 0.5), ("lowb", 0.5), ("gate", 0.5), ("a", 0.5),
 ]
