@@ -89,6 +89,9 @@ let hv_g3_off_s = ground
 let hv_x_off_d = v(x)
 let hv_x_off_g = v(xcore.xbias.stop)
 let hv_x_off_s = ground
+let hv_hold_d = v(xcore.g1)
+let hv_hold_g = v(xcore.xbias.hold_gate)
+let hv_hold_s = ground
 
 set wr_singlescale
 set wr_vecnames
@@ -98,7 +101,7 @@ wrdata gain_edges.dat vdd_v gain_v tone_v rfout_v
 + lv_m2r_d lv_m2r_g lv_m2r_s lv_m2r_b lv_m4_d lv_m4_g lv_m4_s lv_m4_b
 + lv_clamp_d lv_clamp_g lv_clamp_s lv_clamp_b lv_my_d lv_my_g lv_my_s lv_my_b
 + hv_m3_d hv_m3_g hv_m3_s hv_switch_d hv_switch_g hv_switch_s hv_gate_off_d hv_gate_off_g hv_gate_off_s
-+ hv_g3_off_d hv_g3_off_g hv_g3_off_s hv_x_off_d hv_x_off_g hv_x_off_s
++ hv_g3_off_d hv_g3_off_g hv_g3_off_s hv_x_off_d hv_x_off_g hv_x_off_s hv_hold_d hv_hold_g hv_hold_s
 
 * low-gain value from a run that starts in low gain
 alterparam gain_start=0
