@@ -200,6 +200,8 @@ xrb3_14 rb3_13 g3 vss rhigh w=0.5u l=19.19u
 xcvb3 vb3 vss cap_cmim w=36u l=36u
 
 * disable pulls
+* In low gain the reference keeps running, so this pull sinks the 290 uA of p4 and holds vb1 near 0.13 V,
+* which takes the channel out of m1 and lightens the load of the input network on the bypass.
 xvb1off vb1 stop vss vss sg13_hv_nmos w=4u l=0.45u
 
 * g3 falls in a few ns so that m3 turns off before m1, and stays small beside c1 and cg3

@@ -45,6 +45,10 @@ Ports
      - lna, lna_core
      - input
      - static enable, high turns the amplifier on
+   * - GAIN
+     - lna, lna_core
+     - input
+     - static gain select, high for high gain and low for low gain
    * - VDD, VSS
      - lna, lna_core
      - supply
@@ -72,15 +76,15 @@ The source reaches RFIN through Lg off chip, and RFOUT drives a 50 ohm load dire
      - Q at 2.44 GHz
    * - Lg
      - the source and RFIN, off chip
-     - l_g = 10.1 nH
+     - l_g = 9.22 nH
      - 40
    * - Ls
      - S1 and LS_GROUND
-     - l_s = 1.48 nH
+     - l_s = 1.98 nH
      - 10
    * - L1
      - D2 and X
-     - l_1 = 18.1 nH
+     - l_1 = 18.3 nH
      - 10
    * - Lout
      - VDD and D3
@@ -109,10 +113,12 @@ The supply and temperature ranges are those of the specification, "Specification
      - at least 0.7 VDD
    * - EN low
      - at most 0.3 VDD
+   * - GAIN high and low
+     - as EN
    * - source and load
      - 50 ohm
 
-EN enters through a Schmitt trigger, and every deck drives it through a 1 kohm resistor. The rows of the enable bench show that EN may also fall slowly.
+EN and GAIN each enter through a Schmitt trigger, and every deck drives them through 1 kohm resistors. The rows of the enable bench show that EN may also fall slowly, in either gain mode.
 
 Figures
 -------

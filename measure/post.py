@@ -113,8 +113,8 @@ def strong(folder):
         inside = (t >= start) & (t <= stop)
         lv = _devices(table, "lv", "dgsb")
         hv = _devices(table, "hv", "dgs")
-        return {"lv_vmax_v": max(np.max(np.ptp(terminals[:, inside], axis=0)) for terminals in lv.values()),
-                "hv_vmax_v": max(np.max(np.ptp(terminals[:, inside], axis=0)) for terminals in hv.values())}
+        return {"lv_vmax_v": _widest_pair(lv, inside),
+                "hv_vmax_v": _widest_pair(hv, inside)}
 
 
 def sp_lg(folder):
@@ -168,8 +168,8 @@ def gain_edges(folder):
     with _about(path, "lv_vmax_v and hv_vmax_v"):
         lv = _devices(table, "lv", "dgsb")
         hv = _devices(table, "hv", "dgs")
-        figures["lv_vmax_v"] = max(np.max(np.ptp(terminals, axis=0)) for terminals in lv.values())
-        figures["hv_vmax_v"] = max(np.max(np.ptp(terminals, axis=0)) for terminals in hv.values())
+        figures["lv_vmax_v"] = _widest_pair(lv)
+        figures["hv_vmax_v"] = _widest_pair(hv)
     return figures
 
 
@@ -187,7 +187,7 @@ def ramp(folder):
             raise MeasureError(f"the tone ramps to its top in {length * 1e9:.4g} ns, not {RAMP_S * 1e9:g} ns")
         inside = t >= start + RAMP_GRACE_S
         devices = _lv_devices(table)
-        return {"lv_ramp_v": max(np.max(np.ptp(terminals[:, inside], axis=0)) for terminals in devices.values())}
+        return {"lv_ramp_v": _widest_pair(devices, inside)}
 
 
 def _burst_gain(t, rfout, bursts, start, stop):
@@ -326,7 +326,7 @@ def op(folder):
     figures["v_shared_max_v"] = np.max(_real(table, "x_v"))
     with _about(path, "lv_vmax_v"):
         devices = _lv_devices(table)
-        figures["lv_vmax_v"] = max(np.max(np.ptp(terminals, axis=0)) for terminals in devices.values())
+        figures["lv_vmax_v"] = _widest_pair(devices)
 
     with _about(path, "off_current_ua"):
         low = [phase for phase in phases if not phase.high]
@@ -438,7 +438,7 @@ def collapse(folder):
     with _about(path, "lv_collapse_min_v and lv_collapse_max_v"):
         devices = _lv_devices(table)
         lowest = min(np.min(terminals[:, inside]) for terminals in devices.values())
-        highest = max(np.max(np.ptp(terminals[:, inside], axis=0)) for terminals in devices.values())
+        highest = _widest_pair(devices, inside)
     return {"lv_collapse_min_v": lowest, "lv_collapse_max_v": highest}
 def off_input(folder):
     path = folder / "off_input.dat"
@@ -456,7 +456,7 @@ def off_input(folder):
         if np.any(en[inside] > VIL_FRACTION * vdd[inside]):
             raise MeasureError(f"EN rises above {VIL_FRACTION:g} of VDD during the tone, where it must be low")
         devices = _lv_devices(table)
-        pairs = max(np.max(np.ptp(terminals[:, inside], axis=0)) for terminals in devices.values())
+        pairs = _widest_pair(devices, inside)
         lowest = min(np.min(terminals[:, inside]) for terminals in devices.values())
     return {"off_lv_pair_v": pairs, "off_lv_node_min_v": lowest}
 
@@ -608,6 +608,11 @@ def _enable_phases(t, margin, ramp_end):
 def _lv_devices(table):
     """{device: terminal voltages of shape (4, n)} from the columns lv_DEVICE_TERMINAL."""
     return _devices(table, "lv", "dgsb")
+
+
+def _widest_pair(devices, inside=slice(None)):
+    """Highest voltage between any two terminals of any device, over the samples that inside selects."""
+    return max(np.max(np.ptp(terminals[:, inside], axis=0)) for terminals in devices.values())
 
 
 def _devices(table, kind, names):

@@ -1,6 +1,6 @@
 # 2.4 GHz current-reuse LNA in IHP SG13G2
 
-This is a low-noise amplifier IP for the 2.40 to 2.48 GHz ISM band of a Bluetooth LE and 802.15.4 receiver, on the IHP SG13G2 kit. An inductively degenerated cascode (M1, M2, sg13_lv) is stacked under a common-source second stage (M3, sg13_hv), so that both gain stages share one bias current of about 1.4 mA. It runs from 2.375 to 2.625 V and from -40 to 85 C, and is enabled by a static CMOS input.
+This is a low-noise amplifier IP for the 2.40 to 2.48 GHz ISM band of a Bluetooth LE and 802.15.4 receiver, on the IHP SG13G2 kit. An inductively degenerated cascode (M1, M2, sg13_lv) is stacked under a common-source second stage (M3, sg13_hv), so that both gain stages share one bias current of about 1.4 mA. It runs from 2.375 to 2.625 V and from -40 to 85 C, and is enabled by a static CMOS input. A second static input selects high gain or a low-gain bypass for strong signals.
 
 ```
  VDD ──────────────┬──────────────────────────────┐
@@ -15,6 +15,9 @@ This is a low-noise amplifier IP for the 2.40 to 2.48 GHz ISM band of a Bluetoot
  RFIN ── Cin ── G1 ─M1 ── Cex to S1
                    │ S1
                    Ls ── LS_GROUND
+
+ low gain:  RFIN ── switch ── Cbp ── D3, with G3, X and VB1 pulled to VSS
+ EN low:    G1 held at VSS by an sg13_hv NMOS
 ```
 
 The input network (off-chip Lg of Q 40, Cin, Cex and Ls) matches 50 ohm and sets the current gain of M1. The M2 drain is loaded by L1 damped with RD, and drives M3 through the divider C1, CG3. X, the source of M3, is the shared node held at AC ground by C2. M3 drives a tank of Lout with a capacitive tap (Ca, Cb) into the 50 ohm load. The inductors Ls, L1 and Lout are lumped models of Q 10 outside the drawn core. Every MOS takes its junction areas and perimeters from the kit's defaults for its finger count. The core is drawn, and every row simulates its extracted netlist.
@@ -23,7 +26,9 @@ EN enters through one sg13_hv Schmitt trigger with trip points between 0.44 and 
 
 While EN is low, an sg13_hv NMOS of 100 um holds G1 at VSS, so that a transmitter that shares the antenna pin cannot swing the undamped input. Its gate stage follows ENS, and its weak pull-up of 80 um length brings the hold on some hundred ns after the EN fall, well after G3 is pulled, while its strong pull-down opens the hold within a few ns of EN rising. The hold's drain is part of the input match while EN is high, and the budget counts it in the load of G1. The off_input bench puts +6 dBm at RFIN with EN low, and the off_impedance bench gives the input impedance at RFIN with EN low, without a limit.
 
-The IP has no clocked logic, since EN is a static level, so no logic bench, flow or logic fault applies.
+GAIN enters through a Schmitt trigger of its own, the same as that of EN. With EN high and GAIN low, a NAND of the buffered EN and GAIN pulls G3 and X to VSS, as at an EN fall, and pulls VB1 to VSS, so that M1 carries no channel and loads the input less. The reference and the dividers keep running, so high gain returns without a restart. A NOR then closes the bypass, one sg13_hv switch of 20 um whose gate floats at RF behind an rhigh feed, in series with a 1.2 pF MIM from RFIN to D3. With M3 off, D3 stands near the impedance that Lg and the input network present at RFIN, so no inductor is needed. The far side of the switch follows X through an rhigh resistor, near 0.8 V in high gain, which keeps the open switch off under the swing of D3, and at VSS in low gain.
+
+The IP has no clocked logic, since EN and GAIN are static levels, so no logic bench, flow or logic fault applies.
 
 The IP must stay stable on bond wires, with VDD through 1 nH and 0.1 ohm and the core's VSS through 0.2 nH. The supply decoupling is therefore 10 pF of MIM beside 23 pF in series with 8.7 ohm of rppd, which damps the resonance of the supply loop near 1.5 GHz and draws no DC current. Ls returns on its own pin, LS_GROUND, apart from the VSS that carries the RF current of M3.
 
@@ -34,6 +39,7 @@ The IP must stay stable on bond wires, with VDD through 1 nH and 0.1 ohm and the
 | RFIN | lna, lna_core | input | RF input, pad side of the off-chip Lg, DC blocked by Cin |
 | RFOUT | lna, lna_core | output | 50 ohm RF output from the tap, DC blocked by Ca |
 | EN | lna, lna_core | input | 1 enables; VIH 0.7 VDD, VIL 0.3 VDD |
+| GAIN | lna, lna_core | input | 1 selects high gain, 0 low gain; static, levels as EN |
 | VDD, VSS | lna, lna_core | supply | 2.375 to 2.625 V; VSS is the substrate |
 | LS_GROUND | lna | supply | return of Ls, carrying the whole stack current |
 | S1, D2, X, D3 | lna_core | inout | terminals of Ls, L1 and Lout |
