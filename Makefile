@@ -5,7 +5,7 @@ CONFIG := signoff/lna.toml
 CORE := signoff/lna_core.toml
 GDS := build/gds/lna_core.gds
 OSDI := build/model/lna.osdi
-BENCHES := op sp noise p1db tran budget enable model sp_package quiet collapse sp_lg
+BENCHES := op sp noise p1db tran budget enable model sp_package quiet collapse sp_lg off_input off_impedance sp_low p1db_low strong gain_edges ramp
 
 .PHONY: all sizes gds rules layout-plot plots figures pytest signoff signoff-core test table crossings model-runs sparams iip3 clean
 

@@ -33,6 +33,7 @@ class Row:
     stretch: bool
     corners: list
     samples: int
+    at: dict
 
     @property
     def bench(self):
@@ -105,7 +106,7 @@ def _read(path, root, corners, layouts, rows, seen):
             raise FiguresError(f"{path}: a [[spec]] row without a name or figure")
         rows.append(Row(entry["name"], entry["figure"], entry.get("about", entry["name"]), entry.get("unit", ""),
                         entry.get("min"), entry.get("max"), entry.get("stretch", False), entry.get("corners", []),
-                        entry.get("samples", 0)))
+                        entry.get("samples", 0), entry.get("at", {})))
 
 
 def read_values(path):
@@ -197,11 +198,27 @@ def _where(row, where, corners, path):
             raise FiguresError(f"{path}: row {row.name} has a value at {where} without a seed, where it takes "
                                f"{row.samples} samples")
         return words[0], None
+    if row.at and _conditions(words[1]) == {name: float(value) for name, value in row.at.items()}:
+        return words[0], None
     match = SAMPLE.fullmatch(words[1])
     if not match or not row.samples:
         raise FiguresError(f"{path}: row {row.name} has a value at '{where}', of conditions that the table does "
                            f"not give")
     return words[0], int(match[1])
+
+
+def _conditions(text):
+    """{name: value} from words such as 'gain_level=0 tone_dbm=-20', or None where a word is of another form."""
+    conditions = {}
+    for word in text.split():
+        name, equals, value = word.partition("=")
+        try:
+            conditions[name] = float(value)
+        except ValueError:
+            return None
+        if not equals or not name:
+            return None
+    return conditions
 
 
 def _source(specification, row, found, path):
