@@ -120,6 +120,83 @@ The supply and temperature ranges are those of the specification, "Specification
 
 EN and GAIN each enter through a Schmitt trigger, and every deck drives them through 1 kohm resistors. The rows of the enable bench show that EN may also fall slowly, in either gain mode.
 
+Gain modes and the off state
+----------------------------
+
+EN and GAIN select one of three states. In high gain the whole stack amplifies, and every row of the specification holds. In low gain G3, X and VB1 are pulled to VSS, so the stack carries no current, and one sg13_hv switch with a 1.2 pF MIM carries the signal from RFIN into the output tank at D3, whose tap feeds RFOUT. The reference keeps running, so the amplifier returns to high gain without a restart. With EN low the reference is starved as well, and an sg13_hv NMOS of 100 um holds G1 at VSS, so that a transmitter sharing the antenna pin cannot swing the undamped input network.
+
+.. list-table::
+   :header-rows: 1
+
+   * - EN
+     - GAIN
+     - state
+     - signal path
+   * - high
+     - high
+     - high gain
+     - M1, M2 and M3
+   * - high
+     - low
+     - low gain
+     - bypass from RFIN to D3
+   * - low
+     - either
+     - off
+     - none, G1 held at VSS
+
+MODE_TABLE
+
+The receiver must step to low gain once it has measured a packet above -30 dBm, and at the latest before the input can exceed -20 dBm. In high gain the drain of M2 passes the 1.2 V rating of the sg13_lv devices above -20 dBm, and no detector yet forces low gain by itself while a strong packet arrives. The mode change rows of the table of figures give the tone gain 1 us after each GAIN edge under a -20 dBm tone, against the settled gain of the new mode, and the terminal voltages during both edges.
+
+The absolute maximum input is the largest available power at 2.44 GHz at which every row on the device ratings holds at the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - absolute maximum input
+     - rows
+   * - high gain
+     - -20 dBm
+     - lv_terminals_strong_high
+   * - low gain
+     - -10 dBm
+     - lv_terminals_strong_low, hv_terminals_strong_low
+   * - off
+     - +6 dBm
+     - off_input_lv_pairs, off_input_lv_junctions
+
+With EN low, the input impedance at RFIN, on the chip side of Lg, is that of Cin in series with the hold. The off_impedance bench gives it at the band edges and centre (`signoff sim signoff/lna.toml off_impedance --corner CORNER --samples 0` on the extracted core at each corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 2.40 GHz (ohm)
+     - 2.44 GHz (ohm)
+     - 2.48 GHz (ohm)
+   * - tt
+     - 15.9 - j22.2
+     - 15.9 - j22.0
+     - 15.9 - j21.7
+   * - slow_hot
+     - 21.5 - j22.7
+     - 21.5 - j22.4
+     - 21.4 - j22.2
+   * - slow_cold
+     - 13.6 - j19.9
+     - 13.6 - j19.7
+     - 13.6 - j19.4
+   * - fast_hot
+     - 17.4 - j24.7
+     - 17.4 - j24.4
+     - 17.4 - j24.1
+   * - fast_cold
+     - 11.2 - j23.2
+     - 11.2 - j22.9
+     - 11.2 - j22.5
+
 Figures
 -------
 

@@ -126,7 +126,7 @@ With VDD falling from its settled level to 0 V in 50 ns and EN tied to VDD throu
 Low-gain step above 20 dB and S11 above -9 dB at the slow corners
 -----------------------------------------------------------------
 
-The rows gain_step and s11_low ask for a low-gain S21 12 to 20 dB below the high-gain S21 of the same corner and for S11 of at most -9 dB in low gain. Three attempts are recorded here, and both rows stay in signoff/pending with the best figures of the whole run, as the README's results give them.
+The rows gain_step and s11_low ask for a low-gain S21 12 to 20 dB below the high-gain S21 of the same corner and for S11 of at most -9 dB in low gain. Three attempts are recorded here. The step is now met at every corner, from 18.6 to 19.5 dB in the whole run on the extracted core, partly because the input hold and the bypass lowered the high-gain S21 too. Row s11_low stays in signoff/pending with the figures of that run.
 
 The first bypass was a T of two series sg13_hv switches of 40 um with a shunt switch between them, from RFIN through a 2 pF block to D3. Scratch .sp runs of the schematic at tt, with the stack held off by EN low, gave a low-gain S21 of -4.6 to -5.4 dB, a step near 21 dB. The off capacitance of three switches loaded nodes that stand near 400 ohm. One series switch with its far side biased from X replaced it.
 
@@ -134,7 +134,7 @@ The second attempt fed the gate of that switch through an rhigh resistor, so tha
 
 The third attempt pulls VB1 to VSS in low gain, so that M1 carries no channel and the input network loads RFIN less, keeps the reference running, and sweeps the switch and the block on the extracted core. A 20 um switch and a 1.2 pF block gave a low-gain S21 of -4.0 dB, a step of 19.8 dB and S11 of -12.6 dB at tt, but S11 of -8.5 dB at slow_hot (a 12 um switch gave -8.9 dB with a step of 20.0 dB, a 30 um one -7.8 dB). A shunt MIM at the switch's far side made both worse.
 
-The loss sets a floor under the step. With an ideal series capacitor in place of the switch and no wire loads, the bypass loses 3.0 dB on the schematic at tt. 2.1 dB of that is the loss of Lout at Q 10, which stands beside the 980 ohm into which the tap raises the 50 ohm load, and the rest lies in Lg and the input network. With a high-gain S21 of 15.2 to 16.1 dB, the step cannot fall much below 19 dB without a lower-loss landing point for the bypass, and the wire loads at RFIN, at the bypass and at D3 leave the low-gain match too capacitive at the slow corners, where the MIM and wire capacitance is largest.
+The loss sets a floor under the step. With an ideal series capacitor in place of the switch and no wire loads, the bypass loses 3.0 dB on the schematic at tt. 2.1 dB of that is the loss of Lout at Q 10, which stands beside the 980 ohm into which the tap raises the 50 ohm load, and the rest lies in Lg and the input network. With a high-gain S21 of 15.2 to 16.1 dB, the step cannot fall much below 19 dB without a lower-loss landing point for the bypass, and the wire loads at RFIN, at the bypass and at D3, with the drain of the input hold at G1, move the low-gain resonance of the input below the band at the slow corners, where the MIM and wire capacitance is largest. There the input through Lg reads 29 + j26 ohm at 2.44 GHz at slow_hot (`signoff run signoff/lna.toml`, sp_low bench on the extracted core).
 
 D2 above 1.2 V at -20 dBm in high gain
 --------------------------------------

@@ -43,7 +43,8 @@ def test_rows_name_their_source_and_limit():
     found = table()
     assert {name: line.source for name, line in found.items()} == {
         "s21": "extracted layout", "nf": "extracted layout", "k": "extracted layout", "quiet": "extracted layout",
-        "s21_mc": "extracted layout", "budget_nf": "Python budget", "model_gain": "model", "area": "drawn layout"}
+        "s21_mc": "extracted layout", "budget_nf": "Python budget", "model_gain": "model", "nf_low": "extracted layout",
+        "area": "drawn layout"}
     assert [figures.limit(found[name].row) for name in ("s21", "nf", "k", "budget_nf", "area")] == [
         "at least 13 dB", "at most 3.5 dB", "at least 1", "-0.5 to 0.5 dB", "none"]
 
@@ -57,7 +58,7 @@ def test_written_table(tmp_path):
     rows = [block.splitlines() for block in text.split("   * - ")[2:]]
     assert [row[0] for row in rows] == ["S21 at 2.44 GHz", "NF, worst point in the band", r"Rollett K \| lowest point",
                                         "RFOUT peak to peak with no input", "S21 under mismatch",
-                                        "budget NF less the schematic NF", "S21 of the model",
+                                        "budget NF less the schematic NF", "S21 of the model", "NF in low gain",
                                         "bounding box of the drawn core"]
     cells = {row[0]: [cell.removeprefix("     -").strip() for cell in row[1:]] for row in rows}
     assert cells["S21 at 2.44 GHz"] == ["at least 13 dB", "15.5", "16.1", "17", "dB", "all", "extracted layout", "sp"]
@@ -65,6 +66,19 @@ def test_written_table(tmp_path):
     assert cells["S21 under mismatch"][1:4] == ["14.7", "not run", "15.2"]
     assert cells["bounding box of the drawn core"] == ["none", "145,593", "145,593", "145,593", "um2", "none",
                                                        "drawn layout", "none"]
+
+
+def test_row_at_set_conditions_spans_its_corners():
+    line = table()["nf_low"]
+    assert (line.least, line.typical, line.greatest) == (2.4, 3.3, 4.4)
+    assert line.corners == "all"
+
+
+@pytest.mark.parametrize("conditions", ["gain_level=1", "gain_level=0 tone_dbm=-20", "gain_level"])
+def test_row_at_other_conditions_fails(tmp_path, conditions):
+    values = edited(tmp_path, lambda line: line.replace("tt gain_level=0", f"tt {conditions}"))
+    with pytest.raises(figures.FiguresError, match="of conditions that the table does not give"):
+        table(values)
 
 
 def test_row_without_values_fails(tmp_path, capsys):

@@ -13,6 +13,14 @@ unit = "dB"
 about = "S21 of the model"
 
 [[spec]]
+name = "nf_low"
+figure = "noise.nf_max_db"
+max = 10
+unit = "dB"
+at = {gain_level = 0}
+about = "NF in low gain"
+
+[[spec]]
 name = "area"
 figure = "lna_core.area_um2"
 stretch = true
