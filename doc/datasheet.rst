@@ -1,7 +1,7 @@
 2.4 GHz current-reuse LNA datasheet
 ===================================
 
-The lna IP is a low-noise amplifier for the 2.40 to 2.48 GHz ISM band of a Bluetooth LE and 802.15.4 receiver, in IHP SG13G2. An inductively degenerated cascode (M1, M2, sg13_lv) is stacked under a common-source second stage (M3, sg13_hv), so that both gain stages share one bias current. A constant-gm reference with its own start-up biases the stack, and a static CMOS input, EN, turns the amplifier on and off. The drawn cell lna_core holds the transistors, resistors and MIM capacitors. The inductors Ls, L1 and Lout lie outside it, and the top cell lna adds them as lumped models.
+The lna IP is a low-noise amplifier for the 2.40 to 2.48 GHz ISM band of a Bluetooth LE and 802.15.4 receiver, in IHP SG13G2. An inductively degenerated cascode (M1, M2, sg13_lv) is stacked under a common-source second stage (M3, sg13_hv), so that both gain stages share one bias current. A constant-gm reference with its own start-up biases the stack, a static CMOS input, EN, turns the amplifier on and off, and a second one, GAIN, selects high gain or a low-gain bypass for strong inputs. The drawn cell lna_core holds the transistors, resistors and MIM capacitors. The inductors Ls, L1 and Lout lie outside it, and the top cell lna adds them as lumped models.
 
 Block diagram
 -------------
@@ -145,7 +145,49 @@ EN and GAIN select one of three states. In high gain the whole stack amplifies, 
      - off
      - none, G1 held at VSS
 
-MODE_TABLE
+The table below gives the main figures of both modes, least and greatest over the five corners with the value at tt, from the whole run of `signoff run signoff/lna.toml` on the extracted core that the table of figures is generated from. The table of figures gives every row with its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - high gain
+     - low gain
+     - unit
+   * - S21 at 2.44 GHz
+     - 14.03 to 15.20, 14.95 at tt
+     - -5.02 to -3.99, -4.33 at tt
+     - dB
+   * - gain step, high-gain S21 less low-gain S21
+     -
+     - 18.64 to 19.50, 19.28 at tt
+     - dB
+   * - NF, worst point from 2.40 to 2.48 GHz
+     - 1.99 to 3.10, 2.53 at tt
+     - 2.39 to 4.39, 3.32 at tt
+     - dB
+   * - S11, worst point from 2.40 to 2.48 GHz
+     - -24.32 to -11.46, -17.25 at tt
+     - -15.27 to -6.67, -9.46 at tt
+     - dB
+   * - Rollett K, lowest point from 0.1 to 12 GHz
+     - 5.28 at the worst corner
+     - 1.15 at the worst corner
+     -
+   * - input 1 dB compression point
+     - -17.84 to -16.66, -16.84 at tt
+     - 1.45 to 3.70, 2.42 at tt
+     - dBm
+   * - DC power at tt
+     - 4.55
+     - 1.09
+     - mW
+   * - tone gain 1 us after the GAIN edge into the mode, less its settled value
+     - at most 0.38 (slow_cold)
+     - at most 0.004
+     - dB
+
+Low gain misses its S11 row at slow_hot and slow_cold, where it reaches -6.7 dB, and the row stands in signoff/pending. doc/failures.rst records the attempts.
 
 The receiver must step to low gain once it has measured a packet above -30 dBm, and at the latest before the input can exceed -20 dBm. In high gain the drain of M2 passes the 1.2 V rating of the sg13_lv devices above -20 dBm, and no detector yet forces low gain by itself while a strong packet arrives. The mode change rows of the table of figures give the tone gain 1 us after each GAIN edge under a -20 dBm tone, against the settled gain of the new mode, and the terminal voltages during both edges.
 
@@ -212,6 +254,8 @@ Enable and start-up
 After the supply ramps with EN high, the reference starts by itself. The tran bench ramps the supply in 100 ns, and the start-up row of the table of figures gives the time from the end of the ramp until the supply current has settled. The whole circuit then amplifies a tone, as the row on the tone gain of the whole circuit shows.
 
 The op bench ramps the supply with EN low, raises EN, drops it for a while and raises it again. The restart row gives the time after each rising edge of EN until the supply current has settled at the operating current, which the same bench measures with EN high from power-up. The row on the tone gain after each EN rising edge shows that the amplifier works in every EN-high phase.
+
+The op and enable benches run again with GAIN low, and the rows with the suffix _low hold the same limits there, with the tone gain held to -7 dB, the specification's 13 dB of high gain less the largest step of 20 dB.
 
 With EN low, M3 is turned off first and the reference is then switched off. The off-current row gives the supply current in each EN-low phase of the op bench, read just before the next edge. The enable bench holds EN at the levels of the operating conditions and lets it fall slowly, and its rows give the tone gain at the high level, the supply current at the low level, and the highest voltages that a slow fall raises on the shared node and across the sg13_lv devices.
 

@@ -48,11 +48,26 @@ LS_GROUND must never be left open, since the stack current returns through it. I
 
 ## Results
 
-Every row of signoff/lna.toml runs on the extracted core at the five corners, with the layout key of lna_core in force, and the last whole run of `signoff run signoff/lna.toml` met every row and caught every planted fault. The datasheet, doc/datasheet.rst, gives each row's least, typical and greatest figure in a table that `make figures` generates from that run, with the curves of `make plots`. The typical corner is tt at 2.5 V and 27 C, the mismatch rows take 20 fixed seeds, and the package rows put VDD through 1 nH and 0.1 ohm and VSS and LS_GROUND each through 0.2 nH.
+Every row of signoff/lna.toml runs on the extracted core at the five corners, with the layout key of lna_core in force, except the ramp row, which runs at fast_hot until the detector that it needs is built. The datasheet, doc/datasheet.rst, gives each row's least, typical and greatest figure in a table that `make figures` generates from the whole run of `signoff run signoff/lna.toml`, with the curves of `make plots`. The typical corner is tt at 2.5 V and 27 C, the mismatch rows take 20 fixed seeds, and the package rows put VDD through 1 nH and 0.1 ohm and VSS and LS_GROUND each through 0.2 nH.
 
-The largest |delta| lies at 0.1 GHz, where both ports reflect almost fully through their DC blocks, and the lowest K with the package at 12 GHz. The X reading of the quiet bench at slow_cold is the slow settling of the bias after the supply step, not an oscillation. `signoff run signoff/lna_core.toml` passes DRC, LVS and its own row core_nf, NF at most 3.5 dB on the drawn core, at 2.54 dB (slow_hot). The crossings of the specification's ranges are in doc/crossings.rst.
+The table gives the main figures of both gain modes from that whole run on the extracted core, least and greatest over the five corners.
 
-`signoff run signoff/lna.toml --release` and `signoff run signoff/lna_core.toml --release`, which allow nothing open, both ended SIGNOFF PASS on the sources that the datasheet describes.
+| figure | high gain | low gain | limit |
+|---|---|---|---|
+| S21 at 2.44 GHz | 14.03 to 15.20 dB | -5.02 to -3.99 dB | at least 13 dB in high gain |
+| gain step | | 18.64 to 19.50 dB | 12 to 20 dB |
+| NF, 2.40 to 2.48 GHz | 1.99 to 3.10 dB | 2.39 to 4.39 dB | at most 3.5 dB, 10 dB in low gain |
+| S11, 2.40 to 2.48 GHz | -24.32 to -11.46 dB | -15.27 to -6.67 dB | at most -9 dB, missed in low gain |
+| Rollett K, 0.1 to 12 GHz | at least 5.28 | at least 1.15 | above 1 |
+| input P1dB | -17.84 to -16.66 dBm | 1.45 to 3.70 dBm | at least -25 dBm, -10 dBm in low gain |
+| DC power at tt | 4.55 mW | 1.09 mW | at most 6 mW |
+| largest input within the device ratings | -20 dBm | -10 dBm | |
+
+With EN low the input hold keeps every sg13_lv device within its rating up to +6 dBm at RFIN. The rows that this run misses stand in signoff/pending, which CI prints, and doc/failures.rst records the attempts at each. The low-gain S11 reaches -6.7 dB at slow_hot and slow_cold, and a -10 dBm packet arriving in high gain lifts D2 to 1.44 V at fast_hot, since the detector that would force low gain is not built. The receiver must therefore select low gain before the input can pass -20 dBm.
+
+The largest |delta| lies at 0.1 GHz, where both ports reflect almost fully through their DC blocks, and the lowest K with the package at 12 GHz. The X reading of the quiet bench at slow_cold is the slow settling of the bias after the supply step, not an oscillation. `signoff run signoff/lna_core.toml` passes DRC, LVS and its own row core_nf, NF at most 3.5 dB on the drawn core. The crossings of the specification's ranges are in doc/crossings.rst, from runs made before the gain modes were added.
+
+A whole run of `signoff run signoff/lna.toml` takes about 80 minutes on 8 cores, where the plan aims at 30. The benches that take longest are the -10 dBm ramp (over 20 minutes at fast_hot), the GAIN edges, the strong-tone runs, the quiet bench and the compression sweeps, each a transient of a tone at about 12 ps a step on the extracted core.
 
 ## Drawn core
 
