@@ -63,7 +63,7 @@ The table gives the main figures of both gain modes from that whole run on the e
 | DC power at tt | 4.55 mW | 1.09 mW | at most 6 mW |
 | largest input within the device ratings | -20 dBm | -10 dBm | |
 
-With EN low the input hold keeps every sg13_lv device within its rating up to +6 dBm at RFIN. The rows that this run misses stand in signoff/pending, which CI prints, and doc/failures.rst records the attempts at each. The low-gain S11 reaches -6.7 dB at slow_hot and slow_cold, and a -10 dBm packet arriving in high gain lifts D2 to 1.44 V at fast_hot, since the detector that would force low gain is not built. The receiver must therefore select low gain before the input can pass -20 dBm.
+With EN low the input hold keeps every sg13_lv device within its rating up to +6 dBm at RFIN. The rows that this run misses stand in signoff/pending, which CI prints, and doc/failures.rst records the attempts at each. The low-gain S11 reaches -6.7 dB at slow_hot and slow_cold, and a -10 dBm packet arriving in high gain lifts D2 to 1.45 V at fast_hot, since the detector that would force low gain is not built. The receiver must therefore select low gain before the input can pass -20 dBm.
 
 The largest |delta| lies at 0.1 GHz, where both ports reflect almost fully through their DC blocks, and the lowest K with the package at 12 GHz. The X reading of the quiet bench at slow_cold is the slow settling of the bias after the supply step, not an oscillation. `signoff run signoff/lna_core.toml` passes DRC, LVS and its own row core_nf, NF at most 3.5 dB on the drawn core. The crossings of the specification's ranges are in doc/crossings.rst, from runs made before the gain modes were added.
 
