@@ -111,10 +111,7 @@ def strong(folder):
             raise MeasureError(f"the tone holds {len(held)} levels for {STRONG_WINDOW_S * 1e9:g} ns, where one is needed")
         start, stop = held[0]
         inside = (t >= start) & (t <= stop)
-        lv = _devices(table, "lv", "dgsb")
-        hv = _devices(table, "hv", "dgs")
-        return {"lv_vmax_v": _widest_pair(lv, inside),
-                "hv_vmax_v": _widest_pair(hv, inside)}
+        return _rated_pairs(table, inside)
 
 
 def sp_lg(folder):
@@ -166,10 +163,7 @@ def gain_edges(folder):
     figures["gain_high_db"], figures["gain_low_db"] = high, low
 
     with _about(path, "lv_vmax_v and hv_vmax_v"):
-        lv = _devices(table, "lv", "dgsb")
-        hv = _devices(table, "hv", "dgs")
-        figures["lv_vmax_v"] = _widest_pair(lv)
-        figures["hv_vmax_v"] = _widest_pair(hv)
+        figures.update(_rated_pairs(table))
     return figures
 
 
@@ -608,6 +602,12 @@ def _enable_phases(t, margin, ramp_end):
 def _lv_devices(table):
     """{device: terminal voltages of shape (4, n)} from the columns lv_DEVICE_TERMINAL."""
     return _devices(table, "lv", "dgsb")
+
+
+def _rated_pairs(table, inside=slice(None)):
+    """Highest sg13_lv pair, bulk included, and highest sg13_hv pair of gate, drain and source."""
+    return {"lv_vmax_v": _widest_pair(_devices(table, "lv", "dgsb"), inside),
+            "hv_vmax_v": _widest_pair(_devices(table, "hv", "dgs"), inside)}
 
 
 def _widest_pair(devices, inside=slice(None)):
