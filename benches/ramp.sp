@@ -25,48 +25,12 @@ rload rfout 0 50
 .control
 tran 1n 1052n
 let tone_v = v(envelope)
-let ground = v(vdd) - v(vdd)
 
-* terminals of every sg13_lv device
-let lv_m1_d = v(xcore.xinput.d1)
-let lv_m1_g = v(xcore.g1)
-let lv_m1_s = v(s1)
-let lv_m1_b = ground
-let lv_m2_d = v(d2)
-let lv_m2_g = v(xcore.g2)
-let lv_m2_s = v(xcore.xinput.d1)
-let lv_m2_b = ground
-let lv_ma_d = v(xcore.xbias.vn)
-let lv_ma_g = v(xcore.xbias.vn)
-let lv_ma_s = v(xcore.xbias.ns)
-let lv_ma_b = ground
-let lv_mb_d = v(xcore.xbias.nb)
-let lv_mb_g = v(xcore.xbias.vn)
-let lv_mb_s = v(xcore.xbias.nr)
-let lv_mb_b = ground
-let lv_m2r_d = v(xcore.xbias.vb1)
-let lv_m2r_g = v(xcore.g2)
-let lv_m2r_s = v(xcore.xbias.d4)
-let lv_m2r_b = ground
-let lv_m4_d = v(xcore.xbias.d4)
-let lv_m4_g = v(xcore.xbias.vb1)
-let lv_m4_s = ground
-let lv_m4_b = ground
-let lv_clamp_d = v(xcore.xbias.vb1)
-let lv_clamp_g = v(xcore.xbias.vb1)
-let lv_clamp_s = v(xcore.xbias.d4)
-let lv_clamp_b = ground
-let lv_my_d = v(xcore.xbias.y)
-let lv_my_g = v(xcore.xbias.y)
-let lv_my_s = ground
-let lv_my_b = ground
+* widest and lowest terminal voltages of the rated devices
+.include probes.inc
 
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.dat tone_v
-+ lv_m1_d lv_m1_g lv_m1_s lv_m1_b lv_m2_d lv_m2_g lv_m2_s lv_m2_b
-+ lv_ma_d lv_ma_g lv_ma_s lv_ma_b lv_mb_d lv_mb_g lv_mb_s lv_mb_b
-+ lv_m2r_d lv_m2r_g lv_m2r_s lv_m2r_b lv_m4_d lv_m4_g lv_m4_s lv_m4_b
-+ lv_clamp_d lv_clamp_g lv_clamp_s lv_clamp_b lv_my_d lv_my_g lv_my_s lv_my_b
+wrdata ramp.dat tone_v $rated
 .endc
 .end

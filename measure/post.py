@@ -2,14 +2,13 @@ import argparse
 import contextlib
 import math
 import os
-import re
 import sys
 from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
-from measure import MeasureError, rf, touchstone, wave
+from measure import MeasureError, probes, rf, touchstone, wave
 
 TONE_HZ = 2.44e9
 PORT_OHM = 50.0
@@ -34,7 +33,6 @@ QUIET_STEP_FRACTION = 0.005
 QUIET_STEP_DELAY_S = 500e-9
 QUIET_HOLD_FRACTION = 0.001
 QUIET_LARGEST_STEP_S = 1 / (4 * WIDE_STOP_HZ)
-DEVICE_TYPES = {"lv": "sg13_lv", "hv": "sg13_hv"}
 STRONG_WINDOW_S = 300e-9
 EDGE_SETTLE_S = 1e-6
 EDGE_CHECK_S = 30e-9
@@ -64,6 +62,12 @@ class Phase(NamedTuple):
     stop: float
     high: bool
     rising: bool
+
+
+class Rated(NamedTuple):
+    lv_widest: np.ndarray
+    lv_lowest: np.ndarray
+    hv_widest: np.ndarray
 
 
 def sp(folder):
@@ -111,7 +115,7 @@ def strong(folder):
             raise MeasureError(f"the tone holds {len(held)} levels for {STRONG_WINDOW_S * 1e9:g} ns, where one is needed")
         start, stop = held[0]
         inside = (t >= start) & (t <= stop)
-        return _rated_pairs(table, inside)
+        return _rated_pairs(_rated(folder, table), inside)
 
 
 def sp_lg(folder):
@@ -163,7 +167,7 @@ def gain_edges(folder):
     figures["gain_high_db"], figures["gain_low_db"] = high, low
 
     with _about(path, "lv_vmax_v and hv_vmax_v"):
-        figures.update(_rated_pairs(table))
+        figures.update(_rated_pairs(_rated(folder, table)))
     return figures
 
 
@@ -180,8 +184,7 @@ def ramp(folder):
         if abs(length - RAMP_S) > RAMP_TOLERANCE * RAMP_S:
             raise MeasureError(f"the tone ramps to its top in {length * 1e9:.4g} ns, not {RAMP_S * 1e9:g} ns")
         inside = t >= start + RAMP_GRACE_S
-        devices = _lv_devices(table)
-        return {"lv_ramp_v": _widest_pair(devices, inside)}
+        return {"lv_ramp_v": np.max(_rated(folder, table).lv_widest[inside])}
 
 
 def _burst_gain(t, rfout, bursts, start, stop):
@@ -318,9 +321,8 @@ def op(folder):
         figures["power_mw"] = wave.window_mean(t, supply * vdd, tone_start - PHASE_WINDOW_S, tone_start) * 1e3
 
     figures["v_shared_max_v"] = np.max(_real(table, "x_v"))
-    with _about(path, "lv_vmax_v"):
-        devices = _lv_devices(table)
-        figures["lv_vmax_v"] = _widest_pair(devices)
+    with _about(path, "lv_vmax_v and hv_vmax_v"):
+        figures.update(_rated_pairs(_rated(folder, table)))
 
     with _about(path, "off_current_ua"):
         low = [phase for phase in phases if not phase.high]
@@ -369,8 +371,7 @@ def enable(folder):
         ramp_end = _ramp_end(t, vdd)
         falls = _slow_falls(t, en, vdd, ramp_end)
     with _about(path, "the sg13_lv pairs"):
-        devices = _lv_devices(table)
-        pairs = np.max([np.ptp(terminals, axis=0) for terminals in devices.values()], axis=0)
+        rated = _rated(folder, table)
     for name, duration in SLOW_FALLS_S.items():
         with _about(path, f"x_fall_{name}_v and lv_fall_{name}_v"):
             found = [(start, stop) for start, stop, length in falls if abs(length - duration) <= FALL_TOLERANCE * duration]
@@ -382,11 +383,11 @@ def enable(folder):
             start, stop = found[0]
             inside = (t >= start) & (t <= stop)
             figures[f"x_fall_{name}_v"] = np.max(x[inside])
-            figures[f"lv_fall_{name}_v"] = np.max(pairs[inside])
+            figures[f"lv_fall_{name}_v"] = np.max(rated.lv_widest[inside])
 
     with _about(path, "lv_node_min_v"):
         after = t >= ramp_end
-        figures["lv_node_min_v"] = min(np.min(terminals[:, after]) for terminals in devices.values())
+        figures["lv_node_min_v"] = np.min(rated.lv_lowest[after])
 
     with _about(path, "gain_vih_db"):
         gains = []
@@ -430,10 +431,11 @@ def collapse(folder):
                                f"{COLLAPSE_FRACTION:g} of its last value")
 
     with _about(path, "lv_collapse_min_v and lv_collapse_max_v"):
-        devices = _lv_devices(table)
-        lowest = min(np.min(terminals[:, inside]) for terminals in devices.values())
-        highest = _widest_pair(devices, inside)
-    return {"lv_collapse_min_v": lowest, "lv_collapse_max_v": highest}
+        rated = _rated(folder, table)
+        return {"lv_collapse_min_v": np.min(rated.lv_lowest[inside]),
+                "lv_collapse_max_v": np.max(rated.lv_widest[inside])}
+
+
 def off_input(folder):
     path = folder / "off_input.dat"
     table = wave.read_table(path, ["time", "vdd_v", "en_v", "tone_v"])
@@ -449,10 +451,8 @@ def off_input(folder):
         inside = (t >= onsets[0]) & (t <= t[stops[0] + 1])
         if np.any(en[inside] > VIL_FRACTION * vdd[inside]):
             raise MeasureError(f"EN rises above {VIL_FRACTION:g} of VDD during the tone, where it must be low")
-        devices = _lv_devices(table)
-        pairs = _widest_pair(devices, inside)
-        lowest = min(np.min(terminals[:, inside]) for terminals in devices.values())
-    return {"off_lv_pair_v": pairs, "off_lv_node_min_v": lowest}
+        rated = _rated(folder, table)
+        return {"off_lv_pair_v": np.max(rated.lv_widest[inside]), "off_lv_node_min_v": np.min(rated.lv_lowest[inside])}
 
 
 def off_impedance(folder):
@@ -599,44 +599,15 @@ def _enable_phases(t, margin, ramp_end):
     return phases
 
 
-def _lv_devices(table):
-    """{device: terminal voltages of shape (4, n)} from the columns lv_DEVICE_TERMINAL."""
-    return _devices(table, "lv", "dgsb")
+def _rated(folder, table):
+    """The widest pairs and the lowest terminal over time, once the run's netlist holds the devices that they cover."""
+    probes.check(folder / "cells.spice")
+    return Rated(*(_real(table, name) for name in probes.COLUMNS))
 
 
-def _rated_pairs(table, inside=slice(None)):
+def _rated_pairs(rated, inside=slice(None)):
     """Highest sg13_lv pair, bulk included, and highest sg13_hv pair of gate, drain and source."""
-    return {"lv_vmax_v": _widest_pair(_devices(table, "lv", "dgsb"), inside),
-            "hv_vmax_v": _widest_pair(_devices(table, "hv", "dgs"), inside)}
-
-
-def _widest_pair(devices, inside=slice(None)):
-    """Highest voltage between any two terminals of any device, over the samples that inside selects."""
-    return max(np.max(np.ptp(terminals[:, inside], axis=0)) for terminals in devices.values())
-
-
-def _devices(table, kind, names):
-    """{device: terminal voltages of shape (len(names), n)} from the columns KIND_DEVICE_TERMINAL."""
-    pattern = re.compile(rf"{kind}_(.+)_([{names}])")
-    device_type = DEVICE_TYPES[kind]
-    terminals = {}
-    for name in table:
-        if not name.startswith(kind + "_"):
-            continue
-        match = pattern.fullmatch(name)
-        if not match:
-            raise MeasureError(f"the column '{name}' does not name a terminal {', '.join(names)} as "
-                               f"{kind}_DEVICE_TERMINAL")
-        terminals.setdefault(match[1], {})[match[2]] = _real(table, name)
-    if not terminals:
-        raise MeasureError(f"no {kind}_DEVICE_TERMINAL column, so no {device_type} device is checked")
-    devices = {}
-    for device, found in sorted(terminals.items()):
-        missing = [terminal for terminal in names if terminal not in found]
-        if missing:
-            raise MeasureError(f"{device_type} device {device} lacks the terminal column(s) {', '.join(missing)}")
-        devices[device] = np.array([found[terminal] for terminal in names])
-    return devices
+    return {"lv_vmax_v": np.max(rated.lv_widest[inside]), "hv_vmax_v": np.max(rated.hv_widest[inside])}
 
 
 def _slow_falls(t, en, vdd, ramp_end):

@@ -1,13 +1,7 @@
-import re
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from test_measure_post import figures, garble, run, write_table
-from test_op_bench_devices import expected_columns
-
-ROOT = Path(__file__).resolve().parents[1]
+from test_measure_post import figures, garble, run, write_netlist, write_table
 
 VDD = 2.5
 TIMES = [0, 100e-9, 3e-6, 3.05e-6, 3.45e-6, 3.55e-6, 6e-6]
@@ -23,26 +17,16 @@ def collapse_record(times=TIMES, levels=LEVELS, dips=(-0.35, -0.2), pairs=(1.1, 
     t = np.arange(0, 6e-6 + 1e-9, 2e-9)
     vdd = np.interp(t, times, levels)
     scale = vdd / VDD
-    columns = {"time": t, "vdd_v": vdd}
-    terminals = {"m1": (0.33, 0.56, 0.0, 0.0), "mb": (0.5, 0.55, 0.08, 0.0)}
-    for device, volts in terminals.items():
-        for terminal, volt in zip("dgsb", volts):
-            columns[f"lv_{device}_{terminal}"] = volt * scale
 
-    # a dip of -0.6 V and a pair of 1.5 V during the first ramp lie outside the collapse
-    columns["lv_m1_s"] = columns["lv_m1_s"] + bump(t, 60e-9, -0.6)
-    columns["lv_m1_d"] = columns["lv_m1_d"] + bump(t, 80e-9, 1.5)
-
-    columns["lv_mb_d"] = columns["lv_mb_d"] + bump(t, 3.1e-6, dips[0] - 0.0, 40e-9)
-    columns["lv_m1_s"] = columns["lv_m1_s"] + bump(t, 3.3e-6, dips[1], 40e-9)
-    columns["lv_m1_d"] = columns["lv_m1_d"] + bump(t, 3.7e-6, pairs[0] - 0.33)
-    columns["lv_mb_g"] = columns["lv_mb_g"] + bump(t, 4.5e-6, pairs[1] - 0.55)
-    return columns
+    # a dip of -0.6 V and a pair widened by 1.5 V during the first ramp lie outside the collapse
+    lowest = bump(t, 60e-9, -0.6) + bump(t, 3.1e-6, dips[0], 40e-9) + bump(t, 3.3e-6, dips[1], 40e-9)
+    widest = 0.56 * scale + bump(t, 80e-9, 1.5) + bump(t, 3.7e-6, pairs[0] - 0.56) + bump(t, 4.5e-6, pairs[1] - 0.56)
+    return {"time": t, "vdd_v": vdd, "lv_widest_v": widest, "lv_lowest_v": lowest, "hv_widest_v": 2.5 * scale}
 
 
 def collapse_folder(folder, **options):
     write_table(folder / "collapse.dat", collapse_record(**options))
-    return folder
+    return write_netlist(folder)
 
 
 @pytest.mark.parametrize("dips, pairs", [((-0.35, -0.2), (1.1, 0.9)), ((-0.2, -0.35), (0.9, 1.1))])
@@ -66,14 +50,20 @@ def test_collapse_refuses_a_supply_without_a_collapse(tmp_path, capsys, times, l
     assert "collapse.dat" in err and reason in err
 
 
-@pytest.mark.parametrize("column", ["vdd_v", "lv_mb_b"])
+@pytest.mark.parametrize("column", ["vdd_v", "lv_widest_v", "lv_lowest_v"])
 def test_collapse_refuses_a_missing_column(tmp_path, capsys, column):
     record = collapse_record()
     del record[column]
     write_table(tmp_path / "collapse.dat", record)
+    code, out, err = run("collapse", write_netlist(tmp_path), capsys)
+    assert code == 1 and out == "" and f"collapse.dat: no column '{column}'" in err
+
+
+def test_collapse_refuses_a_netlist_that_lacks_a_listed_device(tmp_path, capsys):
+    collapse_folder(tmp_path)
+    write_netlist(tmp_path, lambda text: text.replace("xmy y y vss vss", "xmy y y vdd vss"))
     code, out, err = run("collapse", tmp_path, capsys)
-    assert code == 1 and out == "" and "collapse.dat" in err
-    assert f"'{column}'" in err or "lacks the terminal column(s) b" in err
+    assert code == 1 and out == "" and "lacks sg13_lv_nmos xbias.xmy" in err
 
 
 def test_collapse_refuses_a_missing_or_garbled_record(tmp_path, capsys):
@@ -85,12 +75,3 @@ def test_collapse_refuses_a_missing_or_garbled_record(tmp_path, capsys):
     code, out, err = run("collapse", tmp_path, capsys)
     assert code == 1 and out == "" and "values where the header names" in err
 
-
-
-def test_the_bench_watches_every_lv_device_at_its_own_nodes():
-    text = (ROOT / "benches" / "collapse.sp").read_text()
-    lets = dict(re.findall(r"(?m)^let (lv_\w+) = (.+)$", text))
-    written = re.search(r"(?ms)^wrdata collapse\.dat (.*?)^\.endc", text)[1].replace("+", " ").split()
-    expected = expected_columns()
-    assert lets == expected
-    assert {name for name in written if name.startswith("lv_")} == set(expected)

@@ -1,6 +1,5 @@
 import importlib.util
 import math
-import re
 import shutil
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure import post
-from test_op_bench_devices import expected_columns
+from test_measure_post import write_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "measure"
@@ -32,11 +31,12 @@ def figures(out):
 
 def folder_with(tmp_path, **variant):
     enable_record.write(tmp_path / "enable.dat", enable_record.record(**variant))
-    return tmp_path
+    return write_netlist(tmp_path)
 
 
-def test_the_committed_record(capsys):
-    code, out, err = run(CASES, capsys)
+def test_the_committed_record(tmp_path, capsys):
+    shutil.copy(CASES / "enable.dat", tmp_path / "enable.dat")
+    code, out, err = run(write_netlist(tmp_path), capsys)
     assert code == 0, err
     found = figures(out)
     assert list(found) == ["x_fall_1us_v", "lv_fall_1us_v", "x_fall_10us_v", "lv_fall_10us_v", "lv_node_min_v",
@@ -73,7 +73,7 @@ def test_the_off_current_window_ends_before_the_edge(tmp_path, capsys):
     creep = np.where((t > 2.6e-6) & (t <= 3.5e-6), (t - 2.6e-6) * 10, 0)
     record["supply_a"] = record["supply_a"] + creep
     enable_record.write(tmp_path / "enable.dat", record)
-    code, out, err = run(tmp_path, capsys)
+    code, out, err = run(write_netlist(tmp_path), capsys)
     assert code == 0, err
 
     # a creep of 1 uA each 100 ns, averaged from 320 to 20 ns before the rise at 3.5 us
@@ -107,14 +107,20 @@ def test_refuses_a_record_without_a_hold_at_vil(tmp_path, capsys):
     assert "off_current_vil_ua" in err and "never stays" in err
 
 
-@pytest.mark.parametrize("column", ["x_v", "rfout_v", "lv_m2_b"])
+@pytest.mark.parametrize("column", ["x_v", "rfout_v", "lv_widest_v", "lv_lowest_v"])
 def test_refuses_a_missing_column(tmp_path, capsys, column):
     record = enable_record.record()
     del record[column]
     enable_record.write(tmp_path / "enable.dat", record)
+    code, out, err = run(write_netlist(tmp_path), capsys)
+    assert code == 1 and out == "" and f"enable.dat: no column '{column}'" in err
+
+
+def test_refuses_a_netlist_that_lacks_a_listed_device(tmp_path, capsys):
+    folder_with(tmp_path)
+    write_netlist(tmp_path, lambda text: text.replace("xm1 d1 g1 s1 vss", "xm1 d1 g1 vss vss"))
     code, out, err = run(tmp_path, capsys)
-    assert code == 1 and out == "" and "enable.dat" in err
-    assert f"'{column}'" in err or "lacks the terminal column(s) b" in err
+    assert code == 1 and out == "" and "lacks sg13_lv_nmos xinput.xm1" in err
 
 
 def test_refuses_a_missing_or_garbled_record(tmp_path, capsys):
@@ -127,12 +133,3 @@ def test_refuses_a_missing_or_garbled_record(tmp_path, capsys):
     (tmp_path / "enable.dat").write_text("\n".join(lines) + "\n")
     code, out, err = run(tmp_path, capsys)
     assert code == 1 and out == "" and "values where the header names" in err
-
-
-def test_the_bench_watches_every_lv_device_at_its_own_nodes():
-    text = (ROOT / "benches" / "enable.sp").read_text()
-    lets = dict(re.findall(r"(?m)^let (lv_\w+) = (.+)$", text))
-    written = re.search(r"(?ms)^wrdata enable\.dat (.*?)^\.endc", text)[1].replace("+", " ").split()
-    expected = expected_columns()
-    assert lets == expected
-    assert {name for name in written if name.startswith("lv_")} == set(expected)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from test_measure_post import figures, garble, run, write_table
+from test_measure_post import figures, garble, run, write_netlist, write_table
 
 TONE_HZ = 2.44e9
 VDD = 2.5
@@ -56,9 +56,8 @@ def edges_columns(high_db=16.0, low_db=-4.0, fall_error_db=0.0, rise_error_db=0.
     gain = np.interp(t, [0, FALL, FALL + 1e-9, RISE, RISE + 1e-9, stop], [VDD, VDD, 0, 0, VDD, VDD])
     bump = np.exp(-((t - 100e-9) / 2e-9) ** 2)
     columns = {"time": t, "vdd_v": np.full(t.size, VDD), "gain_v": gain, "tone_v": tone, "rfout_v": rfout}
-    columns.update({"lv_m1_d": 0.3 + (lv_peak - 0.3) * bump, "lv_m1_g": 0.5 + 0 * t, "lv_m1_s": 0 * t,
-                    "lv_m1_b": 0 * t})
-    columns.update({"hv_m3_d": 2.0 + (hv_peak - 2.0) * bump, "hv_m3_g": 0 * t, "hv_m3_s": 0 * t})
+    columns.update({"lv_widest_v": 0.5 + (lv_peak - 0.5) * bump, "lv_lowest_v": 0 * t,
+                    "hv_widest_v": 2.0 + (hv_peak - 2.0) * bump})
     return columns
 
 
@@ -72,7 +71,7 @@ def low_columns(low_db=-4.0):
 def folder_with(folder, low_db=-4.0, **variant):
     write_table(folder / "gain_edges.dat", edges_columns(low_db=low_db, **variant))
     write_table(folder / "gain_low.dat", low_columns(low_db))
-    return folder
+    return write_netlist(folder)
 
 
 @pytest.mark.parametrize("fall_error, rise_error", [(0.3, -0.7), (-0.7, 0.3)])
@@ -131,3 +130,13 @@ def test_refuses_a_missing_or_garbled_record(tmp_path, capsys, name):
     garble(tmp_path / name)
     code, out, err = run("gain_edges", tmp_path, capsys)
     assert code == 1 and out == "" and name in err
+
+
+@pytest.mark.parametrize("column", ["lv_widest_v", "hv_widest_v"])
+def test_refuses_a_missing_rated_column(tmp_path, capsys, column):
+    folder_with(tmp_path)
+    columns = edges_columns()
+    del columns[column]
+    write_table(tmp_path / "gain_edges.dat", columns)
+    code, out, err = run("gain_edges", tmp_path, capsys)
+    assert code == 1 and out == "" and f"gain_edges.dat: no column '{column}'" in err

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from test_measure_post import BAND, WIDE, band_s, figures, garble, jittered_time, run, wide_s, write_s2p, write_table
+from test_measure_post import (BAND, WIDE, band_s, figures, garble, jittered_time, run, wide_s, write_netlist, write_s2p,
+                               write_table)
 
 TONE_HZ = 2.44e9
 
@@ -63,19 +64,14 @@ def strong_columns(lv_peak=1.0, hv_peak=2.5, peak_at=150e-9, hold=320e-9, outsid
     ripple = np.sin(2 * np.pi * TONE_HZ * t)
     bump = np.exp(-((t - 2.2e-9 - peak_at) / 2e-9) ** 2)
     early = np.exp(-((t - 1e-9) / 0.2e-9) ** 2)
-    columns = {"time": t, "tone_v": tone}
-    for device, peak in (("m1", lv_peak), ("m2", 0.5)):
-        columns.update({f"lv_{device}_d": 0.3 + 0.1 * ripple + (peak - 0.4) * bump + outside * early,
-                        f"lv_{device}_g": 0.5 + 0.0 * t, f"lv_{device}_s": 0.0 * t, f"lv_{device}_b": 0.0 * t})
-    for device, peak in (("m3", hv_peak), ("switch", 1.0)):
-        columns.update({f"hv_{device}_d": 2.0 + 0.1 * ripple + (peak - 2.1) * bump + 2 * outside * early,
-                        f"hv_{device}_g": 0.0 * t, f"hv_{device}_s": 0.0 * t})
-    return columns
+    lv = 0.3 + 0.1 * ripple + (lv_peak - 0.4) * bump + outside * early
+    hv = 2.0 + 0.1 * ripple + (hv_peak - 2.1) * bump + 2 * outside * early
+    return {"time": t, "tone_v": tone, "lv_widest_v": lv, "lv_lowest_v": 0 * t, "hv_widest_v": hv}
 
 
 def strong_folder(folder, **variant):
     write_table(folder / "strong.dat", strong_columns(**variant))
-    return folder
+    return write_netlist(folder)
 
 
 @pytest.mark.parametrize("lv_peak, hv_peak", [(1.1, 2.9), (0.9, 3.2)])
@@ -88,13 +84,13 @@ def test_strong_figures_inside_the_hold(tmp_path, capsys, lv_peak, hv_peak):
     assert found["hv_vmax_v"] == pytest.approx(hv_peak, abs=0.02)
 
 
-def test_strong_takes_the_worst_device(tmp_path, capsys):
-    columns = strong_columns()
-    columns["lv_m2_d"], columns["lv_m1_d"] = columns["lv_m1_d"], columns["lv_m2_d"] * 0.5
+def test_strong_reads_each_figure_from_its_own_column(tmp_path, capsys):
+    columns = strong_columns(lv_peak=1.1, hv_peak=2.9)
+    columns["lv_widest_v"], columns["hv_widest_v"] = columns["hv_widest_v"], columns["lv_widest_v"]
     write_table(tmp_path / "strong.dat", columns)
-    code, out, err = run("strong", tmp_path, capsys)
+    code, out, err = run("strong", write_netlist(tmp_path), capsys)
     assert code == 0, err
-    assert figures(out)["lv_vmax_v"] == pytest.approx(1.0, abs=0.02)
+    assert figures(out) == pytest.approx({"lv_vmax_v": 2.9, "hv_vmax_v": 1.1}, abs=0.02)
 
 
 def test_strong_refuses_a_short_hold(tmp_path, capsys):
@@ -102,19 +98,20 @@ def test_strong_refuses_a_short_hold(tmp_path, capsys):
     assert code == 1 and out == "" and "holds 0 levels for 300 ns" in err
 
 
-def test_strong_refuses_a_device_without_every_terminal(tmp_path, capsys):
+@pytest.mark.parametrize("column", ["lv_widest_v", "hv_widest_v"])
+def test_strong_refuses_a_missing_column(tmp_path, capsys, column):
     columns = strong_columns()
-    del columns["hv_switch_s"]
+    del columns[column]
     write_table(tmp_path / "strong.dat", columns)
-    code, out, err = run("strong", tmp_path, capsys)
-    assert code == 1 and out == "" and "sg13_hv device switch lacks the terminal column(s) s" in err
+    code, out, err = run("strong", write_netlist(tmp_path), capsys)
+    assert code == 1 and out == "" and f"strong.dat: no column '{column}'" in err
 
 
-def test_strong_refuses_a_record_without_hv_columns(tmp_path, capsys):
-    columns = {name: value for name, value in strong_columns().items() if not name.startswith("hv_")}
-    write_table(tmp_path / "strong.dat", columns)
+def test_strong_refuses_a_netlist_that_lacks_a_listed_device(tmp_path, capsys):
+    strong_folder(tmp_path)
+    write_netlist(tmp_path, lambda text: text.replace("xswitch rfin gate a vss", "xswitch rfin low a vss"))
     code, out, err = run("strong", tmp_path, capsys)
-    assert code == 1 and out == "" and "no sg13_hv device is checked" in err
+    assert code == 1 and out == "" and "lacks sg13_hv_nmos xbypass.xswitch" in err
 
 
 def test_strong_refuses_a_missing_or_garbled_record(tmp_path, capsys):

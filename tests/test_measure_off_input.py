@@ -1,10 +1,7 @@
-import re
-
 import numpy as np
 import pytest
 
-from test_measure_post import ROOT, figures, garble, run, write_table
-from test_op_bench_devices import expected_columns
+from test_measure_post import figures, garble, run, write_netlist, write_table
 
 TONE_HZ = 2.44e9
 VDD = 2.5
@@ -24,18 +21,20 @@ def off_input_record(swings=(0.2, 0.1), dips=(-0.15, -0.05), en=0.0, tones=((STA
         tone += np.interp(t, [start, start + 0.2e-9, stop, stop + 0.2e-9], [0, 0.8, 0.8, 0], left=0, right=0)
     wave = np.sin(2 * np.pi * TONE_HZ * t)
     outside = (t < 2.95e-6) | (t > 3.105e-6)
-    columns = {"time": t, "vdd_v": np.full(t.size, VDD), "en_v": np.full(t.size, en), "tone_v": tone}
-    for device, swing, dip in zip(("m1", "m2"), swings, dips):
+    terminals = []
+    for swing, dip in zip(swings, dips):
         gate = np.where(tone > 0, swing / 2 * wave, 0) + np.where(outside, 1.0 * wave, 0)
         drain = np.where(tone > 0, dip, 0) + np.where(outside, -0.6, 0)
-        for terminal, value in zip("dgsb", (drain, gate, np.zeros(t.size), np.zeros(t.size))):
-            columns[f"lv_{device}_{terminal}"] = value
-    return columns
+        terminals.append([drain, gate, np.zeros(t.size), np.zeros(t.size)])
+    terminals = np.array(terminals)
+    return {"time": t, "vdd_v": np.full(t.size, VDD), "en_v": np.full(t.size, en), "tone_v": tone,
+            "lv_widest_v": np.max(np.ptp(terminals, axis=1), axis=0), "lv_lowest_v": np.min(terminals, axis=(0, 1)),
+            "hv_widest_v": np.full(t.size, VDD)}
 
 
 def off_input_folder(folder, **variant):
     write_table(folder / "off_input.dat", off_input_record(**variant))
-    return folder
+    return write_netlist(folder)
 
 
 def impedance_folder(folder, impedance=lambda f: 20 - 30j * f / 2.44e9, freq=np.linspace(2.40e9, 2.48e9, 17)):
@@ -72,14 +71,20 @@ def test_off_input_refuses_a_tone_that_never_ends(tmp_path, capsys):
     assert code == 1 and out == "" and "never ends" in err
 
 
-@pytest.mark.parametrize("column", ["tone_v", "lv_m2_b"])
+@pytest.mark.parametrize("column", ["tone_v", "lv_widest_v", "lv_lowest_v"])
 def test_off_input_refuses_a_missing_column(tmp_path, capsys, column):
     record = off_input_record()
     del record[column]
     write_table(tmp_path / "off_input.dat", record)
+    code, out, err = run("off_input", write_netlist(tmp_path), capsys)
+    assert code == 1 and out == "" and f"off_input.dat: no column '{column}'" in err
+
+
+def test_off_input_refuses_a_netlist_that_lacks_a_listed_device(tmp_path, capsys):
+    off_input_folder(tmp_path)
+    write_netlist(tmp_path, lambda text: text.replace("xhold_down hold_gate ens", "xhold_down hold_gate enb"))
     code, out, err = run("off_input", tmp_path, capsys)
-    assert code == 1 and out == "" and "off_input.dat" in err
-    assert f"'{column}'" in err or "lacks the terminal column(s) b" in err
+    assert code == 1 and out == "" and "lacks sg13_hv_nmos xbias.xhold_down" in err
 
 
 def test_off_input_refuses_a_missing_or_garbled_record(tmp_path, capsys):
@@ -121,12 +126,3 @@ def test_off_impedance_refuses_a_missing_or_garbled_record(tmp_path, capsys):
     garble(impedance_folder(tmp_path) / "off_impedance.dat")
     code, out, err = run("off_impedance", tmp_path, capsys)
     assert code == 1 and out == "" and "values where the header names" in err
-
-
-def test_the_bench_watches_every_lv_device_at_its_own_nodes():
-    text = (ROOT / "benches" / "off_input.sp").read_text()
-    lets = dict(re.findall(r"(?m)^let (lv_\w+) = (.+)$", text))
-    written = re.search(r"(?ms)^wrdata off_input\.dat (.*?)^\.endc", text)[1].replace("+", " ").split()
-    expected = expected_columns()
-    assert lets == expected
-    assert {name for name in written if name.startswith("lv_")} == set(expected)

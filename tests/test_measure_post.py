@@ -40,6 +40,13 @@ def jittered_time(start, stop, step, seed=2):
     return np.append(t[t < stop], stop)
 
 
+def write_netlist(folder, edit=lambda text: text):
+    """The schematic netlist of lna_core as a run's folder holds it, from the block files."""
+    text = "\n".join(path.read_text() for path in sorted((ROOT / "circuits").glob("lna*.spice")))
+    (folder / "cells.spice").write_text(edit(text))
+    return folder
+
+
 def garble(path):
     lines = path.read_text().splitlines()
     lines[len(lines) // 2] = lines[len(lines) // 2].split()[0]
@@ -295,8 +302,9 @@ ON_A = 1.4e-3
 EDGE_SPIKE_A = -20e-6
 
 
-def op_columns(taus=(100e-9, 150e-9), offs=(2e-6, 5e-6), spike="m2", bursts=((3e-6, 3.05e-6), (7.6e-6, 7.65e-6)),
-               edges=(1e-6, 4e-6, 6e-6), gains=(6.0, 5.0), settled=(ON_A, ON_A)):
+def op_columns(taus=(100e-9, 150e-9), offs=(2e-6, 5e-6), spikes=(1.02e-6, 4.02e-6),
+               bursts=((3e-6, 3.05e-6), (7.6e-6, 7.65e-6)), edges=(1e-6, 4e-6, 6e-6), gains=(6.0, 5.0),
+               settled=(ON_A, ON_A)):
     t = np.arange(0, 8e-6 + 0.5e-9, 1e-9)
     vdd = 2.5 * np.clip(t / 100e-9, 0, 1)
     gate_t, gate_y = [0.0], [0.0]
@@ -349,12 +357,13 @@ def op_columns(taus=(100e-9, 150e-9), offs=(2e-6, 5e-6), spike="m2", bursts=((3e
     scale = columns["vdd_v"] / 2.5
     bump = np.clip(1 - np.abs(fine_t - 1.05e-6) / 10e-9, 0, None)
     columns["x_v"] = 0.95 * scale + 0.15 * bump
-    terminals = {"m1": (0.33, 0.56, 0.0, 0.0), "m2": (0.93, 0.95, 0.33, 0.0)}
-    for device, volts in terminals.items():
-        for terminal, volt in zip("dgsb", volts):
-            columns[f"lv_{device}_{terminal}"] = volt * scale
-    spike_wave = np.clip(1 - np.abs(fine_t - 1.02e-6) / 5e-9, 0, None)
-    columns[f"lv_{spike}_d"] = columns[f"lv_{spike}_d"] + (1.15 - columns[f"lv_{spike}_d"]) * spike_wave
+
+    # the widest sg13_lv pair spikes from 0.95 to 1.15 V at one EN edge and the widest sg13_hv pair from the supply
+    # to 2.9 V at another
+    lv_spike, hv_spike = (np.clip(1 - np.abs(fine_t - time) / 5e-9, 0, None) for time in spikes)
+    columns["lv_widest_v"] = 0.95 * scale + 0.2 * lv_spike
+    columns["lv_lowest_v"] = -0.05 * scale
+    columns["hv_widest_v"] = 2.5 * scale + 0.4 * hv_spike
     return columns, crossings
 
 
@@ -369,7 +378,7 @@ def op_folder(folder, reference=None, **options):
     columns, _ = op_columns(**options)
     write_table(folder / "op.dat", columns)
     write_table(folder / "op_reference.dat", reference or reference_columns())
-    return folder
+    return write_netlist(folder)
 
 
 def restart(tau, off):
@@ -377,17 +386,20 @@ def restart(tau, off):
     return tau * math.log((ON_A - off) / (0.02 * ON_A))
 
 
-@pytest.mark.parametrize("taus, offs, spike, gains", [
-    ((100e-9, 150e-9), (2e-6, 5e-6), "m2", (6.0, 5.0)),
-    ((150e-9, 100e-9), (5e-6, 2e-6), "m1", (5.0, 6.0)),
+@pytest.mark.parametrize("taus, offs, spikes, gains", [
+    ((100e-9, 150e-9), (2e-6, 5e-6), (1.02e-6, 4.02e-6), (6.0, 5.0)),
+    ((150e-9, 100e-9), (5e-6, 2e-6), (4.02e-6, 1.02e-6), (5.0, 6.0)),
 ])
-def test_op_figures(tmp_path, capsys, taus, offs, spike, gains):
-    code, out, err = run("op", op_folder(tmp_path, taus=taus, offs=offs, spike=spike, gains=gains), capsys)
+def test_op_figures(tmp_path, capsys, taus, offs, spikes, gains):
+    code, out, err = run("op", op_folder(tmp_path, taus=taus, offs=offs, spikes=spikes, gains=gains), capsys)
     assert code == 0, err
     found = figures(out)
+    assert list(found) == ["power_mw", "v_shared_max_v", "lv_vmax_v", "hv_vmax_v", "off_current_ua", "restart_ns",
+                           "restart_gain_db"]
     assert found["power_mw"] == pytest.approx(ON_A * 2.5 * 1e3, rel=1e-4)
     assert found["v_shared_max_v"] == pytest.approx(1.10, abs=1e-6)
     assert found["lv_vmax_v"] == pytest.approx(1.15, abs=1e-6)
+    assert found["hv_vmax_v"] == pytest.approx(2.9, abs=1e-6)
     assert found["restart_ns"] == pytest.approx(restart(150e-9, 5e-6) * 1e9, abs=0.5)
     assert found["restart_gain_db"] == pytest.approx(20 * math.log10(5.0) + 10 * math.log10(4), abs=0.02)
     assert found["off_current_ua"] == pytest.approx(5.0, rel=1e-3)
@@ -430,16 +442,16 @@ def test_op_refuses_a_tone_that_has_not_settled(tmp_path, capsys):
     columns["rfout_v"] = np.where(late, columns["rfout_v"] * (1 + (t - 7.6e-6) / 10e-9), columns["rfout_v"])
     write_table(tmp_path / "op.dat", columns)
     write_table(tmp_path / "op_reference.dat", reference_columns())
-    code, out, err = run("op", tmp_path, capsys)
+    code, out, err = run("op", write_netlist(tmp_path), capsys)
     assert code == 1 and out == "" and "has not settled" in err
 
 
 def test_op_lv_spread_without_a_spike(tmp_path, capsys):
     columns, _ = op_columns()
-    columns["lv_m2_d"] = columns["lv_m2_g"] * 0.93 / 0.95
+    columns["lv_widest_v"] = columns["vdd_v"] * 0.95 / 2.5
     write_table(tmp_path / "op.dat", columns)
     write_table(tmp_path / "op_reference.dat", reference_columns())
-    code, out, err = run("op", tmp_path, capsys)
+    code, out, err = run("op", write_netlist(tmp_path), capsys)
     assert code == 0, err
     assert figures(out)["lv_vmax_v"] == pytest.approx(0.95, abs=1e-6)
 
@@ -459,18 +471,26 @@ def test_op_refuses_a_tone_outside_the_first_enable_phase(tmp_path, capsys):
     assert code == 1 and out == "" and "no tone starts in the first EN-high phase" in err
 
 
-def test_op_refuses_missing_lv_columns(tmp_path, capsys):
+@pytest.mark.parametrize("column", ["lv_widest_v", "lv_lowest_v", "hv_widest_v"])
+def test_op_refuses_a_missing_rated_column(tmp_path, capsys, column):
+    op_folder(tmp_path)
     columns, _ = op_columns()
-    write_table(tmp_path / "op_reference.dat", reference_columns())
-    del columns["lv_m2_b"]
+    del columns[column]
     write_table(tmp_path / "op.dat", columns)
-    code, _, err = run("op", tmp_path, capsys)
-    assert code == 1 and "m2 lacks the terminal column(s) b" in err
+    code, out, err = run("op", tmp_path, capsys)
+    assert code == 1 and out == "" and f"op.dat: no column '{column}'" in err
 
-    columns = {name: values for name, values in columns.items() if not name.startswith("lv_")}
-    write_table(tmp_path / "op.dat", columns)
-    code, _, err = run("op", tmp_path, capsys)
-    assert code == 1 and "no lv_DEVICE_TERMINAL column" in err
+
+def test_op_refuses_a_netlist_that_lacks_a_listed_device(tmp_path, capsys):
+    op_folder(tmp_path)
+    write_netlist(tmp_path, lambda text: text.replace("xstn2 tm ens vss vss", "xstn2 tm ens vdd vss"))
+    code, out, err = run("op", tmp_path, capsys)
+    assert code == 1 and out == ""
+    assert "cells.spice: the run's netlist lacks sg13_hv_nmos xbias.xstn2 (xbias.tm xbias.ens vss vss)" in err
+
+    (tmp_path / "cells.spice").unlink()
+    code, out, err = run("op", tmp_path, capsys)
+    assert code == 1 and out == "" and "cells.spice: no such netlist" in err
 
 
 def test_enable_phases_from_the_ramp_end():

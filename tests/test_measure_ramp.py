@@ -1,29 +1,24 @@
 import numpy as np
 import pytest
 
-from test_measure_post import figures, garble, jittered_time, run, write_table
+from test_measure_post import figures, garble, jittered_time, run, write_netlist, write_table
 
 TONE_HZ = 2.44e9
 
 
 def ramp_columns(ramp=1e-6, early=1.6, late=1.1, other=0.7):
-    """A tone ramped from 2 ns, one device with a peak 50 ns after the ramp starts and another later on."""
+    """A tone ramped from 2 ns, a widest pair that peaks 50 ns after the ramp starts and later on, over a steady one."""
     t = jittered_time(0, 2e-9 + ramp + 50e-9, 1e-9)
     tone = np.interp(t, [0, 2e-9, 2e-9 + ramp, t[-1]], [0, 0, 0.2, 0.2])
     first = np.exp(-((t - 52e-9) / 3e-9) ** 2)
     second = np.exp(-((t - 700e-9) / 3e-9) ** 2)
-    columns = {"time": t, "tone_v": tone}
-    for device, peak in (("m1", early), ("m2", late)):
-        bump = first if device == "m1" else second
-        columns.update({f"lv_{device}_d": 0.2 + (peak - 0.2) * bump, f"lv_{device}_g": 0.2 + 0 * t,
-                        f"lv_{device}_s": 0 * t, f"lv_{device}_b": 0 * t})
-    columns.update({"lv_m4_d": other + 0 * t, "lv_m4_g": 0.5 + 0 * t, "lv_m4_s": 0 * t, "lv_m4_b": 0 * t})
-    return columns
+    widest = np.maximum(0.2 + (early - 0.2) * first + (late - 0.2) * second, other)
+    return {"time": t, "tone_v": tone, "lv_widest_v": widest, "lv_lowest_v": 0 * t, "hv_widest_v": 2.5 + 0 * t}
 
 
 def ramp_folder(folder, **variant):
     write_table(folder / "ramp.dat", ramp_columns(**variant))
-    return folder
+    return write_netlist(folder)
 
 
 @pytest.mark.parametrize("late, other, expected", [(1.1, 0.7, 1.1), (0.9, 1.05, 1.05)])
@@ -46,3 +41,11 @@ def test_ramp_refuses_a_missing_or_garbled_record(tmp_path, capsys):
     garble(tmp_path / "ramp.dat")
     code, out, err = run("ramp", tmp_path, capsys)
     assert code == 1 and out == "" and "ramp.dat" in err
+
+
+def test_ramp_refuses_a_missing_column(tmp_path, capsys):
+    columns = ramp_columns()
+    del columns["lv_widest_v"]
+    write_table(tmp_path / "ramp.dat", columns)
+    code, out, err = run("ramp", write_netlist(tmp_path), capsys)
+    assert code == 1 and out == "" and "ramp.dat: no column 'lv_widest_v'" in err

@@ -27,7 +27,7 @@ def record(en_times=EN_TIMES, en_levels=EN_LEVELS, tones=TONES, x_peaks=(1.1, 1.
     """Columns of an enable record whose figures are known.
 
     x_peaks and lv_peaks sit inside the windows of the falls over 1 us and over 10 us, each above an outside peak,
-    dips are the lowest points of the two sg13_lv devices, and the supply draws OFF_A at 0.3 VDD.
+    dips are two low points of the sg13_lv terminals, and the supply draws OFF_A at 0.3 VDD.
     """
     fine = [np.arange(start - 1e-9, stop + 1e-9, 1 / TONE_HZ / 12) for start, stop, _ in tones]
     edges = [np.arange(time - 2e-9, time + 3e-9, 0.5e-9) for time in en_times[1:]]
@@ -51,16 +51,11 @@ def record(en_times=EN_TIMES, en_levels=EN_LEVELS, tones=TONES, x_peaks=(1.1, 1.
     x = 0.9 * scale + bump(t, 1e-6, 0.6) + bump(t, 7.5e-6, 0.6) + bump(t, 6.6e-6, x_peaks[0] - 0.9)
     x += bump(t, 15e-6, x_peaks[1] - 0.9)
 
-    columns = {"time": t, "supply_a": supply, "vdd_v": vdd, "en_v": en, "x_v": x, "tone_v": tone, "rfout_v": rfout}
-    terminals = {"m1": (0.33, 0.56, 0.0, 0.0), "m2": (0.93, 0.95, 0.33, 0.0)}
-    for device, volts in terminals.items():
-        for terminal, volt in zip("dgsb", volts):
-            columns[f"lv_{device}_{terminal}"] = volt * scale
-    columns["lv_m1_d"] = columns["lv_m1_d"] + bump(t, 6.7e-6, lv_peaks[0] - 0.33) + bump(t, 8e-6, 1.3 - 0.33)
-    columns["lv_m2_g"] = columns["lv_m2_g"] + bump(t, 14e-6, lv_peaks[1] - 0.95)
-    columns["lv_m1_d"] = columns["lv_m1_d"] + bump(t, 4e-6, dips[0] - 0.33, 40e-9)
-    columns["lv_m2_s"] = columns["lv_m2_s"] + bump(t, 4.5e-6, dips[1] - 0.33, 40e-9)
-    return columns
+    widest = 0.95 * scale + bump(t, 6.7e-6, lv_peaks[0] - 0.95) + bump(t, 8e-6, 1.3 - 0.95)
+    widest += bump(t, 14e-6, lv_peaks[1] - 0.95)
+    lowest = 0.0 + bump(t, 4e-6, dips[0], 40e-9) + bump(t, 4.5e-6, dips[1], 40e-9)
+    return {"time": t, "supply_a": supply, "vdd_v": vdd, "en_v": en, "x_v": x, "tone_v": tone, "rfout_v": rfout,
+            "lv_widest_v": widest, "lv_lowest_v": lowest, "hv_widest_v": 2.5 * scale}
 
 
 def write(path, columns):

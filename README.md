@@ -110,3 +110,5 @@ Outside CI, since they take several minutes at each corner, `make sparams` write
 | signoff/ | the sign-off configurations, the locked limits copies and the pending list |
 | tests/ | pytest files, cases/ written here, faults/ with planted bugs |
 | doc/ | the datasheet with its generated table and plots, the model, the design review table, design failure notes and the crossings |
+
+The benches that judge the device ratings include benches/probes.inc, which `python3 -m measure.probes` writes from the block files in circuits/. It lists every transistor of lna_core, and ngspice reduces their terminal voltages to three vectors, the widest pair and the lowest terminal of the sg13_lv devices, bulk included, and the widest pair of drain, gate and source of the sg13_hv devices. Run it again after any change to the transistors of a block. measure.post fails a bench whose netlist lacks a listed transistor or holds one that the list lacks, and the tests fail while the committed list differs from what the circuits give.
