@@ -1,11 +1,13 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
 CONFIG := signoff/lna.toml
 CORE := signoff/lna_core.toml
 GDS := build/gds/lna_core.gds
 OSDI := build/model/lna.osdi
 BENCHES := op sp noise p1db tran budget enable model sp_package quiet collapse sp_lg off_input off_impedance sp_low p1db_low strong gain_edges ramp
+LONGEST := ramp gain_edges strong quiet p1db p1db_low op enable
 
 .PHONY: all sizes gds rules layout-plot plots figures pytest signoff signoff-core test table crossings model-runs sparams iip3 clean
 
@@ -56,9 +58,24 @@ signoff-core: $(GDS)
 
 test: pytest rules signoff signoff-core
 
+# Every bench once at the typical corner, up to JOBS side by side with one ngspice run each, the longest first.
 table: $(GDS) $(OSDI)
-	@for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 > /dev/null || exit 1; done
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; done
+	@rm -rf build/table
+	@mkdir -p build/table
+	@$(MAKE) --no-print-directory -j $(JOBS) $(patsubst %,table-%,$(filter $(BENCHES),$(LONGEST)) $(filter-out $(LONGEST),$(BENCHES)))
+	@for bench in $(BENCHES); do [ ! -e build/table/$$bench/spec/table.md ] || tail -n +3 build/table/$$bench/spec/table.md; done
+	@failed=$$(for bench in $(BENCHES); do [ -e build/table/$$bench.passed ] || echo $$bench; done); \
+	  [ -z "$$failed" ] || { echo "failed:" $$failed; exit 1; }
+
+# A bench passes when signoff sim exits 0, which takes every run to end and every row that gates to be met,
+# and its table holds rows, none of them not measured.
+table-%:
+	@echo "$* started"
+	@start=$$(date +%s); \
+	  if $(SIGNOFF) sim $(CONFIG) $* -j 1 --corner tt --samples 0 --out build/table/$* > build/table/$*.log 2>&1 \
+	    && tail -n +3 build/table/$*/spec/table.md 2> /dev/null | grep -q . && ! grep -q "not measured" build/table/$*/spec/table.md; then \
+	    touch build/table/$*.passed; echo "$* passed in $$(( $$(date +%s) - start )) s"; \
+	  else echo "$* failed in $$(( $$(date +%s) - start )) s, see build/table/$*.log"; fi
 
 # Each block's shortest benches at the crossings of the specification's ranges, outside CI.
 # Two runs at a time, each in its own folder; the figures go into doc/crossings.rst by hand.

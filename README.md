@@ -89,8 +89,12 @@ Two commands do all the set-up on a fresh machine that has the tools below:
 
 | command | what it does |
 |---|---|
-| `bash .ci/run table` | installs the Python packages, runs every bench once at the typical corner and prints the table of figures |
-| `bash .ci/run` | installs the Python packages and runs the tests, `make test`: pytest, the rules script on the drawn core, then `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` |
+| `bash .ci/run table` | sets up the Python packages, runs every bench once at the typical corner and prints the table of figures |
+| `bash .ci/run` | sets up the Python packages and runs the tests, `make test`: pytest, the rules script on the drawn core, then `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` |
+
+Both install numpy, pytest and klayout into a virtual environment, build/venv, which the first run makes with `python3 -m venv` and later runs reuse. Its bin/ comes first on PATH for make and for the scripts that the benches run. Debian's python3 serves, and .ci/run installs python3-venv when the venv module is missing. To run make by hand, put it first on PATH yourself, as in `PATH=$PWD/build/venv/bin:$PATH make table`.
+
+The table runs the benches side by side, one signoff sim with one ngspice run at a time for each, up to JOBS at once, by default one for each core. The longest start first, and each writes into build/table/BENCH with its log in build/table/BENCH.log. A line tells when each bench starts and when it ends, with its time in seconds and whether it passed, and the table follows once all have ended. A bench passes only when `signoff sim` exits 0, which needs every run to end and every row but the stretch rows to be met, and its table holds rows that were all measured. A failing bench is named with its log, and the command then exits non-zero. Make variables after `table` narrow the run, as in `bash .ci/run table BENCHES="sp noise sp_low"`. The time of the whole table is still to be measured.
 
 Outside CI, since they take several minutes at each corner, `make sparams` writes the model's Touchstone files from 0.1 to 12 GHz at each corner into build/model/, `make iip3` runs two tones through the model at each corner, and `make crossings` runs the shortest benches at the crossings of the specification's ranges. `make plots` draws the datasheet's curves with matplotlib, and `make figures` writes the datasheet's table from the values that the last whole `make signoff` left in build/signoff/lna/spec/values.csv.
 
