@@ -16,8 +16,11 @@ xlg pad rfin inductor l={l_g} q=40
 rsrc pad 0 50
 rload rfout 0 50
 
+* KLU, which .noise cannot use, solves the extracted core about three times faster than the default solver
+.option klu
+
 .control
-tran 1n 6u
+tran 1n 6u 0 20n
 let vdd_v = v(vdd)
 let ground = v(vdd) - v(vdd)
 

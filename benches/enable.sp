@@ -12,9 +12,9 @@ ren enable en 1k
 vgain gain_source 0 pwl(0 0 100n {gain_level*vdd})
 rgain gain_source gain 1k
 
-* -40 dBm tone for 100 ns, ending 50 ns before EN leaves 0.7 of vdd
+* -40 dBm tone for 30 ns, ending 50 ns before EN leaves 0.7 of vdd
 .param emf={sqrt(0.4*pow(10,-40/10))}
-venvelope envelope 0 pwl(0 0 2.35u 0 2.3502u {emf} 2.45u {emf} 2.4502u 0)
+venvelope envelope 0 pwl(0 0 2.42u 0 2.4202u {emf} 2.45u {emf} 2.4502u 0)
 btone src 0 v=v(envelope)*sin(1.5331e10*time)
 rsrc src pad 50
 xlg pad rfin inductor l={l_g} q=40
@@ -30,8 +30,11 @@ rload rfout 0 50
 * The tone gain here only shows that the amplifier is on, so the default truncation error is kept. Its gear
 * steps damp the tanks and read the gain about 0.1 dB low, on the safe side of the row, at half the run time.
 
+* KLU, which .noise cannot use, solves the extracted core about three times faster than the default solver
+.option klu
+
 .control
-tran 2n 20u
+tran 2n 20u 0 20n
 let supply_a = -i(vdd)
 let vdd_v = v(vdd)
 let en_v = v(en)

@@ -29,10 +29,13 @@ xl1 d2 x inductor l={l_1} q=10
 xlout vdd d3 inductor l={l_out} q=10
 rload rfout 0 50
 
+* KLU, which .noise cannot use, solves the extracted core about three times faster than the default solver
+.option klu
+
 .control
 * The truncation error control takes steps of about 12 ps while the tone is on and far longer ones between
 * the bursts, which a fixed largest step would not allow.
-tran 1n 2195.2n
+tran 1n 2195.2n 0 20n
 let vdd_v = v(vdd)
 let gain_v = v(gain)
 let tone_v = v(envelope)

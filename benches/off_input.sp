@@ -21,8 +21,11 @@ xl1 d2 x inductor l={l_1} q=10
 xlout vdd d3 inductor l={l_out} q=10
 rload rfout 0 50
 
+* KLU, which .noise cannot use, solves the extracted core about three times faster than the default solver
+.option klu
+
 .control
-tran 1n 3.12u 2.9u
+tran 1n 3.12u 2.9u 20n
 let vdd_v = v(vdd)
 let en_v = v(en)
 let tone_v = v(envelope)

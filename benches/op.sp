@@ -12,9 +12,9 @@ ren enable en 1k
 vgain gain_source 0 pwl(0 0 100n {gain_level*vdd})
 rgain gain_source gain 1k
 
-* -25 dBm tone for 50 ns before each falling edge or the end
+* -25 dBm tone for 20 ns, 80 ns before each falling edge or the end
 .param emf={sqrt(0.4*pow(10,-25/10))}
-venvelope envelope 0 pwl(0 0 5.9u 0 5.9002u {emf} 5.95u {emf} 5.9502u 0 10.9u 0 10.9002u {emf} 10.95u {emf} 10.9502u 0)
+venvelope envelope 0 pwl(0 0 5.9u 0 5.9002u {emf} 5.92u {emf} 5.9202u 0 10.9u 0 10.9002u {emf} 10.92u {emf} 10.9202u 0)
 btone src 0 v=v(envelope)*sin(1.5331e10*time)
 rsrc src pad 50
 xlg pad rfin inductor l={l_g} q=40
@@ -30,9 +30,12 @@ rload rfout 0 50
 * The tone gain here only shows that the amplifier is on, so the default truncation error is kept. Its gear
 * steps damp the tanks and read the gain about 0.1 dB low, on the safe side of the row, at half the run time.
 
+* KLU, which .noise cannot use, solves the extracted core about three times faster than the default solver
+.option klu
+
 .control
 * operating current with EN high from power-up
-tran 1n 3u
+tran 1n 3u 0 20n
 let supply_a = -i(vdd)
 let vdd_v = v(vdd)
 set wr_singlescale
@@ -42,7 +45,7 @@ wrdata op_reference.dat supply_a vdd_v
 * the same draw of mismatch with EN low at power-up
 alterparam en_first=0
 reset
-tran 1n 11u
+tran 1n 11u 0 20n
 let supply_a = -i(vdd)
 let vdd_v = v(vdd)
 let en_v = v(en)

@@ -38,6 +38,9 @@ xlg pad rfin inductor l={l_g} q=40
 xlna rfin rfout en gain vdd 0 0 lna
 rload rfout 0 50
 
+* KLU, which .noise cannot use, solves the extracted core about three times faster than the default solver
+.option klu
+
 .control
 tran 2p 170.0n 0 4p
 let tone_v = v(envelope)

@@ -1,9 +1,10 @@
-LNA with a bond-wire supply and ground and no input: supply ramp, a 1% supply step at 1 us, then idle to 3 us
+LNA with a bond-wire supply and ground and no input: a 1% supply step at 50 ns from the operating point, then idle to 2.05 us
 .include ../circuits/lna.spice
 
-* The ramp seeds an oscillation only at nanovolts, because the bias comes up slowly, so a 25 mV step with a
-* 20 ps edge kicks every mode once the amplifier is biased.
-vsupply supply 0 pwl(0 0 100n {vdd} 1u {vdd} 1.00002u {1.01*vdd})
+* The record starts from the operating point, so the amplifier is biased when a 25 mV step with a 20 ps edge
+* kicks every mode. A ramp from 0 V seeds an oscillation only at nanovolts and spends a microsecond of 20 ps
+* steps on the bias coming up.
+vsupply supply 0 pwl(0 {vdd} 50n {vdd} 50.02n {1.01*vdd})
 
 * supply and core ground through their bond wires, EN, source and load on the board
 rsupply supply supply_wire 0.1
@@ -25,15 +26,19 @@ rload rfout 0 50
 * -300 at 2.44 GHz reads quiet under gear; trapezoidal integration adds no damping of its own.
 .option method=trap
 
+* KLU, which .noise cannot use, solves the extracted core about three times faster than the default solver
+.option klu
+
 .control
 * the largest step is a quarter period at 12 GHz, the top of the stability sweep
-save v(supply) v(rfout) v(xlna.x)
-tran 20p 3u 0 20p
+save v(supply) i(vsupply) v(rfout) v(xlna.x)
+tran 20p 2.05u 0 20p
 let supply_v = v(supply)
+let supply_a = -i(vsupply)
 let rfout_v = v(rfout)
 let x_v = v(xlna.x)
 set wr_singlescale
 set wr_vecnames
-wrdata quiet.dat supply_v rfout_v x_v
+wrdata quiet.dat supply_v supply_a rfout_v x_v
 .endc
 .end

@@ -22,6 +22,9 @@ xl1 d2 x inductor l={l_1} q=10
 xlout vdd d3 inductor l={l_out} q=10
 rload rfout 0 50
 
+* KLU, which .noise cannot use, solves the extracted core about three times faster than the default solver
+.option klu
+
 .control
 tran 1n 1052n
 let tone_v = v(envelope)

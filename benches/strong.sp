@@ -24,6 +24,9 @@ xl1 d2 x inductor l={l_1} q=10
 xlout vdd d3 inductor l={l_out} q=10
 rload rfout 0 50
 
+* KLU, which .noise cannot use, solves the extracted core about three times faster than the default solver
+.option klu
+
 .control
 * 10 ps steps put 41 points in a period, which reads a peak within 0.3%
 tran 10p 322.2n 0 10p

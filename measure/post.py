@@ -31,7 +31,8 @@ P1DB_WINDOW_FRACTION = 0.4
 QUIET_WINDOW_S = 200e-9
 QUIET_RING_DOWN_S = 1.5e-6
 QUIET_STEP_FRACTION = 0.005
-QUIET_STEP_DELAY_S = 500e-9
+QUIET_BIASED_A = 0.5e-3
+QUIET_LEAD_S = 20e-9
 QUIET_HOLD_FRACTION = 0.001
 QUIET_LARGEST_STEP_S = 1 / (4 * WIDE_STOP_HZ)
 DEVICE_TYPES = {"lv": "sg13_lv", "hv": "sg13_hv"}
@@ -200,19 +201,28 @@ def sp_package(folder):
 
 def quiet(folder):
     path = folder / "quiet.dat"
-    table = wave.read_table(path, ["time", "supply_v", "rfout_v", "x_v"])
-    t, supply, rfout, x = _real(table, "time"), _real(table, "supply_v"), _real(table, "rfout_v"), _real(table, "x_v")
+    table = wave.read_table(path, ["time", "supply_v", "supply_a", "rfout_v", "x_v"])
+    t, supply, current = _real(table, "time"), _real(table, "supply_v"), _real(table, "supply_a")
+    rfout, x = _real(table, "rfout_v"), _real(table, "x_v")
 
     with _about(path, "rfout_pp_mv, x_pp_mv and kick_pp_mv"):
         if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
             raise MeasureError("the time of the record does not increase")
-        ramp_end = _ramp_end(t, supply)
-        final = supply[-1]
-        later = t >= ramp_end + QUIET_STEP_DELAY_S
-        if not np.any(np.abs(supply[later] - final) >= QUIET_STEP_FRACTION * final):
-            raise MeasureError(f"the supply takes no step of {QUIET_STEP_FRACTION:.1%} or more from "
-                               f"{QUIET_STEP_DELAY_S * 1e9:g} ns after its ramp on, so nothing disturbs the amplifier "
-                               f"once it is biased")
+        first, final = supply[0], supply[-1]
+        if not first > 0 or abs(final - first) < QUIET_STEP_FRACTION * first:
+            raise MeasureError(f"the supply takes no step of {QUIET_STEP_FRACTION:.1%} or more from its starting "
+                               f"level, so nothing disturbs the amplifier")
+        leaving = int(np.argmax(np.abs(supply - first) > QUIET_HOLD_FRACTION * first))
+        if t[leaving] - t[0] < QUIET_LEAD_S:
+            raise MeasureError(f"the supply holds its starting level for {(t[leaving] - t[0]) * 1e9:.4g} ns, less "
+                               f"than the {QUIET_LEAD_S * 1e9:g} ns over which the biased amplifier is read")
+        held = current[:leaving]
+        level = float(np.mean(held))
+        if level < QUIET_BIASED_A or np.ptp(held) > SETTLE_TOLERANCE * level:
+            raise MeasureError(f"the supply current before the step lies from {np.min(held) * 1e3:.4g} to "
+                               f"{np.max(held) * 1e3:.4g} mA, where a biased amplifier draws a steady "
+                               f"{QUIET_BIASED_A * 1e3:g} mA or more")
+
         moving = np.nonzero(np.abs(supply - final) > QUIET_HOLD_FRACTION * final)[0]
         kick = float(t[moving[-1] + 1])
         start = t[-1] - QUIET_WINDOW_S

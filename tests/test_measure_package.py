@@ -120,37 +120,57 @@ def test_quiet_refuses_a_missing_or_garbled_record(tmp_path, capsys, quiet_folde
     assert code == 1 and out == "" and "values where the header names" in err
 
 
-def rewrite(folder, keep=None, supply=None):
+def rewrite(folder, keep=None, supply=None, current=None):
     table = np.loadtxt(folder / "quiet.dat", skiprows=1)
     if supply is not None:
         table[:, 1] = supply(table[:, 0])
+    if current is not None:
+        table[:, 2] = current(table[:, 0])
     if keep is not None:
         table = table[keep(table[:, 0])]
-    np.savetxt(folder / "quiet.dat", table, fmt="%.8e", header=" time supply_v rfout_v x_v", comments="")
+    np.savetxt(folder / "quiet.dat", table, fmt="%.8e", header=" time supply_v supply_a rfout_v x_v", comments="")
 
 
 def test_quiet_refuses_a_record_without_a_supply_step(tmp_path, capsys, quiet_folder):
-    rewrite(quiet_folder(tmp_path, "oscillating"), supply=lambda t: np.interp(t, [0, 100e-9], [0, 2.5]))
+    rewrite(quiet_folder(tmp_path, "oscillating"), supply=lambda t: 2.5 + 0 * t)
     code, out, err = run("quiet", tmp_path, capsys)
     assert code == 1 and out == "" and "takes no step of 0.5% or more" in err
 
 
+def test_quiet_refuses_a_record_that_starts_with_the_step(tmp_path, capsys, quiet_folder):
+    rewrite(quiet_folder(tmp_path, "settled"), keep=lambda t: t >= 35e-9)
+    code, out, err = run("quiet", tmp_path, capsys)
+    assert code == 1 and out == "" and "less than the 20 ns over which the biased amplifier is read" in err
+
+
+def test_quiet_refuses_an_unbiased_amplifier(tmp_path, capsys, quiet_folder):
+    code, out, err = run("quiet", quiet_folder(tmp_path, "unbiased"), capsys)
+    assert code == 1 and out == "" and "draws a steady 0.5 mA or more" in err
+
+
+def test_quiet_refuses_a_current_still_settling_before_the_step(tmp_path, capsys, quiet_folder):
+    rewrite(quiet_folder(tmp_path, "settled"), current=lambda t: np.interp(t, [0, 50e-9], [1.6e-3, 1.8e-3]))
+    code, out, err = run("quiet", tmp_path, capsys)
+    assert code == 1 and out == "" and "draws a steady 0.5 mA or more" in err
+
+
 def test_quiet_refuses_a_window_too_soon_after_the_step(tmp_path, capsys, quiet_folder):
-    rewrite(quiet_folder(tmp_path, "settled"), keep=lambda t: t <= 2.4e-6)
+    rewrite(quiet_folder(tmp_path, "settled"), keep=lambda t: t <= 1.45e-6)
     code, out, err = run("quiet", tmp_path, capsys)
     assert code == 1 and out == "" and "less than the 1500 ns" in err
 
 
 def test_quiet_refuses_a_coarse_window(tmp_path, capsys, quiet_folder):
-    rewrite(quiet_folder(tmp_path, "settled"), keep=lambda t: (t < 2.75e-6) | (np.arange(t.size) % 2 == 0))
+    rewrite(quiet_folder(tmp_path, "settled"), keep=lambda t: (t < 1.8e-6) | (np.arange(t.size) % 2 == 0))
     code, out, err = run("quiet", tmp_path, capsys)
     assert code == 1 and out == "" and "coarser than a quarter period at 12 GHz" in err
 
 
-@pytest.mark.parametrize("columns, missing", [((0, 1, 3), "rfout_v"), ((0, 1, 2), "x_v")])
-def test_quiet_refuses_a_record_without_rfout_or_x(tmp_path, capsys, quiet_folder, columns, missing):
+@pytest.mark.parametrize("columns, missing", [((0, 1, 2, 4), "rfout_v"), ((0, 1, 2, 3), "x_v"),
+                                              ((0, 1, 3, 4), "supply_a")])
+def test_quiet_refuses_a_record_without_rfout_x_or_current(tmp_path, capsys, quiet_folder, columns, missing):
     table = np.loadtxt(quiet_folder(tmp_path, "settled") / "quiet.dat", skiprows=1)
-    names = " ".join(["time", "supply_v", "rfout_v", "x_v"][index] for index in columns)
+    names = " ".join(["time", "supply_v", "supply_a", "rfout_v", "x_v"][index] for index in columns)
     np.savetxt(tmp_path / "quiet.dat", table[:, columns], fmt="%.8e", header=" " + names, comments="")
     code, out, err = run("quiet", tmp_path, capsys)
     assert code == 1 and out == "" and f"no column '{missing}'" in err
