@@ -4,8 +4,8 @@ from collections import defaultdict
 from pathlib import Path
 
 SPEC = "build/signoff/lna/spec"
-STARTED = "run.log.cmd"
-FINISHED = ("post.log", "run.log")
+STARTED = ("run.log.cmd", "command.log.cmd")
+FINISHED = ("post.log", "run.log", "command.log")
 
 
 class UnreadRun(Exception):
@@ -13,16 +13,21 @@ class UnreadRun(Exception):
 
 
 def run_seconds(folder):
-    """Time of one run, from signoff's command file to the last log that the run wrote."""
-    started = folder / STARTED
-    if not started.is_file():
-        raise UnreadRun(f"{folder}: no {STARTED}, so the run's start is unknown")
+    """Time of one run, from signoff's command file to the last log that the run wrote.
+
+    A deck's run starts at run.log.cmd and ends at its post script's log, and a command bench's
+    run at command.log.cmd and command.log.
+    """
+    found = [folder / name for name in STARTED if (folder / name).is_file()]
+    if not found:
+        raise UnreadRun(f"{folder}: neither {' nor '.join(STARTED)}, so the run's start is unknown")
+    started = found[0]
     for name in FINISHED:
         finished = folder / name
         if finished.is_file():
             seconds = finished.stat().st_mtime - started.stat().st_mtime
             if seconds < 0:
-                raise UnreadRun(f"{folder}: {name} is older than {STARTED}")
+                raise UnreadRun(f"{folder}: {name} is older than {started.name}")
             return seconds
     raise UnreadRun(f"{folder}: neither {' nor '.join(FINISHED)}, so the run never ended")
 

@@ -5,10 +5,10 @@ import pytest
 from doc import runtime
 
 
-def make_run(spec, bench, run, start, end, finished="post.log"):
+def make_run(spec, bench, run, start, end, finished="post.log", started="run.log.cmd"):
     folder = spec / bench / run
     folder.mkdir(parents=True)
-    for name, when in ((runtime.STARTED, start), (finished, end)):
+    for name, when in ((started, start), (finished, end)):
         path = folder / name
         path.write_text("")
         os.utime(path, (when, when))
@@ -42,7 +42,7 @@ def test_refuses_a_run_that_never_ended_or_never_started(tmp_path):
     (folder / "post.log").unlink()
     with pytest.raises(runtime.UnreadRun, match="never ended"):
         runtime.bench_seconds(tmp_path)
-    (folder / runtime.STARTED).unlink()
+    (folder / "run.log.cmd").unlink()
     with pytest.raises(runtime.UnreadRun, match="start is unknown"):
         runtime.bench_seconds(tmp_path)
 
@@ -52,3 +52,8 @@ def test_refuses_a_missing_or_empty_folder(tmp_path, capsys):
     assert "no such folder" in capsys.readouterr().err
     assert runtime.main([str(tmp_path)]) == 1
     assert "no run folders" in capsys.readouterr().err
+
+
+def test_times_a_command_bench_by_its_command_log(tmp_path):
+    make_run(tmp_path, "model", "tt", 50, 80, finished="command.log", started="command.log.cmd")
+    assert runtime.bench_seconds(tmp_path) == {"model": (1, 30.0)}
