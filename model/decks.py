@@ -126,9 +126,10 @@ wrdata tone.dat v(envelope) v(rfout)
 
 
 def transistor_tone(header, netlist, top, app):
+    # KLU, which the .noise decks cannot use, solves the extracted core's transient about three times faster
     source, control = _tone_source(app)
     return (_transistor_head("* LNA model fit: transistors, stepped tone at 2.44 GHz", header, netlist, top)
-            + "\n" + application(app, TRANSISTORS, source) + control)
+            + ".option klu\n\n" + application(app, TRANSISTORS, source) + control)
 
 
 def model_tone(parameters, app):
