@@ -84,13 +84,13 @@ let hv_gate_off_d = v(xcore.xbypass.gate)
 let hv_gate_off_g = v(xcore.lowb)
 let hv_gate_off_s = ground
 let hv_g3_off_d = v(xcore.g3)
-let hv_g3_off_g = v(xcore.xbias.stop)
+let hv_g3_off_g = v(xcore.stop)
 let hv_g3_off_s = ground
 let hv_x_off_d = v(x)
-let hv_x_off_g = v(xcore.xbias.stop)
+let hv_x_off_g = v(xcore.stop)
 let hv_x_off_s = ground
 let hv_hold_d = v(xcore.g1)
-let hv_hold_g = v(xcore.xbias.hold_gate)
+let hv_hold_g = v(xcore.hold_gate)
 let hv_hold_s = ground
 
 set wr_singlescale

@@ -1,55 +1,5 @@
-* Bias: constant-gm reference, M4 mirror under an M2 replica, M5 replica of M3, dividers and enable.
-.subckt lna_bias en gain low lowb g1 g2 g3 x vdd vss
-* schmitt-trigger enable input, thick oxide since en swings to vdd
-* Feedback devices of a quarter (nmos) and an eighth (pmos) of the input w/l put the thresholds near
-* 0.57 and 0.45 of vdd at every corner. Long input devices keep the through current under 1 uA
-* at en of 0.3 or 0.7 of vdd.
-xenp1 pm en vdd vdd sg13_hv_pmos w=1u l=2u
-xenp2 enout en pm vdd sg13_hv_pmos w=1u l=2u
-xenp3 pm enout vss vdd sg13_hv_pmos w=0.5u l=8u
-xenn1 nm en vss vss sg13_hv_nmos w=0.5u l=4u
-xenn2 enout en nm vss sg13_hv_nmos w=0.5u l=4u
-xenn3 nm enout vdd vss sg13_hv_nmos w=0.5u l=16u
-
-* two inverters give enb for the pulls, which must close first at en falling
-xenap enbuf enout vdd vdd sg13_hv_pmos w=1u l=0.45u
-xenan enbuf enout vss vss sg13_hv_nmos w=0.5u l=0.45u
-xenbp enb enbuf vdd vdd sg13_hv_pmos w=4u l=0.45u
-xenbn enb enbuf vss vss sg13_hv_nmos w=2u l=0.45u
-
-* a third gives ens for the reference switch, its starve pulls and the start-up, one gate after the pulls
-xensp ens enb vdd vdd sg13_hv_pmos w=4u l=0.45u
-xensn ens enb vss vss sg13_hv_nmos w=2u l=0.45u
-
-* and a fourth the high-side starve signal
-xenb2p enb2 ens vdd vdd sg13_hv_pmos w=1u l=0.45u
-xenb2n enb2 ens vss vss sg13_hv_nmos w=0.5u l=0.45u
-
-* schmitt-trigger gain input, the same as that of en
-xgnp1 gpm gain vdd vdd sg13_hv_pmos w=1u l=2u
-xgnp2 gainout gain gpm vdd sg13_hv_pmos w=1u l=2u
-xgnp3 gpm gainout vss vdd sg13_hv_pmos w=0.5u l=8u
-xgnn1 gnm gain vss vss sg13_hv_nmos w=0.5u l=4u
-xgnn2 gainout gain gnm vss sg13_hv_nmos w=0.5u l=4u
-xgnn3 gnm gainout vdd vss sg13_hv_nmos w=0.5u l=16u
-xgnap gainbuf gainout vdd vdd sg13_hv_pmos w=1u l=0.45u
-xgnan gainbuf gainout vss vss sg13_hv_nmos w=0.5u l=0.45u
-
-* The stack stops when en or gain is low. The nand takes enbuf, so that its output rises as fast as enb
-* at an en fall and the g3 pull still acts before the reference is starved.
-xstopp1 stop enbuf vdd vdd sg13_hv_pmos w=2u l=0.45u
-xstopp2 stop gainbuf vdd vdd sg13_hv_pmos w=2u l=0.45u
-xstopn1 stop enbuf stopm vss sg13_hv_nmos w=2u l=0.45u
-xstopn2 stopm gainbuf vss vss sg13_hv_nmos w=2u l=0.45u
-
-* low gain: en high and gain low, a nor of enb and gainbuf
-xlowp1 lowm enb vdd vdd sg13_hv_pmos w=4u l=0.45u
-xlowp2 low gainbuf lowm vdd sg13_hv_pmos w=4u l=0.45u
-xlown1 low enb vss vss sg13_hv_nmos w=1u l=0.45u
-xlown2 low gainbuf vss vss sg13_hv_nmos w=1u l=0.45u
-xlowbp lowb low vdd vdd sg13_hv_pmos w=1u l=0.45u
-xlowbn lowb low vss vss sg13_hv_nmos w=0.5u l=0.45u
-
+* Bias: constant-gm reference, M4 mirror under an M2 replica, M5 replica of M3, dividers and their switches.
+.subckt lna_bias enb ens enb2 stop hold_gate g1 g2 g3 x vdd vss
 * pmos unit of every copy, 5 um fingers at l 1 um for low vdsat at 29 uA
 xpa vc vp vdd vdd sg13_hv_pmos w=10u l=1u ng=2
 xpb vp vp vdd vdd sg13_hv_pmos w=10u l=1u ng=2
@@ -213,12 +163,8 @@ xg2off g2 enb vss vss sg13_hv_nmos w=0.5u l=2u
 xxoff x stop vss vss sg13_hv_nmos w=0.5u l=2u
 
 * input hold while en is low
-* about 25 ohm on keeps g1 within 0.3 V of vss with +6 dBm at rfin at slow_hot, 5 um fingers as in m1.
-* The weak long pull-up brings its gate up over some hundred ns after ens falls, so m1 turns off
-* well after m3. The strong pull-down opens the hold within a few ns of ens rising.
+* about 25 ohm on keeps g1 within 0.3 V of vss with +6 dBm at rfin at slow_hot, 5 um fingers as in m1
 xhold g1 hold_gate vss vss sg13_hv_nmos w=100u l=0.45u ng=20
-xhold_up hold_gate ens vdd vdd sg13_hv_pmos w=0.5u l=80u
-xhold_down hold_gate ens vss vss sg13_hv_nmos w=2u l=0.45u
 
 * supply decoupling, 10 pF plain and 23 pF in series with 8.7 ohm
 * The resistor damps the resonance of the plain pair with the 1.2 nH of the supply and ground bond wires,

@@ -12,10 +12,10 @@ Block diagram
                       Lout                           lna_bias
                       │ D3 ──Ca──┬── RFOUT           constant-gm reference (Rref),
        G3 ──────────M3           Cb                  M4 under an M2 replica, M5 replica of M3,
-     C1 ─┤ CG3 to X   │ X ── C2 ─┴── VSS             divider for VB2, EN Schmitt trigger and switches
+     C1 ─┤ CG3 to X   │ X ── C2 ─┴── VSS             dividers, the switches and pulls that lna_control drives
      │                L1 ∥ RD                        VB1 → RB1 → G1, VB2 → G2, VB3 → RB3 → G3
-     └─────────────── │ D2
-               G2 ──M2
+     └─────────────── │ D2                           lna_control
+               G2 ──M2                               EN and GAIN Schmitt triggers, mode gates, hold driver
                       │ D1
     RFIN ── Cin ── G1 ─M1 ── Cex to S1
                       │ S1

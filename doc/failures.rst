@@ -180,3 +180,15 @@ S11 over -9 dB at slow_cold with the hold on G1
 -----------------------------------------------
 
 With the hold drawn and the earlier sizes, S11 reached -8.42 dB at slow_cold and -9.01 dB at slow_hot (sp bench on the extracted core). The hold's drain adds about 45 fF to G1, which the budget did not know. The budget now counts it in its estimate of the G1 wire load, and `make sizes` moved Lg from 10.1 to 9.52 nH and Ls from 1.48 to 1.81 nH.
+
+Schmitt-trigger inner nodes past the rails at fast EN and GAIN edges
+--------------------------------------------------------------------
+
+With 1 ns edges on EN and GAIN through their 1 kohm resistors at fast_hot, the inner nodes of both Schmitt triggers left the rails for about a nanosecond, and their feedback devices saw more than the 3.3 V that the kit's process specification allows between gate, drain and source. A scratch deck on the extracted core took GAIN and EN down and up in both gain modes and read the widest pair of every sg13_hv device of the logic (`signoff sim` at fast_hot). The NMOS feedback device of the GAIN trigger reached 3.45 V from drain to source and that of the EN trigger 3.41 V, and the PMOS feedback devices 3.39 and 3.37 V, with the NMOS inner nodes at -0.82 V and the PMOS ones 0.77 V above VDD. Only the trigger's own gates loaded each pin, so a pin edge reached the long input devices at full speed, and the charge that they pass as they turn off went into inner nodes that only the weak feedback devices hold.
+
+Each trigger now takes its pin through an RC of 65 kohm of rhigh and 97 fF of MIM to VSS, about 6 ns, inside the trigger's own subcircuit, so that the EN and GAIN instances both have it. The extracted wiring adds about 70 fF to the filtered node. In the same deck no device of the triggers sees more than 2.80 V and no sg13_hv device of the control block more than 2.88 V, and the inner nodes stay between -0.16 V and 0.14 V above VDD. A transient sweep of the trigger alone on the schematic, over tt, ss, ff, sf and fs at -40, 27 and 85 C and 2.375 and 2.625 V, puts its thresholds at 0.45 to 0.57 of VDD, the same within 0.001 of VDD as without the RC. The RC delays the restart after an EN rise by 11 ns in the op bench at tt on the schematic, and by 25 ns on the extracted core, 718 ns against 693 ns before, where the wiring of the filtered node lengthens it.
+
+Low-gain gate signal pushed past the rails by its neighbour track
+-----------------------------------------------------------------
+
+The same deck put 3.12 V across the lowb inverter of the bypass gates, whose output reached 0.50 V below VSS and 0.39 V above VDD (extracted core, fast_hot). The lowb track ran beside the low track along the channel to the bypass, with 51 fF between the two against 26 fF from lowb to VSS, so the small lowb inverter could not hold its output while low swung the other way. The lowb track now lies between the inner node of the GAIN trigger and gainbuf, which moves with lowb. The coupling to low fell to 2.6 fF, and the inverter sees at most 2.69 V in the same deck.

@@ -75,24 +75,30 @@ MIRROR = [
     dummy("pmosHV", "5u", "1u"),
 ]
 
-# The feedback devices xenp3 and xenn3 list their supply terminal as the drain,
-# so that its wide riser clears the gate pad at the left of the device.
-ENABLE_PMOS = [
-    mos("xenp1", "pmosHV", "1u", "2u", 1, "pm", "en", "vdd"),
-    mos("xenp2", "pmosHV", "1u", "2u", 1, "enout", "en", "pm"),
-    mos("xenp3", "pmosHV", "0.5u", "8u", 1, "vss", "enout", "pm"),
-    mos("xenap", "pmosHV", "1u", "0.45u", 1, "enbuf", "enout", "vdd"),
-    mos("xenbp", "pmosHV", "4u", "0.45u", 1, "enb", "enbuf", "vdd"),
-    mos("xensp", "pmosHV", "4u", "0.45u", 1, "ens", "enb", "vdd"),
-    mos("xenb2p", "pmosHV", "1u", "0.45u", 1, "enb2", "ens", "vdd"),
+# the reference's starve pull and start-up, and the divider switches
+BIAS_PMOS = [
     mos("xoff", "pmosHV", "1u", "0.45u", 1, "vp", "ens", "vdd"),
     mos("xstp", "pmosHV", "0.5u", "0.45u", 1, "t", "ens", "vdd"),
     mos("xsu", "pmosHV", "1u", "0.45u", 1, "vc", "t", "vdd"),
     mos("xgsw", "pmosHV", "4u", "0.45u", 1, "vgd", "enb", "vdd"),
     mos("xdsw", "pmosHV", "10u", "0.45u", 1, "vdiv", "enb", "vdd"),
-    mos("xgnp1", "pmosHV", "1u", "2u", 1, "gpm", "gain", "vdd"),
-    mos("xgnp2", "pmosHV", "1u", "2u", 1, "gainout", "gain", "gpm"),
-    mos("xgnp3", "pmosHV", "0.5u", "8u", 1, "vss", "gainout", "gpm"),
+]
+
+# The control block's devices take the names and nets of lna_control, and those of a
+# trigger the instance's name before their own. The feedback devices xp3 and xn3 list
+# their supply terminal as the drain, so that its wide riser clears the gate pad at the
+# left of the device.
+CONTROL_PMOS = [
+    mos("xen_xp1", "pmosHV", "1u", "2u", 1, "xen_pm", "xen_filtered", "vdd"),
+    mos("xen_xp2", "pmosHV", "1u", "2u", 1, "enout", "xen_filtered", "xen_pm"),
+    mos("xen_xp3", "pmosHV", "0.5u", "8u", 1, "vss", "enout", "xen_pm"),
+    mos("xenap", "pmosHV", "1u", "0.45u", 1, "enbuf", "enout", "vdd"),
+    mos("xenbp", "pmosHV", "4u", "0.45u", 1, "enb", "enbuf", "vdd"),
+    mos("xensp", "pmosHV", "4u", "0.45u", 1, "ens", "enb", "vdd"),
+    mos("xenb2p", "pmosHV", "1u", "0.45u", 1, "enb2", "ens", "vdd"),
+    mos("xgain_xp1", "pmosHV", "1u", "2u", 1, "xgain_pm", "xgain_filtered", "vdd"),
+    mos("xgain_xp2", "pmosHV", "1u", "2u", 1, "gainout", "xgain_filtered", "xgain_pm"),
+    mos("xgain_xp3", "pmosHV", "0.5u", "8u", 1, "vss", "gainout", "xgain_pm"),
     mos("xgnap", "pmosHV", "1u", "0.45u", 1, "gainbuf", "gainout", "vdd"),
     mos("xstopp1", "pmosHV", "2u", "0.45u", 1, "stop", "enbuf", "vdd"),
     mos("xstopp2", "pmosHV", "2u", "0.45u", 1, "stop", "gainbuf", "vdd"),
@@ -100,6 +106,37 @@ ENABLE_PMOS = [
     mos("xlowp2", "pmosHV", "4u", "0.45u", 1, "low", "gainbuf", "lowm"),
     mos("xlowbp", "pmosHV", "1u", "0.45u", 1, "lowb", "low", "vdd"),
     mos("xhold_up", "pmosHV", "0.5u", "80u", 1, "hold_gate", "ens", "vdd"),
+]
+
+CONTROL_NMOS = [
+    mos("xen_xn1", "nmosHV", "0.5u", "4u", 1, "xen_nm", "xen_filtered", "vss"),
+    mos("xen_xn2", "nmosHV", "0.5u", "4u", 1, "enout", "xen_filtered", "xen_nm"),
+    mos("xen_xn3", "nmosHV", "0.5u", "16u", 1, "vdd", "enout", "xen_nm"),
+    mos("xenan", "nmosHV", "0.5u", "0.45u", 1, "enbuf", "enout", "vss"),
+    mos("xenbn", "nmosHV", "2u", "0.45u", 1, "enb", "enbuf", "vss"),
+    mos("xensn", "nmosHV", "2u", "0.45u", 1, "ens", "enb", "vss"),
+    mos("xenb2n", "nmosHV", "0.5u", "0.45u", 1, "enb2", "ens", "vss"),
+    mos("xgain_xn1", "nmosHV", "0.5u", "4u", 1, "xgain_nm", "xgain_filtered", "vss"),
+    mos("xgain_xn2", "nmosHV", "0.5u", "4u", 1, "gainout", "xgain_filtered", "xgain_nm"),
+    mos("xgain_xn3", "nmosHV", "0.5u", "16u", 1, "vdd", "gainout", "xgain_nm"),
+    mos("xgnan", "nmosHV", "0.5u", "0.45u", 1, "gainbuf", "gainout", "vss"),
+    mos("xstopn1", "nmosHV", "2u", "0.45u", 1, "stop", "enbuf", "stopm"),
+    mos("xstopn2", "nmosHV", "2u", "0.45u", 1, "stopm", "gainbuf", "vss"),
+    mos("xlown1", "nmosHV", "1u", "0.45u", 1, "low", "enb", "vss"),
+    mos("xlown2", "nmosHV", "1u", "0.45u", 1, "low", "gainbuf", "vss"),
+    mos("xlowbn", "nmosHV", "0.5u", "0.45u", 1, "lowb", "low", "vss"),
+    mos("xhold_down", "nmosHV", "2u", "0.45u", 1, "hold_gate", "ens", "vss"),
+]
+
+# the starve pull and start-up of the reference, the pulls that the control block drives, and the divider diode
+BIAS_NMOS = [
+    mos("xvcoff", "nmosHV", "1u", "0.45u", 1, "vc", "enb2", "vss"),
+    mos("xstn", "nmosHV", "0.5u", "10u", 1, "t", "ens", "tm"),
+    mos("xstn2", "nmosHV", "0.5u", "10u", 1, "tm", "ens", "vss"),
+    mos("xvb1off", "nmosHV", "4u", "0.45u", 1, "vb1", "stop", "vss"),
+    mos("xvb3off", "nmosHV", "4u", "0.45u", 1, "vb3", "enb", "vss"),
+    mos("xg2off", "nmosHV", "0.5u", "2u", 1, "g2", "enb", "vss"),
+    mos("xmy", "nmos", "1u", "0.13u", 1, "y", "y", "vss"),
 ]
 
 # the constant-gm pair from 2 um units at l 0.3 um, then its cascodes and switch
@@ -111,33 +148,6 @@ REFERENCE = [
     mos("xca", "nmosHV", "2u", "0.45u", 1, "vc", "vc", "vn"),
     mos("xcb", "nmosHV", "2u", "0.45u", 1, "vp", "vc", "nb"),
     mos("xsw", "nmosHV", "10u", "0.45u", 1, "ns", "ens", "vss"),
-]
-
-ENABLE_NMOS = [
-    mos("xenn1", "nmosHV", "0.5u", "4u", 1, "nm", "en", "vss"),
-    mos("xenn2", "nmosHV", "0.5u", "4u", 1, "enout", "en", "nm"),
-    mos("xenn3", "nmosHV", "0.5u", "16u", 1, "vdd", "enout", "nm"),
-    mos("xenan", "nmosHV", "0.5u", "0.45u", 1, "enbuf", "enout", "vss"),
-    mos("xenbn", "nmosHV", "2u", "0.45u", 1, "enb", "enbuf", "vss"),
-    mos("xensn", "nmosHV", "2u", "0.45u", 1, "ens", "enb", "vss"),
-    mos("xenb2n", "nmosHV", "0.5u", "0.45u", 1, "enb2", "ens", "vss"),
-    mos("xvcoff", "nmosHV", "1u", "0.45u", 1, "vc", "enb2", "vss"),
-    mos("xstn", "nmosHV", "0.5u", "10u", 1, "t", "ens", "tm"),
-    mos("xstn2", "nmosHV", "0.5u", "10u", 1, "tm", "ens", "vss"),
-    mos("xvb1off", "nmosHV", "4u", "0.45u", 1, "vb1", "stop", "vss"),
-    mos("xvb3off", "nmosHV", "4u", "0.45u", 1, "vb3", "enb", "vss"),
-    mos("xg2off", "nmosHV", "0.5u", "2u", 1, "g2", "enb", "vss"),
-    mos("xhold_down", "nmosHV", "2u", "0.45u", 1, "hold_gate", "ens", "vss"),
-    mos("xmy", "nmos", "1u", "0.13u", 1, "y", "y", "vss"),
-    mos("xgnn1", "nmosHV", "0.5u", "4u", 1, "gnm", "gain", "vss"),
-    mos("xgnn2", "nmosHV", "0.5u", "4u", 1, "gainout", "gain", "gnm"),
-    mos("xgnn3", "nmosHV", "0.5u", "16u", 1, "vdd", "gainout", "gnm"),
-    mos("xgnan", "nmosHV", "0.5u", "0.45u", 1, "gainbuf", "gainout", "vss"),
-    mos("xstopn1", "nmosHV", "2u", "0.45u", 1, "stop", "enbuf", "stopm"),
-    mos("xstopn2", "nmosHV", "2u", "0.45u", 1, "stopm", "gainbuf", "vss"),
-    mos("xlown1", "nmosHV", "1u", "0.45u", 1, "low", "enb", "vss"),
-    mos("xlown2", "nmosHV", "1u", "0.45u", 1, "low", "gainbuf", "vss"),
-    mos("xlowbn", "nmosHV", "0.5u", "0.45u", 1, "lowb", "low", "vss"),
 ]
 
 # M4 beside M1 from the same unit fingers, inside the guard ring with M2, and the G1 hold at hand
@@ -183,10 +193,16 @@ RB3 = resistors("rhigh", "0.5u", "19.19u", {"rb3": ("vb3", "g3", 14)}, 1.6, " ".
 RDAMP = resistors("rppd", "23u", "0.5u", {"rdamp": ("damp", "vss", 1)}, 25.0, "rdamp")
 RBYPASS = resistors("rhigh", "0.5u", "20u", {"rg": ("low", "gate", 1), "rbp": ("a", "x", 1)}, 1.6, "rg rbp")
 RD = resistors("rppd", "2u", f"{(SIZES['r_d'] - 35) * 2.012 / 260:.2f}u", {"rd": ("d2", "x", 1)}, 3.0, "rd")
+# the input rc of each trigger, between the control block's PMOS and NMOS
+FILTERS = resistors("rhigh", "0.5u", "20u", {
+    "en_xfilter": ("en", "xen_filtered", 1),
+    "gain_xfilter": ("gain", "xgain_filtered", 1),
+}, 1.6, "en_xfilter gain_xfilter")
 
 ROW = [
-    ("nwell", MIRROR + ENABLE_PMOS),
-    ("substrate", ENABLE_NMOS + REFERENCE),
+    ("nwell", MIRROR + BIAS_PMOS + CONTROL_PMOS),
+    ("poly", [FILTERS]),
+    ("substrate", CONTROL_NMOS + BIAS_NMOS + REFERENCE),
     ("poly", [RDAMP, RREF, R1_R3, R4_R5]),
     ("poly", [RB1]),
     ("substrate", INPUT),
@@ -213,9 +229,12 @@ CAPS_BOTTOM = [
     ("xcvb3", "vb3", "vss", 36.0, "xp5"),
     ("xcvb1", "vb1", "vss", 52.0, "xp4"),
 
-    # plain supply decoupling under the enable block; its damped units sit above the channel at the left
-    ("xcvdd1", "vdd", "vss", 58.0, "xenn1"),
-    ("xcvdd2", "vdd", "vss", 58.0, "xenn1"),
+    ("xen_xfilter_cap", "xen_filtered", "vss", 8.0, "xen_xfilter"),
+    ("xgain_xfilter_cap", "xgain_filtered", "vss", 8.0, "xgain_xfilter"),
+
+    # plain supply decoupling under the control block; its damped units sit above the channel at the left
+    ("xcvdd1", "vdd", "vss", 58.0, "xen_xn1"),
+    ("xcvdd2", "vdd", "vss", 58.0, "xen_xn1"),
 
     ("xcnb", "nb", "vss", 14.0, "xmb"),
     ("xcvb2", "g2", "vss", 37.0, "xr4"),
@@ -228,11 +247,11 @@ CAPS_BOTTOM = [
 # nets at the right, which keeps the channel and every RF riser and drop short.
 TRACKS = [
     ("vss", 3.0), ("vdd", 3.0), ("damp", 1.0), ("vp", 0.5), ("vc", 0.5), ("vn", 0.5), ("nb", 0.5), ("ns", 0.5),
-    ("nr", 0.5), ("enb", 0.5), ("vgd", 0.5), ("vdiv", 0.5), ("y", 0.5), ("t xs", 0.5), ("vb3", 0.5),
-    ("vb1", 0.5), ("rfin", 0.5), ("tm d4", 0.5), ("g2", 0.5), ("en g1", 1.0), ("pm s1", 1.0), ("nm d1", 1.0),
-    ("enout x", 1.5), ("enbuf g3", 0.5), ("ens d2", 1.0), ("enb2 d3", 1.0), ("hold_gate rfout", 1.0),
-    ("gain", 0.5), ("gpm", 0.5), ("gainout", 0.5), ("gnm", 0.5), ("gainbuf", 0.5), ("stop", 0.5),
-    ("stopm", 0.5), ("lowm", 0.5), ("low", 0.5), ("lowb", 0.5), ("gate", 0.5), ("a", 0.5),
+    ("nr", 0.5), ("enb", 0.5), ("vgd", 0.5), ("vdiv", 0.5), ("y", 0.5), ("t xs", 0.5), ("vb3", 0.5), ("vb1", 0.5),
+    ("xen_filtered rfin", 0.5), ("tm d4", 0.5), ("g2", 0.5), ("en g1", 1.0), ("xen_pm s1", 1.0), ("xen_nm d1", 1.0),
+    ("enout x", 1.5), ("enbuf g3", 0.5), ("ens d2", 1.0), ("enb2 d3", 1.0), ("hold_gate rfout", 1.0), ("gain", 0.5),
+    ("xgain_pm", 0.5), ("gainout", 0.5), ("xgain_nm", 0.5), ("lowb", 0.5), ("gainbuf", 0.5), ("stop", 0.5),
+    ("stopm", 0.5), ("lowm", 0.5), ("low", 0.5), ("gate", 0.5), ("xgain_filtered a", 0.5),
 ]
 PORTS = ["rfin", "rfout", "en", "gain", "vdd", "vss", "s1", "d2", "x", "d3"]
 WIDE = {"vss": 1.0, "vdd": 1.0, "s1": 0.8, "d1": 0.8, "d2": 0.8, "x": 0.8, "d3": 0.8}

@@ -7,10 +7,10 @@ This is a low-noise amplifier IP for the 2.40 to 2.48 GHz ISM band of a Bluetoot
                    Lout                           lna_bias
                    │ D3 ──Ca──┬── RFOUT           constant-gm reference (Rref),
     G3 ──────────M3           Cb                  M4 under an M2 replica, M5 replica of M3,
-  C1 ─┤ CG3 to X   │ X ── C2 ─┴── VSS             divider for VB2, EN Schmitt trigger and switches
+  C1 ─┤ CG3 to X   │ X ── C2 ─┴── VSS             dividers, the switches and pulls that lna_control drives
   │                L1 ∥ RD                        VB1 → RB1 → G1, VB2 → G2, VB3 → RB3 → G3
-  └─────────────── │ D2
-            G2 ──M2
+  └─────────────── │ D2                           lna_control
+            G2 ──M2                               EN and GAIN Schmitt triggers, mode gates, hold driver
                    │ D1
  RFIN ── Cin ── G1 ─M1 ── Cex to S1
                    │ S1
@@ -22,7 +22,7 @@ This is a low-noise amplifier IP for the 2.40 to 2.48 GHz ISM band of a Bluetoot
 
 The input network (off-chip Lg of Q 40, Cin, Cex and Ls) matches 50 ohm and sets the current gain of M1. The M2 drain is loaded by L1 damped with RD, and drives M3 through the divider C1, CG3. X, the source of M3, is the shared node held at AC ground by C2. M3 drives a tank of Lout with a capacitive tap (Ca, Cb) into the 50 ohm load. The inductors Ls, L1 and Lout are lumped models of Q 10 outside the drawn core. Every MOS takes its junction areas and perimeters from the kit's defaults for its finger count. The core is drawn, and every row simulates its extracted netlist.
 
-EN enters through one sg13_hv Schmitt trigger with trip points between 0.44 and 0.59 of VDD at every corner. The pulls that turn M3 off act two gates after it, and the reference switch, its starve pulls and the start-up one gate later, so that M3 is off before the reference is starved at any EN edge, however slow. The start-up senses the reference whenever EN is high.
+EN enters through one sg13_hv Schmitt trigger with trip points between 0.44 and 0.59 of VDD at every corner. Each trigger takes its pin through an RC of about 6 ns, an rhigh resistor and a MIM to VSS, which keeps the trigger's inner nodes within 0.2 V of the rails at a 1 ns edge. The pulls that turn M3 off act two gates after it, and the reference switch, its starve pulls and the start-up one gate later, so that M3 is off before the reference is starved at any EN edge, however slow. The start-up senses the reference whenever EN is high. The triggers, the buffers after them, the mode gates and the hold's gate stage form the control block, lna_control, which drives the switches and pulls of lna_bias.
 
 While EN is low, an sg13_hv NMOS of 100 um holds G1 at VSS, so that a transmitter that shares the antenna pin cannot swing the undamped input. Its gate stage follows ENS, and its weak pull-up of 80 um length brings the hold on some hundred ns after the EN fall, well after G3 is pulled, while its strong pull-down opens the hold within a few ns of EN rising. The hold's drain is part of the input match while EN is high, and the budget counts it in the load of G1. The off_input bench puts +6 dBm at RFIN with EN low, and the off_impedance bench gives the input impedance at RFIN with EN low, without a limit.
 
