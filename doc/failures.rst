@@ -185,3 +185,15 @@ Whole run past its time on the extracted core
 ---------------------------------------------
 
 A fresh-clone CI run of the gain modes took 105.8 minutes on 8 cores, where CI stops at 120 and the plan aims at 30, and the specification section alone spent about 530 CPU minutes. Three causes stood behind it. ngspice solved every transient with its default sparse solver, whose factorisation took as long as the device evaluation of the extracted core's 170 MOS fingers (`rusage all` on a scratch rerun of the p1db deck at tt, 1601 equations). The benches with long records (op, enable, collapse, tran, off_input) limited every step to 1 or 2 ns, and op and enable held their tones for 50 and 100 ns. The quiet bench spent a third of its 3 us at 20 ps steps on the supply ramp and the bias settling before the kick. The transient benches now set `.option klu`, which cut the p1db deck at tt from 421 to 138 s with the same figure, and the other benches let the truncation error control take steps of up to 20 ns between edges. The op tones last 20 ns and the enable tone 30 ns. The quiet bench starts from the operating point, checks that the supply current is steady and above 0.5 mA before the step, and kicks at 50 ns. On the extracted core at tt the op bench went from 373 to 52 CPU seconds, enable from 286 to 42, quiet from 705 to 196 and strong from 588 to 208, with every figure within its printed noise (`signoff sim signoff/lna.toml BENCH --corner tt --samples 0` before and after). The p1db benches keep their 4 ps steps, since 8 ps moved the compression point by 0.11 dB.
+
+Schmitt-trigger inner nodes past the rails at fast EN and GAIN edges
+--------------------------------------------------------------------
+
+With 1 ns edges on EN and GAIN through their 1 kohm resistors at fast_hot, the inner nodes of both Schmitt triggers left the rails for about a nanosecond, and their feedback devices saw more than the 3.3 V that the kit's process specification allows between gate, drain and source. A scratch deck on the extracted core took GAIN and EN down and up in both gain modes and read the widest pair of every sg13_hv device of the logic (`signoff sim` at fast_hot). The NMOS feedback device of the GAIN trigger reached 3.45 V from drain to source and that of the EN trigger 3.41 V, and the PMOS feedback devices 3.39 and 3.37 V, with the NMOS inner nodes at -0.82 V and the PMOS ones 0.77 V above VDD. Only the trigger's own gates loaded each pin, so a pin edge reached the long input devices at full speed, and the charge that they pass as they turn off went into inner nodes that only the weak feedback devices hold.
+
+Each trigger now takes its pin through an RC of 65 kohm of rhigh and 97 fF of MIM to VSS, about 6 ns, inside the trigger's own subcircuit, so that the EN and GAIN instances both have it. The extracted wiring adds about 70 fF to the filtered node. In the same deck no device of the triggers sees more than 2.80 V and no sg13_hv device of the control block more than 2.88 V, and the inner nodes stay between -0.16 V and 0.14 V above VDD. A transient sweep of the trigger alone on the schematic, over tt, ss, ff, sf and fs at -40, 27 and 85 C and 2.375 and 2.625 V, puts its thresholds at 0.45 to 0.57 of VDD, the same within 0.001 of VDD as without the RC. The RC delays the restart after an EN rise by 11 ns in the op bench at tt on the schematic, and by 25 ns on the extracted core, 718 ns against 693 ns before, where the wiring of the filtered node lengthens it.
+
+Low-gain gate signal pushed past the rails by its neighbour track
+-----------------------------------------------------------------
+
+The same deck put 3.12 V across the lowb inverter of the bypass gates, whose output reached 0.50 V below VSS and 0.39 V above VDD (extracted core, fast_hot). The lowb track ran beside the low track along the channel to the bypass, with 51 fF between the two against 26 fF from lowb to VSS, so the small lowb inverter could not hold its output while low swung the other way. The lowb track now lies between the inner node of the GAIN trigger and gainbuf, which moves with lowb. The coupling to low fell to 2.6 fF, and the inverter sees at most 2.69 V in the same deck.

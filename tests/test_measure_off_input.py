@@ -84,7 +84,7 @@ def test_off_input_refuses_a_netlist_that_lacks_a_listed_device(tmp_path, capsys
     off_input_folder(tmp_path)
     write_netlist(tmp_path, lambda text: text.replace("xhold_down hold_gate ens", "xhold_down hold_gate enb"))
     code, out, err = run("off_input", tmp_path, capsys)
-    assert code == 1 and out == "" and "lacks sg13_hv_nmos xbias.xhold_down" in err
+    assert code == 1 and out == "" and "lacks sg13_hv_nmos xcontrol.xhold_down" in err
 
 
 def test_off_input_refuses_a_missing_or_garbled_record(tmp_path, capsys):

@@ -486,7 +486,7 @@ def test_op_refuses_a_netlist_that_lacks_a_listed_device(tmp_path, capsys):
     write_netlist(tmp_path, lambda text: text.replace("xstn2 tm ens vss vss", "xstn2 tm ens vdd vss"))
     code, out, err = run("op", tmp_path, capsys)
     assert code == 1 and out == ""
-    assert "cells.spice: the run's netlist lacks sg13_hv_nmos xbias.xstn2 (xbias.tm xbias.ens vss vss)" in err
+    assert "cells.spice: the run's netlist lacks sg13_hv_nmos xbias.xstn2 (xbias.tm ens vss vss)" in err
 
     (tmp_path / "cells.spice").unlink()
     code, out, err = run("op", tmp_path, capsys)

@@ -73,12 +73,15 @@ def test_the_committed_list_is_what_the_circuits_give():
 def test_the_list_names_every_transistor_of_the_blocks():
     listed = probes.listed_devices()
     names = {device.name for device in listed}
-    assert {"xinput.xm1", "xinput.xm2", "xreuse.xm3", "xbias.xma", "xbias.xmy", "xbias.xhold_up",
+    assert {"xinput.xm1", "xinput.xm2", "xreuse.xm3", "xbias.xma", "xbias.xmy", "xcontrol.xhold_up",
             "xbypass.xswitch", "xbypass.xgoff"} <= names
 
-    # each block is instanced once in the core
+    # each block is instanced once in the core, and the Schmitt trigger once for EN and once for GAIN
     text = "\n".join(path.read_text() for path in (ROOT / "circuits").glob("lna*.spice"))
-    assert len(names) == len(listed) == len(re.findall(r"(?m)^x\S+( \S+){4} sg13_[lh]v_[np]mos\b", text))
+    transistors = len(re.findall(r"(?m)^x\S+( \S+){4} sg13_[lh]v_[np]mos\b", text))
+    trigger = [device for device in listed if device.name.startswith("xcontrol.xen.")]
+    assert len(trigger) == 6 and {"xcontrol.xgain." + device.name.split(".")[-1] for device in trigger} <= names
+    assert len(names) == len(listed) == transistors + len(trigger)
     assert next(device for device in listed if device.name == "xbias.xm2r") == probes.Device(
         "xbias.xm2r", "sg13_lv_nmos", ("xbias.vb1", "g2", "xbias.d4", "vss"))
 
@@ -165,7 +168,7 @@ def test_a_schematic_netlist_with_every_device_passes(tmp_path):
 
 def test_a_listed_device_missing_from_the_netlist_fails(tmp_path):
     path = flat_netlist(tmp_path / "cells.spice", probes.listed_devices(), drop=("xbias.xstn",))
-    with pytest.raises(MeasureError, match=r"lacks sg13_hv_nmos xbias\.xstn \(xbias\.t xbias\.ens xbias\.tm vss\)"):
+    with pytest.raises(MeasureError, match=r"lacks sg13_hv_nmos xbias\.xstn \(xbias\.t ens xbias\.tm vss\)"):
         probes.check(path)
 
 
@@ -175,14 +178,14 @@ def test_a_device_on_other_nets_fails(tmp_path):
     (tmp_path / "cells.spice").write_text(text)
     with pytest.raises(MeasureError) as error:
         probes.check(tmp_path / "cells.spice")
-    assert "lacks sg13_hv_pmos xbias.xhold_up" in str(error.value)
+    assert "lacks sg13_hv_pmos xcontrol.xhold_up" in str(error.value)
     assert "does not list" not in str(error.value)
 
 
 def test_a_device_that_the_list_lacks_fails(tmp_path):
     path = flat_netlist(tmp_path / "cells.spice", probes.listed_devices(),
-                        extra=["X950 xbias_t xbias_ens vss vss sg13_hv_nmos w=1u l=0.45u"])
-    with pytest.raises(MeasureError, match=r"does not list sg13_hv_nmos x950 \(xbias_t xbias_ens vss vss\)"):
+                        extra=["X950 xbias_t ens vss vss sg13_hv_nmos w=1u l=0.45u"])
+    with pytest.raises(MeasureError, match=r"does not list sg13_hv_nmos x950 \(xbias_t ens vss vss\)"):
         probes.check(path)
 
 
