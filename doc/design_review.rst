@@ -202,3 +202,23 @@ One reader checked the planned gain and power modes against the landed circuit b
      - moderate
      - The enable rows run again in low gain, with the floor of the low-gain S21, 13 dB less the largest step of 20 dB, as their gain limit.
      - rows restart_low, restart_gain_low, off_current_low, shared_node_low, lv_terminals_low, the slow-fall rows with the suffix _low, enable_vih_low, off_current_vil_low
+
+Review of the gain modes
+------------------------
+
+The landing with the low-gain bypass and the input hold was reviewed by one reviewer who had no part in it, simulating the extracted core with decks of its own. The hold's timing (R1) and the high gain lost to the modes (R3) are later work and have no fix yet. The figures of R2 come from a scratch deck on the extracted core at fast_hot, run through `signoff sim`, that takes GAIN and EN down and up with 1 ns edges through their 1 kohm resistors in both gain modes and reads the widest pair of every sg13_hv device of the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - id
+     - failing case
+     - severity
+     - fix as built
+     - covered by
+   * - R2
+     - With 1 ns edges on EN or GAIN at fast_hot, the inner nodes of the Schmitt triggers leave the rails by about 0.8 V for about 1.3 ns, and the feedback devices see 3.37 to 3.45 V between terminals against 3.3 V.
+     - moderate
+     - Each trigger takes its pin through 65 kohm of rhigh and 97 fF of MIM, about 6 ns, inside the one trigger subcircuit of the control block. The widest pair in the triggers fell from 3.447 to 2.796 V and in the whole control block to 2.876 V, and the inner nodes stay within 0.16 V of the rails. The lowb track, which its neighbour pushed 0.5 V past the rails, was moved as well.
+     - rows hv_terminals_enable, hv_terminals_enable_low and hv_terminals_gain_edges, which read every sg13_hv device, logic included, from benches/probes.inc
