@@ -184,7 +184,7 @@ With the hold drawn and the earlier sizes, S11 reached -8.42 dB at slow_cold and
 Whole run past its time on the extracted core
 ---------------------------------------------
 
-A fresh-clone CI run of the gain modes took 105.8 minutes on 8 cores, where CI stops at 120 and the plan aims at 30, and the specification section alone spent about 530 CPU minutes. Three causes stood behind it. ngspice solved every transient with its default sparse solver, whose factorisation took as long as the device evaluation of the extracted core's 170 MOS fingers (`rusage all` on a scratch rerun of the p1db deck at tt, 1601 equations). The benches with long records (op, enable, collapse, tran, off_input) limited every step to 1 or 2 ns, and op and enable held their tones for 50 and 100 ns. The quiet bench spent a third of its 3 us at 20 ps steps on the supply ramp and the bias settling before the kick. The transient benches now set `.option klu`, which cut the p1db deck at tt from 421 to 138 s with the same figure, and the other benches let the truncation error control take steps of up to 20 ns between edges. The op tones last 20 ns and the enable tone 30 ns. The quiet bench starts from the operating point, checks that the supply current is steady and above 0.5 mA before the step, and kicks at 50 ns. On the extracted core at tt the op bench went from 373 to 52 CPU seconds, enable from 286 to 42, quiet from 705 to 196 and strong from 588 to 208, with every figure within its printed noise (`signoff sim signoff/lna.toml BENCH --corner tt --samples 0` before and after). The p1db benches keep their 4 ps steps, since 8 ps moved the compression point by 0.11 dB.
+A fresh-clone CI run of the gain modes took 105.8 minutes on 8 cores, where CI stops at 120 and the plan aims at 30, and the specification section alone spent about 530 CPU minutes. Three causes stood behind it. ngspice solved every transient with its default sparse solver, whose factorisation took as long as the device evaluation of the extracted core's 170 MOS fingers (`rusage all` on a scratch rerun of the p1db deck at tt, 1601 equations). The benches with long records (op, enable, collapse, tran, off_input) limited every step to 1 or 2 ns, and op and enable held their tones for 50 and 100 ns. The quiet bench spent a third of its 3 us at 20 ps steps on the supply ramp and the bias settling before the kick. The transient benches now set `.option klu`, which cut the p1db deck at tt from 421 to 138 s with the same figure, and the other benches let the truncation error control take steps of up to 20 ns between edges. The op tones last 20 ns and the enable tone 30 ns. The quiet bench starts from the operating point, checks that the supply current is steady and above 0.5 mA before the step, and kicks at 50 ns. On the extracted core at tt the op bench went from 373 to 52 CPU seconds, enable from 286 to 42, quiet from 705 to 196 and strong from 588 to 208, with every figure within its printed noise (`signoff sim signoff/lna.toml BENCH --corner tt --samples 0` before and after). Gear at 8 ps instead of 4 ps in the p1db bench moved the compression point by 0.11 dB, so the p1db benches now integrate with trapezoidal steps of 10 ps, which add no damping and read -16.82 dBm against -16.84 dBm at tt, in 40% of the time. The transistor tone deck of the model bench takes KLU as well.
 
 Schmitt-trigger inner nodes past the rails at fast EN and GAIN edges
 --------------------------------------------------------------------
