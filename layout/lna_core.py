@@ -88,17 +88,27 @@ BIAS_PMOS = [
 # trigger the instance's name before their own. The feedback devices xp3 and xn3 list
 # their supply terminal as the drain, so that its wide riser clears the gate pad at the
 # left of the device.
+def trigger_pmos(instance, out):
+    pm, filtered = f"{instance}_pm", f"{instance}_filtered"
+    return [mos(f"{instance}_xp1", "pmosHV", "1u", "2u", 1, pm, filtered, "vdd"),
+            mos(f"{instance}_xp2", "pmosHV", "1u", "2u", 1, out, filtered, pm),
+            mos(f"{instance}_xp3", "pmosHV", "0.5u", "8u", 1, "vss", out, pm)]
+
+
+def trigger_nmos(instance, out):
+    nm, filtered = f"{instance}_nm", f"{instance}_filtered"
+    return [mos(f"{instance}_xn1", "nmosHV", "0.5u", "4u", 1, nm, filtered, "vss"),
+            mos(f"{instance}_xn2", "nmosHV", "0.5u", "4u", 1, out, filtered, nm),
+            mos(f"{instance}_xn3", "nmosHV", "0.5u", "16u", 1, "vdd", out, nm)]
+
+
 CONTROL_PMOS = [
-    mos("xen_xp1", "pmosHV", "1u", "2u", 1, "xen_pm", "xen_filtered", "vdd"),
-    mos("xen_xp2", "pmosHV", "1u", "2u", 1, "enout", "xen_filtered", "xen_pm"),
-    mos("xen_xp3", "pmosHV", "0.5u", "8u", 1, "vss", "enout", "xen_pm"),
+    *trigger_pmos("xen", "enout"),
     mos("xenap", "pmosHV", "1u", "0.45u", 1, "enbuf", "enout", "vdd"),
     mos("xenbp", "pmosHV", "4u", "0.45u", 1, "enb", "enbuf", "vdd"),
     mos("xensp", "pmosHV", "4u", "0.45u", 1, "ens", "enb", "vdd"),
     mos("xenb2p", "pmosHV", "1u", "0.45u", 1, "enb2", "ens", "vdd"),
-    mos("xgain_xp1", "pmosHV", "1u", "2u", 1, "xgain_pm", "xgain_filtered", "vdd"),
-    mos("xgain_xp2", "pmosHV", "1u", "2u", 1, "gainout", "xgain_filtered", "xgain_pm"),
-    mos("xgain_xp3", "pmosHV", "0.5u", "8u", 1, "vss", "gainout", "xgain_pm"),
+    *trigger_pmos("xgain", "gainout"),
     mos("xgnap", "pmosHV", "1u", "0.45u", 1, "gainbuf", "gainout", "vdd"),
     mos("xstopp1", "pmosHV", "2u", "0.45u", 1, "stop", "enbuf", "vdd"),
     mos("xstopp2", "pmosHV", "2u", "0.45u", 1, "stop", "gainbuf", "vdd"),
@@ -109,16 +119,12 @@ CONTROL_PMOS = [
 ]
 
 CONTROL_NMOS = [
-    mos("xen_xn1", "nmosHV", "0.5u", "4u", 1, "xen_nm", "xen_filtered", "vss"),
-    mos("xen_xn2", "nmosHV", "0.5u", "4u", 1, "enout", "xen_filtered", "xen_nm"),
-    mos("xen_xn3", "nmosHV", "0.5u", "16u", 1, "vdd", "enout", "xen_nm"),
+    *trigger_nmos("xen", "enout"),
     mos("xenan", "nmosHV", "0.5u", "0.45u", 1, "enbuf", "enout", "vss"),
     mos("xenbn", "nmosHV", "2u", "0.45u", 1, "enb", "enbuf", "vss"),
     mos("xensn", "nmosHV", "2u", "0.45u", 1, "ens", "enb", "vss"),
     mos("xenb2n", "nmosHV", "0.5u", "0.45u", 1, "enb2", "ens", "vss"),
-    mos("xgain_xn1", "nmosHV", "0.5u", "4u", 1, "xgain_nm", "xgain_filtered", "vss"),
-    mos("xgain_xn2", "nmosHV", "0.5u", "4u", 1, "gainout", "xgain_filtered", "xgain_nm"),
-    mos("xgain_xn3", "nmosHV", "0.5u", "16u", 1, "vdd", "gainout", "xgain_nm"),
+    *trigger_nmos("xgain", "gainout"),
     mos("xgnan", "nmosHV", "0.5u", "0.45u", 1, "gainbuf", "gainout", "vss"),
     mos("xstopn1", "nmosHV", "2u", "0.45u", 1, "stop", "enbuf", "stopm"),
     mos("xstopn2", "nmosHV", "2u", "0.45u", 1, "stopm", "gainbuf", "vss"),
