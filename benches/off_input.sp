@@ -1,14 +1,14 @@
 LNA held off: a +6 dBm tone at RFIN with EN low
 .include ../circuits/lna.spice
 
-* supply ramp with EN low, then the tone from 3 us for 100 ns, once the slow gate of the hold is near vdd
+* supply ramp with EN low, then the tone from 3 us for 40 ns, once the slow gate of the hold is near vdd
 vdd vdd 0 pwl(0 0 100n {vdd})
 ven enable 0 0
 ren enable en 1k
 rgain vdd gain 1k
 
 .param emf={sqrt(0.4*pow(10,6/10))}
-venvelope envelope 0 pwl(0 0 3u 0 3.0002u {emf} 3.1u {emf} 3.1002u 0)
+venvelope envelope 0 pwl(0 0 3u 0 3.0002u {emf} 3.04u {emf} 3.0402u 0)
 btone src 0 v=v(envelope)*sin(1.5331e10*time)
 rsrc src pad 50
 xlg pad rfin inductor l={l_g} q=40
@@ -25,7 +25,7 @@ rload rfout 0 50
 .option klu
 
 .control
-tran 1n 3.12u 2.9u 20n
+tran 1n 3.06u 2.9u 20n
 let vdd_v = v(vdd)
 let en_v = v(en)
 let tone_v = v(envelope)

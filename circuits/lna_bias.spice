@@ -29,8 +29,9 @@ xvcoff vc enb2 vss vss sg13_hv_nmos w=1u l=0.45u
 * level-sensitive start-up
 * half a unit pulls t high against the 4 uA of the long pull-down while the reference runs
 xst t vp vdd vdd sg13_hv_pmos w=5u l=1u
-xstn t ens tm vss sg13_hv_nmos w=0.5u l=10u
-xstn2 tm ens vss vss sg13_hv_nmos w=0.5u l=10u
+* One device of 20 um, since the middle node of two in series floated when both turned off, and a falling
+* ens coupled it to -0.8 V, 3.37 V below t, at fast_cold.
+xstn t ens vss vss sg13_hv_nmos w=0.5u l=20u
 xstp t ens vdd vdd sg13_hv_pmos w=0.5u l=0.45u
 
 * injects into the cascode diode whenever en is high and t is low
@@ -131,8 +132,9 @@ xp5 vb3 vp vdd vdd sg13_hv_pmos w=5u l=1u
 * m3 replica at the density of m3, 0.8 um for 14 uA
 xm5 vb3 vb3 xs vss sg13_hv_nmos w=0.8u l=0.45u
 
-* rb3 about 800 kohm, so the g3 feed is at least four times slower than the g1 feed while m3 is off
-* 14 segments of 19.19 um, the total of one 270 um bar with every segment's heads counted
+* rb3 about 510 kohm keeps the g3 feed at least three times slower than the g1 feed while m3 is off, and
+* brings g3 back within 1 us of a gain rise at slow_cold, where 800 kohm left the gain about 0.5 dB short.
+* nine segments of 19.19 um, about one 174 um bar with every segment's heads counted
 xrb3_1 vb3 rb3_1 vss rhigh w=0.5u l=19.19u
 xrb3_2 rb3_1 rb3_2 vss rhigh w=0.5u l=19.19u
 xrb3_3 rb3_2 rb3_3 vss rhigh w=0.5u l=19.19u
@@ -141,12 +143,7 @@ xrb3_5 rb3_4 rb3_5 vss rhigh w=0.5u l=19.19u
 xrb3_6 rb3_5 rb3_6 vss rhigh w=0.5u l=19.19u
 xrb3_7 rb3_6 rb3_7 vss rhigh w=0.5u l=19.19u
 xrb3_8 rb3_7 rb3_8 vss rhigh w=0.5u l=19.19u
-xrb3_9 rb3_8 rb3_9 vss rhigh w=0.5u l=19.19u
-xrb3_10 rb3_9 rb3_10 vss rhigh w=0.5u l=19.19u
-xrb3_11 rb3_10 rb3_11 vss rhigh w=0.5u l=19.19u
-xrb3_12 rb3_11 rb3_12 vss rhigh w=0.5u l=19.19u
-xrb3_13 rb3_12 rb3_13 vss rhigh w=0.5u l=19.19u
-xrb3_14 rb3_13 g3 vss rhigh w=0.5u l=19.19u
+xrb3_9 rb3_8 g3 vss rhigh w=0.5u l=19.19u
 xcvb3 vb3 vss cap_cmim w=36u l=36u
 
 * disable pulls

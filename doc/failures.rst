@@ -197,3 +197,13 @@ Low-gain gate signal pushed past the rails by its neighbour track
 -----------------------------------------------------------------
 
 The same deck put 3.12 V across the lowb inverter of the bypass gates, whose output reached 0.50 V below VSS and 0.39 V above VDD (extracted core, fast_hot). The lowb track ran beside the low track along the channel to the bypass, with 51 fF between the two against 26 fF from lowb to VSS, so the small lowb inverter could not hold its output while low swung the other way. The lowb track now lies between the inner node of the GAIN trigger and gainbuf, which moves with lowb. The coupling to low fell to 2.6 fF, and the inverter sees at most 2.69 V in the same deck.
+
+Start-up pull-down past its rating at an EN fall
+------------------------------------------------
+
+Once the rows read every sg13_hv device from the probe list, row hv_terminals_enable failed at fast_cold with 3.37 V, and 3.38 V in low gain (whole run on the extracted core). The long pull-down of the start-up sense node t was two devices of 10 um in series, whose middle node floated once ens fell and both turned off. The falling gates coupled it to -0.82 V, while t rose to VDD, so the upper device saw 3.37 V from drain to source and the middle node's junction was forward-biased. The pull-down is now one device of 20 um, which leaves no floating node, and the widest sg13_hv pair of the op bench at fast_cold falls to 2.90 V (xgsw) in a scratch rerun of its deck.
+
+High gain slow to return after a GAIN rise at slow_cold
+-------------------------------------------------------
+
+In the same whole run, the gain_edges bench at slow_cold gave no figure, since the tone amplitude 1 us after the GAIN rise still moved 0.061 dB between the halves of its 30 ns window, against 0.05 dB. G3 recharges through RB3 once the low-gain pull lets it go, and with 800 kohm its time constant is about 0.9 us at slow_cold, so the gain was about 0.49 dB short of high gain 1 us after the rise, against the row's 0.5 dB. The run before the trigger's RC read 0.38 dB with a drift of 0.046 dB, and a scratch rerun of the deck with the RC shorted read the same, so the 6 ns of the RC and the extracted wiring of the control block took the last of the margin. RB3 is now nine segments, about 510 kohm, still more than three times the time constant of the G1 feed. In a scratch rerun of the slow_cold deck with RB3 scaled to nine fourteenths, the drift fell to 0.021 dB and the gain rose 0.29 dB, and the op deck at fast_hot and slow_cold read the same highest X, 0.906 and 0.748 V, as before, so M3 still turns on after the lower stack at an EN rise.

@@ -137,8 +137,7 @@ CONTROL_NMOS = [
 # the starve pull and start-up of the reference, the pulls that the control block drives, and the divider diode
 BIAS_NMOS = [
     mos("xvcoff", "nmosHV", "1u", "0.45u", 1, "vc", "enb2", "vss"),
-    mos("xstn", "nmosHV", "0.5u", "10u", 1, "t", "ens", "tm"),
-    mos("xstn2", "nmosHV", "0.5u", "10u", 1, "tm", "ens", "vss"),
+    mos("xstn", "nmosHV", "0.5u", "20u", 1, "t", "ens", "vss"),
     mos("xvb1off", "nmosHV", "4u", "0.45u", 1, "vb1", "stop", "vss"),
     mos("xvb3off", "nmosHV", "4u", "0.45u", 1, "vb3", "enb", "vss"),
     mos("xg2off", "nmosHV", "0.5u", "2u", 1, "g2", "enb", "vss"),
@@ -195,7 +194,7 @@ R1_R3 = resistors("rppd", "1u", "9.84u", {
 }, 2.0, "r1 r1 r3 r1 r1 r1 r3 r1 r1 r1 r3 r1 r1 r1 r3 r1 r3 r1")
 RREF = resistors("rppd", "1u", "12.14u", {"rref": ("nr", "ns", 1)}, 2.0, "rref")
 RB1 = resistors("rhigh", "0.5u", "9u", {"rb1": ("vb1", "g1", 1)}, 1.6, "rb1")
-RB3 = resistors("rhigh", "0.5u", "19.19u", {"rb3": ("vb3", "g3", 14)}, 1.6, " ".join(["rb3"] * 14))
+RB3 = resistors("rhigh", "0.5u", "19.19u", {"rb3": ("vb3", "g3", 9)}, 1.6, " ".join(["rb3"] * 9))
 RDAMP = resistors("rppd", "23u", "0.5u", {"rdamp": ("damp", "vss", 1)}, 25.0, "rdamp")
 RBYPASS = resistors("rhigh", "0.5u", "20u", {"rg": ("low", "gate", 1), "rbp": ("a", "x", 1)}, 1.6, "rg rbp")
 RD = resistors("rppd", "2u", f"{(SIZES['r_d'] - 35) * 2.012 / 260:.2f}u", {"rd": ("d2", "x", 1)}, 3.0, "rd")
@@ -254,7 +253,7 @@ CAPS_BOTTOM = [
 TRACKS = [
     ("vss", 3.0), ("vdd", 3.0), ("damp", 1.0), ("vp", 0.5), ("vc", 0.5), ("vn", 0.5), ("nb", 0.5), ("ns", 0.5),
     ("nr", 0.5), ("enb", 0.5), ("vgd", 0.5), ("vdiv", 0.5), ("y", 0.5), ("t xs", 0.5), ("vb3", 0.5), ("vb1", 0.5),
-    ("xen_filtered rfin", 0.5), ("tm d4", 0.5), ("g2", 0.5), ("en g1", 1.0), ("xen_pm s1", 1.0), ("xen_nm d1", 1.0),
+    ("xen_filtered rfin", 0.5), ("d4", 0.5), ("g2", 0.5), ("en g1", 1.0), ("xen_pm s1", 1.0), ("xen_nm d1", 1.0),
     ("enout x", 1.5), ("enbuf g3", 0.5), ("ens d2", 1.0), ("enb2 d3", 1.0), ("hold_gate rfout", 1.0), ("gain", 0.5),
     ("xgain_pm", 0.5), ("gainout", 0.5), ("xgain_nm", 0.5), ("lowb", 0.5), ("gainbuf", 0.5), ("stop", 0.5),
     ("stopm", 0.5), ("lowm", 0.5), ("low", 0.5), ("gate", 0.5), ("xgain_filtered a", 0.5),

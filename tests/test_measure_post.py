@@ -483,10 +483,10 @@ def test_op_refuses_a_missing_rated_column(tmp_path, capsys, column):
 
 def test_op_refuses_a_netlist_that_lacks_a_listed_device(tmp_path, capsys):
     op_folder(tmp_path)
-    write_netlist(tmp_path, lambda text: text.replace("xstn2 tm ens vss vss", "xstn2 tm ens vdd vss"))
+    write_netlist(tmp_path, lambda text: text.replace("xstn t ens vss vss", "xstn t ens vdd vss"))
     code, out, err = run("op", tmp_path, capsys)
     assert code == 1 and out == ""
-    assert "cells.spice: the run's netlist lacks sg13_hv_nmos xbias.xstn2 (xbias.tm ens vss vss)" in err
+    assert "cells.spice: the run's netlist lacks sg13_hv_nmos xbias.xstn (xbias.t ens vss vss)" in err
 
     (tmp_path / "cells.spice").unlink()
     code, out, err = run("op", tmp_path, capsys)

@@ -168,7 +168,7 @@ def test_a_schematic_netlist_with_every_device_passes(tmp_path):
 
 def test_a_listed_device_missing_from_the_netlist_fails(tmp_path):
     path = flat_netlist(tmp_path / "cells.spice", probes.listed_devices(), drop=("xbias.xstn",))
-    with pytest.raises(MeasureError, match=r"lacks sg13_hv_nmos xbias\.xstn \(xbias\.t ens xbias\.tm vss\)"):
+    with pytest.raises(MeasureError, match=r"lacks sg13_hv_nmos xbias\.xstn \(xbias\.t ens vss vss\)"):
         probes.check(path)
 
 
@@ -184,8 +184,8 @@ def test_a_device_on_other_nets_fails(tmp_path):
 
 def test_a_device_that_the_list_lacks_fails(tmp_path):
     path = flat_netlist(tmp_path / "cells.spice", probes.listed_devices(),
-                        extra=["X950 xbias_t ens vss vss sg13_hv_nmos w=1u l=0.45u"])
-    with pytest.raises(MeasureError, match=r"does not list sg13_hv_nmos x950 \(xbias_t ens vss vss\)"):
+                        extra=["X950 xbias_t gain vss vss sg13_hv_nmos w=1u l=0.45u"])
+    with pytest.raises(MeasureError, match=r"does not list sg13_hv_nmos x950 \(xbias_t gain vss vss\)"):
         probes.check(path)
 
 
