@@ -207,3 +207,8 @@ High gain slow to return after a GAIN rise at slow_cold
 -------------------------------------------------------
 
 In the same whole run, the gain_edges bench at slow_cold gave no figure, since the tone amplitude 1 us after the GAIN rise still moved 0.061 dB between the halves of its 30 ns window, against 0.05 dB. G3 recharges through RB3 once the low-gain pull lets it go, and with 800 kohm its time constant is about 0.9 us at slow_cold, so the gain was about 0.49 dB short of high gain 1 us after the rise, against the row's 0.5 dB. The run before the trigger's RC read 0.38 dB with a drift of 0.046 dB, and a scratch rerun of the deck with the RC shorted read the same, so the 6 ns of the RC and the extracted wiring of the control block took the last of the margin. RB3 is now nine segments, about 510 kohm, still more than three times the time constant of the G1 feed. In a scratch rerun of the slow_cold deck with RB3 scaled to nine fourteenths, the drift fell to 0.021 dB and the gain rose 0.29 dB, and the op deck at fast_hot and slow_cold read the same highest X, 0.906 and 0.748 V, as before, so M3 still turns on after the lower stack at an EN rise.
+
+S21 under mismatch below 13 dB at slow_hot
+------------------------------------------
+
+After the start-up and G3 feed changes, row s21_mc failed in the whole run with 12.81 dB at slow_hot, seed 10, where the 20 seeds spread from 12.81 to 15.41 dB. Every change of the netlist hands the seeds' draws to other devices, and this one found a stack current 17% under nominal (1.56 against 1.86 mA from VDD in an operating point of the same deck). The constant-gm pair of 2 um by 0.3 um carries an offset over the 93 mV that Rref drops, about 5% of current for each sigma, the largest share of the spread. Scaling the pair alone in scratch reruns of the extracted deck showed the trade. At 4 um by 0.6 um the spread halved, but the longer channel takes less current when cold and S21 fell to 13.29 dB at slow_cold. At 3 um by 0.45 um, with Rref shortened from 12.14 to 11.4 um to restore the current, seed 10 rose to 13.74 dB while slow_cold stayed at 14.00 dB. The pair is now 3 um by 0.45 um with K of 4 and Rref about 3.0 kohm. `signoff sim signoff/lna.toml sp --corner slow_hot` on the redrawn core gives s21_mc from 14.07 to 14.98 dB over the 20 seeds, and S21 14.51 dB at slow_hot, and the gain edge at slow_cold reads 0.20 dB. DC power at tt rises about 3% and the widest sg13_lv pair at -20 dBm in high gain at fast_hot from 1.153 to 1.170 V.

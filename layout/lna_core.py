@@ -144,12 +144,12 @@ BIAS_NMOS = [
     mos("xmy", "nmos", "1u", "0.13u", 1, "y", "y", "vss"),
 ]
 
-# the constant-gm pair from 2 um units at l 0.3 um, then its cascodes and switch
+# the constant-gm pair from 3 um units at l 0.45 um, then its cascodes and switch
 REFERENCE = [
-    dummy("nmos", "2u", "0.3u"),
-    mos("xma", "nmos", "2u", "0.3u", 1, "vn", "vn", "ns"),
-    mos("xmb", "nmos", "8u", "0.3u", 4, "nb", "vn", "nr"),
-    dummy("nmos", "2u", "0.3u"),
+    dummy("nmos", "3u", "0.45u"),
+    mos("xma", "nmos", "3u", "0.45u", 1, "vn", "vn", "ns"),
+    mos("xmb", "nmos", "12u", "0.45u", 4, "nb", "vn", "nr"),
+    dummy("nmos", "3u", "0.45u"),
     mos("xca", "nmosHV", "2u", "0.45u", 1, "vc", "vc", "vn"),
     mos("xcb", "nmosHV", "2u", "0.45u", 1, "vp", "vc", "nb"),
     mos("xsw", "nmosHV", "10u", "0.45u", 1, "ns", "ens", "vss"),
@@ -192,7 +192,7 @@ R1_R3 = resistors("rppd", "1u", "9.84u", {
     "r1": ("vdiv", "xs", 13),
     "r3": ("xs", "vss", 5),
 }, 2.0, "r1 r1 r3 r1 r1 r1 r3 r1 r1 r1 r3 r1 r1 r1 r3 r1 r3 r1")
-RREF = resistors("rppd", "1u", "12.14u", {"rref": ("nr", "ns", 1)}, 2.0, "rref")
+RREF = resistors("rppd", "1u", "11.4u", {"rref": ("nr", "ns", 1)}, 2.0, "rref")
 RB1 = resistors("rhigh", "0.5u", "9u", {"rb1": ("vb1", "g1", 1)}, 1.6, "rb1")
 RB3 = resistors("rhigh", "0.5u", "19.19u", {"rb3": ("vb3", "g3", 9)}, 1.6, " ".join(["rb3"] * 9))
 RDAMP = resistors("rppd", "23u", "0.5u", {"rdamp": ("damp", "vss", 1)}, 25.0, "rdamp")
