@@ -212,3 +212,8 @@ S21 under mismatch below 13 dB at slow_hot
 ------------------------------------------
 
 After the start-up and G3 feed changes, row s21_mc failed in the whole run with 12.81 dB at slow_hot, seed 10, where the 20 seeds spread from 12.81 to 15.41 dB. Every change of the netlist hands the seeds' draws to other devices, and this one found a stack current 17% under nominal (1.56 against 1.86 mA from VDD in an operating point of the same deck). The constant-gm pair of 2 um by 0.3 um carries an offset over the 93 mV that Rref drops, about 5% of current for each sigma, the largest share of the spread. Scaling the pair alone in scratch reruns of the extracted deck showed the trade. At 4 um by 0.6 um the spread halved, but the longer channel takes less current when cold and S21 fell to 13.29 dB at slow_cold. At 3 um by 0.45 um, with Rref shortened from 12.14 to 11.4 um to restore the current, seed 10 rose to 13.74 dB while slow_cold stayed at 14.00 dB. The pair is now 3 um by 0.45 um with K of 4 and Rref about 3.0 kohm. `signoff sim signoff/lna.toml sp --corner slow_hot` on the redrawn core gives s21_mc from 14.07 to 14.98 dB over the 20 seeds, and S21 14.51 dB at slow_hot, and the gain edge at slow_cold reads 0.20 dB. DC power at tt rises about 3% and the widest sg13_lv pair at -20 dBm in high gain at fast_hot from 1.153 to 1.170 V.
+
+Planted fault builds deleting each other's PCell files
+------------------------------------------------------
+
+In one fresh-clone run the planted fault startup_ramp_only gave no catch, since its `make gds` stopped with "No such file or directory: '/tmp/via_stack_code_pre.py'" while off_hold_polarity built its own copy at the same time. The kit's PCell library writes each preprocessed module to a fixed name in the temporary folder and deletes it after loading, so two builds at once delete each other's files. layout/lna_core.py now gives the library a temporary folder of its own for each build, and four builds started together all finished and drew the same layout.

@@ -49,7 +49,7 @@ The bench then simulates the compiled model in the same application circuit, AC 
 Results at the corners
 ----------------------
 
-From `signoff sim signoff/lna.toml model --corner CORNER --samples 0` at each corner, as `make iip3` runs it, on the extracted core. Row model_s21 holds the model's S21 within 1 dB of the transistors at every corner. The rows model_gain and model_nf hold the model's S21 and NF to the specification's limits for the transistors. The sections on the full-band S-parameters, the two-tone IIP3 and the planted fault below give runs made before the GAIN input was added, which were not repeated.
+From the model bench of a whole `signoff run signoff/lna.toml` in a fresh clone (`bash .ci/run`), on the extracted core at each corner. `signoff sim signoff/lna.toml model --corner CORNER --samples 0`, as `make iip3` runs it, gives the same figures for one corner. Row model_s21 holds the model's S21 within 1 dB of the transistors at every corner. The rows model_gain and model_nf hold the model's S21 and NF to the specification's limits for the transistors. The sections on the full-band S-parameters, the two-tone IIP3 and the planted fault below give runs made before the GAIN input was added, which were not repeated.
 
 .. list-table::
    :header-rows: 1
@@ -61,53 +61,53 @@ From `signoff sim signoff/lna.toml model --corner CORNER --samples 0` at each co
      - fast_hot
      - fast_cold
    * - S21, transistors (dB)
-     - 15.79
-     - 14.95
-     - 14.89
-     - 15.95
-     - 15.99
+     - 15.18
+     - 14.51
+     - 14.00
+     - 15.54
+     - 15.15
    * - S21, model (dB)
-     - 15.64
-     - 14.68
-     - 14.64
-     - 16.00
-     - 16.02
+     - 15.01
+     - 14.24
+     - 13.76
+     - 15.54
+     - 15.14
    * - s21_error_db
-     - -0.15
-     - -0.28
-     - -0.25
-     - 0.04
-     - 0.03
+     - -0.17
+     - -0.27
+     - -0.24
+     - 0.00
+     - -0.01
    * - NF, transistors (dB)
-     - 2.18
-     - 2.68
-     - 2.00
-     - 2.33
-     - 1.71
+     - 2.42
+     - 2.91
+     - 2.28
+     - 2.53
+     - 1.95
    * - NF, model (dB)
-     - 2.19
-     - 2.75
-     - 2.05
-     - 2.21
-     - 1.63
+     - 2.42
+     - 2.98
+     - 2.33
+     - 2.40
+     - 1.85
    * - IIP3, model, two tones of -30 dBm (dBm)
-     - -7.57
-     - -8.11
-     - -8.83
-     - -7.11
-     - -7.56
+     - -6.97
+     - -7.58
+     - -8.06
+     - -6.67
+     - -6.97
    * - gm (mS)
-     - 19.9
-     - 16.5
-     - 16.6
-     - 23.8
-     - 23.8
+     - 20.1
+     - 17.4
+     - 16.4
+     - 23.7
+     - 22.6
    * - k3 (1/V^2)
-     - 8.62
-     - 9.88
-     - 11.45
-     - 7.75
-     - 8.34
+     - 8.69
+     - 10.47
+     - 11.36
+     - 7.74
+     - 8.11
 
 Low gain
 --------
@@ -118,7 +118,7 @@ The `model` bench runs the small-signal deck a second time with GAIN tied to VSS
 
 The bench writes the card to lna_model_low.card, simulates it in the same application circuit, and prints s21_low_db, s21_low_model_db and s21_low_error_db (the model less the transistors), S11 and NF in low gain, and the low-gain parameters. Row model_s21_low holds s21_low_error_db within 1 dB at every corner. The low-gain runs and fit add 2 to 4 s to the bench at each corner. tests/test_model_fit.py fits a synthetic bypass network back and refuses a network that is not reciprocal or not the bypass, and tests/test_model_va.py checks the compiled model's S21, S11, admittances and NF in low gain against that network.
 
-From `signoff sim signoff/lna.toml model --corner CORNER --samples 0` at each corner, on the extracted core:
+From the same whole run, on the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -130,67 +130,67 @@ From `signoff sim signoff/lna.toml model --corner CORNER --samples 0` at each co
      - fast_hot
      - fast_cold
    * - S21, transistors (dB)
-     - -4.00
-     - -4.56
-     - -4.16
-     - -4.17
-     - -3.83
+     - -4.33
+     - -5.01
+     - -4.60
+     - -4.34
+     - -3.99
    * - S21, model (dB)
-     - -4.26
-     - -4.89
+     - -4.60
+     - -5.35
+     - -5.10
      - -4.64
-     - -4.51
-     - -4.20
+     - -4.31
    * - s21_low_error_db
-     - -0.26
-     - -0.32
-     - -0.48
+     - -0.28
      - -0.34
-     - -0.36
+     - -0.50
+     - -0.30
+     - -0.33
    * - S11, transistors (dB)
-     - -16.5
-     - -10.4
-     - -10.2
-     - -30.5
-     - -28.9
+     - -11.8
+     - -8.1
+     - -8.1
+     - -19.3
+     - -21.0
    * - S11, model (dB)
-     - -14.0
-     - -8.9
-     - -8.7
-     - -30.2
-     - -26.1
+     - -10.3
+     - -7.0
+     - -7.0
+     - -18.1
+     - -19.3
    * - NF, transistors (dB)
-     - 3.17
-     - 4.09
-     - 2.57
-     - 3.65
-     - 2.32
+     - 3.26
+     - 4.29
+     - 2.68
+     - 3.73
+     - 2.35
    * - NF, model (dB)
-     - 3.33
-     - 4.36
-     - 2.89
-     - 3.98
+     - 3.45
+     - 4.57
+     - 3.02
+     - 4.01
      - 2.61
    * - r_bypass (ohm)
-     - 88.1
-     - 132.1
-     - 82.7
-     - 88.3
-     - 57.2
+     - 87.7
+     - 131.3
+     - 82.3
+     - 88.0
+     - 57.1
    * - c_bypass (fF)
-     - 1322
-     - 1300
-     - 1324
-     - 1269
-     - 1207
+     - 1345
+     - 1319
+     - 1351
+     - 1294
+     - 1231
    * - l_tank (nH)
-     - 9.37
-     - 10.87
-     - 10.60
-     - 8.45
-     - 8.56
+     - 9.26
+     - 10.74
+     - 10.43
+     - 8.34
+     - 8.44
 
-The model's S21 lies 0.26 to 0.48 dB under that of the transistors at every corner, and its NF 0.17 to 0.33 dB over it.
+The model's S21 lies 0.28 to 0.50 dB under that of the transistors at every corner, and its NF 0.18 to 0.35 dB over it.
 
 Full-band S-parameters
 ----------------------

@@ -1,11 +1,19 @@
+import atexit
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 from collections import defaultdict
 
 kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [kit, kit + "/pycell4klayout-api/source/python"]
+
+# The kit's PCell library writes and deletes fixed file names in the temporary folder as it loads, so two
+# builds at once, as in the planted faults, delete each other's files. Each build takes a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="lna_core_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
