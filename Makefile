@@ -68,12 +68,13 @@ table: $(GDS) $(OSDI)
 	  [ -z "$$failed" ] || { echo "failed:" $$failed; exit 1; }
 
 # A bench passes when signoff sim exits 0, which takes every run to end and every row that gates to be met,
-# and its table holds rows, none of them not measured.
+# its log holds the figures of its run at tt, and none of its rows is left not measured. off_impedance has no row.
 table-%:
 	@echo "$* started"
 	@start=$$(date +%s); \
 	  if $(SIGNOFF) sim $(CONFIG) $* -j 1 --corner tt --samples 0 --out build/table/$* > build/table/$*.log 2>&1 \
-	    && tail -n +3 build/table/$*/spec/table.md 2> /dev/null | grep -q . && ! grep -q "not measured" build/table/$*/spec/table.md; then \
+	    && grep -q "^$* tt" build/table/$*.log && [ -e build/table/$*/spec/table.md ] \
+	    && ! grep -q "not measured" build/table/$*/spec/table.md; then \
 	    touch build/table/$*.passed; echo "$* passed in $$(( $$(date +%s) - start )) s"; \
 	  else echo "$* failed in $$(( $$(date +%s) - start )) s, see build/table/$*.log"; fi
 

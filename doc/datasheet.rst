@@ -155,36 +155,36 @@ The table below gives the main figures of both modes, least and greatest over th
      - low gain
      - unit
    * - S21 at 2.44 GHz
-     - 14.03 to 15.20, 14.95 at tt
-     - -5.02 to -3.99, -4.33 at tt
+     - 14.00 to 15.54, 15.18 at tt
+     - -5.01 to -3.99, -4.33 at tt
      - dB
    * - gain step, high-gain S21 less low-gain S21
      -
-     - 18.64 to 19.50, 19.28 at tt
+     - 18.61 to 19.88, 19.51 at tt
      - dB
    * - NF, worst point from 2.40 to 2.48 GHz
-     - 1.99 to 3.10, 2.53 at tt
+     - 2.00 to 3.00, 2.49 at tt
      - 2.39 to 4.39, 3.32 at tt
      - dB
    * - S11, worst point from 2.40 to 2.48 GHz
-     - -24.32 to -11.46, -17.25 at tt
-     - -15.27 to -6.67, -9.46 at tt
+     - -24.33 to -11.47, -17.95 at tt
+     - -15.35 to -6.69, -9.50 at tt
      - dB
    * - Rollett K, lowest point from 0.1 to 12 GHz
-     - 5.28 at the worst corner
+     - 5.09 at the worst corner
      - 1.15 at the worst corner
      -
    * - input 1 dB compression point
-     - -17.84 to -16.66, -16.84 at tt
-     - 1.45 to 3.70, 2.42 at tt
+     - -17.80 to -16.80, -16.95 at tt
+     - 1.48 to 3.73, 2.44 at tt
      - dBm
    * - DC power at tt
-     - 4.55
-     - 1.09
+     - 4.69
+     - 1.12
      - mW
    * - tone gain 1 us after the GAIN edge into the mode, less its settled value
-     - at most 0.38 (slow_cold)
-     - at most 0.004
+     - at most 0.20 (slow_cold)
+     - at most 0.006
      - dB
 
 Low gain misses its S11 row at slow_hot and slow_cold, where it reaches -6.7 dB, and the row stands in signoff/pending. doc/failures.rst records the attempts.

@@ -25,7 +25,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - R3
      - At constant current, gm falls to 0.77 at slow_hot and S21 drops by 5 dB to about 12 dB, while fast_cold gains 3.5 dB and K nears 1.
      - blocking
-     - A constant-gm reference with its Rref of rppd and a level-sensitive start-up sets the stack current. Its sg13_lv pair is 0.3 um long, so that the current rises enough when hot to hold the gm of M3 as well as that of M1.
+     - A constant-gm reference with its Rref of rppd and a level-sensitive start-up sets the stack current. Its sg13_lv pair is 0.45 um long, short enough that the current rises when hot to hold the gm of M3 as well as that of M1, and of 2.25 times the area of the first 0.3 um pair, so that its offset spreads the stack current less under mismatch.
      - rows s21, function, k at every corner, startup
    * - R4
      - A diode-connected M4 at a VDS of 0.69 V against 0.20 V on M1 leaves the stack current 26% low at slow_cold through DIBL.
@@ -220,5 +220,5 @@ The landing with the low-gain bypass and the input hold was reviewed by one revi
    * - R2
      - With 1 ns edges on EN or GAIN at fast_hot, the inner nodes of the Schmitt triggers leave the rails by about 0.8 V for about 1.3 ns, and the feedback devices see 3.37 to 3.45 V between terminals against 3.3 V.
      - moderate
-     - Each trigger takes its pin through 65 kohm of rhigh and 97 fF of MIM, about 6 ns, inside the one trigger subcircuit of the control block. The widest pair in the triggers fell from 3.447 to 2.796 V and in the whole control block to 2.876 V, and the inner nodes stay within 0.16 V of the rails. The lowb track, which its neighbour pushed 0.5 V past the rails, was moved as well.
+     - Each trigger takes its pin through 65 kohm of rhigh and 97 fF of MIM, about 6 ns, inside the one trigger subcircuit of the control block. The widest pair in the triggers fell from 3.447 to 2.796 V and in the whole control block to 2.876 V, and the inner nodes stay within 0.16 V of the rails. The lowb track, which its neighbour pushed 0.5 V past the rails, was moved as well. In the whole run of `signoff run signoff/lna.toml` every sg13_hv device stays within 2.91 V over the EN edges and 2.80 V over the GAIN edges, and the probing of every sg13_hv device found the start-up pull-down at 3.37 V, which is now one device (doc/failures.rst).
      - rows hv_terminals_enable, hv_terminals_enable_low and hv_terminals_gain_edges, which read every sg13_hv device, logic included, from benches/probes.inc

@@ -54,20 +54,46 @@ The table gives the main figures of both gain modes from that whole run on the e
 
 | figure | high gain | low gain | limit |
 |---|---|---|---|
-| S21 at 2.44 GHz | 14.03 to 15.20 dB | -5.02 to -3.99 dB | at least 13 dB in high gain |
-| gain step | | 18.64 to 19.50 dB | 12 to 20 dB |
-| NF, 2.40 to 2.48 GHz | 1.99 to 3.10 dB | 2.39 to 4.39 dB | at most 3.5 dB, 10 dB in low gain |
-| S11, 2.40 to 2.48 GHz | -24.32 to -11.46 dB | -15.27 to -6.67 dB | at most -9 dB, missed in low gain |
-| Rollett K, 0.1 to 12 GHz | at least 5.28 | at least 1.15 | above 1 |
-| input P1dB | -17.84 to -16.66 dBm | 1.45 to 3.70 dBm | at least -25 dBm, -10 dBm in low gain |
-| DC power at tt | 4.55 mW | 1.09 mW | at most 6 mW |
+| S21 at 2.44 GHz | 14.00 to 15.54 dB | -5.01 to -3.99 dB | at least 13 dB in high gain |
+| gain step | | 18.61 to 19.88 dB | 12 to 20 dB |
+| NF, 2.40 to 2.48 GHz | 2.00 to 3.00 dB | 2.39 to 4.39 dB | at most 3.5 dB, 10 dB in low gain |
+| S11, 2.40 to 2.48 GHz | -24.33 to -11.47 dB | -15.35 to -6.69 dB | at most -9 dB, missed in low gain |
+| Rollett K, 0.1 to 12 GHz | at least 5.09 | at least 1.15 | above 1 |
+| input P1dB | -17.80 to -16.80 dBm | 1.48 to 3.73 dBm | at least -25 dBm, -10 dBm in low gain |
+| DC power at tt | 4.69 mW | 1.12 mW | at most 6 mW |
 | largest input within the device ratings | -20 dBm | -10 dBm | |
 
-With EN low the input hold keeps every sg13_lv device within its rating up to +6 dBm at RFIN. The rows that this run misses stand in signoff/pending, which CI prints, and doc/failures.rst records the attempts at each. The low-gain S11 reaches -6.7 dB at slow_hot and slow_cold, and a -10 dBm packet arriving in high gain lifts D2 to 1.45 V at fast_hot, since the detector that would force low gain is not built. The receiver must therefore select low gain before the input can pass -20 dBm.
+With EN low the input hold keeps every sg13_lv device within its rating up to +6 dBm at RFIN. Over the 1 ns EN and GAIN edges every sg13_hv device, the logic's included, stays within 2.91 V between its terminals (fast_cold), against 3.3 V. The rows that this run misses stand in signoff/pending, which CI prints, and doc/failures.rst records the attempts at each. The low-gain S11 reaches -6.7 dB at slow_hot and slow_cold, and a -10 dBm packet arriving in high gain lifts D2 to 1.48 V at fast_hot, since the detector that would force low gain is not built. The receiver must therefore select low gain before the input can pass -20 dBm.
 
 The largest |delta| lies at 0.1 GHz, where both ports reflect almost fully through their DC blocks, and the lowest K with the package at 12 GHz. The X reading of the quiet bench at slow_cold is the slow settling of the bias after the supply step, not an oscillation. `signoff run signoff/lna_core.toml` passes DRC, LVS and its own row core_nf, NF at most 3.5 dB on the drawn core. The crossings of the specification's ranges are in doc/crossings.rst, from runs made before the gain modes were added.
 
-A whole run of `signoff run signoff/lna.toml` takes about 80 minutes on 8 cores, where the plan aims at 30. The benches that take longest are the -10 dBm ramp (over 20 minutes at fast_hot), the GAIN edges, the strong-tone runs, the quiet bench and the compression sweeps, each a transient of a tone at about 12 ps a step on the extracted core.
+### Run time
+
+A fresh clone ran `bash .ci/run` green in 18.5 minutes on 8 cores, with a stock Debian python3 first on PATH and an empty HOME, and spent 112 CPU minutes of user and system time as time(1) gives them. The specification section of `signoff run signoff/lna.toml` took 812 s of that and its planted faults 249 s. The figures of this README and of the datasheet come from that run. Every ngspice run takes one thread, so a machine of 2 cores should need about an hour, which was not measured. The table gives the time of each bench summed over its runs in the specification section, as `python3 -m doc.runtime` reads it from the run folders. Each run is one ngspice thread, so the minutes are close to CPU minutes. The faults, pytest and the drawn core's own sign-off take the rest.
+
+| bench | runs | minutes |
+|---|---|---|
+| strong | 10 | 17.7 |
+| quiet | 5 | 17.6 |
+| gain_edges | 5 | 16.5 |
+| op | 30 | 16.1 |
+| ramp | 1 | 9.0 |
+| p1db_low | 5 | 6.0 |
+| p1db | 5 | 5.5 |
+| enable | 10 | 4.0 |
+| model | 5 | 2.4 |
+| off_input | 5 | 2.0 |
+| tran | 5 | 1.6 |
+| sp | 25 | 1.2 |
+| collapse | 5 | 0.6 |
+| noise | 10 | 0.4 |
+| sp_low | 5 | 0.3 |
+| sp_package | 5 | 0.2 |
+| sp_lg | 5 | 0.2 |
+| budget | 1 | 0.1 |
+| all | 142 | 101.3 |
+
+The transient benches solve the extracted core with KLU and let the truncation error control take steps of up to 20 ns between edges and tones, and the quiet bench starts from the operating point. doc/failures.rst records what the run time was before, and why.
 
 ## Drawn core
 
@@ -94,7 +120,7 @@ Two commands do all the set-up on a fresh machine that has the tools below:
 
 Both install numpy, pytest and klayout into a virtual environment, build/venv, which the first run makes with `python3 -m venv` and later runs reuse. Its bin/ comes first on PATH for make and for the scripts that the benches run. Debian's python3 serves, and .ci/run installs python3-venv when the venv module is missing. To run make by hand, put it first on PATH yourself, as in `PATH=$PWD/build/venv/bin:$PATH make table`.
 
-The table runs the benches side by side, one signoff sim with one ngspice run at a time for each, up to JOBS at once, by default one for each core. The longest start first, and each writes into build/table/BENCH with its log in build/table/BENCH.log. A line tells when each bench starts and when it ends, with its time in seconds and whether it passed, and the table follows once all have ended. A bench passes only when `signoff sim` exits 0, which needs every run to end and every row but the stretch rows to be met, and its table holds rows that were all measured. A failing bench is named with its log, and the command then exits non-zero. Make variables after `table` narrow the run, as in `bash .ci/run table BENCHES="sp noise sp_low"`. The time of the whole table is still to be measured.
+The table runs the benches side by side, one signoff sim with one ngspice run at a time for each, up to JOBS at once, by default one for each core. The longest start first, and each writes into build/table/BENCH with its log in build/table/BENCH.log. A line tells when each bench starts and when it ends, with its time in seconds and whether it passed, and the table follows once all have ended. A bench passes only when `signoff sim` exits 0, which needs every run to end and every row but the stretch rows to be met, its log holds the figures of its run at tt, and none of its rows is left not measured. A failing bench is named with its log, and the command then exits non-zero. Make variables after `table` narrow the run, as in `bash .ci/run table BENCHES="sp noise sp_low"`. In the fresh clone of the whole run above, the table took 9.1 minutes on 8 cores and 28.6 CPU minutes. The ramp bench fails it, with the sg13_lv pairs at 1.37 V at tt, since its row stands in signoff/pending until the detector is built.
 
 Outside CI, since they take several minutes at each corner, `make sparams` writes the model's Touchstone files from 0.1 to 12 GHz at each corner into build/model/, `make iip3` runs two tones through the model at each corner, and `make crossings` runs the shortest benches at the crossings of the specification's ranges. `make plots` draws the datasheet's curves with matplotlib, and `make figures` writes the datasheet's table from the values that the last whole `make signoff` left in build/signoff/lna/spec/values.csv.
 
