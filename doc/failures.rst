@@ -216,4 +216,4 @@ After the start-up and G3 feed changes, row s21_mc failed in the whole run with 
 Planted fault builds deleting each other's PCell files
 ------------------------------------------------------
 
-In one fresh-clone run the planted fault startup_ramp_only gave no catch, since its `make gds` stopped with "No such file or directory: '/tmp/via_stack_code_pre.py'" while off_hold_polarity built its own copy at the same time. The kit's PCell library writes each preprocessed module to a fixed name in the temporary folder and deletes it after loading, so two builds at once delete each other's files. layout/lna_core.py now gives the library a temporary folder of its own for each build, and four builds started together all finished and drew the same layout.
+In one fresh-clone run the planted fault startup_ramp_only gave no catch, since its `make gds` stopped with "No such file or directory" on via_stack_code_pre.py in the temporary folder while off_hold_polarity built its own copy at the same time. The kit's PCell library writes each preprocessed module to a fixed name in the temporary folder and deletes it after loading, so two builds at once delete each other's files. layout/lna_core.py now gives the library a temporary folder of its own for each build, and four builds started together all finished and drew the same layout.
