@@ -52,11 +52,13 @@ class Process:
     cin_ratio: float = 9.0
     m2_ratio: float = 0.6
     m3_fingers: int = 16
-    p1db_budget_dbm: float = -24.0
-    # a square-law stage stays linear until its signal current peaks near twice its bias, so M3 may
-    # peak at 1.25 times the stack current at the P1dB budget
+    # The budget sets the M3 gain at the specification's -25 dBm, since the extracted core compressed
+    # 7 dB later than this rule (at -17.8 dBm) when it took -24 dBm. A square-law stage stays linear
+    # until its signal current peaks near twice its bias, so M3 may peak at 1.25 times the stack current.
+    p1db_budget_dbm: float = -25.0
     m3_peak_over_bias: float = 1.25
-    c1_over_gate: float = 3.0
+    # C1 five times the M3 gate leaves room for the divider ratio of about 0.79 that this gain needs
+    c1_over_gate: float = 5.0
     c2_ratio: float = 30.0
     d3_load_ohm: float = 600.0
     d3_loaded_q: float = 4.0

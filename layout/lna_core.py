@@ -261,7 +261,7 @@ CAPS_BOTTOM = [
 TRACKS = [
     ("vss", 3.0), ("vdd", 3.0), ("damp", 1.0), ("vp", 0.5), ("vc", 0.5), ("vn", 0.5), ("nb", 0.5), ("ns", 0.5),
     ("nr", 0.5), ("enb", 0.5), ("vgd", 0.5), ("vdiv", 0.5), ("y", 0.5), ("t xs", 0.5), ("vb3", 0.5), ("vb1", 0.5),
-    ("xen_filtered rfin", 0.5), ("d4", 0.5), ("g2", 0.5), ("en g1", 1.0), ("xen_pm s1", 1.0), ("xen_nm d1", 1.0),
+    ("xen_filtered rfin", 0.5), ("d4", 0.5), ("g2", 0.5), ("en g1", 0.5), ("xen_pm s1", 1.0), ("xen_nm d1", 1.0),
     ("enout x", 1.5), ("enbuf g3", 0.5), ("ens d2", 1.0), ("enb2 d3", 1.0), ("hold_gate rfout", 1.0), ("gain", 0.5),
     ("xgain_pm", 0.5), ("gainout", 0.5), ("xgain_nm", 0.5), ("lowb", 0.5), ("gainbuf", 0.5), ("stop", 0.5),
     ("stopm", 0.5), ("lowm", 0.5), ("low", 0.5), ("gate", 0.5), ("xgain_filtered a", 0.5),
