@@ -222,3 +222,8 @@ The landing with the low-gain bypass and the input hold was reviewed by one revi
      - moderate
      - Each trigger takes its pin through 65 kohm of rhigh and 97 fF of MIM, about 6 ns, inside the one trigger subcircuit of the control block. The widest pair in the triggers fell from 3.447 to 2.796 V and in the whole control block to 2.876 V, and the inner nodes stay within 0.16 V of the rails. The lowb track, which its neighbour pushed 0.5 V past the rails, was moved as well. In the whole run of `signoff run signoff/lna.toml` every sg13_hv device stays within 2.91 V over the EN edges and 2.80 V over the GAIN edges, and the probing of every sg13_hv device found the start-up pull-down at 3.37 V, which is now one device (doc/failures.rst).
      - rows hv_terminals_enable, hv_terminals_enable_low and hv_terminals_gain_edges, which read every sg13_hv device, logic included, from benches/probes.inc
+   * - R3
+     - Against the signed-off core before the modes, high-gain S21 fell from 16.06 to 14.95 dB and NF rose from 2.07 to 2.53 dB at tt, and 15.47 to 14.03 dB and 2.54 to 3.10 dB at the worst corner, with about 0.4 dB of S21 not attributed.
+     - serious
+     - Deleting elements from the extracted netlist attributed the rest to the wire capacitance at RFIN and G1, and the noise budget prices the hold's 45 fF at G1 at 0.21 dB of NF once the input is matched again. The budget now sets the M3 gain at the specification's -25 dBm with C1 at five times the M3 gate, and S21 is 16.66 dB at tt and at least 15.26 dB at every corner, 14.94 dB at worst over the 20 mismatch seeds at slow_hot. NF is 2.38 dB at tt and 2.91 dB at slow_hot, since the hold's capacitance is set by the on-resistance that +6 dBm at RFIN needs. A longer RB1 and a higher current gain were tried and taken back (doc/failures.rst).
+     - rows s21_high_tt, nf_high_tt, s21_high, nf_high and s21_high_mc, the last two NF rows pending

@@ -179,7 +179,7 @@ The first gate stage of the hold had a pull-up of 0.5 um by 10 um. In a scratch 
 S11 over -9 dB at slow_cold with the hold on G1
 -----------------------------------------------
 
-With the hold drawn and the earlier sizes, S11 reached -8.42 dB at slow_cold and -9.01 dB at slow_hot (sp bench on the extracted core). The hold's drain adds about 45 fF to G1, which the budget did not know. The budget now counts it in its estimate of the G1 wire load, and `make sizes` moved Lg from 10.1 to 9.52 nH and Ls from 1.48 to 1.81 nH.
+With the hold drawn and the earlier sizes, S11 reached -8.42 dB at slow_cold and -9.01 dB at slow_hot (sp bench on the extracted core). The hold's drain adds about 45 fF to G1, which the budget did not know. The budget now counts it in its estimate of the G1 wire load, and `make sizes` moved Lg from 10.1 to 9.52 nH and Ls from 1.48 to 1.81 nH. With the off-state loads of the bypass switch at RFIN and D3 counted as well, the budget of both modes set Lg to 9.22 nH and Ls to 1.98 nH, the sizes in circuits/sizes.spice.
 
 Whole run past its time on the extracted core
 ---------------------------------------------
@@ -217,3 +217,43 @@ Planted fault builds deleting each other's PCell files
 ------------------------------------------------------
 
 In one fresh-clone run the planted fault startup_ramp_only gave no catch, since its `make gds` stopped with "No such file or directory" on via_stack_code_pre.py in the temporary folder while off_hold_polarity built its own copy at the same time. The kit's PCell library writes each preprocessed module to a fixed name in the temporary folder and deletes it after loading, so two builds at once delete each other's files. layout/lna_core.py now gives the library a temporary folder of its own for each build, and four builds started together all finished and drew the same layout.
+
+High gain below the figures of the core before the modes
+--------------------------------------------------------
+
+The signed-off core before the modes gave S21 of 16.06 dB and NF of 2.07 dB at tt (extracted). With the bypass and the input hold, the whole run at the last landing gave 15.18 and 2.49 dB at tt, S21 of 14.00 dB at slow_cold and NF of 3.00 dB at slow_hot. Deleting elements from the extracted netlist of that run at tt, with nothing tuned again (sp and noise decks rerun by hand), moved S21 and NF as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deleted
+     - S21 (dB)
+     - NF (dB)
+   * - nothing
+     - 15.18
+     - 2.49
+   * - the 20 fingers of the input hold
+     - 15.29
+     - 2.36
+   * - the bypass switch
+     - 15.23
+     - 2.44
+   * - the wire capacitance of RFIN, about 46 fF to nodes held at RF ground
+     - 14.86
+     - 2.35
+   * - the wire capacitance of G1, about 48 fF to nodes held at RF ground
+     - 15.46
+     - 2.29
+   * - the wire capacitance of D3
+     - 15.31
+     - 2.48
+
+Every capacitance at G1 or RFIN costs both figures once the input is matched again, since with Lg it raises the source resistance that M1 sees and so needs a larger Ls. In the noise budget at tt, the hold's 45 fF at G1 costs 0.75 dB of S21 and 0.21 dB of NF, and the switch's 37 fF at RFIN and D3 another 0.35 and 0.08 dB. The extracted netlist with the hold deleted and the input matched again (Lg 9.76 nH, Ls 1.63 nH) read NF of 2.18 dB at tt and 2.69 dB at slow_hot, so the hold alone holds NF over 2.2 dB at tt and 2.7 dB at slow_hot. Its on-resistance and drain capacitance come together. In a scratch deck at slow_hot, 100 um of sg13_hv_nmos give 23 ohm and 42 fF, and 60 um of sg13_lv_nmos, with the 0.7 V gate that its rating would allow, 45 ohm and 35 fF. A weaker hold lets G1 below -0.3 V with +6 dBm at RFIN, where row off_input_lv_junctions already reads -0.25 V at slow_hot.
+
+Three attempts aimed at the high-gain rows, each on the extracted core through `signoff sim`.
+
+1. The budget took the M3 gain at the specification's -25 dBm in place of -24 dBm, since the core compressed at -17.8 dBm at worst, and C1 at five times the M3 gate so that the divider ratio could rise from 0.70 to 0.79. S21 rose to 16.66 dB at tt, 15.85 dB at slow_hot, 15.26 dB at slow_cold and 17.09 dB at fast_hot, and NF fell to 2.38 dB at tt and 2.91 dB at slow_hot. The 20 mismatch seeds at slow_hot gave 14.94 to 16.38 dB, and P1dB at slow_cold -19.4 dBm. The widest sg13_lv pair at -20 dBm in high gain rose from 1.170 to 1.182 V at fast_hot. This is the design as built.
+2. RB1 of about 60 kohm in place of 30 kohm halved its noise at G1 and moved NF by 0.02 dB at tt and 0.04 dB at slow_hot. G1 charges through RB1 at an EN rise, and the start-up and restart at slow_cold took 2085 and 2200 ns against 2000 ns, so RB1 stays at 30 kohm.
+3. A current gain of 3.25 in place of 3 (Cex 210 fF, Lg 9.82 nH, Ls 1.92 nH, CG3 117 fF) gave NF of 2.33 dB at tt and 2.83 dB at slow_hot, but S21 at slow_cold fell to 15.01 dB, the widest sg13_lv pair at -20 dBm in high gain reached 1.199 V at fast_hot, and the S11 with Lg at 1.05 of nominal -9.46 dB at slow_cold. With no margin left on three rows, the current gain stays at 3.
+
+The budget's other choices did not help. A wider M1 at a gm/Id of 13 or 14 with M2 held at 60 um raised its NF by 0.03 and 0.07 dB, and a wider M2 lowered it by 0.04 dB but raises Z1 and with it the D2 swing that binds at -20 dBm. The rows s21_high_tt, s21_high and s21_high_mc are met. The rows nf_high_tt and nf_high stand in signoff/pending with the figures of attempt 1.
