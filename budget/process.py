@@ -71,10 +71,10 @@ class Process:
     vb2_source_ohm: float = 6.4e3
     vb3_source_ohm: float = 7.9e3
 
-    # Estimated wire loads of the core, before the kit's corner factor. G1 also carries the 45 fF of
+    # Estimated wire loads of the core, before the kit's corner factor. G1 also carries the 23 fF of
     # the input hold's drain, which is off while EN is high.
     wires: dict = field(default_factory=lambda: {
-        "rfin": 30e-15, "g1": 60e-15, "s1": 20e-15, "d2": 25e-15,
+        "rfin": 30e-15, "g1": 38e-15, "s1": 20e-15, "d2": 25e-15,
         "g3": 10e-15, "x": 25e-15, "d3": 25e-15, "rfout": 30e-15,
     })
 

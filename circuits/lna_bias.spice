@@ -1,5 +1,5 @@
 * Bias: constant-gm reference, M4 mirror under an M2 replica, M5 replica of M3, dividers and their switches.
-.subckt lna_bias enb ens enb2 stop hold_gate g1 g2 g3 x vdd vss
+.subckt lna_bias enb ens enb2 stop low hold_gate g1 g2 g3 x vdd vss
 * pmos unit of every copy, 5 um fingers at l 1 um for low vdsat at 29 uA
 xpa vc vp vdd vdd sg13_hv_pmos w=10u l=1u ng=2
 xpb vp vp vdd vdd sg13_hv_pmos w=10u l=1u ng=2
@@ -105,9 +105,9 @@ xmy y y vss vss sg13_lv_nmos w=1u l=0.13u
 xcvb2 g2 vss cap_cmim w=37u l=37u
 
 * m5 source divider, 53 uA
-* 0.28 of vdd, lifted to 0.33 of vdd by the 14 uA of m5 at typical, which keeps d2 under 1.2 V at -20 dBm
+* 0.26 of vdd, lifted to 0.31 of vdd by the 14 uA of m5 at typical, which keeps d2 under 1.2 V at -20 dBm
 xdsw vdiv enb vdd vdd sg13_hv_pmos w=10u l=0.45u
-* r1 and r3 are 13 and 5 interleaved segments of 9.84 um
+* r1 and r3 are 14 and 5 interleaved segments of 9.84 um
 xr1_1 vdiv r1_1 vss rppd w=1u l=9.84u
 xr1_2 r1_1 r1_2 vss rppd w=1u l=9.84u
 xr1_3 r1_2 r1_3 vss rppd w=1u l=9.84u
@@ -120,7 +120,8 @@ xr1_9 r1_8 r1_9 vss rppd w=1u l=9.84u
 xr1_10 r1_9 r1_10 vss rppd w=1u l=9.84u
 xr1_11 r1_10 r1_11 vss rppd w=1u l=9.84u
 xr1_12 r1_11 r1_12 vss rppd w=1u l=9.84u
-xr1_13 r1_12 xs vss rppd w=1u l=9.84u
+xr1_13 r1_12 r1_13 vss rppd w=1u l=9.84u
+xr1_14 r1_13 xs vss rppd w=1u l=9.84u
 xr3_1 xs r3_1 vss rppd w=1u l=9.84u
 xr3_2 r3_1 r3_2 vss rppd w=1u l=9.84u
 xr3_3 r3_2 r3_3 vss rppd w=1u l=9.84u
@@ -150,7 +151,7 @@ xcvb3 vb3 vss cap_cmim w=36u l=36u
 * disable pulls
 * In low gain the reference keeps running, so this pull sinks the 290 uA of p4 and holds vb1 near 0.13 V,
 * which takes the channel out of m1 and lightens the load of the input network on the bypass.
-xvb1off vb1 stop vss vss sg13_hv_nmos w=4u l=0.45u
+xvb1off vb1 low vss vss sg13_hv_nmos w=4u l=0.45u
 
 * g3 falls in a few ns so that m3 turns off before m1, and stays small beside c1 and cg3
 xg3off g3 stop vss vss sg13_hv_nmos w=2u l=0.45u
@@ -161,8 +162,11 @@ xg2off g2 enb vss vss sg13_hv_nmos w=0.5u l=2u
 xxoff x stop vss vss sg13_hv_nmos w=0.5u l=2u
 
 * input hold while en is low
-* about 25 ohm on keeps g1 within 0.3 V of vss with +6 dBm at rfin at slow_hot, 5 um fingers as in m1
-xhold g1 hold_gate vss vss sg13_hv_nmos w=100u l=0.45u ng=20
+* The hold returns g1 to vb1, which about 1 uA through m4 and the clamp holds near 0.33 V while en is low,
+* with cvb1 as its rf ground. G1 may then swing 0.6 V either way, so half the width of a hold to vss
+* serves, and half its drain capacitance loads the input match in high gain.
+xhold g1 hold_gate vb1 vss sg13_hv_nmos w=50u l=0.45u ng=10
+xvb1up vb1 ens vdd vdd sg13_hv_pmos w=0.5u l=20u
 
 * supply decoupling, 10 pF plain and 23 pF in series with 8.7 ohm
 * The resistor damps the resonance of the plain pair with the 1.2 nH of the supply and ground bond wires,

@@ -12,7 +12,7 @@ xinput rfin g1 s1 g2 d2 vss lna_input
 xreuse d2 g3 x d3 vss lna_reuse
 xoutput d3 rfout vss lna_output
 xcontrol en gain enb ens enb2 stop low lowb hold_gate vdd vss lna_control
-xbias enb ens enb2 stop hold_gate g1 g2 g3 x vdd vss lna_bias
+xbias enb ens enb2 stop low hold_gate g1 g2 g3 x vdd vss lna_bias
 xbypass rfin d3 x low lowb vss lna_bypass
 
 .ends lna_core

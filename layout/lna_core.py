@@ -90,6 +90,7 @@ BIAS_PMOS = [
     mos("xsu", "pmosHV", "1u", "0.45u", 1, "vc", "t", "vdd"),
     mos("xgsw", "pmosHV", "4u", "0.45u", 1, "vgd", "enb", "vdd"),
     mos("xdsw", "pmosHV", "10u", "0.45u", 1, "vdiv", "enb", "vdd"),
+    mos("xvb1up", "pmosHV", "0.5u", "20u", 1, "vb1", "ens", "vdd"),
 ]
 
 # The control block's devices take the names and nets of lna_control, and those of a
@@ -146,7 +147,7 @@ CONTROL_NMOS = [
 BIAS_NMOS = [
     mos("xvcoff", "nmosHV", "1u", "0.45u", 1, "vc", "enb2", "vss"),
     mos("xstn", "nmosHV", "0.5u", "20u", 1, "t", "ens", "vss"),
-    mos("xvb1off", "nmosHV", "4u", "0.45u", 1, "vb1", "stop", "vss"),
+    mos("xvb1off", "nmosHV", "4u", "0.45u", 1, "vb1", "low", "vss"),
     mos("xvb3off", "nmosHV", "4u", "0.45u", 1, "vb3", "enb", "vss"),
     mos("xg2off", "nmosHV", "0.5u", "2u", 1, "g2", "enb", "vss"),
     mos("xmy", "nmos", "1u", "0.13u", 1, "y", "y", "vss"),
@@ -165,7 +166,7 @@ REFERENCE = [
 
 # M4 beside M1 from the same unit fingers, inside the guard ring with M2, and the G1 hold at hand
 INPUT = [
-    mos("xhold", "nmosHV", "100u", "0.45u", 20, "g1", "hold_gate", "vss"),
+    mos("xhold", "nmosHV", "50u", "0.45u", 10, "g1", "hold_gate", "vb1"),
     ring("left"),
     dummy("nmos", unit, "0.13u"),
     mos("xm4", "nmos", "20u", "0.13u", 4, "d4", "vb1", "vss"),
@@ -197,9 +198,9 @@ R4_R5 = resistors("rppd", "1u", "12.35u", {
     "r5": ("g2", "y", 8),
 }, 2.0, "r4 r4 r5 r4 r4 r4 r4 r5 r4 r4 r4 r4 r5 r4 r4 r4 r4 r5 r4 r4 r4 r5 r4 r4 r4 r4 r5 r4 r4 r4 r4 r5 r4 r4 r4 r4 r5 r4 r4")
 R1_R3 = resistors("rppd", "1u", "9.84u", {
-    "r1": ("vdiv", "xs", 13),
+    "r1": ("vdiv", "xs", 14),
     "r3": ("xs", "vss", 5),
-}, 2.0, "r1 r1 r3 r1 r1 r1 r3 r1 r1 r1 r3 r1 r1 r1 r3 r1 r3 r1")
+}, 2.0, "r1 r1 r3 r1 r1 r1 r3 r1 r1 r1 r3 r1 r1 r1 r3 r1 r1 r3 r1")
 RREF = resistors("rppd", "1u", "11.4u", {"rref": ("nr", "ns", 1)}, 2.0, "rref")
 RB1 = resistors("rhigh", "0.5u", "9u", {"rb1": ("vb1", "g1", 1)}, 1.6, "rb1")
 RB3 = resistors("rhigh", "0.5u", "19.19u", {"rb3": ("vb3", "g3", 9)}, 1.6, " ".join(["rb3"] * 9))
