@@ -52,19 +52,19 @@ class Process:
     cin_ratio: float = 9.0
     m2_ratio: float = 0.6
     m3_fingers: int = 16
-    # The budget sets the M3 gain at the specification's -25 dBm, since the extracted core compressed
-    # 7 dB later than this rule (at -17.8 dBm) when it took -24 dBm. A square-law stage stays linear
-    # until its signal current peaks near twice its bias, so M3 may peak at 1.25 times the stack current.
+    # The budget sets the M3 gain for -25.5 dBm, 0.5 dB under the specification's P1dB, since the extracted
+    # core compressed 7 dB later than this rule (at -17.8 dBm) when it took -24 dBm. A square-law stage stays
+    # linear until its signal current peaks near twice its bias, so M3 may peak at 1.25 times the stack current.
     p1db_budget_dbm: float = -25.5
     m3_peak_over_bias: float = 1.25
-    # C1 five times the M3 gate leaves room for the divider ratio of about 0.79 that this gain needs
+    # C1 six times the M3 gate leaves room for the divider ratio of about 0.84 that this gain needs
     c1_over_gate: float = 6.0
     c2_ratio: float = 30.0
     d3_load_ohm: float = 600.0
     d3_loaded_q: float = 4.0
 
     # bias feeds: rhigh resistors into G1 and G3, reference nodes decoupled by MIMs
-    rb1_ohm: float = 30e3
+    rb1_ohm: float = 42e3
     rb3_ohm: float = 50e3
     bias_decoupling_f: float = 10e-12
     vb1_source_ohm: float = 7.6e3
