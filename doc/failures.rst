@@ -256,6 +256,6 @@ Three attempts came first, each on the extracted core through `signoff sim`.
 2. RB1 of about 60 kohm in place of 30 kohm moved NF by 0.02 dB at tt and 0.04 dB at slow_hot. G1 charges through RB1 from VSS at an EN rise, and the start-up and restart at slow_cold took 2085 and 2200 ns against 2000 ns.
 3. A current gain of 3.25 in place of 3 (Cex 210 fF, Lg 9.82 nH, Ls 1.92 nH) gave NF of 2.33 dB at tt and 2.83 dB at slow_hot, but S21 at slow_cold fell to 15.01 dB, the widest sg13_lv pair at -20 dBm in high gain reached 1.199 V at fast_hot, and S11 with Lg at 1.05 of nominal -9.46 dB at slow_cold.
 
-The design as built takes back half of the hold. The hold returns G1 to VB1 rather than to VSS, and while EN is low a PMOS of 0.5 um by 20 um feeds about 1 uA into M4 and its clamp, which hold VB1 near 0.33 V with its 4 pF MIM as the RF ground. The pull of VB1 to VSS now acts in low gain only. G1 can then swing 0.6 V either way, and a hold of 50 um, half the old one, keeps the off_input rows at 1.024 V and -0.241 V at slow_hot. That took about 20 fF off G1, and with the input matched again (Lg 9.46 nH, Ls 1.80 nH) NF fell by 0.11 dB at tt and slow_hot. The higher S21 lifted the widest sg13_lv pair at -20 dBm in high gain to 1.191 V at fast_hot, at the drain of M2, so X stands one divider segment lower, about 40 mV, which brought it to 1.159 V with the same NF and S21. The divider ratio into M3 then rose to 0.84 (the M3 gain at -25.5 dBm, C1 at six times the M3 gate), and RB1 to about 42 kohm, since G1 now starts from 0.33 V and the start-up at slow_cold stays at 1535 ns. The last two moved NF by 0.04 and 0.02 dB.
+The design as built takes back half of the hold. The hold returns G1 to VB1 rather than to VSS, and while EN is low a PMOS of 0.5 um by 20 um feeds about 1 uA into M4 and its clamp, which hold VB1 near 0.33 V with its 4 pF MIM as the RF ground. The pull of VB1 to VSS now acts in low gain only. G1 can then swing 0.6 V either way, and a hold of 50 um, half the old one, keeps the off_input rows at 1.024 V and -0.241 V at slow_hot. That took about 20 fF off G1, and with the input matched again (Lg 9.46 nH, Ls 1.80 nH) NF fell by 0.11 dB at tt and slow_hot. The higher S21 lifted the widest sg13_lv pair at -20 dBm in high gain to 1.191 V at fast_hot, at the drain of M2, so X stands one divider segment lower, about 40 mV, which brought it to 1.159 V with the same NF and S21. The divider ratio into M3 then rose to 0.84 (the M3 gain at -25.5 dBm, C1 at six times the M3 gate), and RB1 to about 42 kohm, with which the start-up at slow_cold takes 1535 ns and the restart 1177 ns, against 2000 ns. The last two moved NF by 0.04 and 0.02 dB.
 
 On the extracted core through `signoff sim`, S21 is 17.72 dB at tt and 16.37 to 18.25 dB over the corners, 15.94 dB at worst over the 20 mismatch seeds at slow_hot, and NF is 2.19 dB at tt and 2.68 dB at slow_hot, the worst corner. P1dB at slow_cold is -20.8 dBm, the lowest K with the package 1.10, and the widest sg13_lv pair at -20 dBm in high gain 1.162 V at fast_hot. The whole run gives the final figures.
