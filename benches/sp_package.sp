@@ -1,4 +1,4 @@
-LNA S-parameters with a bond-wire supply and ground
+LNA S-parameters with a bond-wire supply and ground, stability in high gain and the match in low gain
 .include ../circuits/lna.spice
 
 * supply and core ground through their bond wires, source and load on the board ground
@@ -11,7 +11,11 @@ lground vss 0 0.2n
 lls_ground ls_ground 0 0.2n
 ven enable 0 {vdd}
 ren enable en 1k
-rgain enable gain 1k
+
+* gain high for the wide sweep, then low for the band sweep
+.param gain_level=1
+vgain gain_source 0 {gain_level*vdd}
+rgain gain_source gain 1k
 
 * application circuit
 vport1 pad 0 dc 0 ac 1 portnum 1 z0 50
@@ -24,5 +28,11 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 sp dec 200 0.1G 12.1G
 let Rbase = 50
 wrs2p wide.s2p
+
+alterparam gain_level=0
+reset
+sp lin 17 2.40G 2.48G
+let Rbase = 50
+wrs2p band_low.s2p
 .endc
 .end

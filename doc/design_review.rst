@@ -186,7 +186,7 @@ One reader checked the planned gain and power modes against the landed circuit b
      - The match fixes the current gain of M1, so a step behind M1 leaves M1 swinging 4 to 6 mA at -10 dBm, and a 16 dB step ahead of M3 gives NF near 10 dB.
      - blocking
      - Low gain bypasses the stack. One sg13_hv switch with a floating gate joins RFIN through a 1.2 pF MIM to D3, which the tap raises near the impedance that Lg and the input network present at RFIN, while G3 and X are pulled to VSS and VB1 to VSS. The reference keeps running, so high gain returns without a restart.
-     - rows gain_step, s11_low, k_low, delta_low, nf_low, p1db_low, lv_terminals_strong_low, hv_terminals_strong_low
+     - rows gain_step, s11_low, s11_package_low, k_low, delta_low, nf_low, p1db_low, lv_terminals_strong_low, hv_terminals_strong_low
    * - M3
      - A strong packet arrives in high gain before the receiver's gain control acts, so D2 reaches 1.558 V at -10 dBm.
      - serious

@@ -97,9 +97,7 @@ def sp_low(folder):
         s21_high = _db(rf.at(freq_high, s_high[:, 1, 0], TONE_HZ))
         figures["s21_low_db"] = _db(rf.at(freq_low, s_low[:, 1, 0], TONE_HZ))
         figures["gain_step_db"] = s21_high - figures["s21_low_db"]
-    with _about(low_path, "s11_low_max_db"):
-        _, s11 = rf.in_band(freq_low, s_low[:, 0, 0], BAND_START_HZ, BAND_STOP_HZ, BAND_STEP_HZ)
-        figures["s11_low_max_db"] = np.max(_db(s11))
+    figures["s11_low_max_db"] = _s11_max(low_path, "s11_low_max_db")
     stability = _stability(folder / "wide_low.s2p")
     figures["k_low_min"], figures["delta_low_max"] = stability["k_min"], stability["delta_max"]
     return figures
@@ -199,7 +197,10 @@ def _burst_gain(t, rfout, bursts, start, stop):
 
 
 def sp_package(folder):
-    return _stability(folder / "wide.s2p")
+    """Stability with the bond wires in high gain, and the in-band match with them in low gain."""
+    figures = _stability(folder / "wide.s2p")
+    figures["s11_low_max_db"] = _s11_max(folder / "band_low.s2p", "s11_low_max_db")
+    return figures
 
 
 def quiet(folder):
@@ -536,6 +537,14 @@ def _stability(path):
                                f"{WIDE_POINTS_PER_DECADE} points a decade")
         k, delta = rf.rollett(s)
     return {"k_min": np.min(k), "delta_max": np.max(delta)}
+
+
+def _s11_max(path, figure):
+    """Worst S11 in dB over the band, from a sweep with no gap wider than the band step."""
+    freq, s = _s2p(path)
+    with _about(path, figure):
+        _, s11 = rf.in_band(freq, s[:, 0, 0], BAND_START_HZ, BAND_STOP_HZ, BAND_STEP_HZ)
+        return np.max(_db(s11))
 
 
 @contextlib.contextmanager

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from test_measure_post import figures, garble, run, write_s2p
+from test_measure_post import BAND, band_s, figures, garble, run, write_s2p
 
 CASES = Path(__file__).parent / "cases" / "measure"
 _spec = importlib.util.spec_from_file_location("quiet_cases", CASES / "quiet.py")
@@ -23,34 +23,59 @@ def wide_s(freq, worst, s11=0.5, s12=0.1, s21=10.0, s22=0.5):
 
 # sp_package
 
+def package_folder(folder, wide_s_parameters, rising=True, band=BAND, z0=50):
+    write_s2p(folder / "wide.s2p", WIDE, wide_s_parameters)
+    write_s2p(folder / "band_low.s2p", band, band_s(band, rising), z0)
+    return folder
+
+
 @pytest.mark.parametrize("worst", [3, 410])
 def test_package_stability_of_an_unstable_point(tmp_path, capsys, worst):
     # delta = 0.25 - 1 at the worst point, so K = (1 - 0.25 - 0.25 + 0.5625) / 2, where a swapped sign gives 1.03
-    write_s2p(tmp_path / "wide.s2p", WIDE, wide_s(WIDE, worst))
-    code, out, err = run("sp_package", tmp_path, capsys)
+    code, out, err = run("sp_package", package_folder(tmp_path, wide_s(WIDE, worst)), capsys)
     assert code == 0, err
     found = figures(out)
-    assert list(found) == ["k_min", "delta_max"]
+    assert list(found) == ["k_min", "delta_max", "s11_low_max_db"]
     assert found["k_min"] == pytest.approx(0.53125, abs=1e-5)
     assert found["delta_max"] == pytest.approx(0.75, abs=1e-5)
 
 
 @pytest.mark.parametrize("worst", [3, 410])
 def test_package_stability_of_a_stable_point(tmp_path, capsys, worst):
-    write_s2p(tmp_path / "wide.s2p", WIDE, wide_s(WIDE, worst, 0.5j, 0.05, 3.0, 0.4j))
+    code, out, err = run("sp_package", package_folder(tmp_path, wide_s(WIDE, worst, 0.5j, 0.05, 3.0, 0.4j)), capsys)
+    assert code == 0, err
+    found = figures(out)
+    assert {name: found[name] for name in ("k_min", "delta_max")} == pytest.approx(
+        {"k_min": 0.7125 / 0.3, "delta_max": 0.35}, abs=1e-5)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_package_low_gain_match_is_the_worst_point_of_the_band(tmp_path, capsys, rising):
+    # S11 runs from -20 to -12 dB across the band, in either order
+    code, out, err = run("sp_package", package_folder(tmp_path, wide_s(WIDE, 3), rising), capsys)
+    assert code == 0, err
+    assert figures(out)["s11_low_max_db"] == pytest.approx(-12.0, abs=1e-4)
+
+
+def test_package_low_gain_match_is_read_from_the_low_gain_sweep(tmp_path, capsys):
+    package_folder(tmp_path, wide_s(WIDE, 3))
+    band = band_s(BAND)
+    band[8, 0, 0] = 10 ** (-7.5 / 20)
+    write_s2p(tmp_path / "band_low.s2p", BAND, band)
+    write_s2p(tmp_path / "band.s2p", BAND, band_s(BAND))
     code, out, err = run("sp_package", tmp_path, capsys)
     assert code == 0, err
-    assert figures(out) == pytest.approx({"k_min": 0.7125 / 0.3, "delta_max": 0.35}, abs=1e-5)
+    assert figures(out)["s11_low_max_db"] == pytest.approx(-7.5, abs=1e-4)
 
 
 def test_package_and_ideal_benches_read_a_sweep_alike(tmp_path, capsys):
-    write_s2p(tmp_path / "wide.s2p", WIDE, wide_s(WIDE, 100))
-    band = np.linspace(2.40e9, 2.48e9, 17)
-    write_s2p(tmp_path / "band.s2p", band, wide_s(band, 0))
+    package_folder(tmp_path, wide_s(WIDE, 100))
+    write_s2p(tmp_path / "band.s2p", BAND, wide_s(BAND, 0))
     _, ideal, _ = run("sp", tmp_path, capsys)
     _, package, _ = run("sp_package", tmp_path, capsys)
-    ideal = figures(ideal)
-    assert figures(package) == {"k_min": ideal["k_min"], "delta_max": ideal["delta_max"]}
+    ideal, package = figures(ideal), figures(package)
+    assert {name: package[name] for name in ("k_min", "delta_max")} == {"k_min": ideal["k_min"],
+                                                                        "delta_max": ideal["delta_max"]}
 
 
 @pytest.mark.parametrize("wide, z0, reason", [
@@ -59,19 +84,33 @@ def test_package_and_ideal_benches_read_a_sweep_alike(tmp_path, capsys):
     (WIDE, 75, "not 50 ohm"),
 ])
 def test_package_refuses_a_short_coarse_or_foreign_sweep(tmp_path, capsys, wide, z0, reason):
+    package_folder(tmp_path, wide_s(WIDE, 1))
     write_s2p(tmp_path / "wide.s2p", wide, wide_s(wide, 1), z0)
     code, out, err = run("sp_package", tmp_path, capsys)
     assert code == 1 and out == "" and reason in err
 
 
-def test_package_refuses_a_missing_or_garbled_sweep(tmp_path, capsys):
-    code, out, err = run("sp_package", tmp_path, capsys)
-    assert code == 1 and out == "" and "wide.s2p: no such" in err
+@pytest.mark.parametrize("band, z0, reason", [
+    (BAND[::2], 50, "a gap of"),
+    (BAND[BAND <= 2.47e9], 50, "below its edge"),
+    (BAND, 75, "not 50 ohm"),
+])
+def test_package_refuses_a_coarse_short_or_foreign_low_gain_band(tmp_path, capsys, band, z0, reason):
+    code, out, err = run("sp_package", package_folder(tmp_path, wide_s(WIDE, 1), band=band, z0=z0), capsys)
+    assert code == 1 and out == "" and "band_low.s2p" in err and reason in err
 
-    write_s2p(tmp_path / "wide.s2p", WIDE, wide_s(WIDE, 3))
-    garble(tmp_path / "wide.s2p")
+
+@pytest.mark.parametrize("name", ["wide.s2p", "band_low.s2p"])
+def test_package_refuses_a_missing_or_garbled_sweep(tmp_path, capsys, name):
+    package_folder(tmp_path, wide_s(WIDE, 3))
+    (tmp_path / name).unlink()
     code, out, err = run("sp_package", tmp_path, capsys)
-    assert code == 1 and out == "" and "wide.s2p" in err
+    assert code == 1 and out == "" and f"{name}: no such" in err
+
+    package_folder(tmp_path, wide_s(WIDE, 3))
+    garble(tmp_path / name)
+    code, out, err = run("sp_package", tmp_path, capsys)
+    assert code == 1 and out == "" and name in err
 
 
 # quiet
