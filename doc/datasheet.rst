@@ -123,7 +123,7 @@ EN and GAIN each enter through a Schmitt trigger, and every deck drives them thr
 Gain modes and the off state
 ----------------------------
 
-EN and GAIN select one of three states. In high gain the whole stack amplifies, and every row of the specification holds. In low gain G3, X and VB1 are pulled to VSS, so the stack carries no current, and one sg13_hv switch with a 1.2 pF MIM carries the signal from RFIN into the output tank at D3, whose tap feeds RFOUT. The reference keeps running, so the amplifier returns to high gain without a restart. With EN low the reference is starved as well, and an sg13_hv NMOS of 100 um holds G1 at VSS, so that a transmitter sharing the antenna pin cannot swing the undamped input network.
+EN and GAIN select one of three states. In high gain the whole stack amplifies, and every row of the specification holds. In low gain G3, X and VB1 are pulled to VSS, so the stack carries no current, and one sg13_hv switch with a 1.2 pF MIM carries the signal from RFIN into the output tank at D3, whose tap feeds RFOUT. Lg and the capacitance of the input network at RFIN raise the source near the impedance of D3, so the bypass needs no inductor. The switch sits beside the input DC block, so that in high gain the run to D3 hangs behind the open switch rather than on RFIN. The reference keeps running, so the amplifier returns to high gain without a restart. With EN low the reference is starved as well, and an sg13_hv NMOS of 100 um holds G1 at VSS, so that a transmitter sharing the antenna pin cannot swing the undamped input network.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +187,7 @@ The table below gives the main figures of both modes, least and greatest over th
      - at most 0.006
      - dB
 
-Low gain misses its S11 row at slow_hot and slow_cold, where it reaches -6.7 dB, and the row stands in signoff/pending. doc/failures.rst records the attempts.
+Low gain misses its S11 rows, with and without the bond wires, at slow_hot and slow_cold, where the capacitance that the bypass adds to the low-gain node moves the match below the band. Both rows stand in signoff/pending. The table above comes from the whole run before the bypass switch was moved beside the input DC block, and doc/failures.rst gives the low-gain figures of the moved switch at each corner with the attempts.
 
 The receiver must step to low gain once it has measured a packet above -30 dBm, and at the latest before the input can exceed -20 dBm. In high gain the drain of M2 passes the 1.2 V rating of the sg13_lv devices above -20 dBm, and no detector yet forces low gain by itself while a strong packet arrives. The mode change rows of the table of figures give the tone gain 1 us after each GAIN edge under a -20 dBm tone, against the settled gain of the new mode, and the terminal voltages during both edges.
 

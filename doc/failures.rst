@@ -126,15 +126,57 @@ With VDD falling from its settled level to 0 V in 50 ns and EN tied to VDD throu
 Low-gain step above 20 dB and S11 above -9 dB at the slow corners
 -----------------------------------------------------------------
 
-The rows gain_step and s11_low ask for a low-gain S21 12 to 20 dB below the high-gain S21 of the same corner and for S11 of at most -9 dB in low gain. Three attempts are recorded here. The step is now met at every corner, from 18.6 to 19.5 dB in the whole run on the extracted core, partly because the input hold and the bypass lowered the high-gain S21 too. Row s11_low stays in signoff/pending with the figures of that run.
+The rows gain_step and s11_low ask for a low-gain S21 12 to 20 dB below the high-gain S21 of the same corner and for S11 of at most -9 dB in low gain, and row s11_package_low asks the same S11 with the bond wires of the package rows. Five attempts are recorded here. The step is met at every corner. Rows s11_low and s11_package_low stay in signoff/pending, since the input network and the output tank leave the low-gain match no room at the slow corners for the capacitance that any drawn bypass adds.
 
 The first bypass was a T of two series sg13_hv switches of 40 um with a shunt switch between them, from RFIN through a 2 pF block to D3. Scratch .sp runs of the schematic at tt, with the stack held off by EN low, gave a low-gain S21 of -4.6 to -5.4 dB, a step near 21 dB. The off capacitance of three switches loaded nodes that stand near 400 ohm. One series switch with its far side biased from X replaced it.
 
 The second attempt fed the gate of that switch through an rhigh resistor, so that its capacitance floats at RF in low gain. A floating gate while off coupled RFIN to D3 through its two halves, raised the high-gain S21 by 0.5 dB and cut the lowest K from 86 to 4.7, so the gate is now held at VSS while the bypass is off. On the schematic at tt the step came to 19.95 dB with a 40 um switch and 0.29 pF to D3. On the extracted core the wires added 53 fF to RFIN, 36 fF to the switch's far side, 28 fF to its gate and 32 fF to D3, the low-gain match fell below the band, and the same sizes gave -4.5 dB of S21, -6.5 dB of S11 and a step of 20.6 dB (`signoff sim signoff/lna.toml sp_low --corner tt`).
 
-The third attempt pulls VB1 to VSS in low gain, so that M1 carries no channel and the input network loads RFIN less, keeps the reference running, and sweeps the switch and the block on the extracted core. A 20 um switch and a 1.2 pF block gave a low-gain S21 of -4.0 dB, a step of 19.8 dB and S11 of -12.6 dB at tt, but S11 of -8.5 dB at slow_hot (a 12 um switch gave -8.9 dB with a step of 20.0 dB, a 30 um one -7.8 dB). A shunt MIM at the switch's far side made both worse.
+The third attempt pulls VB1 to VSS in low gain, so that M1 carries no channel and the input network loads RFIN less, keeps the reference running, and sweeps the switch and the block on the extracted core. A 20 um switch and a 1.2 pF block gave a low-gain S21 of -4.0 dB, a step of 19.8 dB and S11 of -12.6 dB at tt, but S11 of -8.5 dB at slow_hot (a 12 um switch gave -8.9 dB with a step of 20.0 dB, a 30 um one -7.8 dB). A shunt MIM at the switch's far side made both worse. In the whole run on the extracted core this bypass, with its switch at the D3 end of a 140 um RFIN track, gave S11 of -6.69 dB at slow_cold and -6.75 dB at slow_hot, where the input through Lg reads 29 + j26 ohm at 2.44 GHz.
 
-The loss sets a floor under the step. With an ideal series capacitor in place of the switch and no wire loads, the bypass loses 3.0 dB on the schematic at tt. 2.1 dB of that is the loss of Lout at Q 10, which stands beside the 980 ohm into which the tap raises the 50 ohm load, and the rest lies in Lg and the input network. With a high-gain S21 of 15.2 to 16.1 dB, the step cannot fall much below 19 dB without a lower-loss landing point for the bypass, and the wire loads at RFIN, at the bypass and at D3, with the drain of the input hold at G1, move the low-gain resonance of the input below the band at the slow corners, where the MIM and wire capacitance is largest. There the input through Lg reads 29 + j26 ohm at 2.44 GHz at slow_hot (`signoff run signoff/lna.toml`, sp_low bench on the extracted core).
+The fourth attempt aimed at a match of lower Q, the series resonance of Lg with a capacitance of 1/(w^2 Lg) on the way to RFOUT, with 50 ohm on both sides. It missed. In scratch copies of the sp_low deck on the extracted core of the third attempt, with the bypass devices taken out and 20 ohm in series with 0.461 pF put from RFIN to RFOUT, S11 was -1.43 dB and S21 -16.1 dB at tt (-1.50 and -13.1 dB at slow_cold, -1.44 and -15.9 dB at fast_hot). With D3 held at AC ground by 3 pF, so that the tank no longer loads RFOUT, and the series capacitor from 0.2 to 3 pF, S11 stayed between -1.2 and -1.5 dB at tt. The input network alone presents 3.9 - j137.8 ohm at RFIN in low gain at tt (3.6 - j129.8 at slow_cold, 4.6 - j146.0 at fast_hot, from a three-port .sp of the same netlist), so it already resonates the +j141 ohm of Lg, and it cannot be lifted off RFIN in low gain without a switch in the high-gain signal path. With that capacitance at RFIN, the bypass must present about 437 + j200 ohm at tt, 360 + j247 ohm at slow_hot and 501 + j122 ohm at fast_hot, an inductive load near 450 ohm. Only the output tank at D3 offers one, and no network of switches and capacitors into RFOUT, where the load and the tap stand near 16 ohm, can.
+
+The fifth attempt, the one built, keeps the landing at D3 and moves the switch beside the RFIN plate of Cin, with its gate feed at hand, so that RFIN runs 15 um instead of 140 um and the run to D3 hangs on the switch's far side. In high gain that run sits behind the open switch, and the extracted RFIN carries 37.4 fF of wiring against 53.2 fF before, beside the 11 fF that the off switch and its couplings add. The table gives the low-gain rows before and after on the extracted core (`signoff sim signoff/lna.toml sp_low --corner CORNER --samples 0` and the same for sp_package, whose low-gain sweep was run on both layouts).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S11 in low gain, before and after (dB)
+     - S11 in low gain with the package, before and after (dB)
+     - low-gain S21, before and after (dB)
+     - gain step, before and after (dB)
+   * - tt
+     - -9.50, -10.51
+     - -9.92, -10.97
+     - -4.33, -4.22
+     - 19.51, 19.57
+   * - slow_hot
+     - -6.75, -7.39
+     - -6.99, -7.64
+     - -5.01, -4.87
+     - 19.52, 19.53
+   * - slow_cold
+     - -6.69, -7.27
+     - -6.97, -7.56
+     - -4.60, -4.46
+     - 18.61, 18.66
+   * - fast_hot
+     - -14.71, -16.92
+     - -15.50, -17.96
+     - -4.34, -4.28
+     - 19.88, 19.95
+   * - fast_cold
+     - -15.35, -17.70
+     - -16.17, -18.69
+     - -3.99, -3.93
+     - 19.14, 19.27
+
+The capacitance on the low-gain node sets the limit. In scratch copies of the sp_low deck, with the bypass devices and their wires taken out of the extracted netlist and an ideal 1 ohm and 10 pF put from RFIN to D3, S11 is -12.1 dB at slow_cold, -18.1 dB at tt and -10.3 dB at fast_hot, so the input network and the tank alone leave the match centred on the band. In low gain, RFIN, the switch's far side and D3 form one node, and every femtofarad on it moves the match down. Taking 20 fF off RFIN or D3 in a scratch copy moved S11 at slow_cold by about 1.5 dB. The drawn switch brings its junctions and its floating gate, which carries 22.9 fF of wiring, and its far side carries 44.5 fF of wiring and the plate of Cbp along the 170 um to D3. A narrower switch gives little back. 10 um gave -7.79 dB at slow_cold with 0.5 to 0.6 dB less S21, and 30 um gave -6.75 dB. A 2 pF Cbp, or Cbp with its plates the other way round, changed S11 by at most 0.25 dB. Above about 1.2 pF the match depends little on Cbp, so it stays a DC block and does not follow l_g.
+
+The loss sets a floor under the step. The same ideal bypass gives a low-gain S21 of -3.1 dB at tt, and -1.7 dB with Lout lossless, so Lout at Q 10, beside the 980 ohm into which the tap raises the load, takes 1.4 dB, and Lg and the input network take most of the rest. The drawn bypass gives -4.22 dB at tt, 1.1 dB under the ideal one, through the switch's resistance of about 80 ohm and the capacitance above. The step therefore stays within 20 dB only while the high-gain S21 stays under 15.8 dB at tt with the drawn bypass, and under 16.9 dB with the ideal one.
+
+A trim at D3, a MIM that a switch grounds in high gain and releases in low gain, would leave the low-gain tank less capacitance than the high-gain one. In scratch copies of the sp_low deck on the extracted core, with Lout scaled to hold the high-gain resonance, 40, 60 and 80 fF gave S11 of -9.2, -10.5 and -12.1 dB at slow_cold and -17.2, -14.7 and -12.9 dB at fast_hot, and a high-gain S21 at tt lower by 0.2, 0.4 and 0.5 dB. The noise budget holds Lout and retunes the tap instead. With the trim counted in its load at D3, it gives Ca of 318 fF and Cb of 229 fF for 40 fF, and for 50 fF it stops with "a tap cannot raise 50.0 ohm to 993 ohm". So the trim needs a new drain load or loaded Q of the output, and it is not built.
 
 D2 above 1.2 V at -20 dBm in high gain
 --------------------------------------

@@ -177,10 +177,14 @@ INPUT = [
     mos("xclamp", "nmos", "5u", "0.13u", 1, "vb1", "vb1", "d4"),
 ]
 
-# M5 beside M3 at its current density, the G3 and X pulls at hand
-REUSE = [
+# the bypass switch beside the RFIN plate of Cin, its gate hold and feed at hand
+BYPASS = [
     mos("xgoff", "nmosHV", "1u", "0.45u", 1, "gate", "lowb", "vss"),
     mos("xswitch", "nmosHV", "20u", "0.45u", 2, "rfin", "gate", "a"),
+]
+
+# M5 beside M3 at its current density, the G3 and X pulls at hand
+REUSE = [
     mos("xg3off", "nmosHV", "2u", "0.45u", 1, "g3", "stop", "vss"),
     mos("xxoff", "nmosHV", "0.5u", "2u", 1, "x", "stop", "vss"),
     dummy("nmosHV", f"{m3_finger:g}u", "0.45u"),
@@ -204,7 +208,8 @@ RREF = resistors("rppd", "1u", "11.4u", {"rref": ("nr", "ns", 1)}, 2.0, "rref")
 RB1 = resistors("rhigh", "0.5u", "9u", {"rb1": ("vb1", "g1", 1)}, 1.6, "rb1")
 RB3 = resistors("rhigh", "0.5u", "19.19u", {"rb3": ("vb3", "g3", 9)}, 1.6, " ".join(["rb3"] * 9))
 RDAMP = resistors("rppd", "23u", "0.5u", {"rdamp": ("damp", "vss", 1)}, 25.0, "rdamp")
-RBYPASS = resistors("rhigh", "0.5u", "20u", {"rg": ("low", "gate", 1), "rbp": ("a", "x", 1)}, 1.6, "rg rbp")
+RGATE = resistors("rhigh", "0.5u", "20u", {"rg": ("low", "gate", 1)}, 1.6, "rg")
+RBYPASS = resistors("rhigh", "0.5u", "20u", {"rbp": ("a", "x", 1)}, 1.6, "rbp")
 RD = resistors("rppd", "2u", f"{(SIZES['r_d'] - 35) * 2.012 / 260:.2f}u", {"rd": ("d2", "x", 1)}, 3.0, "rd")
 # the input rc of each trigger, between the control block's PMOS and NMOS
 FILTERS = resistors("rhigh", "0.5u", "20u", {
@@ -217,6 +222,8 @@ ROW = [
     ("poly", [FILTERS]),
     ("substrate", CONTROL_NMOS + BIAS_NMOS + REFERENCE),
     ("poly", [RDAMP, RREF, R1_R3, R4_R5]),
+    ("poly", [RGATE]),
+    ("substrate", BYPASS),
     ("poly", [RB1]),
     ("substrate", INPUT),
     ("poly", [RB3, RBYPASS]),
@@ -234,7 +241,7 @@ CAPS_TOP = [
     ("xcex", "g1", "s1", mim_side(SIZES["c_ex"]), "xm2"),
     ("xc1", "g3", "d2", mim_side(SIZES["c_1"]), "xm3"),
     ("xcg3", "g3", "x", mim_side(SIZES["c_g3"]), "xm3"),
-    ("xcbp", "a", "d3", 28.0, "xswitch"),
+    ("xcbp", "d3", "a", 28.0, "xm3"),
     ("xca", "d3", "rfout", mim_side(SIZES["c_a"]), "xm3"),
     ("xcb", "rfout", "vss", mim_side(SIZES["c_b"]), "xm3"),
 ]

@@ -26,7 +26,7 @@ EN enters through one sg13_hv Schmitt trigger with trip points between 0.44 and 
 
 While EN is low, an sg13_hv NMOS of 100 um holds G1 at VSS, so that a transmitter that shares the antenna pin cannot swing the undamped input. Its gate stage follows ENS, and its weak pull-up of 80 um length brings the hold on some hundred ns after the EN fall, well after G3 is pulled, while its strong pull-down opens the hold within a few ns of EN rising. The hold's drain is part of the input match while EN is high, and the budget counts it in the load of G1. The off_input bench puts +6 dBm at RFIN with EN low, and the off_impedance bench gives the input impedance at RFIN with EN low, without a limit.
 
-GAIN enters through a Schmitt trigger of its own, the same as that of EN. With EN high and GAIN low, a NAND of the buffered EN and GAIN pulls G3 and X to VSS, as at an EN fall, and pulls VB1 to VSS, so that M1 carries no channel and loads the input less. The reference and the dividers keep running, so high gain returns without a restart. A NOR then closes the bypass, one sg13_hv switch of 20 um whose gate floats at RF behind an rhigh feed, in series with a 1.2 pF MIM from RFIN to D3. With M3 off, D3 stands near the impedance that Lg and the input network present at RFIN, so no inductor is needed. The far side of the switch follows X through an rhigh resistor, near 0.8 V in high gain, which keeps the open switch off under the swing of D3, and at VSS in low gain.
+GAIN enters through a Schmitt trigger of its own, the same as that of EN. With EN high and GAIN low, a NAND of the buffered EN and GAIN pulls G3 and X to VSS, as at an EN fall, and pulls VB1 to VSS, so that M1 carries no channel and loads the input less. The reference and the dividers keep running, so high gain returns without a restart. A NOR then closes the bypass, one sg13_hv switch of 20 um beside Cin whose gate floats at RF behind an rhigh feed, in series with a 1.2 pF MIM from RFIN to D3. With M3 off, D3 stands near the impedance that Lg and the input network present at RFIN, so no inductor is needed. The far side of the switch follows X through an rhigh resistor, near 0.8 V in high gain, which keeps the open switch off under the swing of D3, and at VSS in low gain.
 
 The IP has no clocked logic, since EN and GAIN are static levels, so no logic bench, flow or logic fault applies.
 
@@ -63,7 +63,7 @@ The table gives the main figures of both gain modes from that whole run on the e
 | DC power at tt | 4.69 mW | 1.12 mW | at most 6 mW |
 | largest input within the device ratings | -20 dBm | -10 dBm | |
 
-With EN low the input hold keeps every sg13_lv device within its rating up to +6 dBm at RFIN. Over the 1 ns EN and GAIN edges every sg13_hv device, the logic's included, stays within 2.91 V between its terminals (fast_cold), against 3.3 V. The rows that this run misses stand in signoff/pending, which CI prints, and doc/failures.rst records the attempts at each. The low-gain S11 reaches -6.7 dB at slow_hot and slow_cold, and a -10 dBm packet arriving in high gain lifts D2 to 1.48 V at fast_hot, since the detector that would force low gain is not built. The receiver must therefore select low gain before the input can pass -20 dBm.
+With EN low the input hold keeps every sg13_lv device within its rating up to +6 dBm at RFIN. Over the 1 ns EN and GAIN edges every sg13_hv device, the logic's included, stays within 2.91 V between its terminals (fast_cold), against 3.3 V. The rows that this run misses stand in signoff/pending, which CI prints, and doc/failures.rst records the attempts at each. The low-gain S11 misses -9 dB at slow_hot and slow_cold, with and without the bond wires, as doc/failures.rst records with the figures of the present layout, and a -10 dBm packet arriving in high gain lifts D2 to 1.48 V at fast_hot, since the detector that would force low gain is not built. The receiver must therefore select low gain before the input can pass -20 dBm.
 
 The largest |delta| lies at 0.1 GHz, where both ports reflect almost fully through their DC blocks, and the lowest K with the package at 12 GHz. The X reading of the quiet bench at slow_cold is the slow settling of the bias after the supply step, not an oscillation. `signoff run signoff/lna_core.toml` passes DRC, LVS and its own row core_nf, NF at most 3.5 dB on the drawn core. The crossings of the specification's ranges are in doc/crossings.rst, from runs made before the gain modes were added.
 
