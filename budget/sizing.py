@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -174,14 +174,16 @@ def lout_for_loaded_q(process):
 
 
 def tune_output(process, corner, sizes, devices):
-    """The tap in parallel with the loss of Lout makes the drain load, and Lout resonates D3."""
-    l_out = lout_for_loaded_q(process)
-    inductor = 1 / complex(process.inductor_loss(l_out), process.omega * l_out)
-    rest = 1 / Amplifier(sizes, devices, corner, process, omit=("lout", "tap")).impedance("d3")
+    """The tap in parallel with the loss of Lout makes the drain load, and Lout resonates D3 at the tank
+    frequency."""
+    tank = replace(process, frequency_hz=process.tank_frequency_hz)
+    l_out = lout_for_loaded_q(tank)
+    inductor = 1 / complex(process.inductor_loss(l_out), tank.omega * l_out)
+    rest = 1 / Amplifier(sizes, devices, corner, tank, omit=("lout", "tap")).impedance("d3")
     conductance = 1 / process.d3_load_ohm - inductor.real
     if conductance <= 0:
         raise BudgetError(f"the loss of Lout alone is below the {process.d3_load_ohm:.0f} ohm drain load")
-    c_a, c_b = tap(process, corner, complex(conductance, -rest.imag - inductor.imag))
+    c_a, c_b = tap(tank, corner, complex(conductance, -rest.imag - inductor.imag))
     return sizes.with_values(l_out=l_out, c_a=c_a, c_b=c_b)
 
 
