@@ -55,10 +55,10 @@ class Process:
     # The budget sets the M3 gain for -25.5 dBm, 0.5 dB under the specification's P1dB, since the extracted
     # core compressed 7 dB later than this rule (at -17.8 dBm) when it took -24 dBm. A square-law stage stays
     # linear until its signal current peaks near twice its bias, so M3 may peak at 1.25 times the stack current.
-    p1db_budget_dbm: float = -24.3
+    p1db_budget_dbm: float = -25.5
     m3_peak_over_bias: float = 1.25
     # C1 six times the M3 gate leaves room for the divider ratio of about 0.84 that this gain needs
-    c1_over_gate: float = 5.0
+    c1_over_gate: float = 6.0
     c2_ratio: float = 30.0
     # Low gain meets this drain load through Lg and the bypass, which match 50 ohm near 450 ohm.
     d3_load_ohm: float = 450.0
@@ -66,7 +66,7 @@ class Process:
     # The output tank resonates above the band centre, so that the slow corners, whose larger MIM and wire
     # capacitance lowers it and whose gain is lowest, sit nearer its peak than the fast ones. The low-gain
     # match runs through the tank as well, and moves into the band at the slow corners with it.
-    tank_frequency_hz: float = 2.50e9
+    tank_frequency_hz: float = 2.64e9
 
     # bias feeds: rhigh resistors into G1 and G3, reference nodes decoupled by MIMs
     rb1_ohm: float = 42e3
@@ -80,7 +80,7 @@ class Process:
     # the input hold's drain, which is off while EN is high.
     wires: dict = field(default_factory=lambda: {
         "rfin": 30e-15, "g1": 38e-15, "s1": 20e-15, "d2": 25e-15,
-        "g3": 10e-15, "x": 25e-15, "d3": 65e-15, "rfout": 30e-15,
+        "g3": 10e-15, "x": 25e-15, "d3": 25e-15, "rfout": 30e-15,
     })
 
     # High-gain loads of the mode switches: the open bypass switch at RFIN, and at D3 its far side through Cbp

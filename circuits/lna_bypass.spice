@@ -14,7 +14,7 @@ xgoff gate lowb vss vss sg13_hv_nmos w=1u l=0.45u
 * The wire loads leave both nodes capacitive, so cbp is a dc block of 1.2 pF rather than a tuning element.
 * It sits at the switch with its bottom plate on d3, so that the long run to M3 hangs on the output tank,
 * whose tap absorbs it, rather than on the low-gain input node.
-xcbp a d3 cap_cmim w=28u l=28u
+xcbp d3 a cap_cmim w=28u l=28u
 
 * a follows x, near 0.8 V in high gain so that the off switch stays off under the d3 swing, and 0 V in low gain
 xrbp a x vss rhigh w=0.5u l=20u

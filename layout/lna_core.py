@@ -238,11 +238,11 @@ CAPS_TOP = [
     ("xcdamp1", "vdd", "damp", 72.0, "xst"),
     ("xcdamp2", "vdd", "damp", 72.0, "xst"),
     ("xcdamp3", "vdd", "damp", 72.0, "xst"),
-    ("xcbp", "a", "d3", 28.0, "xswitch"),
     ("xcin", "g1", "rfin", mim_side(SIZES["c_in"]), "xrb1"),
     ("xcex", "g1", "s1", mim_side(SIZES["c_ex"]), "xm2"),
     ("xc1", "g3", "d2", mim_side(SIZES["c_1"]), "xm3"),
     ("xcg3", "g3", "x", mim_side(SIZES["c_g3"]), "xm3"),
+    ("xcbp", "d3", "a", 28.0, "xm3"),
     ("xca", "d3", "rfout", mim_side(SIZES["c_a"]), "xm3"),
     ("xcb", "rfout", "vss", mim_side(SIZES["c_b"]), "xm3"),
 ]
