@@ -47,17 +47,62 @@ xstopp2 stop gainbuf vdd vdd sg13_hv_pmos w=2u l=0.45u
 xstopn1 stop enbuf stopm vss sg13_hv_nmos w=2u l=0.45u
 xstopn2 stopm gainbuf vss vss sg13_hv_nmos w=2u l=0.45u
 
-* low gain: en high and gain low, a nor of enb and gainbuf
+* Low gain: gain low, and en high or the hold still open. The bypass thus stays closed after an en fall
+* until the hold is on, so that the tone at rfin never finds the input undamped.
 xlowp1 lowm enb vdd vdd sg13_hv_pmos w=4u l=0.45u
+xlowp3 lowm hold_gate vdd vdd sg13_hv_pmos w=4u l=0.45u
 xlowp2 low gainbuf lowm vdd sg13_hv_pmos w=4u l=0.45u
-xlown1 low enb vss vss sg13_hv_nmos w=1u l=0.45u
+xlown1 low enb lown vss sg13_hv_nmos w=1u l=0.45u
+xlown3 lown hold_gate vss vss sg13_hv_nmos w=1u l=0.45u
 xlown2 low gainbuf vss vss sg13_hv_nmos w=1u l=0.45u
 xlowbp lowb low vdd vdd sg13_hv_pmos w=1u l=0.45u
 xlowbn lowb low vss vss sg13_hv_nmos w=0.5u l=0.45u
 
-* gate stage of the input hold
-* The weak long pull-up brings the hold's gate up over some hundred ns after ens falls, so m1 turns off
-* well after m3. The strong pull-down opens the hold within a few ns of ens rising.
-xhold_up hold_gate ens vdd vdd sg13_hv_pmos w=0.5u l=80u
-xhold_down hold_gate ens vss vss sg13_hv_nmos w=2u l=0.45u
+* The hold closes once stop has held for about 300 ns, so that m1 turns off well after m3 in high gain.
+* Stop charges the ramp through 150 kohm of rppd into 1.35 pF, since rhigh spreads 2.4 times over the
+* corners and rppd with the mim about 1.6 times. The ramp is at vdd already in low gain, where m1 is off.
+xramp_1 stop ramp_1 vss rppd w=0.5u l=18u
+xramp_2 ramp_1 ramp_2 vss rppd w=0.5u l=18u
+xramp_3 ramp_2 ramp_3 vss rppd w=0.5u l=18u
+xramp_4 ramp_3 ramp_4 vss rppd w=0.5u l=18u
+xramp_5 ramp_4 ramp_5 vss rppd w=0.5u l=18u
+xramp_6 ramp_5 ramp_6 vss rppd w=0.5u l=18u
+xramp_7 ramp_6 ramp_7 vss rppd w=0.5u l=18u
+xramp_8 ramp_7 ramp_8 vss rppd w=0.5u l=18u
+xramp_9 ramp_8 ramp_9 vss rppd w=0.5u l=18u
+xramp_10 ramp_9 ramp_10 vss rppd w=0.5u l=18u
+xramp_11 ramp_10 ramp_11 vss rppd w=0.5u l=18u
+xramp_12 ramp_11 ramp_12 vss rppd w=0.5u l=18u
+xramp_13 ramp_12 ramp_13 vss rppd w=0.5u l=18u
+xramp_14 ramp_13 ramp_14 vss rppd w=0.5u l=18u
+xramp_15 ramp_14 ramp_15 vss rppd w=0.5u l=18u
+xramp_16 ramp_15 ramp vss rppd w=0.5u l=18u
+xramp_cap ramp vss cap_cmim w=30u l=30u
+
+* The ramp is emptied within a few ns while the stack runs, so that a short en or gain pulse starts
+* the next fall from zero.
+xrampn1 ramp ens rampm vss sg13_hv_nmos w=1u l=0.45u
+xrampn2 rampm gainbuf vss vss sg13_hv_nmos w=1u l=0.45u
+
+* Regenerative stage: tripout falls once the ramp passes about 0.57 of vdd. The weak feedback of the
+* trigger switches its output only as fast as the load lets it, which with the ramp's slow slope took
+* about 100 ns behind the long wires of the gate stage, so two small inverters stand beside it.
+xtrip ramp tripout vdd vss lna_schmitt
+xtrippedp tripped tripout vdd vdd sg13_hv_pmos w=1u l=0.45u
+xtrippedn tripped tripout vss vss sg13_hv_nmos w=0.5u l=0.45u
+xtripp trip tripped vdd vdd sg13_hv_pmos w=2u l=0.45u
+xtripn trip tripped vss vss sg13_hv_nmos w=1u l=0.45u
+
+* Release follows ens up about 20 ns late through 65 kohm and 0.6 pF, which lets the bypass close before
+* the hold opens at an en rise in low gain. It falls with enb at once, so that in low gain the hold closes
+* a few ns after an en fall.
+xrelease ens release vss rhigh w=0.5u l=20u
+xrelease_cap release vss cap_cmim w=20u l=20u
+xreleasen release enb vss vss sg13_hv_nmos w=1u l=0.45u
+
+* hold gate, a nor of trip and release
+xholdp1 holdm trip vdd vdd sg13_hv_pmos w=4u l=0.45u
+xholdp2 hold_gate release holdm vdd sg13_hv_pmos w=4u l=0.45u
+xholdn1 hold_gate trip vss vss sg13_hv_nmos w=2u l=0.45u
+xholdn2 hold_gate release vss vss sg13_hv_nmos w=2u l=0.45u
 .ends lna_control

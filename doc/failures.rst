@@ -217,3 +217,18 @@ Planted fault builds deleting each other's PCell files
 ------------------------------------------------------
 
 In one fresh-clone run the planted fault startup_ramp_only gave no catch, since its `make gds` stopped with "No such file or directory" on via_stack_code_pre.py in the temporary folder while off_hold_polarity built its own copy at the same time. The kit's PCell library writes each preprocessed module to a fixed name in the temporary folder and deletes it after loading, so two builds at once delete each other's files. layout/lna_core.py now gives the library a temporary folder of its own for each build, and four builds started together all finished and drew the same layout.
+
+Input hold closing microseconds after an EN fall
+------------------------------------------------
+
+A review deck on the extracted core at slow_hot let EN fall in high gain and sent +6 dBm at 2.44 GHz 1 us later. M1 saw 2.22 V from drain to gate and G1 fell to -0.886 V, since the hold's gate had risen only to 0.79 V, and with the tone 500 ns after the fall the pair reached 2.96 V. The one pull-up of 0.5 um by 80 um charged the hold's gate with a fraction of a microampere, and more slowly still once the hold's channel formed. In low gain with -10 dBm present, the bypass opened within a few ns of the EN fall, hundreds of ns before the hold closed, and at an EN rise the hold opened before the bypass closed, so G1 swung undamped to -0.389 and -0.331 V at fast_hot. The gate stage now takes stop, the signal that pulls G3, through a ramp of rppd and MIM into a Schmitt trigger, so that the hold closes within a few ns at a delay set by the ramp. In low gain the ramp already stands at VDD, and the hold closes as soon as EN has fallen. The hold's NOR takes EN about 20 ns late at its rise, and the low-gain gate keeps the bypass closed while the hold is open and EN low, so at either edge the input is never left undamped. The off_edges bench gives the figures at the five corners, and the datasheet allows +6 dBm from 500 ns after the EN fall.
+
+Hold delay spread over the corners with an rhigh ramp
+-----------------------------------------------------
+
+The first ramp was six segments of rhigh, about 390 kohm, into 0.92 pF. In scratch decks of the extracted core with the stage added by hand, the hold closed 262 ns after the G3 pull at fast_hot and 625 ns after it at slow_cold, a spread of 2.4 times. The kit's rhigh spans 1020 to 1700 ohm a square over its corners and falls by 2300 ppm/K, while the corners pair slow transistors with high resistance. The ramp is now 150 kohm of rppd, which spans 234 to 286 ohm a square and moves by 170 ppm/K, into the MIM, whose spread of 0.9 to 1.1 follows the same corners. The delay spreads about 1.6 times, 230 to 371 ns after the G3 pull over the five corners.
+
+Hold trigger slowed by the wires of its output
+----------------------------------------------
+
+With the ramp drawn, the hold closed 517 ns after the EN fall at slow_hot, about 90 ns later than in the scratch decks (off_edges bench on the extracted core). The trigger's output ran 250 um from its devices in the PMOS row to those in the NMOS row and to the gate stage, and carried about 60 fF, 20 fF of it to the release track beside it. The feedback of the trigger is weak, and with the ramp rising by only about 3 mV a ns at its threshold the output took about 100 ns to fall. A scratch rerun of that deck with the output's wiring removed and two inverters after the trigger closed the hold 440 ns after the fall. The trigger now stands at the inner ends of the PMOS and NMOS lists, either side of its input filter and the ramp, with two small inverters beside it, so that its output stays short. The ramp's MIM was then trimmed from 1.8 to 1.35 pF, and the hold closes 425 ns after the fall at slow_hot and 230 ns after the G3 pull at fast_cold.

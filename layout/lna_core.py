@@ -121,12 +121,26 @@ CONTROL_PMOS = [
     mos("xstopp1", "pmosHV", "2u", "0.45u", 1, "stop", "enbuf", "vdd"),
     mos("xstopp2", "pmosHV", "2u", "0.45u", 1, "stop", "gainbuf", "vdd"),
     mos("xlowp1", "pmosHV", "4u", "0.45u", 1, "lowm", "enb", "vdd"),
+    mos("xlowp3", "pmosHV", "4u", "0.45u", 1, "lowm", "hold_gate", "vdd"),
     mos("xlowp2", "pmosHV", "4u", "0.45u", 1, "low", "gainbuf", "lowm"),
     mos("xlowbp", "pmosHV", "1u", "0.45u", 1, "lowb", "low", "vdd"),
-    mos("xhold_up", "pmosHV", "0.5u", "80u", 1, "hold_gate", "ens", "vdd"),
+    mos("xholdp1", "pmosHV", "4u", "0.45u", 1, "holdm", "trip", "vdd"),
+    mos("xholdp2", "pmosHV", "4u", "0.45u", 1, "hold_gate", "release", "holdm"),
+    mos("xtripp", "pmosHV", "2u", "0.45u", 1, "trip", "tripped", "vdd"),
+    mos("xtrippedp", "pmosHV", "1u", "0.45u", 1, "tripped", "tripout", "vdd"),
+    *trigger_pmos("xtrip", "tripout"),
 ]
 
+# The hold's trigger and gate stage stand at the inner ends of both lists, so that their nets stay short.
 CONTROL_NMOS = [
+    *trigger_nmos("xtrip", "tripout"),
+    mos("xtrippedn", "nmosHV", "0.5u", "0.45u", 1, "tripped", "tripout", "vss"),
+    mos("xtripn", "nmosHV", "1u", "0.45u", 1, "trip", "tripped", "vss"),
+    mos("xrampn1", "nmosHV", "1u", "0.45u", 1, "ramp", "ens", "rampm"),
+    mos("xrampn2", "nmosHV", "1u", "0.45u", 1, "rampm", "gainbuf", "vss"),
+    mos("xreleasen", "nmosHV", "1u", "0.45u", 1, "release", "enb", "vss"),
+    mos("xholdn1", "nmosHV", "2u", "0.45u", 1, "hold_gate", "trip", "vss"),
+    mos("xholdn2", "nmosHV", "2u", "0.45u", 1, "hold_gate", "release", "vss"),
     *trigger_nmos("xen", "enout"),
     mos("xenan", "nmosHV", "0.5u", "0.45u", 1, "enbuf", "enout", "vss"),
     mos("xenbn", "nmosHV", "2u", "0.45u", 1, "enb", "enbuf", "vss"),
@@ -136,10 +150,10 @@ CONTROL_NMOS = [
     mos("xgnan", "nmosHV", "0.5u", "0.45u", 1, "gainbuf", "gainout", "vss"),
     mos("xstopn1", "nmosHV", "2u", "0.45u", 1, "stop", "enbuf", "stopm"),
     mos("xstopn2", "nmosHV", "2u", "0.45u", 1, "stopm", "gainbuf", "vss"),
-    mos("xlown1", "nmosHV", "1u", "0.45u", 1, "low", "enb", "vss"),
+    mos("xlown1", "nmosHV", "1u", "0.45u", 1, "low", "enb", "lown"),
+    mos("xlown3", "nmosHV", "1u", "0.45u", 1, "lown", "hold_gate", "vss"),
     mos("xlown2", "nmosHV", "1u", "0.45u", 1, "low", "gainbuf", "vss"),
     mos("xlowbn", "nmosHV", "0.5u", "0.45u", 1, "lowb", "low", "vss"),
-    mos("xhold_down", "nmosHV", "2u", "0.45u", 1, "hold_gate", "ens", "vss"),
 ]
 
 # the starve pull and start-up of the reference, the pulls that the control block drives, and the divider diode
@@ -206,15 +220,18 @@ RB3 = resistors("rhigh", "0.5u", "19.19u", {"rb3": ("vb3", "g3", 9)}, 1.6, " ".j
 RDAMP = resistors("rppd", "23u", "0.5u", {"rdamp": ("damp", "vss", 1)}, 25.0, "rdamp")
 RBYPASS = resistors("rhigh", "0.5u", "20u", {"rg": ("low", "gate", 1), "rbp": ("a", "x", 1)}, 1.6, "rg rbp")
 RD = resistors("rppd", "2u", f"{(SIZES['r_d'] - 35) * 2.012 / 260:.2f}u", {"rd": ("d2", "x", 1)}, 3.0, "rd")
-# the input rc of each trigger, between the control block's PMOS and NMOS
+# the input rc of each trigger and the release delay, between the control block's PMOS and NMOS
 FILTERS = resistors("rhigh", "0.5u", "20u", {
     "en_xfilter": ("en", "xen_filtered", 1),
     "gain_xfilter": ("gain", "xgain_filtered", 1),
-}, 1.6, "en_xfilter gain_xfilter")
+    "trip_xfilter": ("ramp", "xtrip_filtered", 1),
+    "release": ("ens", "release", 1),
+}, 1.6, "en_xfilter gain_xfilter trip_xfilter release")
+RAMP = resistors("rppd", "0.5u", "18u", {"ramp": ("stop", "ramp", 16)}, 1.6, " ".join(["ramp"] * 16))
 
 ROW = [
     ("nwell", MIRROR + BIAS_PMOS + CONTROL_PMOS),
-    ("poly", [FILTERS]),
+    ("poly", [FILTERS, RAMP]),
     ("substrate", CONTROL_NMOS + BIAS_NMOS + REFERENCE),
     ("poly", [RDAMP, RREF, R1_R3, R4_R5]),
     ("poly", [RB1]),
@@ -244,6 +261,9 @@ CAPS_BOTTOM = [
 
     ("xen_xfilter_cap", "xen_filtered", "vss", 8.0, "xen_xfilter"),
     ("xgain_xfilter_cap", "xgain_filtered", "vss", 8.0, "xgain_xfilter"),
+    ("xtrip_xfilter_cap", "xtrip_filtered", "vss", 8.0, "xtrip_xfilter"),
+    ("xrelease_cap", "release", "vss", 20.0, "xrelease"),
+    ("xramp_cap", "ramp", "vss", 30.0, "xramp"),
 
     # plain supply decoupling under the control block; its damped units sit above the channel at the left
     ("xcvdd1", "vdd", "vss", 58.0, "xen_xn1"),
@@ -259,12 +279,15 @@ CAPS_BOTTOM = [
 # the row share a level, the enable and reference nets at the left under the RF
 # nets at the right, which keeps the channel and every RF riser and drop short.
 TRACKS = [
-    ("vss", 3.0), ("vdd", 3.0), ("damp", 1.0), ("vp", 0.5), ("vc", 0.5), ("vn", 0.5), ("nb", 0.5), ("ns", 0.5),
-    ("nr", 0.5), ("enb", 0.5), ("vgd", 0.5), ("vdiv", 0.5), ("y", 0.5), ("t xs", 0.5), ("vb3", 0.5), ("vb1", 0.5),
+    ("vss", 3.0), ("vdd", 3.0), ("damp", 1.0), ("vp", 0.5), ("vc", 0.5), ("vn", 0.5), ("trip nb", 0.5),
+    ("release ns", 0.5), ("tripout nr", 0.5), ("enb", 0.5), ("vgd", 0.5), ("vdiv", 0.5), ("y", 0.5),
+    ("t xs", 0.5), ("vb3", 0.5), ("vb1", 0.5),
     ("xen_filtered rfin", 0.5), ("d4", 0.5), ("g2", 0.5), ("en g1", 1.0), ("xen_pm s1", 1.0), ("xen_nm d1", 1.0),
     ("enout x", 1.5), ("enbuf g3", 0.5), ("ens d2", 1.0), ("enb2 d3", 1.0), ("hold_gate rfout", 1.0), ("gain", 0.5),
-    ("xgain_pm", 0.5), ("gainout", 0.5), ("xgain_nm", 0.5), ("lowb", 0.5), ("gainbuf", 0.5), ("stop", 0.5),
+    ("xgain_pm xtrip_pm holdm", 0.5), ("gainout", 0.5), ("xgain_nm lown rampm xtrip_nm", 0.5), ("lowb", 0.5),
+    ("gainbuf", 0.5), ("stop", 0.5),
     ("stopm", 0.5), ("lowm", 0.5), ("low", 0.5), ("gate", 0.5), ("xgain_filtered a", 0.5),
+    ("xtrip_filtered", 0.5), ("tripped", 0.5), ("ramp", 0.5),
 ]
 PORTS = ["rfin", "rfout", "en", "gain", "vdd", "vss", "s1", "d2", "x", "d3"]
 WIDE = {"vss": 1.0, "vdd": 1.0, "s1": 0.8, "d1": 0.8, "d2": 0.8, "x": 0.8, "d3": 0.8}

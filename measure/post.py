@@ -56,6 +56,17 @@ EDGE_MARGIN_S = 20e-9
 COLLAPSE_FRACTION = 0.01
 COLLAPSE_SETTLE_S = 1e-6
 OFF_IMPEDANCE_HZ = (2.40e9, 2.44e9, 2.48e9)
+RUNNING_A = 0.5e-3
+HOLD_TONE_DBM = 6.0
+HOLD_TONE_DELAY_S = 500e-9
+HOLD_DELAY_TOLERANCE_S = 1e-9
+LOW_TONE_DBM = -10.0
+TONE_LEVEL_TOLERANCE_DB = 0.01
+BURST_LEAD_S = 10e-9
+HOLD_CLOSED_GUARD_S = 10e-9
+HOLD_OPEN_GUARD_S = 15e-9
+HOLD_ON_FRACTION = 0.9
+HOLD_OFF_FRACTION = 0.1
 
 
 class Phase(NamedTuple):
@@ -465,6 +476,117 @@ def off_input(folder):
         return {"off_lv_pair_v": np.max(rated.lv_widest[inside]), "off_lv_node_min_v": np.min(rated.lv_lowest[inside])}
 
 
+def off_edges(folder):
+    """The input hold over the EN edges, in high gain with +6 dBm from 500 ns after the fall, and in low gain
+    with -10 dBm over the fall and the rise."""
+    columns = ["time", "supply_a", "vdd_v", "en_v", "gain_v", "tone_v", "hold_v"]
+    figures = {}
+
+    path = folder / "off_edges_high.dat"
+    table = wave.read_table(path, columns + ["stop_v"])
+    t, vdd, en, hold = _real(table, "time"), _real(table, "vdd_v"), _real(table, "en_v"), _real(table, "hold_v")
+    tone = _real(table, "tone_v")
+    with _about(path, "the EN fall"):
+        _gain_held(t, _real(table, "gain_v"), vdd, high=True)
+        (fall,) = _en_edges(t, en, vdd, [False])
+        running = wave.window_mean(t, _real(table, "supply_a"), t[0], fall - EDGE_GUARD_S)
+        if running < RUNNING_A:
+            raise MeasureError(f"the supply current before the EN fall is {running * 1e3:.4g} mA, where a running "
+                               f"amplifier draws {RUNNING_A * 1e3:g} mA or more")
+    with _about(path, "hold_close_ns and hold_after_pull_ns"):
+        closed = _hold_settles(t, hold, vdd, fall, closing=True)
+        pulls = [time for time, rising in _crossings(t, _real(table, "stop_v") - vdd / 2) if rising]
+        if len(pulls) != 1 or not fall <= pulls[0] <= closed:
+            raise MeasureError(f"stop rises through half of VDD {len(pulls)} times, where it must rise once between "
+                               f"the EN fall and the closing of the hold")
+        figures["hold_close_ns"] = (closed - fall) * 1e9
+        figures["hold_after_pull_ns"] = (closed - pulls[0]) * 1e9
+    with _about(path, "high_lv_pair_v, high_lv_node_min_v and high_hv_pair_v"):
+        held = wave.plateaus(t, tone)
+        if len(held) != 1:
+            raise MeasureError(f"the tone holds {len(held)} levels, where one is needed")
+        start, stop, level = held[0]
+        _tone_level(level, HOLD_TONE_DBM)
+        onset = _tone_onsets(t, tone)[0]
+        if onset < fall or onset - fall > HOLD_TONE_DELAY_S + HOLD_DELAY_TOLERANCE_S:
+            raise MeasureError(f"the tone starts {(onset - fall) * 1e9:.4g} ns after the EN fall, where it must start "
+                               f"within {HOLD_TONE_DELAY_S * 1e9:g} ns of it")
+        inside = (t >= onset) & (t <= stop)
+        if np.any(en[inside] > VIL_FRACTION * vdd[inside]):
+            raise MeasureError(f"EN rises above {VIL_FRACTION:g} of VDD during the tone, where it must be low")
+        rated = _rated(folder, table)
+        figures["high_lv_pair_v"] = np.max(rated.lv_widest[inside])
+        figures["high_lv_node_min_v"] = np.min(rated.lv_lowest[inside])
+        figures["high_hv_pair_v"] = np.max(rated.hv_widest[inside])
+
+    path = folder / "off_edges_low.dat"
+    table = wave.read_table(path, columns)
+    t, vdd, en, hold = _real(table, "time"), _real(table, "vdd_v"), _real(table, "en_v"), _real(table, "hold_v")
+    with _about(path, "the EN edges"):
+        _gain_held(t, _real(table, "gain_v"), vdd, high=False)
+        fall, rise = _en_edges(t, en, vdd, [False, True])
+        bursts = wave.plateaus(t, _real(table, "tone_v"))
+        for _, _, level in bursts:
+            _tone_level(level, LOW_TONE_DBM)
+        rated = _rated(folder, table)
+    with _about(path, "low_fall_lv_node_min_v"):
+        closed = _hold_settles(t, hold, vdd, fall, closing=True)
+        stop = _burst_over(bursts, fall, closed + HOLD_CLOSED_GUARD_S)
+        figures["low_fall_lv_node_min_v"] = np.min(rated.lv_lowest[(t >= fall) & (t <= stop)])
+    with _about(path, "low_rise_lv_node_min_v and hold_open_ns"):
+        opened = _hold_settles(t, hold, vdd, rise, closing=False)
+        stop = _burst_over(bursts, rise, opened + HOLD_OPEN_GUARD_S)
+        figures["low_rise_lv_node_min_v"] = np.min(rated.lv_lowest[(t >= rise) & (t <= stop)])
+        figures["hold_open_ns"] = (opened - rise) * 1e9
+    figures["low_lv_node_min_v"] = min(figures["low_fall_lv_node_min_v"], figures["low_rise_lv_node_min_v"])
+    return figures
+
+
+def _gain_held(t, gain, vdd, high):
+    """Refuse a record whose GAIN leaves the level of its mode."""
+    if high and np.any(gain < VIH_FRACTION * vdd):
+        raise MeasureError(f"GAIN falls below {VIH_FRACTION:g} of VDD, where it must stay high")
+    if not high and np.any(gain > VIL_FRACTION * vdd):
+        raise MeasureError(f"GAIN rises above {VIL_FRACTION:g} of VDD, where it must stay low")
+
+
+def _en_edges(t, en, vdd, rising):
+    """Times of the EN edges through half of VDD, which must rise and fall in the given order."""
+    edges = _crossings(t, en - vdd / 2)
+    if [up for _, up in edges] != rising:
+        wanted = " then ".join("a rise" if up else "a fall" for up in rising)
+        raise MeasureError(f"EN crosses half of VDD {len(edges)} times, where {wanted} are needed")
+    return [time for time, _ in edges]
+
+
+def _hold_settles(t, hold, vdd, edge, closing):
+    """First time after an EN edge at which the hold's gate reaches 0.9 of VDD (closing) or 0.1 of VDD (opening)."""
+    after = t >= edge
+    if closing:
+        reached = after & (hold >= HOLD_ON_FRACTION * vdd)
+    else:
+        reached = after & (hold <= HOLD_OFF_FRACTION * vdd)
+    if not np.any(reached):
+        state = "closes" if closing else "opens"
+        raise MeasureError(f"the hold never {state} after the EN edge at {_ns(edge)}")
+    return float(t[np.argmax(reached)])
+
+
+def _burst_over(bursts, edge, until):
+    """End of the tone burst that starts 10 ns or more before an EN edge and lasts until the given time."""
+    for start, stop, _ in bursts:
+        if start <= edge - BURST_LEAD_S and stop >= until:
+            return stop
+    raise MeasureError(f"no tone burst runs from {BURST_LEAD_S * 1e9:g} ns before the EN edge at {_ns(edge)} "
+                       f"until {_ns(until)}, where the hold has settled")
+
+
+def _tone_level(level, dbm):
+    power = wave.available_power_dbm(level, PORT_OHM)
+    if power < dbm - TONE_LEVEL_TOLERANCE_DB:
+        raise MeasureError(f"the tone is {power:.4g} dBm, weaker than the {dbm:g} dBm that the figures need")
+
+
 def off_impedance(folder):
     path = folder / "off_impedance.dat"
     table = wave.read_table(path, ["frequency", "s11"])
@@ -681,7 +803,7 @@ def _ns(time):
 BENCHES = {"sp": sp, "noise": noise, "p1db": p1db, "tran": tran, "op": op, "enable": enable,
            "sp_package": sp_package, "quiet": quiet, "collapse": collapse, "sp_lg": sp_lg,
            "sp_low": sp_low, "strong": strong, "gain_edges": gain_edges, "ramp": ramp,
-           "off_input": off_input, "off_impedance": off_impedance}
+           "off_input": off_input, "off_impedance": off_impedance, "off_edges": off_edges}
 
 
 def main(argv=None):

@@ -82,9 +82,9 @@ def test_off_input_refuses_a_missing_column(tmp_path, capsys, column):
 
 def test_off_input_refuses_a_netlist_that_lacks_a_listed_device(tmp_path, capsys):
     off_input_folder(tmp_path)
-    write_netlist(tmp_path, lambda text: text.replace("xhold_down hold_gate ens", "xhold_down hold_gate enb"))
+    write_netlist(tmp_path, lambda text: text.replace("xholdn2 hold_gate release", "xholdn2 hold_gate ens"))
     code, out, err = run("off_input", tmp_path, capsys)
-    assert code == 1 and out == "" and "lacks sg13_hv_nmos xcontrol.xhold_down" in err
+    assert code == 1 and out == "" and "lacks sg13_hv_nmos xcontrol.xholdn2" in err
 
 
 def test_off_input_refuses_a_missing_or_garbled_record(tmp_path, capsys):

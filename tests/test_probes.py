@@ -8,7 +8,7 @@ import pytest
 from measure import MeasureError, probes, wave
 
 ROOT = Path(__file__).resolve().parents[1]
-RATED_BENCHES = ["op", "enable", "collapse", "off_input", "ramp", "strong", "gain_edges"]
+RATED_BENCHES = ["op", "enable", "collapse", "off_input", "off_edges", "ramp", "strong", "gain_edges"]
 
 # Two blocks deep, with a core port, a core net, a block net and a net of the inner block on the devices.
 CORE = """\
@@ -73,15 +73,17 @@ def test_the_committed_list_is_what_the_circuits_give():
 def test_the_list_names_every_transistor_of_the_blocks():
     listed = probes.listed_devices()
     names = {device.name for device in listed}
-    assert {"xinput.xm1", "xinput.xm2", "xreuse.xm3", "xbias.xma", "xbias.xmy", "xcontrol.xhold_up",
+    assert {"xinput.xm1", "xinput.xm2", "xreuse.xm3", "xbias.xma", "xbias.xmy", "xcontrol.xholdp2",
             "xbypass.xswitch", "xbypass.xgoff"} <= names
 
-    # each block is instanced once in the core, and the Schmitt trigger once for EN and once for GAIN
+    # each block is instanced once in the core, and the Schmitt trigger for EN, for GAIN and for the hold
     text = "\n".join(path.read_text() for path in (ROOT / "circuits").glob("lna*.spice"))
     transistors = len(re.findall(r"(?m)^x\S+( \S+){4} sg13_[lh]v_[np]mos\b", text))
     trigger = [device for device in listed if device.name.startswith("xcontrol.xen.")]
-    assert len(trigger) == 6 and {"xcontrol.xgain." + device.name.split(".")[-1] for device in trigger} <= names
-    assert len(names) == len(listed) == transistors + len(trigger)
+    assert len(trigger) == 6
+    for instance in ("xgain", "xtrip"):
+        assert {f"xcontrol.{instance}." + device.name.split(".")[-1] for device in trigger} <= names
+    assert len(names) == len(listed) == transistors + 2 * len(trigger)
     assert next(device for device in listed if device.name == "xbias.xm2r") == probes.Device(
         "xbias.xm2r", "sg13_lv_nmos", ("xbias.vb1", "g2", "xbias.d4", "vss"))
 
@@ -174,11 +176,11 @@ def test_a_listed_device_missing_from_the_netlist_fails(tmp_path):
 
 def test_a_device_on_other_nets_fails(tmp_path):
     text = "\n".join(path.read_text() for path in sorted((ROOT / "circuits").glob("lna*.spice")))
-    text = text.replace("xhold_up hold_gate ens vdd vdd", "xhold_up hold_gate enb vdd vdd")
+    text = text.replace("xholdp2 hold_gate release holdm vdd", "xholdp2 hold_gate ens holdm vdd")
     (tmp_path / "cells.spice").write_text(text)
     with pytest.raises(MeasureError) as error:
         probes.check(tmp_path / "cells.spice")
-    assert "lacks sg13_hv_pmos xcontrol.xhold_up" in str(error.value)
+    assert "lacks sg13_hv_pmos xcontrol.xholdp2" in str(error.value)
     assert "does not list" not in str(error.value)
 
 
