@@ -12,7 +12,7 @@ rgain gain_source gain 1k
 
 * The first run puts +6 dBm at RFIN from 500 ns after the EN fall for 20 ns, which reaches its largest swing
 * within 4 ns. The second puts -10 dBm on from 10 ns before each edge until the hold has settled and the
-* measurement's guard has passed, with about 10 ns to spare at the slowest corner.
+* measurement's guard has passed, with about 8 ns to spare at the slowest corner.
 .param tone_dbm=6 first_on=600n first_off=620n second_on=10u second_off=10.1u
 .param emf={sqrt(0.4*pow(10,tone_dbm/10))}
 venvelope envelope 0 pwl(0 0 {first_on} 0 {first_on+0.2n} {emf} {first_off} {emf} {first_off+0.2n} 0

@@ -209,7 +209,7 @@ The absolute maximum input is the largest available power at 2.44 GHz at which e
      - +6 dBm from 500 ns after the EN fall
      - off_input_lv_pairs, off_input_lv_junctions, off_edge_lv_pairs, off_edge_lv_junctions, off_edge_hv_terminals
 
-The hold closes some time after the EN fall, so the off state's maximum applies from 500 ns after the fall, and until then the input must stay within the maximum of the state that EN left. In high gain the hold waits for the G3 pull to charge a slow ramp, so that M1 turns off well after M3, and then closes within a few ns, 262 to 425 ns after the EN fall. In low gain M1 is off already, and the hold closes 37 to 64 ns after the fall, while the bypass stays closed until it has. At an EN rise the bypass closes first and the hold opens 58 to 106 ns after the edge, so a -10 dBm input in low gain may stay at RFIN across both EN edges. The off_edges bench gives these figures on the extracted core at the five corners (`signoff sim signoff/lna.toml off_edges --corner CORNER --samples 0`). It puts +6 dBm at RFIN from 500 ns after an EN fall in high gain, and -10 dBm from 10 ns before each EN edge until the hold has settled in low gain.
+The hold closes some time after the EN fall, so the off state's maximum applies from 500 ns after the fall, and until then the input must stay within the maximum of the state that EN left. In high gain the hold waits for the G3 pull to charge a slow ramp, so that M1 turns off well after M3, and then closes within a few ns, 260 to 422 ns after the EN fall. In low gain M1 is off already, and the hold closes 38 to 66 ns after the fall, while the bypass stays closed until it has. At an EN rise the bypass closes first and the hold opens 59 to 106 ns after the edge, so a -10 dBm input in low gain may stay at RFIN across both EN edges. The off_edges bench gives these figures on the extracted core at the five corners (`signoff sim signoff/lna.toml off_edges --corner CORNER --samples 0`). It puts +6 dBm at RFIN from 500 ns after an EN fall in high gain, and -10 dBm from 10 ns before each EN edge until the hold has settled in low gain.
 
 With EN low, the input impedance at RFIN, on the chip side of Lg, is that of Cin in series with the hold. The off_impedance bench gives it at the band edges and centre (`signoff sim signoff/lna.toml off_impedance --corner CORNER --samples 0` on the extracted core at each corner).
 

@@ -220,7 +220,7 @@ The landing with the low-gain bypass and the input hold was reviewed by one revi
    * - R1
      - At slow_hot in high gain, a +6 dBm tone at 2.44 GHz that arrives 1 us after an EN fall puts 2.22 V between drain and gate of M1 and takes G1 to -0.886 V, and 2.96 V when it arrives after 500 ns. The one weak long pull-up of the hold's gate needs microseconds, and nothing tells the user when the off-state maximum holds. In low gain with -10 dBm present, the bypass opens at an EN fall long before the hold closes and closes at an EN rise after the hold has opened, which takes G1 to -0.389 and -0.331 V at fast_hot.
      - serious
-     - Stop, which pulls G3, charges a ramp of 150 kohm of rppd and 1.35 pF, and a Schmitt trigger, two inverters and a NOR close the hold within a few ns once the ramp passes about 0.57 of VDD. In high gain the hold closes 230 to 371 ns after the G3 pull and 262 to 425 ns after the EN fall, and the datasheet allows +6 dBm from 500 ns after the fall. In low gain the ramp already stands at VDD, so the hold closes 37 to 64 ns after the fall, and the bypass stays closed until it has. The NOR takes EN about 20 ns late at its rise, so the hold opens 58 to 106 ns after an EN rise, once the bypass has closed. With +6 dBm from 500 ns after the fall the widest sg13_lv pair is at most 0.753 V and the lowest terminal -0.218 V (slow_hot), and with -10 dBm in low gain the lowest terminal is -0.271 V at the EN rise (fast_cold) and -0.183 V at the fall.
+     - Stop, which pulls G3, charges a ramp of 150 kohm of rppd and 1.35 pF, and a Schmitt trigger, two inverters and a NOR close the hold within a few ns once the ramp passes about 0.57 of VDD. In high gain the hold closes 228 to 366 ns after the G3 pull and 260 to 422 ns after the EN fall, and the datasheet allows +6 dBm from 500 ns after the fall. In low gain the ramp already stands at VDD, so the hold closes 38 to 66 ns after the fall, and the bypass stays closed until it has. The NOR takes EN about 20 ns late at its rise, so the hold opens 59 to 106 ns after an EN rise, once the bypass has closed. With +6 dBm from 500 ns after the fall the widest sg13_lv pair is at most 0.783 V and the lowest terminal -0.218 V (slow_hot), and with -10 dBm in low gain the lowest terminal is -0.272 V at the EN rise (fast_cold) and -0.183 V at the fall.
      - rows off_edge_lv_pairs, off_edge_lv_junctions, off_edge_hv_terminals and off_edges_low_junctions of the off_edges bench, and fault off_hold_polarity
    * - R2
      - With 1 ns edges on EN or GAIN at fast_hot, the inner nodes of the Schmitt triggers leave the rails by about 0.8 V for about 1.3 ns, and the feedback devices see 3.37 to 3.45 V between terminals against 3.3 V.

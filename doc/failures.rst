@@ -226,9 +226,9 @@ A review deck on the extracted core at slow_hot let EN fall in high gain and sen
 Hold delay spread over the corners with an rhigh ramp
 -----------------------------------------------------
 
-The first ramp was six segments of rhigh, about 390 kohm, into 0.92 pF. In scratch decks of the extracted core with the stage added by hand, the hold closed 262 ns after the G3 pull at fast_hot and 625 ns after it at slow_cold, a spread of 2.4 times. The kit's rhigh spans 1020 to 1700 ohm a square over its corners and falls by 2300 ppm/K, while the corners pair slow transistors with high resistance. The ramp is now 150 kohm of rppd, which spans 234 to 286 ohm a square and moves by 170 ppm/K, into the MIM, whose spread of 0.9 to 1.1 follows the same corners. The delay spreads about 1.6 times, 230 to 371 ns after the G3 pull over the five corners.
+The first ramp was six segments of rhigh, about 390 kohm, into 0.92 pF. In scratch decks of the extracted core with the stage added by hand, the hold closed 262 ns after the G3 pull at fast_hot and 625 ns after it at slow_cold, a spread of 2.4 times. The kit's rhigh spans 1020 to 1700 ohm a square over its corners and falls by 2300 ppm/K, while the corners pair slow transistors with high resistance. The ramp is now 150 kohm of rppd, which spans 234 to 286 ohm a square and moves by 170 ppm/K, into the MIM, whose spread of 0.9 to 1.1 follows the same corners. The delay spreads about 1.6 times, 228 to 366 ns after the G3 pull over the five corners.
 
 Hold trigger slowed by the wires of its output
 ----------------------------------------------
 
-With the ramp drawn, the hold closed 517 ns after the EN fall at slow_hot, about 90 ns later than in the scratch decks (off_edges bench on the extracted core). The trigger's output ran 250 um from its devices in the PMOS row to those in the NMOS row and to the gate stage, and carried about 60 fF, 20 fF of it to the release track beside it. The feedback of the trigger is weak, and with the ramp rising by only about 3 mV a ns at its threshold the output took about 100 ns to fall. A scratch rerun of that deck with the output's wiring removed and two inverters after the trigger closed the hold 440 ns after the fall. The trigger now stands at the inner ends of the PMOS and NMOS lists, either side of its input filter and the ramp, with two small inverters beside it, so that its output stays short. The ramp's MIM was then trimmed from 1.8 to 1.35 pF, and the hold closes 425 ns after the fall at slow_hot and 230 ns after the G3 pull at fast_cold.
+With the ramp drawn, the hold closed 517 ns after the EN fall at slow_hot, about 90 ns later than in the scratch decks (off_edges bench on the extracted core). The trigger's output ran 250 um from its devices in the PMOS row to those in the NMOS row and to the gate stage, and carried about 60 fF, 20 fF of it to the release track beside it. The feedback of the trigger is weak, and with the ramp rising by only about 3 mV a ns at its threshold the output took about 100 ns to fall. A scratch rerun of that deck with the output's wiring removed and two inverters after the trigger closed the hold 440 ns after the fall. The trigger now stands at the inner ends of the PMOS and NMOS lists, either side of its input filter and the ramp, with two small inverters beside it, so that its output stays short. The ramp's MIM was then trimmed from 1.8 to 1.35 pF, and the hold closes 422 ns after the fall at slow_hot and 228 ns after the G3 pull at fast_cold.
