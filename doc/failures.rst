@@ -301,3 +301,18 @@ Three attempts came first, each on the extracted core through `signoff sim`.
 The design as built takes back half of the hold. The hold returns G1 to VB1 rather than to VSS, and while EN is low a PMOS of 0.5 um by 20 um feeds about 1 uA into M4 and its clamp, which hold VB1 near 0.33 V with its 4 pF MIM as the RF ground. The pull of VB1 to VSS now acts in low gain only. G1 can then swing 0.6 V either way, and a hold of 50 um, half the old one, keeps the off_input rows at 1.024 V and -0.241 V at slow_hot. That took about 20 fF off G1, and with the input matched again (Lg 9.46 nH, Ls 1.80 nH) NF fell by 0.11 dB at tt and slow_hot. The higher S21 lifted the widest sg13_lv pair at -20 dBm in high gain to 1.191 V at fast_hot, at the drain of M2, so X stands one divider segment lower, about 40 mV, which brought it to 1.159 V with the same NF and S21. The divider ratio into M3 then rose to 0.84 (the M3 gain at -25.5 dBm, C1 at six times the M3 gate), and RB1 to about 42 kohm, with which the start-up at slow_cold takes 1535 ns and the restart 1177 ns, against 2000 ns. The last two moved NF by 0.04 and 0.02 dB.
 
 On the extracted core through `signoff sim`, S21 is 17.72 dB at tt and 16.37 to 18.25 dB over the corners, 15.94 dB at worst over the 20 mismatch seeds at slow_hot, and NF is 2.19 dB at tt and 2.68 dB at slow_hot, the worst corner. P1dB at slow_cold is -20.8 dBm, the lowest K with the package 1.10, and the widest sg13_lv pair at -20 dBm in high gain 1.162 V at fast_hot. The whole run gives the final figures.
+
+Input hold closing microseconds after an EN fall
+------------------------------------------------
+
+A review deck on the extracted core at slow_hot let EN fall in high gain and sent +6 dBm at 2.44 GHz 1 us later. M1 saw 2.22 V from drain to gate and G1 fell to -0.886 V, since the hold's gate had risen only to 0.79 V, and with the tone 500 ns after the fall the pair reached 2.96 V. The one pull-up of 0.5 um by 80 um charged the hold's gate with a fraction of a microampere, and more slowly still once the hold's channel formed. In low gain with -10 dBm present, the bypass opened within a few ns of the EN fall, hundreds of ns before the hold closed, and at an EN rise the hold opened before the bypass closed, so G1 swung undamped to -0.389 and -0.331 V at fast_hot. The gate stage now takes stop, the signal that pulls G3, through a ramp of rppd and MIM into a Schmitt trigger, so that the hold closes within a few ns at a delay set by the ramp. In low gain the ramp already stands at VDD, and the hold closes as soon as EN has fallen. The hold's NOR takes EN about 20 ns late at its rise, and the low-gain gate keeps the bypass closed while the hold is open and EN low, so at either edge the input is never left undamped. The off_edges bench gives the figures at the five corners, and the datasheet allows +6 dBm from 500 ns after the EN fall.
+
+Hold delay spread over the corners with an rhigh ramp
+-----------------------------------------------------
+
+The first ramp was six segments of rhigh, about 390 kohm, into 0.92 pF. In scratch decks of the extracted core with the stage added by hand, the hold closed 262 ns after the G3 pull at fast_hot and 625 ns after it at slow_cold, a spread of 2.4 times. The kit's rhigh spans 1020 to 1700 ohm a square over its corners and falls by 2300 ppm/K, while the corners pair slow transistors with high resistance. The ramp is now 150 kohm of rppd, which spans 234 to 286 ohm a square and moves by 170 ppm/K, into the MIM, whose spread of 0.9 to 1.1 follows the same corners. The delay spreads about 1.6 times, 228 to 366 ns after the G3 pull over the five corners.
+
+Hold trigger slowed by the wires of its output
+----------------------------------------------
+
+With the ramp drawn, the hold closed 517 ns after the EN fall at slow_hot, about 90 ns later than in the scratch decks (off_edges bench on the extracted core). The trigger's output ran 250 um from its devices in the PMOS row to those in the NMOS row and to the gate stage, and carried about 60 fF, 20 fF of it to the release track beside it. The feedback of the trigger is weak, and with the ramp rising by only about 3 mV a ns at its threshold the output took about 100 ns to fall. A scratch rerun of that deck with the output's wiring removed and two inverters after the trigger closed the hold 440 ns after the fall. The trigger now stands at the inner ends of the PMOS and NMOS lists, either side of its input filter and the ramp, with two small inverters beside it, so that its output stays short. The ramp's MIM was then trimmed from 1.8 to 1.35 pF, and the hold closes 422 ns after the fall at slow_hot and 228 ns after the G3 pull at fast_cold.
