@@ -84,14 +84,16 @@ def test_sizes_land_near_the_hand_values(sized):
     assert (sized.m1_ng, sized.m2_ng, sized.m3_ng) == (20, 12, 16)
     assert (sized.m1_w, sized.m2_w, sized.m3_w) == (100e-6, 60e-6, 80e-6)
 
-    # the current gain r of 3 and the P1dB budget move Cex, Cin, Lg, Ls, CG3 and Cb away from the hand design
-    for name in ("c_1", "c_2", "c_a", "r_d", "l_1", "l_out"):
+    # The current gain r of 3 and the P1dB budget move Cex, Cin, Lg, Ls, CG3 and Cb away from the hand design.
+    # The higher M3 gain doubles C1, and the output tank tuned above the band shortens Lout.
+    for name in ("c_2", "c_a", "r_d", "l_1"):
         assert getattr(sized, name) == pytest.approx(getattr(HAND, name), rel=0.21), name
     assert sized.c_ex < HAND.c_ex and sized.l_g > HAND.l_g
+    assert sized.c_1 > 1.5 * HAND.c_1 and sized.l_out < 0.8 * HAND.l_out
 
 
 def test_output_tank_is_tuned_and_loaded_as_planned(process, corner, devices, sized):
-    amplifier = Amplifier(sized, devices, corner, process)
+    amplifier = Amplifier(sized, devices, corner, process, frequency=process.tank_frequency_hz)
     drain = amplifier.impedance("d3")
     assert abs(drain.imag) < 0.1 * drain.real
-    assert process.d3_load_ohm / (process.omega * sized.l_out) <= 5.0
+    assert process.d3_load_ohm / (2 * math.pi * process.tank_frequency_hz * sized.l_out) <= 5.0
