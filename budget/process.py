@@ -63,9 +63,10 @@ class Process:
     # Low gain meets this drain load through Lg and the bypass, which match 50 ohm near 450 ohm.
     d3_load_ohm: float = 450.0
     d3_loaded_q: float = 4.0
-    # The output tank resonates above the band centre, so that the slow corners, whose larger MIM and wire
-    # capacitance lowers it and whose gain is lowest, sit nearer its peak than the fast ones. The low-gain
-    # match runs through the tank as well, and moves into the band at the slow corners with it.
+    # The output tank resonates above the band, so that the slow corners, whose larger MIM and wire
+    # capacitance lowers it and whose gain is lowest, sit nearer its peak than the fast ones. That flattens
+    # high gain over the corners within the 20 dB gain step, and the low-gain match, which runs through the
+    # tank, moves into the band at the slow corners with it.
     tank_frequency_hz: float = 2.64e9
 
     # bias feeds: rhigh resistors into G1 and G3, reference nodes decoupled by MIMs

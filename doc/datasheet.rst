@@ -123,7 +123,7 @@ EN and GAIN each enter through a Schmitt trigger, and every deck drives them thr
 Gain modes and the off state
 ----------------------------
 
-EN and GAIN select one of three states. In high gain the whole stack amplifies, and every row of the specification holds. In low gain G3, X and VB1 are pulled to VSS, so the stack carries no current, and one sg13_hv switch with a 1.2 pF MIM carries the signal from RFIN into the output tank at D3, whose tap feeds RFOUT. The reference keeps running, so the amplifier returns to high gain without a restart. With EN low the reference is starved as well, and an sg13_hv NMOS of 100 um holds G1 at VSS, so that a transmitter sharing the antenna pin cannot swing the undamped input network. The hold closes within 500 ns of the EN fall, as the absolute maximum inputs below describe.
+EN and GAIN select one of three states. In high gain the whole stack amplifies, and every row of the specification holds. In low gain G3, X and VB1 are pulled to VSS, so the stack carries no current, and one sg13_hv switch with a 1.2 pF MIM carries the signal from RFIN into the output tank at D3, whose tap feeds RFOUT. The reference keeps running, so the amplifier returns to high gain without a restart. With EN low the reference is starved as well, and an sg13_hv NMOS of 50 um holds G1 to VB1, which stands near 0.33 V while EN is low, so that a transmitter sharing the antenna pin cannot swing the undamped input network. The hold closes within 500 ns of the EN fall, as the absolute maximum inputs below describe.
 
 .. list-table::
    :header-rows: 1

@@ -150,7 +150,7 @@ The signed-off core was reviewed by one reviewer who had no part in it, simulati
    * - G1
      - With EN low and 0 dBm at RFIN at fast_hot, G1 swung from -1.57 to +1.51 V and M1 saw 1.82 V from gate to source (3.67 V at +6 dBm), since nothing damped the input with M1 off.
      - serious
-     - An sg13_hv NMOS of 100 um holds G1 at VSS while EN is low. Its gate rises through a long weak pull-up from ENS, so G1 falls over some hundred ns after the G3 pull has turned M3 off, and a strong pull-down opens it within a few ns of EN rising. Its drain is counted in the G1 load of the noise budget, which keeps the match. The off_impedance bench gives the off-state input impedance at RFIN for the datasheet.
+     - An sg13_hv NMOS holds G1 while EN is low, 100 um to VSS at first and now 50 um to VB1 (R3). Its gate closes through a ramp behind the G3 pull and a Schmitt trigger, some hundred ns after M3 is off (R1), and opens within about 100 ns of EN rising. Its drain is counted in the G1 load of the noise budget, which keeps the match. The off_impedance bench gives the off-state input impedance at RFIN for the datasheet.
      - rows off_input_lv_pairs, off_input_lv_junctions, shared_node_fall_1us, shared_node_fall_10us, fault off_hold_polarity
    * - G2
      - With VDD collapsing to 0 V in 50 ns and EN held high, the reference node nb reached -0.342 V at slow_cold.

@@ -24,9 +24,9 @@ The input network (off-chip Lg of Q 40, Cin, Cex and Ls) matches 50 ohm and sets
 
 EN enters through one sg13_hv Schmitt trigger with trip points between 0.44 and 0.59 of VDD at every corner. Each trigger takes its pin through an RC of about 6 ns, an rhigh resistor and a MIM to VSS, which keeps the trigger's inner nodes within 0.2 V of the rails at a 1 ns edge. The pulls that turn M3 off act two gates after it, and the reference switch, its starve pulls and the start-up one gate later, so that M3 is off before the reference is starved at any EN edge, however slow. The start-up senses the reference whenever EN is high. The triggers, the buffers after them, the mode gates and the hold's gate stage form the control block, lna_control, which drives the switches and pulls of lna_bias.
 
-While EN is low, an sg13_hv NMOS of 100 um holds G1 at VSS, so that a transmitter that shares the antenna pin cannot swing the undamped input. Its gate stage waits for stop, the signal that pulls G3, to charge a ramp of 150 kohm of rppd into 1.35 pF, and a Schmitt trigger then closes the hold within a few ns. In high gain that happens 228 to 366 ns after the G3 pull and at most 422 ns after the EN fall, so M1 turns off well after M3, and +6 dBm may arrive from 500 ns after the EN fall. In low gain the ramp already stands at VDD, so the hold closes 38 to 66 ns after the EN fall, and the bypass stays closed until it has. The gate stage takes EN about 20 ns late at its rise, so the hold opens 59 to 106 ns after EN rises, once the bypass has closed. These times come from `signoff sim signoff/lna.toml off_edges` on the extracted core at the five corners. The hold's drain is part of the input match while EN is high, and the budget counts it in the load of G1. The off_input bench puts +6 dBm at RFIN with EN low from power-up, the off_edges bench puts it there 500 ns after an EN fall and holds -10 dBm across both EN edges in low gain, and the off_impedance bench gives the input impedance at RFIN with EN low, without a limit.
+While EN is low, an sg13_hv NMOS of 50 um holds G1 to VB1, so that a transmitter that shares the antenna pin cannot swing the undamped input. A PMOS of 0.5 um by 20 um feeds about 1 uA into M4 and its clamp while EN is low, which keeps VB1 near 0.33 V with its 4 pF MIM as the RF ground, so G1 may swing 0.6 V either way and half the hold of one to VSS serves. Its gate stage waits for stop, the signal that pulls G3, to charge a ramp of 150 kohm of rppd into 1.35 pF, and a Schmitt trigger then closes the hold within a few ns. In high gain that happens 228 to 366 ns after the G3 pull and at most 422 ns after the EN fall, so M1 turns off well after M3, and +6 dBm may arrive from 500 ns after the EN fall. In low gain the ramp already stands at VDD, so the hold closes 38 to 66 ns after the EN fall, and the bypass stays closed until it has. The gate stage takes EN about 20 ns late at its rise, so the hold opens 59 to 106 ns after EN rises, once the bypass has closed. These times come from `signoff sim signoff/lna.toml off_edges` on the extracted core at the five corners. The hold's drain, about 23 fF, is part of the input match while EN is high, and the budget counts it in the load of G1. The off_input bench puts +6 dBm at RFIN with EN low from power-up, the off_edges bench puts it there 500 ns after an EN fall and holds -10 dBm across both EN edges in low gain, and the off_impedance bench gives the input impedance at RFIN with EN low, without a limit.
 
-GAIN enters through a Schmitt trigger of its own, the same as that of EN. With EN high and GAIN low, a NAND of the buffered EN and GAIN pulls G3 and X to VSS, as at an EN fall, and pulls VB1 to VSS, so that M1 carries no channel and loads the input less. The reference and the dividers keep running, so high gain returns without a restart. A NOR then closes the bypass, one sg13_hv switch of 20 um beside Cin whose gate floats at RF behind an rhigh feed, in series with a 1.2 pF MIM from RFIN to D3. With M3 off, D3 stands near the impedance that Lg and the input network present at RFIN, so no inductor is needed. The far side of the switch follows X through an rhigh resistor, near 0.8 V in high gain, which keeps the open switch off under the swing of D3, and at VSS in low gain.
+GAIN enters through a Schmitt trigger of its own, the same as that of EN. With EN high and GAIN low, a NAND of the buffered EN and GAIN pulls G3 and X to VSS, as at an EN fall, and the low-gain signal pulls VB1 to VSS, so that M1 carries no channel and loads the input less. The reference and the dividers keep running, so high gain returns without a restart. The low-gain signal then closes the bypass, one sg13_hv switch of 40 um beside Cin whose gate floats at RF behind an rhigh feed, in series with a 1.2 pF MIM from RFIN to D3. With M3 off, D3 stands near 450 ohm, which Lg and the capacitance of the input network match to 50 ohm, so no inductor is needed. The output tank resonates near 2.64 GHz, above the band, which centres that match in the band at every corner and flattens high gain over the corners, so that the step between the modes stays within 20 dB. The far side of the switch follows X through an rhigh resistor, near 0.8 V in high gain, which keeps the open switch off under the swing of D3, and at VSS in low gain.
 
 The IP has no clocked logic, since EN and GAIN are static levels, so no logic bench, flow or logic fault applies.
 
