@@ -51,9 +51,9 @@ xm4 d4 vb1 vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 * and whatever it leaks still flows in m4.
 xclamp vb1 vb1 d4 vss sg13_lv_nmos w=5u l=0.13u
 
-* rb1 about 42 kohm for its noise at g1, with 4 pF on vb1 to keep the rf out of the mirror. A longer one
-* delays the start-up at slow_cold, where g1 charges through it with cin.
-xrb1 vb1 g1 vss rhigh w=0.5u l=15u
+* rb1 about 30 kohm for its noise, with 4 pF on vb1 to keep the rf out of the mirror. A longer one slows
+* the return of high gain after a gain rise at slow_cold, where g1 recharges through it with cin.
+xrb1 vb1 g1 vss rhigh w=0.5u l=9u
 xcvb1 vb1 vss cap_cmim w=52u l=52u
 
 * cascode gate divider, 15 uA

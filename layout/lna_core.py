@@ -220,7 +220,7 @@ R1_R3 = resistors("rppd", "1u", "9.84u", {
     "r3": ("xs", "vss", 5),
 }, 2.0, "r1 r1 r3 r1 r1 r1 r3 r1 r1 r1 r3 r1 r1 r1 r3 r1 r1 r3 r1")
 RREF = resistors("rppd", "1u", "11.4u", {"rref": ("nr", "ns", 1)}, 2.0, "rref")
-RB1 = resistors("rhigh", "0.5u", "15u", {"rb1": ("vb1", "g1", 1)}, 1.6, "rb1")
+RB1 = resistors("rhigh", "0.5u", "9u", {"rb1": ("vb1", "g1", 1)}, 1.6, "rb1")
 RB3 = resistors("rhigh", "0.5u", "19.19u", {"rb3": ("vb3", "g3", 9)}, 1.6, " ".join(["rb3"] * 9))
 RDAMP = resistors("rppd", "23u", "0.5u", {"rdamp": ("damp", "vss", 1)}, 25.0, "rdamp")
 RGATE = resistors("rhigh", "0.5u", "20u", {"rg": ("low", "gate", 1)}, 1.6, "rg")
