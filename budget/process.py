@@ -52,12 +52,14 @@ class Process:
     cin_ratio: float = 9.0
     m2_ratio: float = 0.6
     m3_fingers: int = 16
-    # The budget sets the M3 gain for -25.5 dBm, 0.5 dB under the specification's P1dB, since the extracted
-    # core compressed 7 dB later than this rule (at -17.8 dBm) when it took -24 dBm. A square-law stage stays
-    # linear until its signal current peaks near twice its bias, so M3 may peak at 1.25 times the stack current.
-    p1db_budget_dbm: float = -25.15
+    # The budget sets the M3 gain for -25.05 dBm, just under the specification's P1dB, since the extracted
+    # core compressed 7 dB later than this rule (at -17.8 dBm) when it took -24 dBm. More gain leaves the
+    # stack compressing near -20 dBm at slow_cold, where the GAIN edges run their tone. A square-law stage
+    # stays linear until its signal current peaks near twice its bias, so M3 may peak at 1.25 times the
+    # stack current.
+    p1db_budget_dbm: float = -25.05
     m3_peak_over_bias: float = 1.25
-    # C1 six times the M3 gate leaves room for the divider ratio of about 0.84 that this gain needs
+    # C1 five times the M3 gate leaves room for the divider ratio of about 0.80 that this gain needs
     c1_over_gate: float = 5.0
     c2_ratio: float = 30.0
     # Low gain meets this drain load through Lg and the bypass, which match 50 ohm near 450 ohm.
@@ -67,7 +69,7 @@ class Process:
     # capacitance lowers it and whose gain is lowest, sit nearer its peak than the fast ones. That flattens
     # high gain over the corners within the 20 dB gain step, and the low-gain match, which runs through the
     # tank, moves into the band at the slow corners with it.
-    tank_frequency_hz: float = 2.58e9
+    tank_frequency_hz: float = 2.575e9
 
     # bias feeds: rhigh resistors into G1 and G3, reference nodes decoupled by MIMs
     rb1_ohm: float = 30e3
