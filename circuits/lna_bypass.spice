@@ -12,7 +12,7 @@ xrg low gate vss rhigh w=0.5u l=20u
 xgoff gate lowb vss vss sg13_hv_nmos w=1u l=0.45u
 
 * The wire loads leave both nodes capacitive, so cbp is a dc block of 1.2 pF rather than a tuning element.
-* The low-gain match through the output tank is centred by the tank's tuning, at 2.64 GHz in high gain.
+* The low-gain match through the output tank is centred by the tank's tuning, at 2.575 GHz in high gain.
 xcbp d3 a cap_cmim w=28u l=28u
 
 * a follows x, near 0.8 V in high gain so that the off switch stays off under the d3 swing, and 0 V in low gain

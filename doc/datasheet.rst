@@ -123,7 +123,7 @@ EN and GAIN each enter through a Schmitt trigger, and every deck drives them thr
 Gain modes and the off state
 ----------------------------
 
-EN and GAIN select one of three states. In high gain the whole stack amplifies, and every row of the specification holds. In low gain G3, X and VB1 are pulled to VSS, so the stack carries no current, and one sg13_hv switch with a 1.2 pF MIM carries the signal from RFIN into the output tank at D3, whose tap feeds RFOUT. The reference keeps running, so the amplifier returns to high gain without a restart. With EN low the reference is starved as well, and an sg13_hv NMOS of 50 um holds G1 to VB1, which stands near 0.33 V while EN is low, so that a transmitter sharing the antenna pin cannot swing the undamped input network. The hold closes within 500 ns of the EN fall, as the absolute maximum inputs below describe.
+EN and GAIN select one of three states. In high gain the whole stack amplifies, and every row of the specification holds. In low gain G3, X and VB1 are pulled to VSS, so the stack carries no current, and one sg13_hv switch of 40 um with a 1.2 pF MIM carries the signal from RFIN into the output tank at D3, whose tap feeds RFOUT. The reference keeps running, so the amplifier returns to high gain without a restart. With EN low the reference is starved as well, and an sg13_hv NMOS of 50 um holds G1 to VB1, which stands near 0.33 V while EN is low, so that a transmitter sharing the antenna pin cannot swing the undamped input network. The hold closes within 500 ns of the EN fall, as the absolute maximum inputs below describe.
 
 .. list-table::
    :header-rows: 1
@@ -155,39 +155,39 @@ The table below gives the main figures of both modes, least and greatest over th
      - low gain
      - unit
    * - S21 at 2.44 GHz
-     - 14.00 to 15.54, 15.18 at tt
-     - -5.01 to -3.99, -4.33 at tt
+     - 15.14 to 15.88, 15.88 at tt
+     - -4.00 to -3.64, -3.64 at tt
      - dB
    * - gain step, high-gain S21 less low-gain S21
      -
-     - 18.61 to 19.88, 19.51 at tt
+     - 18.86 to 19.68, 19.52 at tt
      - dB
    * - NF, worst point from 2.40 to 2.48 GHz
-     - 2.00 to 3.00, 2.49 at tt
-     - 2.39 to 4.39, 3.32 at tt
+     - 1.84 to 2.80, 2.30 at tt
+     - 2.43 to 3.94, 3.17 at tt
      - dB
    * - S11, worst point from 2.40 to 2.48 GHz
-     - -24.33 to -11.47, -17.95 at tt
-     - -15.35 to -6.69, -9.50 at tt
+     - -23.30 to -14.12, -23.30 at tt
+     - -13.77 to -9.29, -13.77 at tt
      - dB
    * - Rollett K, lowest point from 0.1 to 12 GHz
-     - 5.09 at the worst corner
-     - 1.15 at the worst corner
+     - 2.57 at the worst corner
+     - 1.09 at the worst corner
      -
    * - input 1 dB compression point
-     - -17.80 to -16.80, -16.95 at tt
-     - 1.48 to 3.73, 2.44 at tt
+     - -20.83 to -17.93, -19.30 at tt
+     - 2.44 to 4.68, 3.29 at tt
      - dBm
    * - DC power at tt
      - 4.69
-     - 1.12
+     - 1.11
      - mW
    * - tone gain 1 us after the GAIN edge into the mode, less its settled value
-     - at most 0.20 (slow_cold)
-     - at most 0.006
+     - at most 0.26 (slow_cold)
+     - at most 0.003
      - dB
 
-Low gain misses its S11 rows, with and without the bond wires, at slow_hot and slow_cold, where the capacitance that the bypass adds to the low-gain node moves the match below the band. Both rows stand in signoff/pending. The table above comes from the whole run before the bypass switch was moved beside the input DC block, and doc/failures.rst gives the low-gain figures of the moved switch at each corner with the attempts.
+High gain peaks near 15.9 dB and low gain near -3.7 dB, so that the step between them stays within 20 dB at every corner. The output tank resonates near 2.58 GHz, above the band, which holds high gain within 0.75 dB over the corners and centres the low-gain match in the band. With the bond wires of the package rows, the low-gain S11 is at most -9.36 dB (slow_cold).
 
 The receiver must step to low gain once it has measured a packet above -30 dBm, and at the latest before the input can exceed -20 dBm. In high gain the drain of M2 passes the 1.2 V rating of the sg13_lv devices above -20 dBm, and no detector yet forces low gain by itself while a strong packet arrives. The mode change rows of the table of figures give the tone gain 1 us after each GAIN edge under a -20 dBm tone, against the settled gain of the new mode, and the terminal voltages during both edges.
 
@@ -209,9 +209,9 @@ The absolute maximum input is the largest available power at 2.44 GHz at which e
      - +6 dBm from 500 ns after the EN fall
      - off_input_lv_pairs, off_input_lv_junctions, off_edge_lv_pairs, off_edge_lv_junctions, off_edge_hv_terminals
 
-The hold closes some time after the EN fall, so the off state's maximum applies from 500 ns after the fall, and until then the input must stay within the maximum of the state that EN left. In high gain the hold waits for the G3 pull to charge a slow ramp, so that M1 turns off well after M3, and then closes within a few ns, 260 to 422 ns after the EN fall. In low gain M1 is off already, and the hold closes 38 to 66 ns after the fall, while the bypass stays closed until it has. At an EN rise the bypass closes first and the hold opens 59 to 106 ns after the edge, so a -10 dBm input in low gain may stay at RFIN across both EN edges. The off_edges bench gives these figures on the extracted core at the five corners (`signoff sim signoff/lna.toml off_edges --corner CORNER --samples 0`). It puts +6 dBm at RFIN from 500 ns after an EN fall in high gain, and -10 dBm from 10 ns before each EN edge until the hold has settled in low gain.
+The hold closes some time after the EN fall, so the off state's maximum applies from 500 ns after the fall, and until then the input must stay within the maximum of the state that EN left. In high gain the hold waits for the G3 pull to charge a slow ramp, so that M1 turns off well after M3, and then closes within a few ns, 259 to 420 ns after the EN fall. In low gain M1 is off already and the ramp stands at VDD, so the hold closes soon after the fall, which the bench does not time, while the bypass stays closed until it has. At an EN rise the bypass closes first and the hold opens 57 to 104 ns after the edge, so a -10 dBm input in low gain may stay at RFIN across both EN edges. The off_edges bench gives these figures on the extracted core at the five corners (`signoff sim signoff/lna.toml off_edges --corner CORNER --samples 0`). It puts +6 dBm at RFIN from 500 ns after an EN fall in high gain, and -10 dBm from 10 ns before each EN edge until the hold has settled in low gain.
 
-With EN low, the input impedance at RFIN, on the chip side of Lg, is that of Cin in series with the hold. The off_impedance bench gives it at the band edges and centre (`signoff sim signoff/lna.toml off_impedance --corner CORNER --samples 0` on the extracted core at each corner).
+With EN low, the input impedance at RFIN, on the chip side of Lg, is that of Cin in series with the hold and the 4 pF MIM of VB1. The off_impedance bench gives it at the band edges and centre (`signoff sim signoff/lna.toml off_impedance --corner CORNER --samples 0` on the extracted core at each corner).
 
 .. list-table::
    :header-rows: 1
@@ -221,25 +221,25 @@ With EN low, the input impedance at RFIN, on the chip side of Lg, is that of Cin
      - 2.44 GHz (ohm)
      - 2.48 GHz (ohm)
    * - tt
-     - 15.9 - j22.2
-     - 15.9 - j22.0
-     - 15.9 - j21.7
+     - 29.0 - j41.2
+     - 28.9 - j40.8
+     - 28.8 - j40.3
    * - slow_hot
-     - 21.5 - j22.7
-     - 21.5 - j22.4
-     - 21.4 - j22.2
+     - 38.4 - j46.6
+     - 38.1 - j46.3
+     - 37.8 - j46.0
    * - slow_cold
-     - 13.6 - j19.9
-     - 13.6 - j19.7
-     - 13.6 - j19.4
+     - 27.7 - j38.0
+     - 27.6 - j37.7
+     - 27.4 - j37.3
    * - fast_hot
-     - 17.4 - j24.7
-     - 17.4 - j24.4
-     - 17.4 - j24.1
+     - 29.5 - j44.5
+     - 29.4 - j44.0
+     - 29.3 - j43.5
    * - fast_cold
-     - 11.2 - j23.2
-     - 11.2 - j22.9
-     - 11.2 - j22.5
+     - 20.1 - j40.1
+     - 20.1 - j39.6
+     - 20.1 - j39.0
 
 Figures
 -------

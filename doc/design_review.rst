@@ -206,7 +206,7 @@ One reader checked the planned gain and power modes against the landed circuit b
 Review of the gain modes
 ------------------------
 
-The landing with the low-gain bypass and the input hold was reviewed by one reviewer who had no part in it, simulating the extracted core with decks of its own. The high gain lost to the modes (R3) is later work and has no fix yet. The figures in the fix column of R1 come from `signoff sim signoff/lna.toml off_edges --corner CORNER --samples 0` on the extracted core at the five corners. Those of R2 come from a scratch deck on the extracted core at fast_hot, run through `signoff sim`, that takes GAIN and EN down and up with 1 ns edges through their 1 kohm resistors in both gain modes and reads the widest pair of every sg13_hv device of the logic.
+The landing with the low-gain bypass and the input hold was reviewed by one reviewer who had no part in it, simulating the extracted core with decks of its own. The high gain lost to the modes (R3) is taken back in S21, and its NF rows stand pending. The figures in the fix column of R1 come from `signoff sim signoff/lna.toml off_edges --corner CORNER --samples 0` on the extracted core at the five corners. Those of R2 come from a scratch deck on the extracted core at fast_hot, run through `signoff sim`, that takes GAIN and EN down and up with 1 ns edges through their 1 kohm resistors in both gain modes and reads the widest pair of every sg13_hv device of the logic.
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +220,7 @@ The landing with the low-gain bypass and the input hold was reviewed by one revi
    * - R1
      - At slow_hot in high gain, a +6 dBm tone at 2.44 GHz that arrives 1 us after an EN fall puts 2.22 V between drain and gate of M1 and takes G1 to -0.886 V, and 2.96 V when it arrives after 500 ns. The one weak long pull-up of the hold's gate needs microseconds, and nothing tells the user when the off-state maximum holds. In low gain with -10 dBm present, the bypass opens at an EN fall long before the hold closes and closes at an EN rise after the hold has opened, which takes G1 to -0.389 and -0.331 V at fast_hot.
      - serious
-     - Stop, which pulls G3, charges a ramp of 150 kohm of rppd and 1.35 pF, and a Schmitt trigger, two inverters and a NOR close the hold within a few ns once the ramp passes about 0.57 of VDD. In high gain the hold closes 228 to 366 ns after the G3 pull and 260 to 422 ns after the EN fall, and the datasheet allows +6 dBm from 500 ns after the fall. In low gain the ramp already stands at VDD, so the hold closes 38 to 66 ns after the fall, and the bypass stays closed until it has. The NOR takes EN about 20 ns late at its rise, so the hold opens 59 to 106 ns after an EN rise, once the bypass has closed. With +6 dBm from 500 ns after the fall the widest sg13_lv pair is at most 0.783 V and the lowest terminal -0.218 V (slow_hot), and with -10 dBm in low gain the lowest terminal is -0.272 V at the EN rise (fast_cold) and -0.183 V at the fall.
+     - Stop, which pulls G3, charges a ramp of 150 kohm of rppd and 1.35 pF, and a Schmitt trigger, two inverters and a NOR close the hold within a few ns once the ramp passes about 0.57 of VDD. In high gain the hold closes 226 to 364 ns after the G3 pull and 259 to 420 ns after the EN fall, and the datasheet allows +6 dBm from 500 ns after the fall. In low gain the ramp already stands at VDD, so the hold closes soon after the fall, and the bypass stays closed until it has. The NOR takes EN about 20 ns late at its rise, so the hold opens 57 to 104 ns after an EN rise, once the bypass has closed. In the whole run, with the hold of R3, +6 dBm from 500 ns after the fall leaves the widest sg13_lv pair at most 1.048 V and the lowest terminal at -0.223 V (slow_hot), and with -10 dBm in low gain the lowest terminal is -0.233 V (tt).
      - rows off_edge_lv_pairs, off_edge_lv_junctions, off_edge_hv_terminals and off_edges_low_junctions of the off_edges bench, and fault off_hold_polarity
    * - R2
      - With 1 ns edges on EN or GAIN at fast_hot, the inner nodes of the Schmitt triggers leave the rails by about 0.8 V for about 1.3 ns, and the feedback devices see 3.37 to 3.45 V between terminals against 3.3 V.
@@ -230,5 +230,5 @@ The landing with the low-gain bypass and the input hold was reviewed by one revi
    * - R3
      - Against the signed-off core before the modes, high-gain S21 fell from 16.06 to 14.95 dB and NF rose from 2.07 to 2.53 dB at tt, and 15.47 to 14.03 dB and 2.54 to 3.10 dB at the worst corner, with about 0.4 dB of S21 not attributed.
      - serious
-     - Deleting elements from the extracted netlist attributed the rest to the wire capacitance at RFIN and G1, and the noise budget prices the hold's 45 fF at G1 at 0.21 dB of NF once the input is matched again. The hold now returns G1 to VB1, held near 0.33 V while EN is low, so that a hold of half the width keeps the off-state rows, and the budget sets the M3 gain for -25.5 dBm with C1 at six times the M3 gate and RB1 at about 42 kohm. X stands 40 mV lower for the D2 swing at -20 dBm. doc/failures.rst gives the attribution and the attempts.
-     - rows s21_high_tt, nf_high_tt, s21_high, nf_high and s21_high_mc
+     - Deleting elements from the extracted netlist attributed the rest to the wire capacitance at RFIN and G1, and the noise budget prices the hold's 45 fF at G1 at 0.21 dB of NF once the input is matched again. The hold now returns G1 to VB1, held near 0.33 V while EN is low, so that a hold of half the width keeps the off-state rows, and the budget sets the M3 gain for -25.05 dBm with C1 at five times the M3 gate. The output tank resonates at 2.575 GHz, which flattens high gain over the corners, since the gain step of at most 20 dB caps high gain near 16 dB at every corner. S21 is met at every corner and under mismatch. NF reached 2.19 dB at tt and 2.68 dB at slow_hot with more M3 gain, which took the step over 20 dB, so it stays over its rows (doc/failures.rst).
+     - rows s21_high_tt, nf_high_tt, s21_high, nf_high and s21_high_mc, the two NF rows pending

@@ -126,7 +126,7 @@ With VDD falling from its settled level to 0 V in 50 ns and EN tied to VDD throu
 Low-gain step above 20 dB and S11 above -9 dB at the slow corners
 -----------------------------------------------------------------
 
-The rows gain_step and s11_low ask for a low-gain S21 12 to 20 dB below the high-gain S21 of the same corner and for S11 of at most -9 dB in low gain, and row s11_package_low asks the same S11 with the bond wires of the package rows. Five attempts are recorded here. The step is met at every corner. Rows s11_low and s11_package_low stay in signoff/pending, since the input network and the output tank leave the low-gain match no room at the slow corners for the capacitance that any drawn bypass adds.
+The rows gain_step and s11_low ask for a low-gain S21 12 to 20 dB below the high-gain S21 of the same corner and for S11 of at most -9 dB in low gain, and row s11_package_low asks the same S11 with the bond wires of the package rows. Six attempts are recorded here. The sixth, the one built, meets the step and both S11 rows at every corner.
 
 The first bypass was a T of two series sg13_hv switches of 40 um with a shunt switch between them, from RFIN through a 2 pF block to D3. Scratch .sp runs of the schematic at tt, with the stack held off by EN low, gave a low-gain S21 of -4.6 to -5.4 dB, a step near 21 dB. The off capacitance of three switches loaded nodes that stand near 400 ohm. One series switch with its far side biased from X replaced it.
 
@@ -136,7 +136,7 @@ The third attempt pulls VB1 to VSS in low gain, so that M1 carries no channel an
 
 The fourth attempt aimed at a match of lower Q, the series resonance of Lg with a capacitance of 1/(w^2 Lg) on the way to RFOUT, with 50 ohm on both sides. It missed. In scratch copies of the sp_low deck on the extracted core of the third attempt, with the bypass devices taken out and 20 ohm in series with 0.461 pF put from RFIN to RFOUT, S11 was -1.43 dB and S21 -16.1 dB at tt (-1.50 and -13.1 dB at slow_cold, -1.44 and -15.9 dB at fast_hot). With D3 held at AC ground by 3 pF, so that the tank no longer loads RFOUT, and the series capacitor from 0.2 to 3 pF, S11 stayed between -1.2 and -1.5 dB at tt. The input network alone presents 3.9 - j137.8 ohm at RFIN in low gain at tt (3.6 - j129.8 at slow_cold, 4.6 - j146.0 at fast_hot, from a three-port .sp of the same netlist), so it already resonates the +j141 ohm of Lg, and it cannot be lifted off RFIN in low gain without a switch in the high-gain signal path. With that capacitance at RFIN, the bypass must present about 437 + j200 ohm at tt, 360 + j247 ohm at slow_hot and 501 + j122 ohm at fast_hot, an inductive load near 450 ohm. Only the output tank at D3 offers one, and no network of switches and capacitors into RFOUT, where the load and the tap stand near 16 ohm, can.
 
-The fifth attempt, the one built, keeps the landing at D3 and moves the switch beside the RFIN plate of Cin, with its gate feed at hand, so that RFIN runs 15 um instead of 140 um and the run to D3 hangs on the switch's far side. In high gain that run sits behind the open switch, and the extracted RFIN carries 37.4 fF of wiring against 53.2 fF before, beside the 11 fF that the off switch and its couplings add. The table gives the low-gain rows before and after on the extracted core (`signoff sim signoff/lna.toml sp_low --corner CORNER --samples 0` and the same for sp_package, whose low-gain sweep was run on both layouts).
+The fifth attempt keeps the landing at D3 and moves the switch beside the RFIN plate of Cin, with its gate feed at hand, so that RFIN runs 15 um instead of 140 um and the run to D3 hangs on the switch's far side. In high gain that run sits behind the open switch, and the extracted RFIN carries 37.4 fF of wiring against 53.2 fF before, beside the 11 fF that the off switch and its couplings add. The table gives the low-gain rows before and after on the extracted core (`signoff sim signoff/lna.toml sp_low --corner CORNER --samples 0` and the same for sp_package, whose low-gain sweep was run on both layouts).
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +176,9 @@ The capacitance on the low-gain node sets the limit. In scratch copies of the sp
 
 The loss sets a floor under the step. The same ideal bypass gives a low-gain S21 of -3.1 dB at tt, and -1.7 dB with Lout lossless, so Lout at Q 10, beside the 980 ohm into which the tap raises the load, takes 1.4 dB, and Lg and the input network take most of the rest. The drawn bypass gives -4.22 dB at tt, 1.1 dB under the ideal one, through the switch's resistance of about 80 ohm and the capacitance above. The step therefore stays within 20 dB only while the high-gain S21 stays under 15.8 dB at tt with the drawn bypass, and under 16.9 dB with the ideal one.
 
-A trim at D3, a MIM that a switch grounds in high gain and releases in low gain, would leave the low-gain tank less capacitance than the high-gain one. In scratch copies of the sp_low deck on the extracted core, with Lout scaled to hold the high-gain resonance, 40, 60 and 80 fF gave S11 of -9.2, -10.5 and -12.1 dB at slow_cold and -17.2, -14.7 and -12.9 dB at fast_hot, and a high-gain S21 at tt lower by 0.2, 0.4 and 0.5 dB. The noise budget holds Lout and retunes the tap instead. With the trim counted in its load at D3, it gives Ca of 318 fF and Cb of 229 fF for 40 fF, and for 50 fF it stops with "a tap cannot raise 50.0 ohm to 993 ohm". So the trim needs a new drain load or loaded Q of the output, and it is not built.
+A trim at D3, a MIM that a switch grounds in high gain and releases in low gain, would leave the low-gain tank less capacitance than the high-gain one. In scratch copies of the sp_low deck on the extracted core with an ideal switch and Lout scaled to hold the high-gain resonance, 40, 60 and 80 fF gave S11 of -9.2, -10.5 and -12.1 dB at slow_cold and -17.2, -14.7 and -12.9 dB at fast_hot. Drawn with a switch of 20 um, the trim's S11 at slow_cold no longer moved with its size from 30 to 150 fF, since the switch's own capacitance in series with the trim stays in place in low gain, and a switch of 2 um put about 1 kohm in series with the trim in high gain. It is not built.
+
+The sixth attempt, the one built, takes the match from the output tank. The L-match of Lg and the capacitance of the low-gain node raises 50 ohm to about 450 ohm, so the low-gain S11 falls only to about -12 dB at its centre while D3 stands near 300 ohm, and to -17 to -20 dB with D3 near 450 ohm. The budget now sets the drain load at 450 ohm with a loaded Q of 4, and tunes the output tank at 2.575 GHz, above the band. In low gain that tank is inductive in the band, which lifts the low-gain match from 2.24 GHz at slow_cold and 2.32 GHz at tt into the band, and in high gain it flattens the gain over the corners (see the entry "High gain below the figures of the core before the modes"). The bypass switch is 40 um, about 45 ohm, which gains about 0.3 dB of low-gain S21 for about 11 fF more at RFIN. In `signoff sim signoff/lna.toml sp_low` on the extracted core, S11 in low gain is -9.29 dB at slow_cold, -9.36 dB at slow_hot, -13.77 dB at tt, -11.89 dB at fast_hot and -11.06 dB at fast_cold, and the step 18.86 to 19.68 dB. The whole run gives the final figures.
 
 D2 above 1.2 V at -20 dBm in high gain
 --------------------------------------
@@ -221,7 +223,7 @@ The first gate stage of the hold had a pull-up of 0.5 um by 10 um. In a scratch 
 S11 over -9 dB at slow_cold with the hold on G1
 -----------------------------------------------
 
-With the hold drawn and the earlier sizes, S11 reached -8.42 dB at slow_cold and -9.01 dB at slow_hot (sp bench on the extracted core). The hold's drain adds about 45 fF to G1, which the budget did not know. The budget now counts it in its estimate of the G1 wire load, and `make sizes` moved Lg from 10.1 to 9.52 nH and Ls from 1.48 to 1.81 nH. With the off-state loads of the bypass switch at RFIN and D3 counted as well, the budget of both modes set Lg to 9.22 nH and Ls to 1.98 nH, the sizes in circuits/sizes.spice.
+With the hold drawn and the earlier sizes, S11 reached -8.42 dB at slow_cold and -9.01 dB at slow_hot (sp bench on the extracted core). The hold's drain adds about 45 fF to G1, which the budget did not know. The budget now counts it in its estimate of the G1 wire load, and `make sizes` moved Lg from 10.1 to 9.52 nH and Ls from 1.48 to 1.81 nH. With the off-state loads of the bypass switch at RFIN and D3 counted as well, the budget of both modes set Lg to 9.22 nH and Ls to 1.98 nH. The smaller hold and the later changes of the entry "High gain below the figures of the core before the modes" brought them to the 9.43 nH and 1.84 nH of circuits/sizes.spice.
 
 Whole run past its time on the extracted core
 ---------------------------------------------
@@ -298,9 +300,11 @@ Three attempts came first, each on the extracted core through `signoff sim`.
 2. RB1 of about 60 kohm in place of 30 kohm moved NF by 0.02 dB at tt and 0.04 dB at slow_hot. G1 charges through RB1 from VSS at an EN rise, and the start-up and restart at slow_cold took 2085 and 2200 ns against 2000 ns.
 3. A current gain of 3.25 in place of 3 (Cex 210 fF, Lg 9.82 nH, Ls 1.92 nH) gave NF of 2.33 dB at tt and 2.83 dB at slow_hot, but S21 at slow_cold fell to 15.01 dB, the widest sg13_lv pair at -20 dBm in high gain reached 1.199 V at fast_hot, and S11 with Lg at 1.05 of nominal -9.46 dB at slow_cold.
 
-The design as built takes back half of the hold. The hold returns G1 to VB1 rather than to VSS, and while EN is low a PMOS of 0.5 um by 20 um feeds about 1 uA into M4 and its clamp, which hold VB1 near 0.33 V with its 4 pF MIM as the RF ground. The pull of VB1 to VSS now acts in low gain only. G1 can then swing 0.6 V either way, and a hold of 50 um, half the old one, keeps the off_input rows at 1.024 V and -0.241 V at slow_hot. That took about 20 fF off G1, and with the input matched again (Lg 9.46 nH, Ls 1.80 nH) NF fell by 0.11 dB at tt and slow_hot. The higher S21 lifted the widest sg13_lv pair at -20 dBm in high gain to 1.191 V at fast_hot, at the drain of M2, so X stands one divider segment lower, about 40 mV, which brought it to 1.159 V with the same NF and S21. The divider ratio into M3 then rose to 0.84 (the M3 gain at -25.5 dBm, C1 at six times the M3 gate), and RB1 to about 42 kohm, with which the start-up at slow_cold takes 1535 ns and the restart 1177 ns, against 2000 ns. The last two moved NF by 0.04 and 0.02 dB.
+A fourth attempt took back half of the hold and met both NF rows, but not the gain step. The hold returns G1 to VB1 rather than to VSS, and while EN is low a PMOS of 0.5 um by 20 um feeds about 1 uA into M4 and its clamp, which hold VB1 near 0.33 V with its 4 pF MIM as the RF ground. The pull of VB1 to VSS acts in low gain only. G1 can then swing 0.6 V either way, and a hold of 50 um, half the old one, keeps the off_input rows at 1.024 V and -0.241 V at slow_hot. That took about 20 fF off G1, and with the input matched again (Lg 9.46 nH, Ls 1.80 nH) NF fell by 0.11 dB at tt and slow_hot. The higher S21 lifted the widest sg13_lv pair at -20 dBm in high gain to 1.191 V at fast_hot, at the drain of M2, so X stands one divider segment lower, about 40 mV, which brought it to 1.159 V with the same NF and S21. With the divider ratio into M3 at 0.84 (the M3 gain at -25.5 dBm, C1 at six times the M3 gate) and RB1 at about 42 kohm, NF read 2.19 dB at tt and 2.68 dB at slow_hot, and S21 17.72 dB at tt and 16.37 to 18.25 dB over the corners (`signoff sim` on the extracted core). The low-gain bypass then gave a step of 20.7 to 22.6 dB, against 20 dB.
 
-On the extracted core through `signoff sim`, S21 is 17.72 dB at tt and 16.37 to 18.25 dB over the corners, 15.94 dB at worst over the 20 mismatch seeds at slow_hot, and NF is 2.19 dB at tt and 2.68 dB at slow_hot, the worst corner. P1dB at slow_cold is -20.8 dBm, the lowest K with the package 1.10, and the widest sg13_lv pair at -20 dBm in high gain 1.162 V at fast_hot. The whole run gives the final figures.
+The step ties the high gain to the low gain. The low-gain S21 stays near -3.7 dB, most of it lost in Lout at Q 10 (see the entry "Low-gain step above 20 dB and S11 above -9 dB at the slow corners"), so high gain may not pass about 16.3 dB at any corner, while rows s21_high and s21_high_tt ask at least 15.0 dB at every corner and 15.8 dB at tt. The high gain spread 1.9 to 2.2 dB from slow_cold to fast_hot, since the constant-gm reference draws half again the current at fast_hot. An output tank resonant above the band narrows that spread, because the slow corners, whose larger capacitance lowers the resonance and whose gain is lowest, then sit nearer its peak. With the tank at 2.58 to 2.64 GHz the spread fell to 0.5 to 0.8 dB. Lowering the gain after M3, by the tap or the tank, costs no NF, but the low-gain match runs through the same tank and needs about 450 ohm at D3. A switched resistor at D3 that lowers the load in high gain only cost 0.05 dB of NF and moved the low-gain match below the band, and a switched trim capacitor at D3 cost high-gain S21 through the resistance of its switch, while the switch's own capacitance left most of the trim in place in low gain. Neither is built.
+
+So the gain after M3 came down with the M3 gain itself. The whole run at a divider ratio of 0.84 showed the stack compressing under the -20 dBm tone of the GAIN edges at slow_cold, where the P1dB is about -20 dBm, so that the high-gain tone drifted 0.055 to 0.081 dB within its 30 ns window, and RB1 at 42 kohm left the gain after a GAIN rise unsettled within 1 us. The design as built keeps the hold to VB1 and the lower X, returns RB1 to 30 kohm, sets the M3 gain for -25.05 dBm with C1 at five times the M3 gate (divider ratio 0.80), tunes the output tank at 2.575 GHz for 450 ohm at a loaded Q of 4, and widens the bypass switch to 40 um. In `signoff sim` on the extracted core, S21 is 15.88 dB at tt and 15.14 to 15.74 dB over the corners, the step 18.86 to 19.68 dB, and NF 2.30 dB at tt and 2.80 dB at slow_hot. Rows nf_high_tt and nf_high stand in signoff/pending with those figures. The whole run gives the final figures of every row.
 
 Input hold closing microseconds after an EN fall
 ------------------------------------------------

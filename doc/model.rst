@@ -61,60 +61,60 @@ From the model bench of a whole `signoff run signoff/lna.toml` in a fresh clone 
      - fast_hot
      - fast_cold
    * - S21, transistors (dB)
-     - 15.18
-     - 14.51
-     - 14.00
-     - 15.54
-     - 15.15
-   * - S21, model (dB)
-     - 15.01
-     - 14.24
-     - 13.76
-     - 15.54
+     - 15.88
+     - 15.64
      - 15.14
+     - 15.74
+     - 15.36
+   * - S21, model (dB)
+     - 15.91
+     - 15.39
+     - 14.91
+     - 16.12
+     - 15.71
    * - s21_error_db
-     - -0.17
-     - -0.27
-     - -0.24
-     - 0.00
-     - -0.01
+     - 0.02
+     - -0.25
+     - -0.23
+     - 0.38
+     - 0.34
    * - NF, transistors (dB)
-     - 2.42
-     - 2.91
-     - 2.28
-     - 2.53
-     - 1.95
+     - 2.24
+     - 2.71
+     - 2.11
+     - 2.35
+     - 1.80
    * - NF, model (dB)
-     - 2.42
-     - 2.98
-     - 2.33
-     - 2.40
-     - 1.85
+     - 2.17
+     - 2.75
+     - 2.13
+     - 2.12
+     - 1.62
    * - IIP3, model, two tones of -30 dBm (dBm)
-     - -6.97
-     - -7.58
-     - -8.06
-     - -6.67
-     - -6.97
+     - -9.33
+     - -9.35
+     - -10.62
+     - -8.01
+     - -9.96
    * - gm (mS)
-     - 20.1
-     - 17.4
-     - 16.4
-     - 23.7
-     - 22.6
+     - 22.7
+     - 19.1
+     - 18.0
+     - 27.7
+     - 26.2
    * - k3 (1/V^2)
-     - 8.69
-     - 10.47
-     - 11.36
-     - 7.74
-     - 8.11
+     - 13.85
+     - 14.60
+     - 18.80
+     - 10.06
+     - 15.11
 
 Low gain
 --------
 
 A card with gain=0 describes the low-gain mode, in which the stack is off and the bypass switch and its MIM join RFIN to D3. The transconductor is off, and a series r_bypass and c_bypass joins RFIN to the tank node. The input branch keeps r_in and c_in with l_in at 0, and the tank and tap take values of their own. The network is passive and linear, so it has no cubic term, and r_in, r_bypass and g_tank make their thermal noise at the circuit's temperature in place of e_n and i_n. Its admittance parameters are those of a T of the bypass, the tank and c_a, with the input branch across RFIN and c_b across RFOUT.
 
-The `model` bench runs the small-signal deck a second time with GAIN tied to VSS through 1 kohm, and its reverse run then also records the voltage and current at RFIN. The forward and reverse runs together give Y11, Y12 and Y22 of the transistors, and the bench stops when Y12 and Y21 differ by more than 1%, which would mean that the stack is on. A Levenberg-Marquardt fit takes the logarithms of r_in, c_in, r_bypass, c_bypass, g_tank, c_tank, l_tank and c_b to the three admittances, each relative to |Y12|. It starts from the drawn network, with 1.2 pF of bypass behind 90 ohm and Lout in the tank, and holds c_a at its drawn value as the high-gain fit does. It fails when its misfit exceeds 5% of |Y12|. r_in stays 0.1 ohm above 0, since the fit drives it to 0 at the fast corners, where the off stack leaves RFIN nearly a pure capacitance.
+The `model` bench runs the small-signal deck a second time with GAIN tied to VSS through 1 kohm, and its reverse run then also records the voltage and current at RFIN. The forward and reverse runs together give Y11, Y12 and Y22 of the transistors, and the bench stops when Y12 and Y21 differ by more than 1%, which would mean that the stack is on. A Levenberg-Marquardt fit takes the logarithms of r_in, c_in, r_bypass, c_bypass, g_tank, c_tank, l_tank and c_b to the three admittances, each relative to |Y12|. It starts from 1.2 pF of bypass behind 90 ohm, the switch of 20 um that came before the one of 40 um, and Lout in the tank, and holds c_a at its drawn value as the high-gain fit does. It fails when its misfit exceeds 5% of |Y12|. r_in stays 0.1 ohm above 0, since the fit drives it to 0 at the fast corners, where the off stack leaves RFIN nearly a pure capacitance.
 
 The bench writes the card to lna_model_low.card, simulates it in the same application circuit, and prints s21_low_db, s21_low_model_db and s21_low_error_db (the model less the transistors), S11 and NF in low gain, and the low-gain parameters. Row model_s21_low holds s21_low_error_db within 1 dB at every corner. The low-gain runs and fit add 2 to 4 s to the bench at each corner. tests/test_model_fit.py fits a synthetic bypass network back and refuses a network that is not reciprocal or not the bypass, and tests/test_model_va.py checks the compiled model's S21, S11, admittances and NF in low gain against that network.
 
@@ -130,65 +130,65 @@ From the same whole run, on the extracted core:
      - fast_hot
      - fast_cold
    * - S21, transistors (dB)
-     - -4.33
-     - -5.01
-     - -4.60
-     - -4.34
-     - -3.99
+     - -3.64
+     - -4.00
+     - -3.72
+     - -3.94
+     - -3.70
    * - S21, model (dB)
-     - -4.60
-     - -5.35
-     - -5.10
-     - -4.64
-     - -4.31
+     - -4.01
+     - -4.53
+     - -4.35
+     - -4.40
+     - -4.20
    * - s21_low_error_db
-     - -0.28
-     - -0.34
-     - -0.50
-     - -0.30
-     - -0.33
+     - -0.38
+     - -0.53
+     - -0.63
+     - -0.46
+     - -0.51
    * - S11, transistors (dB)
-     - -11.8
-     - -8.1
-     - -8.1
-     - -19.3
-     - -21.0
+     - -16.1
+     - -11.6
+     - -11.5
+     - -13.9
+     - -13.0
    * - S11, model (dB)
-     - -10.3
-     - -7.0
-     - -7.0
-     - -18.1
-     - -19.3
+     - -14.2
+     - -9.6
+     - -9.5
+     - -13.4
+     - -12.6
    * - NF, transistors (dB)
-     - 3.26
-     - 4.29
-     - 2.68
-     - 3.73
-     - 2.35
+     - 3.13
+     - 3.88
+     - 2.58
+     - 3.58
+     - 2.39
    * - NF, model (dB)
-     - 3.45
-     - 4.57
-     - 3.02
-     - 4.01
-     - 2.61
+     - 3.39
+     - 4.28
+     - 2.97
+     - 4.02
+     - 2.78
    * - r_bypass (ohm)
-     - 87.7
-     - 131.3
-     - 82.3
-     - 88.0
-     - 57.1
+     - 45.2
+     - 67.5
+     - 42.2
+     - 46.2
+     - 30.3
    * - c_bypass (fF)
-     - 1345
-     - 1319
-     - 1351
-     - 1294
-     - 1231
+     - 1277
+     - 1302
+     - 1308
+     - 1217
+     - 1191
    * - l_tank (nH)
-     - 9.26
-     - 10.74
-     - 10.43
-     - 8.34
-     - 8.44
+     - 6.68
+     - 7.60
+     - 7.58
+     - 5.88
+     - 5.90
 
 The model's S21 lies 0.28 to 0.50 dB under that of the transistors at every corner, and its NF 0.18 to 0.35 dB over it.
 

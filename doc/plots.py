@@ -12,6 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from doc.figures import CONFIG, FiguresError, read_specification
+
+PENDING = "signoff/pending"
 from measure import MeasureError, rf, touchstone, wave
 from measure.post import BAND_START_HZ, BAND_STEP_HZ, BAND_STOP_HZ, PORT_OHM, compression_sweep
 
@@ -61,7 +63,7 @@ def simulate(signoff, corners):
                     os.killpg(run.process.pid, signal.SIGTERM)
                     code = run.process.wait()
                     failed.append(f"{run.bench} at {run.corner} ran over {RUN_TIMEOUT_S} s; see {run.log}")
-                elif code:
+                elif code and not only_excused_misses(run.log, run.corner):
                     failed.append(f"{run.bench} at {run.corner} exited with {code}; see {run.log}")
                 if code is not None:
                     running.remove(run)
@@ -80,6 +82,27 @@ def simulate(signoff, corners):
         raise
     if failed:
         raise PlotError("; ".join(failed))
+
+
+def only_excused_misses(log, corner, pending=PENDING, config=CONFIG):
+    """A run that exits 1 still serves the curves when every row measured and each row that it missed
+    stands in the pending list, gates nothing, or belongs to other corners than the one forced here."""
+    try:
+        lines = Path(log).read_text().splitlines()
+        keys = {line.split()[0] for line in Path(pending).read_text().splitlines() if line.strip()}
+        rows = {row.name: row for row in read_specification(config).rows}
+    except (OSError, FiguresError):
+        return False
+    missed = [line.split()[1].rstrip(",") for line in lines if line.startswith("row ") and ", missed:" in line]
+    if any(line.startswith("row ") and ", not measured:" in line for line in lines) or not missed:
+        return False
+
+    def excused(name):
+        row = rows.get(name)
+        if row is None:
+            return False
+        return f"lna:spec:{name}" in keys or row.stretch or (row.corners and corner not in row.corners)
+    return all(excused(name) for name in missed)
 
 
 def start(signoff, bench, corner):

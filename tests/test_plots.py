@@ -81,3 +81,47 @@ def test_failed_run_fails(runs, tmp_path, capsys):
     assert plots.main(["--signoff", "false", "--out", str(tmp_path)]) == 1
     assert "p1db at tt exited with 1" in capsys.readouterr().err
     assert not list(tmp_path.glob("*.png"))
+
+
+def test_a_run_that_misses_only_excused_rows_serves(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("lna:spec:nf_high        NF over its row\n")
+    config = tmp_path / "lna.toml"
+    config.write_text("""
+[[corner]]
+name = "tt"
+[[corner]]
+name = "slow_hot"
+[[spec]]
+name = "nf"
+figure = "noise.nf_max_db"
+max = 3.5
+[[spec]]
+name = "nf_high"
+figure = "noise.nf_max_db"
+max = 2.7
+[[spec]]
+name = "nf_high_tt"
+figure = "noise.nf_max_db"
+max = 2.2
+corners = ["tt"]
+[[spec]]
+name = "nf_stretch"
+figure = "noise.nf_max_db"
+max = 2.8
+stretch = true
+""")
+    log = tmp_path / "noise.slow_hot.log"
+    log.write_text("noise slow_hot: nf_max_db=2.8\nrow nf, met: 2.8 dB (at most 3.5) at slow_hot\n"
+                   "row nf_high, missed: 2.8 dB (at most 2.7) at slow_hot\n"
+                   "row nf_high_tt, missed: 2.8 dB (at most 2.2) at slow_hot\n"
+                   "row nf_stretch, missed: 2.8 dB (at most 2.8) at slow_hot\n")
+    assert plots.only_excused_misses(log, "slow_hot", pending, config)
+    assert not plots.only_excused_misses(log, "tt", pending, config)
+    log.write_text("row nf, missed: 3.6 dB (at most 3.5) at slow_hot\nrow nf_high, missed: 2.8 dB (at most 2.7)\n")
+    assert not plots.only_excused_misses(log, "slow_hot", pending, config)
+    log.write_text("row nf_high, missed: 2.8 dB\nrow nf, not measured: 1 of 1 runs gave no value\n")
+    assert not plots.only_excused_misses(log, "slow_hot", pending, config)
+    log.write_text("ngspice crashed\n")
+    assert not plots.only_excused_misses(log, "slow_hot", pending, config)
+    assert not plots.only_excused_misses(tmp_path / "none.log", "slow_hot", pending, config)

@@ -24,9 +24,9 @@ The input network (off-chip Lg of Q 40, Cin, Cex and Ls) matches 50 ohm and sets
 
 EN enters through one sg13_hv Schmitt trigger with trip points between 0.44 and 0.59 of VDD at every corner. Each trigger takes its pin through an RC of about 6 ns, an rhigh resistor and a MIM to VSS, which keeps the trigger's inner nodes within 0.2 V of the rails at a 1 ns edge. The pulls that turn M3 off act two gates after it, and the reference switch, its starve pulls and the start-up one gate later, so that M3 is off before the reference is starved at any EN edge, however slow. The start-up senses the reference whenever EN is high. The triggers, the buffers after them, the mode gates and the hold's gate stage form the control block, lna_control, which drives the switches and pulls of lna_bias.
 
-While EN is low, an sg13_hv NMOS of 50 um holds G1 to VB1, so that a transmitter that shares the antenna pin cannot swing the undamped input. A PMOS of 0.5 um by 20 um feeds about 1 uA into M4 and its clamp while EN is low, which keeps VB1 near 0.33 V with its 4 pF MIM as the RF ground, so G1 may swing 0.6 V either way and half the hold of one to VSS serves. Its gate stage waits for stop, the signal that pulls G3, to charge a ramp of 150 kohm of rppd into 1.35 pF, and a Schmitt trigger then closes the hold within a few ns. In high gain that happens 228 to 366 ns after the G3 pull and at most 422 ns after the EN fall, so M1 turns off well after M3, and +6 dBm may arrive from 500 ns after the EN fall. In low gain the ramp already stands at VDD, so the hold closes 38 to 66 ns after the EN fall, and the bypass stays closed until it has. The gate stage takes EN about 20 ns late at its rise, so the hold opens 59 to 106 ns after EN rises, once the bypass has closed. These times come from `signoff sim signoff/lna.toml off_edges` on the extracted core at the five corners. The hold's drain, about 23 fF, is part of the input match while EN is high, and the budget counts it in the load of G1. The off_input bench puts +6 dBm at RFIN with EN low from power-up, the off_edges bench puts it there 500 ns after an EN fall and holds -10 dBm across both EN edges in low gain, and the off_impedance bench gives the input impedance at RFIN with EN low, without a limit.
+While EN is low, an sg13_hv NMOS of 50 um holds G1 to VB1, so that a transmitter that shares the antenna pin cannot swing the undamped input. A PMOS of 0.5 um by 20 um feeds about 1 uA into M4 and its clamp while EN is low, which keeps VB1 near 0.33 V with its 4 pF MIM as the RF ground, so G1 may swing 0.6 V either way and half the hold of one to VSS serves. Its gate stage waits for stop, the signal that pulls G3, to charge a ramp of 150 kohm of rppd into 1.35 pF, and a Schmitt trigger then closes the hold within a few ns. In high gain that happens 226 to 364 ns after the G3 pull and at most 420 ns after the EN fall, so M1 turns off well after M3, and +6 dBm may arrive from 500 ns after the EN fall. In low gain the ramp already stands at VDD, so the hold closes soon after the EN fall, and the bypass stays closed until it has. The gate stage takes EN about 20 ns late at its rise, so the hold opens 57 to 104 ns after EN rises, once the bypass has closed. These times come from `signoff sim signoff/lna.toml off_edges` on the extracted core at the five corners. The hold's drain, about 23 fF, is part of the input match while EN is high, and the budget counts it in the load of G1. The off_input bench puts +6 dBm at RFIN with EN low from power-up, the off_edges bench puts it there 500 ns after an EN fall and holds -10 dBm across both EN edges in low gain, and the off_impedance bench gives the input impedance at RFIN with EN low, without a limit.
 
-GAIN enters through a Schmitt trigger of its own, the same as that of EN. With EN high and GAIN low, a NAND of the buffered EN and GAIN pulls G3 and X to VSS, as at an EN fall, and the low-gain signal pulls VB1 to VSS, so that M1 carries no channel and loads the input less. The reference and the dividers keep running, so high gain returns without a restart. The low-gain signal then closes the bypass, one sg13_hv switch of 40 um beside Cin whose gate floats at RF behind an rhigh feed, in series with a 1.2 pF MIM from RFIN to D3. With M3 off, D3 stands near 450 ohm, which Lg and the capacitance of the input network match to 50 ohm, so no inductor is needed. The output tank resonates near 2.64 GHz, above the band, which centres that match in the band at every corner and flattens high gain over the corners, so that the step between the modes stays within 20 dB. The far side of the switch follows X through an rhigh resistor, near 0.8 V in high gain, which keeps the open switch off under the swing of D3, and at VSS in low gain.
+GAIN enters through a Schmitt trigger of its own, the same as that of EN. With EN high and GAIN low, a NAND of the buffered EN and GAIN pulls G3 and X to VSS, as at an EN fall, and the low-gain signal pulls VB1 to VSS, so that M1 carries no channel and loads the input less. The reference and the dividers keep running, so high gain returns without a restart. The low-gain signal then closes the bypass, one sg13_hv switch of 40 um beside Cin whose gate floats at RF behind an rhigh feed, in series with a 1.2 pF MIM from RFIN to D3. With M3 off, D3 stands near 450 ohm, which Lg and the capacitance of the input network match to 50 ohm, so no inductor is needed. The output tank resonates near 2.58 GHz, above the band, which centres that match in the band at every corner and flattens high gain over the corners, so that the step between the modes stays within 20 dB. The far side of the switch follows X through an rhigh resistor, near 0.8 V in high gain, which keeps the open switch off under the swing of D3, and at VSS in low gain.
 
 The IP has no clocked logic, since EN and GAIN are static levels, so no logic bench, flow or logic fault applies.
 
@@ -54,44 +54,45 @@ The table gives the main figures of both gain modes from that whole run on the e
 
 | figure | high gain | low gain | limit |
 |---|---|---|---|
-| S21 at 2.44 GHz | 14.00 to 15.54 dB | -5.01 to -3.99 dB | at least 13 dB in high gain |
-| gain step | | 18.61 to 19.88 dB | 12 to 20 dB |
-| NF, 2.40 to 2.48 GHz | 2.00 to 3.00 dB | 2.39 to 4.39 dB | at most 3.5 dB, 10 dB in low gain |
-| S11, 2.40 to 2.48 GHz | -24.33 to -11.47 dB | -15.35 to -6.69 dB | at most -9 dB, missed in low gain |
-| Rollett K, 0.1 to 12 GHz | at least 5.09 | at least 1.15 | above 1 |
-| input P1dB | -17.80 to -16.80 dBm | 1.48 to 3.73 dBm | at least -25 dBm, -10 dBm in low gain |
-| DC power at tt | 4.69 mW | 1.12 mW | at most 6 mW |
+| S21 at 2.44 GHz | 15.14 to 15.88 dB | -4.00 to -3.64 dB | at least 13 dB in high gain |
+| gain step | | 18.86 to 19.68 dB | 12 to 20 dB |
+| NF, 2.40 to 2.48 GHz | 1.84 to 2.80 dB | 2.43 to 3.94 dB | at most 3.5 dB, 10 dB in low gain |
+| S11, 2.40 to 2.48 GHz | -23.30 to -14.12 dB | -13.77 to -9.29 dB | at most -9 dB |
+| Rollett K, 0.1 to 12 GHz | at least 2.57 | at least 1.09 | above 1 |
+| input P1dB | -20.83 to -17.93 dBm | 2.44 to 4.68 dBm | at least -25 dBm, -10 dBm in low gain |
+| DC power at tt | 4.69 mW | 1.11 mW | at most 6 mW |
 | largest input within the device ratings | -20 dBm | -10 dBm | |
 
-With EN low the input hold keeps every sg13_lv device within its rating up to +6 dBm at RFIN, from 500 ns after the EN fall. Over the 1 ns EN and GAIN edges every sg13_hv device, the logic's included, stays within 2.91 V between its terminals (fast_cold), against 3.3 V. The rows that this run misses stand in signoff/pending, which CI prints, and doc/failures.rst records the attempts at each. The low-gain S11 reaches -6.7 dB at slow_hot and slow_cold, and a -10 dBm packet arriving in high gain lifts D2 to 1.48 V at fast_hot, since the detector that would force low gain is not built. The receiver must therefore select low gain before the input can pass -20 dBm.
+With EN low the input hold keeps every sg13_lv device within its rating up to +6 dBm at RFIN, from 500 ns after the EN fall. Over the 1 ns EN and GAIN edges every sg13_hv device, the logic's included, stays within 2.97 V between its terminals (fast_cold), against 3.3 V. The rows that this run misses stand in signoff/pending, which CI prints, and doc/failures.rst records the attempts at each. High-gain NF reads 2.30 dB at tt and 2.80 dB at slow_hot against the rows of 2.2 and 2.7 dB that hold it near the core before the modes, since the gain that a lower NF needs would take the step between the modes over 20 dB. A -10 dBm packet arriving in high gain lifts D2 to 1.53 V at fast_hot, since the detector that would force low gain is not built. The receiver must therefore select low gain before the input can pass -20 dBm.
 
 The largest |delta| lies at 0.1 GHz, where both ports reflect almost fully through their DC blocks, and the lowest K with the package at 12 GHz. The X reading of the quiet bench at slow_cold is the slow settling of the bias after the supply step, not an oscillation. `signoff run signoff/lna_core.toml` passes DRC, LVS and its own row core_nf, NF at most 3.5 dB on the drawn core. The crossings of the specification's ranges are in doc/crossings.rst, from runs made before the gain modes were added.
 
 ### Run time
 
-A fresh clone ran `bash .ci/run` green in 18.5 minutes on 8 cores, with a stock Debian python3 first on PATH and an empty HOME, and spent 112 CPU minutes of user and system time as time(1) gives them. The specification section of `signoff run signoff/lna.toml` took 812 s of that and its planted faults 249 s. The figures of this README and of the datasheet come from that run. Every ngspice run takes one thread, so a machine of 2 cores should need about an hour, which was not measured. The table gives the time of each bench summed over its runs in the specification section, as `python3 -m doc.runtime` reads it from the run folders. Each run is one ngspice thread, so the minutes are close to CPU minutes. The faults, pytest and the drawn core's own sign-off take the rest.
+A fresh clone ran `bash .ci/run` green in 25.0 minutes on 8 cores, with a stock Debian python3 first on PATH and an empty HOME, and spent 143 CPU minutes of user and system time as time(1) gives them. Two ngspice runs of `make plots` and a few single benches shared the machine for most of that run, so its times are longer than those of a machine to itself, where the fresh clone of the design before the present one took 17.4 minutes and 107 CPU minutes. The specification section of `signoff run signoff/lna.toml` took 1160 s of that and its planted faults 294 s. The figures of this README and of the datasheet come from that run. Every ngspice run takes one thread, so a machine of 2 cores should need about an hour and a half, which was not measured. The table gives the time of each bench summed over its runs in the specification section, as `python3 -m doc.runtime` reads it from the run folders. Each run is one ngspice thread, so the minutes are close to CPU minutes. The faults, pytest and the drawn core's own sign-off take the rest.
 
 | bench | runs | minutes |
 |---|---|---|
-| strong | 10 | 17.7 |
-| quiet | 5 | 17.6 |
-| gain_edges | 5 | 16.5 |
-| op | 30 | 16.1 |
-| ramp | 1 | 9.0 |
-| p1db_low | 5 | 6.0 |
-| p1db | 5 | 5.5 |
-| enable | 10 | 4.0 |
-| model | 5 | 2.4 |
-| off_input | 5 | 2.0 |
-| tran | 5 | 1.6 |
-| sp | 25 | 1.2 |
-| collapse | 5 | 0.6 |
-| noise | 10 | 0.4 |
-| sp_low | 5 | 0.3 |
-| sp_package | 5 | 0.2 |
-| sp_lg | 5 | 0.2 |
-| budget | 1 | 0.1 |
-| all | 142 | 101.3 |
+| strong | 10 | 26.4 |
+| quiet | 5 | 25.2 |
+| gain_edges | 5 | 22.2 |
+| op | 30 | 18.9 |
+| ramp | 1 | 11.6 |
+| p1db_low | 5 | 8.2 |
+| off_edges | 5 | 8.0 |
+| p1db | 5 | 7.7 |
+| enable | 10 | 5.6 |
+| off_input | 5 | 3.1 |
+| tran | 5 | 2.7 |
+| model | 5 | 2.5 |
+| sp | 25 | 1.6 |
+| collapse | 5 | 0.9 |
+| sp_low | 5 | 0.6 |
+| noise | 10 | 0.5 |
+| sp_package | 5 | 0.4 |
+| sp_lg | 5 | 0.3 |
+| budget | 1 | 0.0 |
+| all | 147 | 146.5 |
 
 The transient benches solve the extracted core with KLU and let the truncation error control take steps of up to 20 ns between edges and tones, and the quiet bench starts from the operating point. doc/failures.rst records what the run time was before, and why.
 
@@ -120,7 +121,7 @@ Two commands do all the set-up on a fresh machine that has the tools below:
 
 Both install numpy, pytest and klayout into a virtual environment, build/venv, which the first run makes with `python3 -m venv` and later runs reuse. Its bin/ comes first on PATH for make and for the scripts that the benches run. Debian's python3 serves, and .ci/run installs python3-venv when the venv module is missing. To run make by hand, put it first on PATH yourself, as in `PATH=$PWD/build/venv/bin:$PATH make table`.
 
-The table runs the benches side by side, one signoff sim with one ngspice run at a time for each, up to JOBS at once, by default one for each core. The longest start first, and each writes into build/table/BENCH with its log in build/table/BENCH.log. A line tells when each bench starts and when it ends, with its time in seconds and whether it passed, and the table follows once all have ended. A bench passes only when `signoff sim` exits 0, which needs every run to end and every row but the stretch rows to be met, its log holds the figures of its run at tt, and none of its rows is left not measured. A failing bench is named with its log, and the command then exits non-zero. Make variables after `table` narrow the run, as in `bash .ci/run table BENCHES="sp noise sp_low"`. In the fresh clone of the whole run above, the table took 9.1 minutes on 8 cores and 28.6 CPU minutes. The ramp bench fails it, with the sg13_lv pairs at 1.37 V at tt, since its row stands in signoff/pending until the detector is built.
+The table runs the benches side by side, one signoff sim with one ngspice run at a time for each, up to JOBS at once, by default one for each core. The longest start first, and each writes into build/table/BENCH with its log in build/table/BENCH.log. A line tells when each bench starts and when it ends, with its time in seconds and whether it passed, and the table follows once all have ended. A bench passes only when `signoff sim` exits 0, which needs every run to end and every row but the stretch rows to be met, its log holds the figures of its run at tt, and none of its rows is left not measured. A failing bench is named with its log, and the command then exits non-zero. Make variables after `table` narrow the run, as in `bash .ci/run table BENCHES="sp noise sp_low"`. In a fresh clone of the design before the present one, the table took 9.1 minutes on 8 cores and 28.6 CPU minutes, and it was not timed again. The ramp bench fails it, with the sg13_lv pairs at 1.37 V at tt, since its row stands in signoff/pending until the detector is built.
 
 Outside CI, since they take several minutes at each corner, `make sparams` writes the model's Touchstone files from 0.1 to 12 GHz at each corner into build/model/, `make iip3` runs two tones through the model at each corner, and `make crossings` runs the shortest benches at the crossings of the specification's ranges. `make plots` draws the datasheet's curves with matplotlib, and `make figures` writes the datasheet's table from the values that the last whole `make signoff` left in build/signoff/lna/spec/values.csv.
 
