@@ -1,5 +1,5 @@
 * Bias: constant-gm reference, M4 mirror under an M2 replica, M5 replica of M3, dividers and their switches.
-.subckt lna_bias enb ens enb2 stop low hold_gate g1 g2 g3 x vdd vss
+.subckt lna_bias enb ens enb2 stop low hold_gate g1 g2 g3 x vp vdd vss
 * pmos unit of every copy, 5 um fingers at l 1 um for low vdsat at 29 uA
 xpa vc vp vdd vdd sg13_hv_pmos w=10u l=1u ng=2
 xpb vp vp vdd vdd sg13_hv_pmos w=10u l=1u ng=2

@@ -17,7 +17,7 @@ xn2 out filtered nm vss sg13_hv_nmos w=0.5u l=4u
 xn3 nm out vdd vss sg13_hv_nmos w=0.5u l=16u
 .ends lna_schmitt
 
-.subckt lna_control en gain enb ens enb2 stop low lowb hold_gate vdd vss
+.subckt lna_control en gain peak level vp enb ens enb2 stop low lowb hold_gate vdd vss
 * schmitt-trigger inputs, thick oxide since en and gain swing to vdd
 xen en enout vdd vss lna_schmitt
 xgain gain gainout vdd vss lna_schmitt
@@ -36,9 +36,39 @@ xensn ens enb vss vss sg13_hv_nmos w=2u l=0.45u
 xenb2p enb2 ens vdd vdd sg13_hv_pmos w=1u l=0.45u
 xenb2n enb2 ens vss vss sg13_hv_nmos w=0.5u l=0.45u
 
-* one inverter gives gainbuf for the mode gates
-xgnap gainbuf gainout vdd vdd sg13_hv_pmos w=1u l=0.45u
-xgnan gainbuf gainout vss vss sg13_hv_nmos w=0.5u l=0.45u
+* Gainbuf, a nor of gainout and strong, drives the mode gates, so that a trip of the detector acts as
+* a gain fall.
+xgnap1 gainm gainout vdd vdd sg13_hv_pmos w=2u l=0.45u
+xgnap2 gainbuf strong gainm vdd sg13_hv_pmos w=2u l=0.45u
+xgnan1 gainbuf gainout vss vss sg13_hv_nmos w=0.5u l=0.45u
+xgnan2 gainbuf strong vss vss sg13_hv_nmos w=0.5u l=0.45u
+
+* Comparator: cmp rises once peak passes level. About 3 uA from a tenth of a mirror unit slews its few fF
+* in a few ns. The pair is 8 um2 a side for an offset of a few mV against a dv of 130 mV. Cmp is low when
+* idle, so that an operating point solved from zero finds the latch clear, and drives the latch itself.
+xct ctail vp vdd vdd sg13_hv_pmos w=2u l=2u
+xcpp cdiode peak ctail vdd sg13_hv_pmos w=4u l=2u
+xcpl cmp level ctail vdd sg13_hv_pmos w=4u l=2u
+xcnd cdiode cdiode vss vss sg13_hv_nmos w=1u l=2u
+xcnm cmp cdiode vss vss sg13_hv_nmos w=1u l=2u
+
+* Latch: strong is a nor of strongb and of the clears, gain low or the hold on. The hold is on while en
+* is low, so an en rise always finds the latch clear. The nor of strong takes its supply through
+* 100 kohm, so that strongb comes up first at power-up and in an operating point solved from zero,
+* where both states are solutions. Its pull-ups are weak, and the feedback pull-down on strongb too.
+xlatchr vdd latchvdd vss rhigh w=0.5u l=30u
+xsbp1 strongm1 gainout latchvdd vdd sg13_hv_pmos w=0.5u l=1u
+xsbp2 strongm2 hold_gate strongm1 vdd sg13_hv_pmos w=0.5u l=1u
+xsbp3 strong strongb strongm2 vdd sg13_hv_pmos w=0.5u l=1u
+xsbn1 strong gainout vss vss sg13_hv_nmos w=1u l=0.45u
+xsbn2 strong hold_gate vss vss sg13_hv_nmos w=1u l=0.45u
+xsbn3 strong strongb vss vss sg13_hv_nmos w=2u l=0.45u
+xsnp1 strongbm cmp vdd vdd sg13_hv_pmos w=2u l=0.45u
+xsnp2 strongb strong strongbm vdd sg13_hv_pmos w=2u l=0.45u
+xsnn1 strongb cmp vss vss sg13_hv_nmos w=2u l=0.45u
+xsnn2 strongb strong vss vss sg13_hv_nmos w=0.5u l=2u
+xcstrong strong vss cap_cmim w=4u l=4u
+xcstrongb strongb vdd cap_cmim w=4u l=4u
 
 * The stack stops when en or gain is low. The nand takes enbuf, so that its output rises as fast as enb
 * at an en fall and the g3 pull still acts before the reference is starved.

@@ -1,0 +1,32 @@
+* Strong-signal detector: a peak follower on D2 and its replica, compared in lna_control.
+.subckt lna_detector d2 peak level vp enb vdd vss
+* 50 fF against about 4 fF at the gate passes 0.93 of the d2 swing, and loads d2 with under 5 fF.
+* The bottom plate sits on d2, where its few fF to the substrate add to a large node.
+xcc gate d2 cap_cmim w=5.8u l=5.8u
+
+* 200 kohm and 55 fF, about 11 ns: far above the rf period, far below the rise of x at start-up
+xrb gate t1 vss rhigh w=0.5u l=60u
+
+* The divider sets the replica's gate dv above t1, a fixed fraction of vdd, so that the threshold
+* in d2 swing holds over the corners, where a drop across a resistor of the reference would follow mobility.
+xtsw top enb vdd vdd sg13_hv_pmos w=1u l=0.45u
+xra top t2 vss rhigh w=0.5u l=56u
+xrd t2 t1 vss rhigh w=0.5u l=6u
+xrc t1 vss vss rhigh w=0.5u l=92u
+
+* bias of the follower sinks, about 0.7 uA from one fortieth of a mirror unit
+xpsink nbias vp vdd vdd sg13_hv_pmos w=1u l=4u
+xnsink nbias nbias vss vss sg13_hv_nmos w=2u l=2u
+
+* The peak follower charges its hold node at every crest and the sink drains it slowly, so peak rises
+* with the swing. Thick oxide, since the gate swings about 1 V at -10 dBm before the trip.
+xmf vdd gate peak vss sg13_hv_nmos w=4u l=1u
+xsf peak nbias vss vss sg13_hv_nmos w=2u l=2u
+xcpeak peak vss cap_cmim w=8u l=8u
+
+* The replica holds level dv above the idle peak. Its larger capacitor lets level fall more slowly than
+* peak when the supply collapses, which keeps the comparator from tripping then.
+xmr vdd t2 level vss sg13_hv_nmos w=4u l=1u
+xsr level nbias vss vss sg13_hv_nmos w=2u l=2u
+xclevel level vss cap_cmim w=12u l=12u
+.ends lna_detector
