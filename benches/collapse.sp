@@ -20,6 +20,10 @@ rload rfout 0 50
 .option klu
 
 .control
+* keep only the nodes that the figures read
+.include saved.inc
+save v(vdd)
+
 tran 1n 6u 0 20n
 let vdd_v = v(vdd)
 

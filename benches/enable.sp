@@ -34,6 +34,10 @@ rload rfout 0 50
 .option klu
 
 .control
+* keep only the nodes that the figures read
+.include saved.inc
+save i(vdd) v(vdd) v(en) v(x) v(envelope) v(rfout)
+
 tran 2n 20u 0 20n
 let supply_a = -i(vdd)
 let vdd_v = v(vdd)

@@ -37,6 +37,10 @@ rload rfout 0 50
 .option method=trap
 
 .control
+* keep only the nodes that the figures read
+.include saved.inc
+save i(vdd) v(vdd) v(en) v(gain) v(envelope) v(xcore.hold_gate) v(xcore.stop)
+
 * high gain, +6 dBm from 500 ns after the EN fall
 tran 1n 621n 0 20n
 let supply_a = -i(vdd)
@@ -63,6 +67,8 @@ alterparam first_off=185n
 alterparam second_on=290n
 alterparam second_off=430n
 reset
+.include saved.inc
+save i(vdd) v(vdd) v(en) v(gain) v(envelope) v(xcore.hold_gate) v(xcore.stop)
 tran 1n 431n 0 20n
 let supply_a = -i(vdd)
 let vdd_v = v(vdd)

@@ -25,6 +25,10 @@ rload rfout 0 50
 .option klu
 
 .control
+* keep only the nodes that the figures read
+.include saved.inc
+save v(vdd) v(en) v(envelope)
+
 tran 1n 3.06u 2.9u 20n
 let vdd_v = v(vdd)
 let en_v = v(en)

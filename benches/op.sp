@@ -34,6 +34,10 @@ rload rfout 0 50
 .option klu
 
 .control
+* keep only the nodes that the figures read
+.include saved.inc
+save i(vdd) v(vdd) v(en) v(x) v(envelope) v(rfout)
+
 * operating current with EN high from power-up
 tran 1n 3u 0 20n
 let supply_a = -i(vdd)
@@ -45,6 +49,8 @@ wrdata op_reference.dat supply_a vdd_v
 * the same draw of mismatch with EN low at power-up
 alterparam en_first=0
 reset
+.include saved.inc
+save i(vdd) v(vdd) v(en) v(x) v(envelope) v(rfout)
 tran 1n 11u 0 20n
 let supply_a = -i(vdd)
 let vdd_v = v(vdd)

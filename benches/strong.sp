@@ -28,6 +28,10 @@ rload rfout 0 50
 .option klu
 
 .control
+* keep only the nodes that the figures read
+.include saved.inc
+save v(envelope)
+
 * 10 ps steps put 41 points in a period, which reads a peak within 0.3%
 tran 10p 322.2n 0 10p
 let tone_v = v(envelope)

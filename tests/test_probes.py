@@ -70,6 +70,17 @@ def test_the_committed_list_is_what_the_circuits_give():
     assert probes.PROBES.read_text() == probes.text(), f"run {probes.COMMAND} again"
 
 
+def test_the_committed_save_list_is_what_the_circuits_give():
+    assert probes.SAVED.read_text() == probes.saved_text(), f"run {probes.COMMAND} again"
+
+
+def test_the_save_list_holds_every_node_that_the_probe_list_reads():
+    saved = set(re.findall(r"v\([^()]+\)", probes.saved_text()))
+    read = set(re.findall(r"v\([^()]+\)", probes.text()))
+    assert saved == read
+    assert "v(xcore.xinput.d1)" in saved and "v(d2)" in saved
+
+
 def test_the_list_names_every_transistor_of_the_blocks():
     listed = probes.listed_devices()
     names = {device.name for device in listed}
