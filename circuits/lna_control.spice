@@ -56,7 +56,9 @@ xcnm cmp cdiode vss vss sg13_hv_nmos w=1u l=2u
 * is low, so an en rise always finds the latch clear. The nor of strong takes its supply through
 * 100 kohm, so that strongb comes up first at power-up and in an operating point solved from zero,
 * where both states are solutions. Its pull-ups are weak, and the feedback pull-down on strongb too.
-xlatchr vdd latchvdd vss rhigh w=0.5u l=30u
+* two segments of 14.95 um, one 30 um bar with both segments' heads counted
+xlatchr_1 vdd latchr_1 vss rhigh w=0.5u l=14.95u
+xlatchr_2 latchr_1 latchvdd vss rhigh w=0.5u l=14.95u
 xsbp1 strongm1 gainout latchvdd vdd sg13_hv_pmos w=0.5u l=1u
 xsbp2 strongm2 hold_gate strongm1 vdd sg13_hv_pmos w=0.5u l=1u
 xsbp3 strong strongb strongm2 vdd sg13_hv_pmos w=0.5u l=1u

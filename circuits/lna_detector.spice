@@ -5,14 +5,25 @@
 xcc gate d2 cap_cmim w=5.8u l=5.8u
 
 * 200 kohm and 55 fF, about 11 ns: far above the rf period, far below the rise of x at start-up
-xrb gate t1 vss rhigh w=0.5u l=60u
+* three segments of 19.93 um, one 60 um bar with every segment's heads counted
+xrb_1 gate rb_1 vss rhigh w=0.5u l=19.93u
+xrb_2 rb_1 rb_2 vss rhigh w=0.5u l=19.93u
+xrb_3 rb_2 t1 vss rhigh w=0.5u l=19.93u
 
 * The divider sets the replica's gate dv above t1, a fixed fraction of vdd, so that the threshold
 * in d2 swing holds over the corners, where a drop across a resistor of the reference would follow mobility.
 xtsw top enb vdd vdd sg13_hv_pmos w=1u l=0.45u
-xra top t2 vss rhigh w=0.5u l=56u
+* ra and rc are three segments of 18.6 um and five of 18.32 um, single 56 and 92 um bars with every
+* segment's heads counted
+xra_1 top ra_1 vss rhigh w=0.5u l=18.6u
+xra_2 ra_1 ra_2 vss rhigh w=0.5u l=18.6u
+xra_3 ra_2 t2 vss rhigh w=0.5u l=18.6u
 xrd t2 t1 vss rhigh w=0.5u l=6u
-xrc t1 vss vss rhigh w=0.5u l=92u
+xrc_1 t1 rc_1 vss rhigh w=0.5u l=18.32u
+xrc_2 rc_1 rc_2 vss rhigh w=0.5u l=18.32u
+xrc_3 rc_2 rc_3 vss rhigh w=0.5u l=18.32u
+xrc_4 rc_3 rc_4 vss rhigh w=0.5u l=18.32u
+xrc_5 rc_4 vss vss rhigh w=0.5u l=18.32u
 
 * bias of the follower sinks, about 0.7 uA from one fortieth of a mirror unit
 xpsink nbias vp vdd vdd sg13_hv_pmos w=1u l=4u
