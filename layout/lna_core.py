@@ -118,7 +118,18 @@ CONTROL_PMOS = [
     mos("xensp", "pmosHV", "4u", "0.45u", 1, "ens", "enb", "vdd"),
     mos("xenb2p", "pmosHV", "1u", "0.45u", 1, "enb2", "ens", "vdd"),
     *trigger_pmos("xgain", "gainout"),
-    mos("xgnap", "pmosHV", "1u", "0.45u", 1, "gainbuf", "gainout", "vdd"),
+    mos("xgnap1", "pmosHV", "2u", "0.45u", 1, "gainm", "gainout", "vdd"),
+    mos("xgnap2", "pmosHV", "2u", "0.45u", 1, "gainbuf", "strong", "gainm"),
+    mos("xsbp1", "pmosHV", "0.5u", "1u", 1, "strongm1", "gainout", "latchvdd"),
+    mos("xsbp2", "pmosHV", "0.5u", "1u", 1, "strongm2", "hold_gate", "strongm1"),
+    mos("xsbp3", "pmosHV", "0.5u", "1u", 1, "strong", "strongb", "strongm2"),
+    mos("xsnp1", "pmosHV", "2u", "0.45u", 1, "strongbm", "cmp", "vdd"),
+    mos("xsnp2", "pmosHV", "2u", "0.45u", 1, "strongb", "strong", "strongbm"),
+    mos("xct", "pmosHV", "2u", "2u", 1, "ctail", "vp", "vdd"),
+    dummy("pmosHV", "4u", "2u"),
+    mos("xcpp", "pmosHV", "4u", "2u", 1, "cdiode", "peak", "ctail"),
+    mos("xcpl", "pmosHV", "4u", "2u", 1, "cmp", "level", "ctail"),
+    dummy("pmosHV", "4u", "2u"),
     mos("xstopp1", "pmosHV", "2u", "0.45u", 1, "stop", "enbuf", "vdd"),
     mos("xstopp2", "pmosHV", "2u", "0.45u", 1, "stop", "gainbuf", "vdd"),
     mos("xlowp1", "pmosHV", "4u", "0.45u", 1, "lowm", "enb", "vdd"),
@@ -148,7 +159,15 @@ CONTROL_NMOS = [
     mos("xensn", "nmosHV", "2u", "0.45u", 1, "ens", "enb", "vss"),
     mos("xenb2n", "nmosHV", "0.5u", "0.45u", 1, "enb2", "ens", "vss"),
     *trigger_nmos("xgain", "gainout"),
-    mos("xgnan", "nmosHV", "0.5u", "0.45u", 1, "gainbuf", "gainout", "vss"),
+    mos("xgnan1", "nmosHV", "0.5u", "0.45u", 1, "gainbuf", "gainout", "vss"),
+    mos("xgnan2", "nmosHV", "0.5u", "0.45u", 1, "gainbuf", "strong", "vss"),
+    mos("xsbn1", "nmosHV", "1u", "0.45u", 1, "strong", "gainout", "vss"),
+    mos("xsbn2", "nmosHV", "1u", "0.45u", 1, "strong", "hold_gate", "vss"),
+    mos("xsbn3", "nmosHV", "2u", "0.45u", 1, "strong", "strongb", "vss"),
+    mos("xsnn1", "nmosHV", "2u", "0.45u", 1, "strongb", "cmp", "vss"),
+    mos("xsnn2", "nmosHV", "0.5u", "2u", 1, "strongb", "strong", "vss"),
+    mos("xcnd", "nmosHV", "1u", "2u", 1, "cdiode", "cdiode", "vss"),
+    mos("xcnm", "nmosHV", "1u", "2u", 1, "cmp", "cdiode", "vss"),
     mos("xstopn1", "nmosHV", "2u", "0.45u", 1, "stop", "enbuf", "stopm"),
     mos("xstopn2", "nmosHV", "2u", "0.45u", 1, "stopm", "gainbuf", "vss"),
     mos("xlown1", "nmosHV", "1u", "0.45u", 1, "low", "enb", "lown"),
@@ -234,10 +253,37 @@ FILTERS = resistors("rhigh", "0.5u", "20u", {
     "release": ("ens", "release", 1),
 }, 1.6, "en_xfilter gain_xfilter trip_xfilter release")
 RAMP = resistors("rppd", "0.5u", "18u", {"ramp": ("stop", "ramp", 16)}, 1.6, " ".join(["ramp"] * 16))
+LATCH = resistors("rhigh", "0.5u", "14.95u", {"latchr": ("vdd", "latchvdd", 2)}, 1.6, "latchr latchr")
+
+# The detector's divider and gate feed stand beside RD, the gate feed last, so that the gate node
+# stays a few um long between it, the follower and the coupling MIM below the row.
+DIVIDER_A = resistors("rhigh", "0.5u", "18.6u", {"ra": ("top", "t2", 3)}, 1.6, "ra ra ra")
+DIVIDER_D = resistors("rhigh", "0.5u", "6u", {"detect_xrd": ("t2", "t1", 1)}, 1.6, "detect_xrd")
+DIVIDER_C = resistors("rhigh", "0.5u", "18.32u", {"rc": ("t1", "vss", 5)}, 1.6, " ".join(["rc"] * 5))
+GATE_FEED = resistors("rhigh", "0.5u", "19.93u", {"rb": ("t1", "xdetect_gate", 3)}, 1.6, "rb rb rb")
+
+# the followers and their sinks, each pair between dummies
+DETECTOR = [
+    dummy("nmosHV", "4u", "1u"),
+    mos("xmf", "nmosHV", "4u", "1u", 1, "vdd", "xdetect_gate", "peak"),
+    mos("xmr", "nmosHV", "4u", "1u", 1, "vdd", "t2", "level"),
+    dummy("nmosHV", "4u", "1u"),
+    dummy("nmosHV", "2u", "2u"),
+    mos("xsf", "nmosHV", "2u", "2u", 1, "peak", "nbias", "vss"),
+    mos("xsr", "nmosHV", "2u", "2u", 1, "level", "nbias", "vss"),
+    mos("xnsink", "nmosHV", "2u", "2u", 1, "nbias", "nbias", "vss"),
+    dummy("nmosHV", "2u", "2u"),
+]
+
+# the divider switch and the sink bias
+DETECTOR_PMOS = [
+    mos("xtsw", "pmosHV", "1u", "0.45u", 1, "top", "enb", "vdd"),
+    mos("xpsink", "pmosHV", "1u", "4u", 1, "nbias", "vp", "vdd"),
+]
 
 ROW = [
     ("nwell", MIRROR + BIAS_PMOS + CONTROL_PMOS),
-    ("poly", [FILTERS, RAMP]),
+    ("poly", [LATCH, FILTERS, RAMP]),
     ("substrate", CONTROL_NMOS + BIAS_NMOS + REFERENCE),
     ("poly", [RDAMP, RREF, R1_R3, R4_R5]),
     ("poly", [RGATE]),
@@ -246,7 +292,9 @@ ROW = [
     ("substrate", INPUT),
     ("poly", [RB3, RBYPASS]),
     ("substrate", REUSE),
-    ("poly", [RD]),
+    ("poly", [RD, DIVIDER_A, DIVIDER_D, DIVIDER_C, GATE_FEED]),
+    ("substrate", DETECTOR),
+    ("nwell", DETECTOR_PMOS),
 ]
 
 # MIM units: (name, top plate, bottom plate, side in um, device to sit over);
@@ -276,21 +324,35 @@ CAPS_BOTTOM = [
     # plain supply decoupling under the control block; its damped units sit above the channel at the left
     ("xcvdd1", "vdd", "vss", 58.0, "xen_xn1"),
     ("xcvdd2", "vdd", "vss", 58.0, "xen_xn1"),
+    ("xcstrong", "strong", "vss", 4.0, "xsbn3"),
+    ("xcstrongb", "strongb", "vdd", 4.0, "xsnn1"),
 
     ("xcnb", "nb", "vss", 14.0, "xmb"),
     ("xcvb2", "g2", "vss", 37.0, "xr4"),
     ("xc2a", "x", "vss", mim_side(SIZES["c_2"] / 2), "xm2"),
     ("xc2b", "x", "vss", mim_side(SIZES["c_2"] / 2), "xm3"),
+    ("xcc", "xdetect_gate", "d2", 5.8, "xrb"),
+    ("xcpeak", "peak", "vss", 8.0, "xmf"),
+    ("xclevel", "level", "vss", 12.0, "xsr"),
 ]
+
+# The coupling MIM of the detector drops both plates on 0.6 um of Metal5, since every fF on its gate
+# plate lowers the share of the D2 swing at the follower and loads D2 through the MIM.
+NARROW = {"xcc": 0.6}
 
 # Channel tracks from the bottom up: (nets, width). Nets that stay apart along
 # the row share a level, the enable and reference nets at the left under the RF
 # nets at the right, which keeps the channel and every RF riser and drop short.
+# The detector's gate node takes the lowest level, nearest its MIM below the row,
+# and the hold nodes peak and level run to the comparator between supply tracks.
 TRACKS = [
-    ("vss", 3.0), ("vdd", 3.0), ("damp", 1.0), ("vp", 0.5), ("vc", 0.5), ("vn", 0.5), ("trip nb", 0.5),
-    ("release ns", 0.5), ("tripout nr", 0.5), ("enb", 0.5), ("vgd", 0.5), ("vdiv", 0.5), ("y", 0.5),
+    ("xdetect_gate", 0.5), ("vss", 3.0), ("level", 0.5), ("vdd", 3.0), ("peak", 0.5), ("damp", 1.0),
+    ("vp", 0.5), ("vc", 0.5), ("vn strong t1", 0.5), ("trip nb gainm strongbm t2", 0.5),
+    ("release ns strongm1 ctail top", 0.5), ("tripout nr strongm2 nbias", 0.5), ("enb", 0.5), ("vgd", 0.5),
+    ("vdiv", 0.5), ("y strongb", 0.5),
     ("t xs", 0.5), ("vb3", 0.5), ("vb1", 0.5),
-    ("xen_filtered rfin", 0.5), ("d4", 0.5), ("g2", 0.5), ("en g1", 0.5), ("xen_pm s1", 1.0), ("xen_nm d1", 1.0),
+    ("xen_filtered rfin", 0.5), ("d4 cmp", 0.5), ("g2", 0.5), ("en g1", 0.5), ("xen_pm s1 cdiode", 1.0),
+    ("xen_nm d1 latchvdd", 1.0),
     ("enout x", 1.5), ("enbuf g3", 0.5), ("ens d2", 1.0), ("enb2 d3", 1.0), ("hold_gate rfout", 1.0), ("gain", 0.5),
     ("xgain_pm xtrip_pm holdm", 0.5), ("gainout", 0.5), ("xgain_nm lown rampm xtrip_nm", 0.5), ("lowb", 0.5),
     ("gainbuf", 0.5), ("stop", 0.5),
@@ -559,8 +621,8 @@ def draw_caps(core, caps, y_edge, up):
         core.box("topmetal1", x + side - 3.2, edge + sign * 1.0, x + side - 0.6, pad_far)
         core.box("metal5", x + side - 3.2, pad_near, x + side - 0.6, pad_far)
         core.vias("topvia1", x + side - 3.2, min(pad_near, pad_far), x + side - 0.6, max(pad_near, pad_far))
-        core.drop(plus, x + side - 1.9, pad_far, 2.0)
-        width = min(2.0, side - 3.8)
+        core.drop(plus, x + side - 1.9, pad_far, NARROW.get(name, 2.0))
+        width = NARROW.get(name, min(2.0, side - 3.8))
         core.drop(minus, x - 0.6 + width / 2, plate, width)
         x += side + 6.0
 
