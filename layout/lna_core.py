@@ -253,6 +253,8 @@ FILTERS = resistors("rhigh", "0.5u", "20u", {
     "release": ("ens", "release", 1),
 }, 1.6, "en_xfilter gain_xfilter trip_xfilter release")
 RAMP = resistors("rppd", "0.5u", "18u", {"ramp": ("stop", "ramp", 16)}, 1.6, " ".join(["ramp"] * 16))
+
+# the supply of the latch's weak side
 LATCH = resistors("rhigh", "0.5u", "14.95u", {"latchr": ("vdd", "latchvdd", 2)}, 1.6, "latchr latchr")
 
 # The detector's divider and gate feed stand beside RD, the gate feed last, so that the gate node
@@ -303,6 +305,8 @@ CAPS_TOP = [
     ("xcdamp1", "vdd", "damp", 72.0, "xst"),
     ("xcdamp2", "vdd", "damp", 72.0, "xst"),
     ("xcdamp3", "vdd", "damp", 72.0, "xst"),
+    ("xcstrong", "strong", "vss", 4.0, "xsbp3"),
+    ("xcstrongb", "strongb", "vdd", 4.0, "xsnp2"),
     ("xcin", "g1", "rfin", mim_side(SIZES["c_in"]), "xrb1"),
     ("xcex", "g1", "s1", mim_side(SIZES["c_ex"]), "xm2"),
     ("xc1", "g3", "d2", mim_side(SIZES["c_1"]), "xm3"),
@@ -324,8 +328,6 @@ CAPS_BOTTOM = [
     # plain supply decoupling under the control block; its damped units sit above the channel at the left
     ("xcvdd1", "vdd", "vss", 58.0, "xen_xn1"),
     ("xcvdd2", "vdd", "vss", 58.0, "xen_xn1"),
-    ("xcstrong", "strong", "vss", 4.0, "xsbn3"),
-    ("xcstrongb", "strongb", "vdd", 4.0, "xsnn1"),
 
     ("xcnb", "nb", "vss", 14.0, "xmb"),
     ("xcvb2", "g2", "vss", 37.0, "xr4"),
