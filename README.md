@@ -98,7 +98,7 @@ The transient benches solve the extracted core with KLU and let the truncation e
 
 ## Drawn core
 
-layout/lna_core.py draws lna_core with the kit's PCells, and `make gds` writes build/gds/lna_core.gds. The transistors and resistors stand in one row over tap rails, a vss rail under the NMOS and a vdd rail in the one well of the PMOS. Each terminal rises on Metal3 to its own net's Metal4 track in a channel above the row, and each MIM unit lies above the channel or below the row, with its plates brought down or up to their tracks on Metal5. The enable and reference nets at the left of the row share track levels with the RF nets at the right, which keeps the channel low and the RF wiring short. M4 stands beside M1 from the same 5 um fingers, and both sit with M2 inside a substrate ring with dummies at the ends. The constant-gm pair and the PMOS mirror units each form one row with dummies, M5 stands beside M3, and the segments of R4 and R5 and of R1 and R3 are interleaved. C2 and the supply decoupling are MIM units of at most 5,625 um2 each, and the long bias resistors are series segments, written the same way in the block files.
+layout/lna_core.py draws lna_core with the kit's PCells, and `make gds` writes build/gds/lna_core.gds. The transistors and resistors stand in one row over tap rails, a vss rail under the NMOS and a vdd rail in each well of the PMOS. Each terminal rises on Metal3 to its own net's Metal4 track in a channel above the row, and each MIM unit lies above the channel or below the row, with its plates brought down or up to their tracks on Metal5. The enable and reference nets at the left of the row share track levels with the RF nets at the right, which keeps the channel low and the RF wiring short. M4 stands beside M1 from the same 5 um fingers, and both sit with M2 inside a substrate ring with dummies at the ends. The constant-gm pair and the PMOS mirror units each form one row with dummies, M5 stands beside M3, and the segments of R4 and R5 and of R1 and R3 are interleaved. The detector stands at the right end beside RD, with its two followers and its three sinks each between dummies and its PMOS in a small well of their own. Its coupling MIM lies below the row beside C2, so that the gate node runs a few um on the lowest track between the MIM, the follower and the end of RB. The comparator pair stands between dummies in the control block beside the latch and the gain NOR, and the hold nodes peak and level run to it between the supply tracks. C2 and the supply decoupling are MIM units of at most 5,625 um2 each, and the long bias resistors are series segments, written the same way in the block files.
 
 ![layout of lna_core](doc/layout.png)
 
