@@ -1,4 +1,5 @@
-* Control: the EN and GAIN Schmitt triggers, the enable buffer chain, the mode gates and the input hold driver.
+* Control: the EN and GAIN Schmitt triggers, the enable buffer chain, the mode gates, the input hold driver,
+* and the comparator and latch of the strong-signal detector.
 .subckt lna_schmitt in out vdd vss
 * An rc of 65 kohm and 97 fF, about 6 ns, slows a 1 ns edge at the pin. Without it the long input devices
 * pass enough charge as they turn off to drive pm and nm about 0.8 V past the rails, and the feedback devices
@@ -36,39 +37,45 @@ xensn ens enb vss vss sg13_hv_nmos w=2u l=0.45u
 xenb2p enb2 ens vdd vdd sg13_hv_pmos w=1u l=0.45u
 xenb2n enb2 ens vss vss sg13_hv_nmos w=0.5u l=0.45u
 
-* Gainbuf, a nor of gainout and strong, drives the mode gates, so that a trip of the detector acts as
-* a gain fall.
+* Gainbuf, a nor of gainout, strong and cmp, drives the mode gates, so that a trip of the detector acts
+* as a gain fall. Cmp acts at once, and strong holds low gain once the latch has set.
 xgnap1 gainm gainout vdd vdd sg13_hv_pmos w=2u l=0.45u
-xgnap2 gainbuf strong gainm vdd sg13_hv_pmos w=2u l=0.45u
+xgnap2 gainmm strong gainm vdd sg13_hv_pmos w=2u l=0.45u
+xgnap3 gainbuf cmp gainmm vdd sg13_hv_pmos w=2u l=0.45u
 xgnan1 gainbuf gainout vss vss sg13_hv_nmos w=0.5u l=0.45u
 xgnan2 gainbuf strong vss vss sg13_hv_nmos w=0.5u l=0.45u
+xgnan3 gainbuf cmp vss vss sg13_hv_nmos w=2u l=0.45u
 
-* Comparator: cmp rises once peak passes level. About 3 uA from a tenth of a mirror unit slews its few fF
-* in a few ns. The pair is 8 um2 a side for an offset of a few mV against a dv of 130 mV. Cmp is low when
+* Comparator: cmp rises once peak passes level. About 6 uA from a fifth of a mirror unit slews its wiring
+* in a few ns. The pair is 8 um2 a side for an offset of a few mV against a dv of 80 mV. Cmp is low when
 * idle, so that an operating point solved from zero finds the latch clear, and drives the latch itself.
-xct ctail vp vdd vdd sg13_hv_pmos w=2u l=2u
+xct ctail vp vdd vdd sg13_hv_pmos w=2u l=1u
 xcpp cdiode peak ctail vdd sg13_hv_pmos w=4u l=2u
 xcpl cmp level ctail vdd sg13_hv_pmos w=4u l=2u
 xcnd cdiode cdiode vss vss sg13_hv_nmos w=1u l=2u
 xcnm cmp cdiode vss vss sg13_hv_nmos w=1u l=2u
 
 * Latch: strong is a nor of strongb and of the clears, gain low or the hold on. The hold is on while en
-* is low, so an en rise always finds the latch clear. The nor of strong takes its supply through
-* 100 kohm, so that strongb comes up first at power-up and in an operating point solved from zero,
-* where both states are solutions. Its pull-ups are weak, and the feedback pull-down on strongb too.
+* is low, so an en rise always finds the latch clear. Both states solve the operating point, so 100 kohm
+* of rhigh holds strong to vss and strongb to vdd. A power-up, and an operating point solved by source
+* stepping, find them there first, and the latch overrides them once set, drawing 50 uA then, in low gain only.
 * two segments of 14.95 um, one 30 um bar with both segments' heads counted
-xlatchr_1 vdd latchr_1 vss rhigh w=0.5u l=14.95u
-xlatchr_2 latchr_1 latchvdd vss rhigh w=0.5u l=14.95u
-xsbp1 strongm1 gainout latchvdd vdd sg13_hv_pmos w=0.5u l=1u
-xsbp2 strongm2 hold_gate strongm1 vdd sg13_hv_pmos w=0.5u l=1u
-xsbp3 strong strongb strongm2 vdd sg13_hv_pmos w=0.5u l=1u
+xstrongr_1 strong strongr_1 vss rhigh w=0.5u l=14.95u
+xstrongr_2 strongr_1 vss vss rhigh w=0.5u l=14.95u
+xstrongbr_1 vdd strongbr_1 vss rhigh w=0.5u l=14.95u
+xstrongbr_2 strongbr_1 strongb vss rhigh w=0.5u l=14.95u
+xsbp1 strongm1 gainout vdd vdd sg13_hv_pmos w=2u l=0.45u
+xsbp2 strongm2 hold_gate strongm1 vdd sg13_hv_pmos w=2u l=0.45u
+xsbp3 strong strongb strongm2 vdd sg13_hv_pmos w=2u l=0.45u
 xsbn1 strong gainout vss vss sg13_hv_nmos w=1u l=0.45u
 xsbn2 strong hold_gate vss vss sg13_hv_nmos w=1u l=0.45u
 xsbn3 strong strongb vss vss sg13_hv_nmos w=2u l=0.45u
+
+* Cmp reaches only about 1.5 V, where the pmos it drives still conducts, so its nmos is the stronger.
 xsnp1 strongbm cmp vdd vdd sg13_hv_pmos w=2u l=0.45u
 xsnp2 strongb strong strongbm vdd sg13_hv_pmos w=2u l=0.45u
-xsnn1 strongb cmp vss vss sg13_hv_nmos w=2u l=0.45u
-xsnn2 strongb strong vss vss sg13_hv_nmos w=0.5u l=2u
+xsnn1 strongb cmp vss vss sg13_hv_nmos w=4u l=0.45u
+xsnn2 strongb strong vss vss sg13_hv_nmos w=1u l=0.45u
 xcstrong strong vss cap_cmim w=4u l=4u
 xcstrongb strongb vdd cap_cmim w=4u l=4u
 

@@ -119,13 +119,14 @@ CONTROL_PMOS = [
     mos("xenb2p", "pmosHV", "1u", "0.45u", 1, "enb2", "ens", "vdd"),
     *trigger_pmos("xgain", "gainout"),
     mos("xgnap1", "pmosHV", "2u", "0.45u", 1, "gainm", "gainout", "vdd"),
-    mos("xgnap2", "pmosHV", "2u", "0.45u", 1, "gainbuf", "strong", "gainm"),
-    mos("xsbp1", "pmosHV", "0.5u", "1u", 1, "strongm1", "gainout", "latchvdd"),
-    mos("xsbp2", "pmosHV", "0.5u", "1u", 1, "strongm2", "hold_gate", "strongm1"),
-    mos("xsbp3", "pmosHV", "0.5u", "1u", 1, "strong", "strongb", "strongm2"),
+    mos("xgnap2", "pmosHV", "2u", "0.45u", 1, "gainmm", "strong", "gainm"),
+    mos("xgnap3", "pmosHV", "2u", "0.45u", 1, "gainbuf", "cmp", "gainmm"),
+    mos("xsbp1", "pmosHV", "2u", "0.45u", 1, "strongm1", "gainout", "vdd"),
+    mos("xsbp2", "pmosHV", "2u", "0.45u", 1, "strongm2", "hold_gate", "strongm1"),
+    mos("xsbp3", "pmosHV", "2u", "0.45u", 1, "strong", "strongb", "strongm2"),
     mos("xsnp1", "pmosHV", "2u", "0.45u", 1, "strongbm", "cmp", "vdd"),
     mos("xsnp2", "pmosHV", "2u", "0.45u", 1, "strongb", "strong", "strongbm"),
-    mos("xct", "pmosHV", "2u", "2u", 1, "ctail", "vp", "vdd"),
+    mos("xct", "pmosHV", "2u", "1u", 1, "ctail", "vp", "vdd"),
     dummy("pmosHV", "4u", "2u"),
     mos("xcpp", "pmosHV", "4u", "2u", 1, "cdiode", "peak", "ctail"),
     mos("xcpl", "pmosHV", "4u", "2u", 1, "cmp", "level", "ctail"),
@@ -161,11 +162,12 @@ CONTROL_NMOS = [
     *trigger_nmos("xgain", "gainout"),
     mos("xgnan1", "nmosHV", "0.5u", "0.45u", 1, "gainbuf", "gainout", "vss"),
     mos("xgnan2", "nmosHV", "0.5u", "0.45u", 1, "gainbuf", "strong", "vss"),
+    mos("xgnan3", "nmosHV", "2u", "0.45u", 1, "gainbuf", "cmp", "vss"),
     mos("xsbn1", "nmosHV", "1u", "0.45u", 1, "strong", "gainout", "vss"),
     mos("xsbn2", "nmosHV", "1u", "0.45u", 1, "strong", "hold_gate", "vss"),
     mos("xsbn3", "nmosHV", "2u", "0.45u", 1, "strong", "strongb", "vss"),
-    mos("xsnn1", "nmosHV", "2u", "0.45u", 1, "strongb", "cmp", "vss"),
-    mos("xsnn2", "nmosHV", "0.5u", "2u", 1, "strongb", "strong", "vss"),
+    mos("xsnn1", "nmosHV", "4u", "0.45u", 1, "strongb", "cmp", "vss"),
+    mos("xsnn2", "nmosHV", "1u", "0.45u", 1, "strongb", "strong", "vss"),
     mos("xcnd", "nmosHV", "1u", "2u", 1, "cdiode", "cdiode", "vss"),
     mos("xcnm", "nmosHV", "1u", "2u", 1, "cmp", "cdiode", "vss"),
     mos("xstopn1", "nmosHV", "2u", "0.45u", 1, "stop", "enbuf", "stopm"),
@@ -254,8 +256,9 @@ FILTERS = resistors("rhigh", "0.5u", "20u", {
 }, 1.6, "en_xfilter gain_xfilter trip_xfilter release")
 RAMP = resistors("rppd", "0.5u", "18u", {"ramp": ("stop", "ramp", 16)}, 1.6, " ".join(["ramp"] * 16))
 
-# the supply of the latch's weak side
-LATCH = resistors("rhigh", "0.5u", "14.95u", {"latchr": ("vdd", "latchvdd", 2)}, 1.6, "latchr latchr")
+# the rhigh that hold the latch clear at power-up
+LATCH = resistors("rhigh", "0.5u", "14.95u", {"strongr": ("strong", "vss", 2), "strongbr": ("vdd", "strongb", 2)}, 1.6,
+                  "strongr strongr strongbr strongbr")
 
 # The detector's divider and gate feed stand beside RD, the gate feed last, so that the gate node
 # stays a few um long between it, the follower and the coupling MIM below the row.
@@ -354,10 +357,10 @@ TRACKS = [
     ("vdiv", 0.5), ("y strongb", 0.5),
     ("t xs", 0.5), ("vb3", 0.5), ("vb1", 0.5),
     ("xen_filtered rfin", 0.5), ("d4 cmp", 0.5), ("g2", 0.5), ("en g1", 0.5), ("xen_pm s1 cdiode", 1.0),
-    ("xen_nm d1 latchvdd", 1.0),
+    ("xen_nm d1", 1.0),
     ("enout x", 1.5), ("enbuf g3", 0.5), ("ens d2", 1.0), ("enb2 d3", 1.0), ("hold_gate rfout", 1.0), ("gain", 0.5),
     ("xgain_pm xtrip_pm holdm", 0.5), ("gainout", 0.5), ("xgain_nm lown rampm xtrip_nm", 0.5), ("lowb", 0.5),
-    ("gainbuf", 0.5), ("stop", 0.5),
+    ("gainbuf", 0.5), ("gainmm", 0.5), ("stop", 0.5),
     ("stopm", 0.5), ("lowm", 0.5), ("low", 0.5), ("gate", 0.5), ("xgain_filtered a", 0.5),
     ("xtrip_filtered", 0.5), ("tripped", 0.5), ("ramp", 0.5),
 ]
