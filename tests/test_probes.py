@@ -68,6 +68,13 @@ def small_circuits(folder, core_first=True):
 
 def test_the_committed_list_is_what_the_circuits_give():
     assert probes.PROBES.read_text() == probes.text(), f"run {probes.COMMAND} again"
+    assert probes.PROBES.with_name(probes.SAVES_NAME).read_text() == probes.save_text(), f"run {probes.COMMAND} again"
+
+
+def test_the_save_list_names_each_vector_that_the_probe_list_reads_once():
+    read = re.findall(r"v\([^)]*\)", "\n".join(line for line in probes.text().splitlines() if line.startswith("let ")))
+    saved = " ".join(line[len("save "):] for line in probes.save_text().splitlines() if line.startswith("save ")).split()
+    assert sorted(saved) == sorted(set(read))
 
 
 def test_the_list_names_every_transistor_of_the_blocks():
@@ -121,10 +128,15 @@ def test_devices_at_any_depth_and_their_vectors(tmp_path):
     assert "v(xcore.rfin)" not in text and "v(vss)" not in text
 
 
-@pytest.mark.parametrize("core_first", [True, False])
-def test_known_answers_from_ngspice(tmp_path, core_first):
-    (tmp_path / "probes.inc").write_text(probes.text(small_circuits(tmp_path, core_first)))
-    (tmp_path / "deck.sp").write_text(DECK.format(models=MODELS))
+@pytest.mark.parametrize("core_first, saved", [(True, False), (False, False), (True, True)])
+def test_known_answers_from_ngspice(tmp_path, core_first, saved):
+    circuits = small_circuits(tmp_path, core_first)
+    (tmp_path / "probes.inc").write_text(probes.text(circuits))
+    (tmp_path / probes.SAVES_NAME).write_text(probes.save_text(circuits))
+    deck = DECK.format(models=MODELS)
+    if saved:
+        deck = deck.replace("tran 10m 2", f".include {probes.SAVES_NAME}\ntran 10m 2")
+    (tmp_path / "deck.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0 and "rror" not in done.stdout + done.stderr, done.stdout + done.stderr
 
@@ -230,6 +242,7 @@ def test_the_command_writes_the_list(tmp_path):
     out = tmp_path / "probes.inc"
     assert probes.main(["--circuits", str(circuits), "--out", str(out)]) == 0
     assert out.read_text() == probes.text(circuits)
+    assert (tmp_path / probes.SAVES_NAME).read_text() == probes.save_text(circuits)
 
     (circuits / "core.spice").write_text(CORE.format(first="", second=""))
     assert probes.main(["--circuits", str(circuits), "--out", str(out)]) == 1
