@@ -6,8 +6,8 @@ CONFIG := signoff/lna.toml
 CORE := signoff/lna_core.toml
 GDS := build/gds/lna_core.gds
 OSDI := build/model/lna.osdi
-BENCHES := op sp noise p1db tran budget enable model sp_package quiet collapse sp_lg off_input off_impedance off_edges sp_low p1db_low strong gain_edges ramp
-LONGEST := ramp gain_edges strong quiet off_edges p1db p1db_low op enable
+BENCHES := op sp noise p1db tran budget enable model sp_package quiet collapse sp_lg off_input off_impedance off_edges sp_low p1db_low strong gain_edges ramp detector detector_mc
+LONGEST := ramp detector gain_edges strong quiet off_edges p1db p1db_low op enable
 
 .PHONY: all sizes gds rules layout-plot plots figures pytest signoff signoff-core test table crossings model-runs sparams iip3 clean
 

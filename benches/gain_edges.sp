@@ -40,13 +40,14 @@ let vdd_v = v(vdd)
 let gain_v = v(gain)
 let tone_v = v(envelope)
 let rfout_v = v(rfout)
+let strong_v = v(xcore.xcontrol.strong)
 
 * widest and lowest terminal voltages of the rated devices
 .include probes.inc
 
 set wr_singlescale
 set wr_vecnames
-wrdata gain_edges.dat vdd_v gain_v tone_v rfout_v $rated
+wrdata gain_edges.dat vdd_v gain_v tone_v rfout_v strong_v $rated
 
 * low-gain value from a run that starts in low gain
 alterparam gain_start=0

@@ -39,7 +39,13 @@ venvelope envelope 0 pwl(
 btone src 0 v=v(envelope)*sin(1.5331e10*time)
 rsrc src pad 50
 xlg pad rfin inductor l={l_g} q=40
-xlna rfin rfout en gain vdd 0 0 lna
+
+* The core and its lumped inductors are wired here rather than through lna, since signoff maps inner
+* probes such as xcore.xcontrol.strong onto the extracted netlist only in a cell that the deck instantiates.
+xcore rfin rfout en gain vdd 0 s1 d2 x d3 lna_core
+xls s1 0 inductor l={l_s} q=10
+xl1 d2 x inductor l={l_1} q=10
+xlout vdd d3 inductor l={l_out} q=10
 rload rfout 0 50
 
 * Trapezoidal integration adds no damping of its own, so 10 ps steps read the compression point within
@@ -51,10 +57,12 @@ rload rfout 0 50
 
 .control
 tran 10p 206.0n 0 10p
+let vdd_v = v(vdd)
 let tone_v = v(envelope)
 let rfout_v = v(rfout)
+let strong_v = v(xcore.xcontrol.strong)
 set wr_singlescale
 set wr_vecnames
-wrdata p1db.dat tone_v rfout_v
+wrdata p1db.dat vdd_v tone_v rfout_v strong_v
 .endc
 .end

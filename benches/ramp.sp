@@ -27,13 +27,15 @@ rload rfout 0 50
 
 .control
 tran 1n 1052n
+let vdd_v = v(vdd)
 let tone_v = v(envelope)
+let strong_v = v(xcore.xcontrol.strong)
 
 * widest and lowest terminal voltages of the rated devices
 .include probes.inc
 
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.dat tone_v $rated
+wrdata ramp.dat vdd_v tone_v strong_v $rated
 .endc
 .end

@@ -27,6 +27,7 @@ OFF_WINDOW_FRACTION = 0.2
 OFF_GUARD_S = 20e-9
 OPERATING_OVER_OFF = 100
 P1DB_WINDOW_FRACTION = 0.4
+P1DB_DROP_DB = 1.0
 QUIET_WINDOW_S = 200e-9
 QUIET_RING_DOWN_S = 1.5e-6
 QUIET_STEP_FRACTION = 0.005
@@ -67,6 +68,14 @@ HOLD_CLOSED_GUARD_S = 10e-9
 HOLD_OPEN_GUARD_S = 15e-9
 HOLD_ON_FRACTION = 0.9
 HOLD_OFF_FRACTION = 0.1
+DETECTOR_DBM = (-25.0, -10.0, -30.0, -30.0)
+DETECTOR_GAIN_S = 50e-9
+DETECTOR_MARGIN_S = 20e-9
+DETECTOR_MC_DBM = -25.0
+DETECTOR_MC_MARGIN_S = 10e-9
+STEP_GRACE_S = 100e-9
+# A tone that never trips the detector reads 100 dBm, far above any level applied, which fails any upper limit.
+NO_TRIP_DBM = 100.0
 
 
 class Phase(NamedTuple):
@@ -141,11 +150,14 @@ def sp_lg(folder):
 
 
 def gain_edges(folder):
-    """Tone gain 1 us after each GAIN edge against the settled gain of the new mode, and the terminal pairs."""
+    """Tone gain 1 us after each GAIN edge against the settled gain of the mode that follows, and the terminal pairs.
+
+    The mode after the rise is low gain when the detector has tripped again and holds it at the end of the record.
+    """
     path = folder / "gain_edges.dat"
-    table = wave.read_table(path, ["time", "vdd_v", "gain_v", "tone_v", "rfout_v"])
+    table = wave.read_table(path, ["time", "vdd_v", "gain_v", "tone_v", "rfout_v", "strong_v"])
     t, vdd, gain = _real(table, "time"), _real(table, "vdd_v"), _real(table, "gain_v")
-    tone, rfout = _real(table, "tone_v"), _real(table, "rfout_v")
+    tone, rfout, strong = _real(table, "tone_v"), _real(table, "rfout_v"), _real(table, "strong_v")
     figures = {}
 
     with _about(path, "the GAIN edges"):
@@ -155,7 +167,13 @@ def gain_edges(folder):
                                f"are needed")
         (fall, _), (rise, _) = edges
         bursts = wave.plateaus(t, tone)
-        high = _burst_gain(t, rfout, bursts, fall - EDGE_GUARD_S - EDGE_REFERENCE_S, fall - EDGE_GUARD_S)
+
+    with _about(path, "the high-gain value"):
+        stop = fall - EDGE_GUARD_S
+        trip = _trip_time(t, strong, vdd)
+        if trip is not None and trip <= stop:
+            raise MeasureError(f"the detector trips at {_ns(trip)}, before the high-gain value is read up to {_ns(stop)}")
+        high = _burst_gain(t, rfout, bursts, stop - EDGE_REFERENCE_S, stop)
 
     low_path = folder / "gain_low.dat"
     low_table = wave.read_table(low_path, ["time", "gain_v", "tone_v", "rfout_v"])
@@ -169,11 +187,20 @@ def gain_edges(folder):
         start, stop, level = held[0]
         low = _tone_gain(low_t, _real(low_table, "rfout_v"), start, stop, level)
 
-    for name, edge, settled in (("fall", fall, low), ("rise", rise, high)):
+    # Refuse a latch that moves within the window or after it, since the reading then belongs to no one mode.
+    with _about(path, "rise_tripped"):
+        tripped = bool(strong[-1] > vdd[-1] / 2)
+        after = t >= rise + EDGE_SETTLE_S
+        if np.any((strong[after] > vdd[after] / 2) != tripped):
+            raise MeasureError(f"the latch of the detector moves after {_ns(rise + EDGE_SETTLE_S)}, within the window "
+                               f"of the gain after the rise or later, so that gain belongs to no one mode")
+
+    for name, edge, settled in (("fall", fall, low), ("rise", rise, low if tripped else high)):
         with _about(path, f"gain_error_{name}_db"):
             check = edge + EDGE_SETTLE_S
             figures[f"gain_error_{name}_db"] = abs(_burst_gain(t, rfout, bursts, check, check + EDGE_CHECK_S) - settled)
     figures["gain_error_db"] = max(figures["gain_error_fall_db"], figures["gain_error_rise_db"])
+    figures["rise_tripped"] = float(tripped)
     figures["gain_high_db"], figures["gain_low_db"] = high, low
 
     with _about(path, "lv_vmax_v and hv_vmax_v"):
@@ -182,9 +209,10 @@ def gain_edges(folder):
 
 
 def ramp(folder):
-    """Highest sg13_lv pair from 100 ns after a tone starts its ramp to the end of the record."""
+    """Highest sg13_lv pair from 100 ns after a tone starts its ramp to the end of the record, and the available
+    power of the ramp where the detector trips."""
     path = folder / "ramp.dat"
-    table = wave.read_table(path, ["time", "tone_v"])
+    table = wave.read_table(path, ["time", "vdd_v", "tone_v", "strong_v"])
     t, tone = _real(table, "time"), _real(table, "tone_v")
     with _about(path, "lv_ramp_v"):
         start = _tone_onsets(t, tone)[0]
@@ -194,7 +222,146 @@ def ramp(folder):
         if abs(length - RAMP_S) > RAMP_TOLERANCE * RAMP_S:
             raise MeasureError(f"the tone ramps to its top in {length * 1e9:.4g} ns, not {RAMP_S * 1e9:g} ns")
         inside = t >= start + RAMP_GRACE_S
-        return {"lv_ramp_v": np.max(_rated(folder, table).lv_widest[inside])}
+        figures = {"lv_ramp_v": np.max(_rated(folder, table).lv_widest[inside])}
+
+    with _about(path, "trip_dbm"):
+        trip = _trip_time(t, _real(table, "strong_v"), _real(table, "vdd_v"))
+        figures["trip_dbm"] = NO_TRIP_DBM if trip is None else wave.available_power_dbm(np.interp(trip, t, tone))
+    return figures
+
+
+def detector(folder):
+    """The detector in high gain under -25 dBm and a step to -10 dBm, and high gain back after a GAIN pulse."""
+    s21 = _ac_s21_db(folder / "detector_ac.dat")
+    path = folder / "detector.dat"
+    table = wave.read_table(path, ["time", "vdd_v", "gain_v", "tone_v", "rfout_v", "strong_v", "low_v", "peak_v",
+                                   "level_v"])
+    t, vdd, tone, rfout = _real(table, "time"), _real(table, "vdd_v"), _real(table, "tone_v"), _real(table, "rfout_v")
+    strong, low = _real(table, "strong_v"), _real(table, "low_v")
+    margin = _real(table, "level_v") - _real(table, "peak_v")
+    figures = {}
+
+    with _about(path, "the tone and the GAIN edges"):
+        held = _tone_segments(t, tone, DETECTOR_DBM)
+        quiet, loud = held[0], held[1]
+        step = quiet[1]
+        if loud[0] - step > 1e-9:
+            raise MeasureError(f"the -10 dBm tone starts {(loud[0] - step) * 1e9:.4g} ns after the -25 dBm tone ends, "
+                               f"where it must follow at once")
+        edges = _crossings(t, _real(table, "gain_v") - vdd / 2)
+        if [rising for _, rising in edges] != [False, True] or edges[0][0] < loud[1]:
+            raise MeasureError(f"GAIN crosses half of VDD {len(edges)} times, where one fall after the -10 dBm tone "
+                               f"and then one rise are needed")
+        rise = edges[1][0]
+
+    with _about(path, "trip_25 and margin_25_mv"):
+        figures["trip_25"], figures["margin_25_mv"] = _trip_and_margin(t, vdd, strong, margin, quiet,
+                                                                      DETECTOR_MARGIN_S)
+
+    with _about(path, "gain_25_error_db"):
+        figures["gain_25_error_db"] = abs(_burst_gain(t, rfout, held, step - DETECTOR_GAIN_S, step) - s21)
+
+    with _about(path, "low_ns"):
+        figures["low_ns"] = _low_delay(t, low - vdd / 2, step, loud[1]) * 1e9
+
+    with _about(path, "lv_step_v, lv_step_lowest_v and hv_v"):
+        rated = _rated(folder, table)
+        inside = (t >= step + STEP_GRACE_S) & (t <= loud[1])
+        figures["lv_step_v"] = np.max(rated.lv_widest[inside])
+        figures["lv_step_lowest_v"] = np.min(rated.lv_lowest[inside])
+        figures["hv_v"] = np.max(rated.hv_widest)
+
+    with _about(path, "return_error_db"):
+        check = rise + EDGE_SETTLE_S
+        figures["return_error_db"] = abs(_burst_gain(t, rfout, held, check, check + EDGE_CHECK_S) - s21)
+    return figures
+
+
+def detector_mc(folder):
+    """Whether the detector trips under a short -25 dBm tone in high gain, and its margin at the end."""
+    path = folder / "detector_mc.dat"
+    table = wave.read_table(path, ["time", "vdd_v", "gain_v", "tone_v", "strong_v", "peak_v", "level_v"])
+    t, vdd = _real(table, "time"), _real(table, "vdd_v")
+    with _about(path, "trip_mc and margin_mc_mv"):
+        _gain_held(t, _real(table, "gain_v"), vdd, high=True)
+        (held,) = _tone_segments(t, _real(table, "tone_v"), (DETECTOR_MC_DBM,))
+        margin = _real(table, "level_v") - _real(table, "peak_v")
+        trip, margin = _trip_and_margin(t, vdd, _real(table, "strong_v"), margin, held, DETECTOR_MC_MARGIN_S)
+    return {"trip_mc": trip, "margin_mc_mv": margin}
+
+
+def _tone_segments(t, tone, powers):
+    """The plateaus of the tone, which must hold the given available powers in order, each within 0.01 dB."""
+    held = wave.plateaus(t, tone)
+    found = [float(wave.available_power_dbm(level, PORT_OHM)) for _, _, level in held]
+    if len(found) != len(powers) or any(abs(have - want) > TONE_LEVEL_TOLERANCE_DB for have, want in zip(found, powers)):
+        have = ", ".join(f"{power:.4g}" for power in found) or "none"
+        want = ", ".join(f"{power:g}" for power in powers)
+        raise MeasureError(f"the tone holds {have} dBm, where {want} dBm are needed in that order")
+    return held
+
+
+def _trip_time(t, strong, vdd):
+    """First time at which the latch of the detector rises through half of VDD, or None when it never does.
+
+    A latch set from the start of the record is refused, since the operating point then holds low gain and no
+    tone of the record has tripped it.
+    """
+    above = strong > vdd / 2
+    if not np.any(above):
+        return None
+    index = int(np.argmax(above))
+    if index == 0:
+        raise MeasureError("the latch of the detector is set from the start of the record, as the operating point "
+                           "found it, so no tone of the record trips it")
+    margin = strong - vdd / 2
+    fraction = margin[index - 1] / (margin[index - 1] - margin[index])
+    return float(t[index - 1] + fraction * (t[index] - t[index - 1]))
+
+
+def _trip_and_margin(t, vdd, strong, margin, held, window):
+    """1 if the latch trips by the end of a held tone, else 0, and level less peak in mV over the last window of
+    the tone before the trip.
+
+    The window ends at a trip within the tone, since low gain then drains peak and the margin would read wide.
+    """
+    start, stop, _ = held
+    if stop - window < start:
+        raise MeasureError(f"the tone holds for {(stop - start) * 1e9:.4g} ns, less than the {window * 1e9:g} ns "
+                           f"over which the margin is taken")
+    trip = _trip_time(t, strong, vdd)
+    tripped = trip is not None and trip <= stop
+    end = max(trip, start + window) if tripped else stop
+    return float(tripped), wave.window_mean(t, margin, end - window, end) * 1e3
+
+
+def _low_delay(t, margin, step, stop):
+    """Time from the step to the rise of low through half of VDD, which must come by stop.
+
+    A low that rose before the step gives the negative time of that rise, which fails an upper limit in signoff.
+    A low that has not risen by stop gives the whole time to stop, a lower bound.
+    """
+    rises = [time for time, rising in _crossings(t, margin) if rising and time <= stop]
+    if np.interp(step, t, margin) > 0:
+        before = [time for time in rises if time <= step]
+        if not before:
+            raise MeasureError("low is high from the start of the record, so the amplifier is not in high gain")
+        return before[-1] - step
+    after = [time for time in rises if time > step]
+    return (after[0] if after else stop) - step
+
+
+def _ac_s21_db(path):
+    """S21 in dB at the tone from the AC analysis, written as the complex ratio of twice RFOUT to the source EMF."""
+    table = wave.read_table(path, ["frequency", "s21"])
+    with _about(path, "the AC S21"):
+        s21 = table["s21"]
+        if not np.iscomplexobj(s21):
+            raise MeasureError("the column 's21' is real, where the complex ratio is needed")
+        value = rf.at(_real(table, "frequency"), s21, TONE_HZ)
+        if not abs(value) > 0:
+            raise MeasureError("S21 is zero at the tone")
+        return float(_db(value))
 
 
 def _burst_gain(t, rfout, bursts, start, stop):
@@ -269,17 +436,51 @@ def noise(folder):
 
 
 def p1db(folder):
+    """The compression point of the staircase, and the step at which the detector trips, if it does."""
     path = folder / "p1db.dat"
-    table = wave.read_table(path, ["time", "tone_v", "rfout_v"])
+    table = wave.read_table(path, ["time", "vdd_v", "tone_v", "rfout_v", "strong_v"])
+    t, tone = _real(table, "time"), _real(table, "tone_v")
+
+    with _about(path, "trip_dbm"):
+        trip = _trip_time(t, _real(table, "strong_v"), _real(table, "vdd_v"))
+        if trip is None:
+            trip_dbm = NO_TRIP_DBM
+        else:
+            steps = [level for start, _, level in wave.plateaus(t, tone) if start <= trip]
+            if not steps:
+                raise MeasureError(f"the detector trips at {_ns(trip)}, before the first step of the tone")
+            trip_dbm = float(wave.available_power_dbm(steps[-1], PORT_OHM))
+
+    # Steps after the compression point are not read, since a trip of the detector may leave them unsettled.
+    try:
+        figures, pin, gain = _compression(path, table)
+    except MeasureError as error:
+        if trip is None:
+            raise
+        raise MeasureError(f"{error}, after the detector trips at {_ns(trip)} in the {trip_dbm:.4g} dBm step") from None
+
+    # the compression point lies below the first step whose gain is 1 dB down
+    figures["trip_dbm"] = trip_dbm
+    figures["trip_first"] = float(trip is not None and trip_dbm <= pin[-1] + TONE_LEVEL_TOLERANCE_DB)
+    return figures
+
+
+def p1db_low(folder):
+    """The compression point of the staircase in low gain, where the latch of the detector is held clear."""
+    path = folder / "p1db.dat"
+    return _compression(path, wave.read_table(path, ["time", "tone_v", "rfout_v"]))[0]
+
+
+def _compression(path, table):
     t, tone, rfout = _real(table, "time"), _real(table, "tone_v"), _real(table, "rfout_v")
-
     with _about(path, "p1db_dbm"):
-        pin, gain = compression_sweep(t, tone, rfout)
-        return {"p1db_dbm": wave.compression_point(pin, gain), "gain_db": gain[0]}
+        pin, gain = compression_sweep(t, tone, rfout, P1DB_DROP_DB)
+        return {"p1db_dbm": wave.compression_point(pin, gain, P1DB_DROP_DB), "gain_db": gain[0]}, pin, gain
 
 
-def compression_sweep(t, tone, rfout):
-    """Available input power and transducer gain in dB at each level of a stepped tone."""
+def compression_sweep(t, tone, rfout, drop_db=None):
+    """Available input power and transducer gain in dB at each level of a stepped tone, up to the first level whose
+    gain is drop_db under that of the lowest level when drop_db is given."""
     levels = wave.plateaus(t, tone)
     if len(levels) < 2:
         raise MeasureError(f"tone_v holds {len(levels)} levels of 2 ns or more, where a compression sweep needs several")
@@ -288,6 +489,8 @@ def compression_sweep(t, tone, rfout):
         amplitude = wave.settled_amplitude(t, rfout, TONE_HZ, stop - P1DB_WINDOW_FRACTION * (stop - start), stop)
         pin.append(wave.available_power_dbm(level, PORT_OHM))
         gain.append(wave.load_power_dbm(amplitude, PORT_OHM) - pin[-1])
+        if drop_db is not None and gain[-1] <= gain[0] - drop_db:
+            break
     return pin, gain
 
 
@@ -809,10 +1012,11 @@ def _ns(time):
     return f"{time * 1e9:.6g} ns"
 
 
-BENCHES = {"sp": sp, "noise": noise, "p1db": p1db, "tran": tran, "op": op, "enable": enable,
+BENCHES = {"sp": sp, "noise": noise, "p1db": p1db, "p1db_low": p1db_low, "tran": tran, "op": op, "enable": enable,
            "sp_package": sp_package, "quiet": quiet, "collapse": collapse, "sp_lg": sp_lg,
            "sp_low": sp_low, "strong": strong, "gain_edges": gain_edges, "ramp": ramp,
-           "off_input": off_input, "off_impedance": off_impedance, "off_edges": off_edges}
+           "off_input": off_input, "off_impedance": off_impedance, "off_edges": off_edges,
+           "detector": detector, "detector_mc": detector_mc}
 
 
 def main(argv=None):

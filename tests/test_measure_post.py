@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import MeasureError, post
+from measure import MeasureError, post, wave
 
 ROOT = Path(__file__).resolve().parents[1]
 TONE_HZ = 2.44e9
@@ -164,6 +164,7 @@ def test_noise_refuses_a_complex_column(tmp_path, capsys):
 # p1db
 
 A1, A3 = 2.0, 72.5
+VDD = 2.5
 
 
 def staircase(levels, hold=12e-9, ramp=0.2e-9):
@@ -174,7 +175,10 @@ def staircase(levels, hold=12e-9, ramp=0.2e-9):
     return np.array(times), np.array(values)
 
 
-def p1db_folder(folder, pin, amplifier=lambda x: A1 * x - A3 * x ** 3, excess=0.0, tau=1e-9):
+def p1db_folder(folder, pin, amplifier=lambda x: A1 * x - A3 * x ** 3, excess=0.0, tau=1e-9, trip_step=None,
+                drift_step=None):
+    """A staircase through the amplifier, with the latch of the detector rising in the middle of step trip_step and
+    the gain drifting by half over each step from drift_step on."""
     corners_t, corners_y = staircase(np.sqrt(8 * 50 * 1e-3 * 10 ** (np.asarray(pin) / 10)))
     t = jittered_time(0, corners_t[-1], PERIOD / 25)
     tone = np.interp(t, corners_t, corners_y)
@@ -184,8 +188,20 @@ def p1db_folder(folder, pin, amplifier=lambda x: A1 * x - A3 * x ** 3, excess=0.
     step_starts = corners_t[2::2]
     since = t - step_starts[np.clip(np.searchsorted(step_starts, t, side="right") - 1, 0, None)]
     rfout = rfout * (1 + excess * np.exp(-np.clip(since, 0, None) / tau) * (t >= step_starts[0]))
-    write_table(folder / "p1db.dat", {"time": t, "tone_v": tone, "rfout_v": rfout})
+    if drift_step is not None:
+        rfout = rfout * (1 - 0.5 * np.clip(since, 0, None) / 12e-9 * (t >= step_starts[drift_step]))
+    strong = np.zeros(t.size)
+    if trip_step is not None:
+        strong[t >= (corners_t[2 + 2 * trip_step] + corners_t[3 + 2 * trip_step]) / 2] = VDD
+    write_table(folder / "p1db.dat", {"time": t, "vdd_v": np.full(t.size, VDD), "tone_v": tone, "rfout_v": rfout,
+                                      "strong_v": strong})
     return folder
+
+
+def cubic_p1db(pin):
+    emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (pin / 10))
+    target = (A1 - 0.75 * A3 * emf[0] ** 2) * 10 ** (-1 / 20)
+    return 10 * math.log10((A1 - target) / (0.75 * A3) / (8 * 50) / 1e-3)
 
 
 def test_p1db_of_a_cubic(tmp_path, capsys):
@@ -193,13 +209,49 @@ def test_p1db_of_a_cubic(tmp_path, capsys):
     code, out, err = run("p1db", p1db_folder(tmp_path, pin), capsys)
     assert code == 0, err
 
-    emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (pin / 10))
-    first = A1 - 0.75 * A3 * emf[0] ** 2
-    target = first * 10 ** (-1 / 20)
-    expected = 10 * math.log10((A1 - target) / (0.75 * A3) / (8 * 50) / 1e-3)
+    first = A1 - 0.75 * A3 * np.sqrt(8 * 50 * 1e-3 * 10 ** (pin[0] / 10)) ** 2
     found = figures(out)
-    assert found["p1db_dbm"] == pytest.approx(expected, abs=0.1)
+    assert found["p1db_dbm"] == pytest.approx(cubic_p1db(pin), abs=0.1)
     assert found["gain_db"] == pytest.approx(20 * math.log10(first) + 10 * math.log10(4), abs=0.02)
+    assert found["trip_dbm"] == 100 and found["trip_first"] == 0
+
+
+@pytest.mark.parametrize("offset, first", [(-6, 1), (0, 1), (1, 0), (4, 0)])
+def test_p1db_trip_against_the_compression_point(tmp_path, capsys, offset, first):
+    pin = np.arange(-40.0, -14.0, 0.5)
+    compressed = int(np.argmax(pin >= cubic_p1db(pin)))
+    code, out, err = run("p1db", p1db_folder(tmp_path, pin, trip_step=compressed + offset), capsys)
+    assert code == 0, err
+    found = figures(out)
+    assert found["trip_dbm"] == pytest.approx(pin[compressed + offset], abs=1e-3)
+    assert found["trip_first"] == first
+    assert found["p1db_dbm"] == pytest.approx(cubic_p1db(pin), abs=0.1)
+
+
+def test_p1db_reads_no_step_after_the_compression_point(tmp_path, capsys):
+    pin = np.arange(-40.0, -14.0, 0.5)
+    compressed = int(np.argmax(pin >= cubic_p1db(pin)))
+    code, out, err = run("p1db", p1db_folder(tmp_path, pin, drift_step=compressed + 1), capsys)
+    assert code == 0, err
+    assert figures(out)["p1db_dbm"] == pytest.approx(cubic_p1db(pin), abs=0.1)
+
+    code, out, err = run("p1db", p1db_folder(tmp_path, pin, drift_step=compressed - 3, trip_step=compressed - 3), capsys)
+    assert code == 1 and out == "" and "has not settled" in err
+    assert "after the detector trips at" in err and f"in the {pin[compressed - 3]:.4g} dBm step" in err
+
+
+def test_p1db_low_reads_no_latch(tmp_path, capsys):
+    pin = np.arange(-40.0, -14.0, 0.5)
+    p1db_folder(tmp_path, pin)
+    columns = wave.read_table(tmp_path / "p1db.dat")
+    write_table(tmp_path / "p1db.dat", {name: columns[name] for name in ("time", "tone_v", "rfout_v")})
+    code, out, err = run("p1db_low", tmp_path, capsys)
+    assert code == 0, err
+    assert list(figures(out)) == ["p1db_dbm", "gain_db"]
+    assert figures(out)["p1db_dbm"] == pytest.approx(cubic_p1db(pin), abs=0.1)
+
+    code, out, err = run("p1db", tmp_path, capsys)
+    assert code == 1 and out == "" and "no column 'vdd_v'" in err
 
 
 @pytest.mark.parametrize("excess", [0.3, -0.3])
@@ -506,10 +558,12 @@ FOLDERS = {
     "sp": lambda folder: sp_folder(folder),
     "noise": lambda folder: noise_folder(folder, np.full(BAND.size, 1.5)),
     "p1db": lambda folder: p1db_folder(folder, np.arange(-40.0, -14.0, 2.0)),
+    "p1db_low": lambda folder: p1db_folder(folder, np.arange(-40.0, -14.0, 2.0)),
     "tran": lambda folder: tran_folder(folder),
     "op": lambda folder: op_folder(folder),
 }
-FILES = {"sp": ["band.s2p", "wide.s2p"], "noise": ["noise.dat"], "p1db": ["p1db.dat"], "tran": ["tran.dat"],
+FILES = {"sp": ["band.s2p", "wide.s2p"], "noise": ["noise.dat"], "p1db": ["p1db.dat"], "p1db_low": ["p1db.dat"],
+         "tran": ["tran.dat"],
          "op": ["op.dat", "op_reference.dat"]}
 
 

@@ -8,7 +8,7 @@ import pytest
 from measure import MeasureError, probes, wave
 
 ROOT = Path(__file__).resolve().parents[1]
-RATED_BENCHES = ["op", "enable", "collapse", "off_input", "off_edges", "ramp", "strong", "gain_edges"]
+RATED_BENCHES = ["op", "enable", "collapse", "off_input", "off_edges", "ramp", "strong", "gain_edges", "detector"]
 
 # Two blocks deep, with a core port, a core net, a block net and a net of the inner block on the devices.
 CORE = """\
