@@ -8,7 +8,7 @@ import pytest
 from measure import MeasureError, probes, wave
 
 ROOT = Path(__file__).resolve().parents[1]
-RATED_BENCHES = ["op", "enable", "collapse", "off_input", "off_edges", "ramp", "strong", "gain_edges"]
+RATED_BENCHES = ["op", "enable", "collapse", "off_input", "off_edges", "ramp", "strong", "gain_edges", "detector"]
 
 # Two blocks deep, with a core port, a core net, a block net and a net of the inner block on the devices.
 CORE = """\
@@ -132,10 +132,15 @@ def test_devices_at_any_depth_and_their_vectors(tmp_path):
     assert "v(xcore.rfin)" not in text and "v(vss)" not in text
 
 
-@pytest.mark.parametrize("core_first", [True, False])
-def test_known_answers_from_ngspice(tmp_path, core_first):
-    (tmp_path / "probes.inc").write_text(probes.text(small_circuits(tmp_path, core_first)))
-    (tmp_path / "deck.sp").write_text(DECK.format(models=MODELS))
+@pytest.mark.parametrize("core_first, saved", [(True, False), (False, False), (True, True)])
+def test_known_answers_from_ngspice(tmp_path, core_first, saved):
+    circuits = small_circuits(tmp_path, core_first)
+    (tmp_path / "probes.inc").write_text(probes.text(circuits))
+    (tmp_path / "saved.inc").write_text(probes.saved_text(circuits))
+    deck = DECK.format(models=MODELS)
+    if saved:
+        deck = deck.replace("tran 10m 2", ".include saved.inc\ntran 10m 2")
+    (tmp_path / "deck.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0 and "rror" not in done.stdout + done.stderr, done.stdout + done.stderr
 
@@ -238,12 +243,13 @@ def test_a_list_without_devices_fails(tmp_path):
 
 def test_the_command_writes_the_list(tmp_path):
     circuits = small_circuits(tmp_path)
-    out = tmp_path / "probes.inc"
-    assert probes.main(["--circuits", str(circuits), "--out", str(out)]) == 0
+    out, saved = tmp_path / "probes.inc", tmp_path / "saved.inc"
+    assert probes.main(["--circuits", str(circuits), "--out", str(out), "--saved", str(saved)]) == 0
     assert out.read_text() == probes.text(circuits)
+    assert saved.read_text() == probes.saved_text(circuits)
 
     (circuits / "core.spice").write_text(CORE.format(first="", second=""))
-    assert probes.main(["--circuits", str(circuits), "--out", str(out)]) == 1
+    assert probes.main(["--circuits", str(circuits), "--out", str(out), "--saved", str(saved)]) == 1
 
 
 @pytest.mark.parametrize("fault", ["off_hold_polarity", "startup_ramp_only"])
