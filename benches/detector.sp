@@ -1,22 +1,22 @@
-LNA detector in high gain: -25 dBm for 500 ns, a step to -10 dBm, then a GAIN pulse under a -30 dBm tone
+LNA detector in high gain: -25 dBm for 500 ns, a step to -10 dBm, a quiet hold, then a GAIN pulse under a -30 dBm tone
 .include ../circuits/lna.spice
 
-* supply and enable, with GAIN from its own source, falling at 660 ns and rising at 760 ns
+* supply and enable, with GAIN from its own source, falling at 1000 ns and rising at 1100 ns
 vdd vdd 0 {vdd}
 ven enable 0 {vdd}
 ren enable en 1k
-vgain gain_source 0 pwl(0 {vdd} 660n {vdd} 661n 0 760n 0 761n {vdd})
+vgain gain_source 0 pwl(0 {vdd} 1000n {vdd} 1001n 0 1100n 0 1101n {vdd})
 rgain gain_source gain 1k
 
-* -25 dBm from 2 ns, -10 dBm from 502 ns to 652 ns, and -30 dBm from 40 ns before the GAIN rise to 150 ns after
-* it and again from 990 to 1035 ns after it, since a tone through the whole record would take the run many
-* times longer
+* -25 dBm from 2 ns, -10 dBm from 502 ns to 652 ns, no tone for the 348 ns until the GAIN fall, over which
+* the latch must hold low gain, and -30 dBm from 40 ns before the GAIN rise to 150 ns after it and again from
+* 990 to 1035 ns after it, since a tone through the whole record would take the run many times longer
 .param emf_25={sqrt(0.4*pow(10,-25/10))}
 .param emf_10={sqrt(0.4*pow(10,-10/10))}
 .param emf_30={sqrt(0.4*pow(10,-30/10))}
 venvelope envelope 0 pwl(0 0 2n 0 2.2n {emf_25} 502n {emf_25} 502.2n {emf_10} 652n {emf_10} 652.2n 0
-+ 720n 0 720.2n {emf_30} 910n {emf_30} 910.2n 0
-+ 1750n 0 1750.2n {emf_30} 1795n {emf_30} 1795.2n 0)
++ 1060n 0 1060.2n {emf_30} 1250n {emf_30} 1250.2n 0
++ 2090n 0 2090.2n {emf_30} 2135n {emf_30} 2135.2n 0)
 
 * A B source takes no ac value, so the tone stands on a source of zero volts that drives the AC analysis.
 vac tone_ac 0 dc 0 ac 1
@@ -35,6 +35,10 @@ rload rfout 0 50
 * KLU, which .noise cannot use, solves the extracted core about three times faster than the default solver
 .option klu
 
+* Trapezoidal integration takes fewer steps under the tone than gear, and adds no damping of its own, which
+* under gear reads the tone gain low.
+.option method=trap
+
 .control
 * Only the vectors that the deck and the probe list read are saved, which shortens the run by about 8%.
 save v(vdd) v(gain) v(envelope) v(src) v(rfout)
@@ -50,7 +54,7 @@ wrdata detector_ac.dat s21
 
 * The truncation error control takes steps of about 12 ps while the tone is on and far longer ones between
 * the bursts, which a fixed largest step would not allow.
-tran 1n 1795.2n 0 20n
+tran 1n 2135.2n 0 20n
 let vdd_v = v(vdd)
 let gain_v = v(gain)
 let tone_v = v(envelope)

@@ -26,6 +26,10 @@ rload rfout 0 50
 * KLU, which .noise cannot use, solves the extracted core about three times faster than the default solver
 .option klu
 
+* Trapezoidal integration takes fewer steps under the tone than gear, and adds no damping of its own, which
+* under gear reads the tone gain low.
+.option method=trap
+
 .control
 save v(vdd) v(gain) v(envelope) v(xcore.xcontrol.strong) v(xcore.peak) v(xcore.level)
 tran 1n 62n 0 20n

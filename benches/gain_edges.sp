@@ -32,7 +32,14 @@ rload rfout 0 50
 * KLU, which .noise cannot use, solves the extracted core about three times faster than the default solver
 .option klu
 
+* Trapezoidal integration takes fewer steps under the tone than gear, and adds no damping of its own.
+.option method=trap
+
 .control
+* keep only the nodes that the figures read
+.include saved.inc
+save v(vdd) v(gain) v(envelope) v(rfout) v(xcore.xcontrol.strong)
+
 * The truncation error control takes steps of about 12 ps while the tone is on and far longer ones between
 * the bursts, which a fixed largest step would not allow.
 tran 1n 2195.2n 0 20n
@@ -52,6 +59,7 @@ wrdata gain_edges.dat vdd_v gain_v tone_v rfout_v strong_v $rated
 * low-gain value from a run that starts in low gain
 alterparam gain_start=0
 reset
+save v(gain) v(envelope) v(rfout)
 tran 1n 60n
 let gain_v = v(gain)
 let tone_v = v(envelope)

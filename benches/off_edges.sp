@@ -1,8 +1,8 @@
 LNA input hold over the EN edges, with a strong tone at RFIN in both gain modes
 .include ../circuits/lna.spice
 
-* Both runs start from the operating point with EN high, since a supply ramp spends a microsecond on the
-* start-up. EN falls at 100 ns and, in the second run, rises at 300 ns.
+* The runs start from the operating point with EN high, since a supply ramp spends a microsecond on the
+* start-up. EN falls at 100 ns and, in the second and third runs, rises at 300 ns.
 .param gain_level=1 rise_at=10u
 vdd vdd 0 {vdd}
 ven enable 0 pwl(0 {vdd} 100n {vdd} 101n 0 {rise_at} 0 {rise_at+1n} {vdd})
@@ -78,5 +78,25 @@ let tone_v = v(envelope)
 let hold_v = v(xcore.hold_gate)
 .include probes.inc
 wrdata off_edges_low.dat supply_a vdd_v en_v gain_v tone_v hold_v $rated
+
+* high gain, -10 dBm from 2 ns, which trips the detector, until 85 ns after the EN fall, and no tone over
+* the EN rise, after which the latch must stay clear
+alterparam gain_level=1
+alterparam first_on=2n
+alterparam second_on=20u
+alterparam second_off=20.1u
+reset
+.include saved.inc
+save i(vdd) v(vdd) v(en) v(gain) v(envelope) v(xcore.hold_gate) v(xcore.xcontrol.strong)
+tran 1n 500n 0 20n
+let supply_a = -i(vdd)
+let vdd_v = v(vdd)
+let en_v = v(en)
+let gain_v = v(gain)
+let tone_v = v(envelope)
+let hold_v = v(xcore.hold_gate)
+let strong_v = v(xcore.xcontrol.strong)
+.include probes.inc
+wrdata off_edges_tripped.dat supply_a vdd_v en_v gain_v tone_v hold_v strong_v $rated
 .endc
 .end

@@ -25,7 +25,13 @@ rload rfout 0 50
 * KLU, which .noise cannot use, solves the extracted core about three times faster than the default solver
 .option klu
 
+* Trapezoidal integration takes fewer steps under the tone than gear, and adds no damping of its own.
+.option method=trap
+
 .control
+* keep only the nodes that the figures read
+.include saved.inc
+save v(vdd) v(envelope) v(xcore.xcontrol.strong)
 tran 1n 1052n
 let vdd_v = v(vdd)
 let tone_v = v(envelope)

@@ -55,6 +55,23 @@ xcpl cmp level ctail vdd sg13_hv_pmos w=4u l=2u
 xcnd cdiode cdiode vss vss sg13_hv_nmos w=1u l=2u
 xcnm cmp cdiode vss vss sg13_hv_nmos w=1u l=2u
 
+* Settle holds cmp low and the latch clear while en is low and for about 700 ns after power-up and after
+* each en rise, since the detector's peak starts above level and falls below it only once d2 has settled.
+* The mim lifts settle with a supply ramp, and 500 kohm of rhigh into 1 pF lets it fall, slower when cold
+* as is the detector.
+xsettlep settle ens vdd vdd sg13_hv_pmos w=1u l=0.45u
+xsettle_cap settle vdd cap_cmim w=26u l=26u
+xsettle_1 settle settle_1 vss rhigh w=0.5u l=18.7u
+xsettle_2 settle_1 settle_2 vss rhigh w=0.5u l=18.7u
+xsettle_3 settle_2 settle_3 vss rhigh w=0.5u l=18.7u
+xsettle_4 settle_3 settle_4 vss rhigh w=0.5u l=18.7u
+xsettle_5 settle_4 settle_5 vss rhigh w=0.5u l=18.7u
+xsettle_6 settle_5 settle_6 vss rhigh w=0.5u l=18.7u
+xsettle_7 settle_6 settle_7 vss rhigh w=0.5u l=18.7u
+xsettle_8 settle_7 vss vss rhigh w=0.5u l=18.7u
+xcmpclear cmp settle vss vss sg13_hv_nmos w=1u l=0.45u
+xstrongclear strong settle vss vss sg13_hv_nmos w=1u l=0.45u
+
 * Latch: strong is a nor of strongb and of the clears, gain low or the hold on. The hold is on while en
 * is low, so an en rise always finds the latch clear. Both states solve the operating point, so 100 kohm
 * of rhigh holds strong to vss and strongb to vdd. A power-up, and an operating point solved by source

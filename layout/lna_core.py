@@ -126,6 +126,7 @@ CONTROL_PMOS = [
     mos("xsbp3", "pmosHV", "2u", "0.45u", 1, "strong", "strongb", "strongm2"),
     mos("xsnp1", "pmosHV", "2u", "0.45u", 1, "strongbm", "cmp", "vdd"),
     mos("xsnp2", "pmosHV", "2u", "0.45u", 1, "strongb", "strong", "strongbm"),
+    mos("xsettlep", "pmosHV", "1u", "0.45u", 1, "settle", "ens", "vdd"),
     mos("xct", "pmosHV", "2u", "1u", 1, "ctail", "vp", "vdd"),
     dummy("pmosHV", "4u", "2u"),
     mos("xcpp", "pmosHV", "4u", "2u", 1, "cdiode", "peak", "ctail"),
@@ -168,6 +169,8 @@ CONTROL_NMOS = [
     mos("xsbn3", "nmosHV", "2u", "0.45u", 1, "strong", "strongb", "vss"),
     mos("xsnn1", "nmosHV", "4u", "0.45u", 1, "strongb", "cmp", "vss"),
     mos("xsnn2", "nmosHV", "1u", "0.45u", 1, "strongb", "strong", "vss"),
+    mos("xstrongclear", "nmosHV", "1u", "0.45u", 1, "strong", "settle", "vss"),
+    mos("xcmpclear", "nmosHV", "1u", "0.45u", 1, "cmp", "settle", "vss"),
     mos("xcnd", "nmosHV", "1u", "2u", 1, "cdiode", "cdiode", "vss"),
     mos("xcnm", "nmosHV", "1u", "2u", 1, "cmp", "cdiode", "vss"),
     mos("xstopn1", "nmosHV", "2u", "0.45u", 1, "stop", "enbuf", "stopm"),
@@ -260,6 +263,9 @@ RAMP = resistors("rppd", "0.5u", "18u", {"ramp": ("stop", "ramp", 16)}, 1.6, " "
 LATCH = resistors("rhigh", "0.5u", "14.95u", {"strongr": ("strong", "vss", 2), "strongbr": ("vdd", "strongb", 2)}, 1.6,
                   "strongr strongr strongbr strongbr")
 
+# the rhigh through which settle falls after power-up and after each en rise
+SETTLE = resistors("rhigh", "0.5u", "18.7u", {"settle": ("settle", "vss", 8)}, 1.6, " ".join(["settle"] * 8))
+
 # The detector's divider and gate feed stand beside RD, the gate feed last, so that the gate node
 # stays a few um long between it, the follower and the coupling MIM below the row.
 DIVIDER_A = resistors("rhigh", "0.5u", "18.6u", {"ra": ("top", "t2", 3)}, 1.6, "ra ra ra")
@@ -288,7 +294,7 @@ DETECTOR_PMOS = [
 
 ROW = [
     ("nwell", MIRROR + BIAS_PMOS + CONTROL_PMOS),
-    ("poly", [LATCH, FILTERS, RAMP]),
+    ("poly", [LATCH, SETTLE, FILTERS, RAMP]),
     ("substrate", CONTROL_NMOS + BIAS_NMOS + REFERENCE),
     ("poly", [RDAMP, RREF, R1_R3, R4_R5]),
     ("poly", [RGATE]),
@@ -326,6 +332,7 @@ CAPS_BOTTOM = [
     ("xgain_xfilter_cap", "xgain_filtered", "vss", 8.0, "xgain_xfilter"),
     ("xtrip_xfilter_cap", "xtrip_filtered", "vss", 8.0, "xtrip_xfilter"),
     ("xrelease_cap", "release", "vss", 20.0, "xrelease"),
+    ("xsettle_cap", "settle", "vdd", 26.0, "xsettle"),
     ("xramp_cap", "ramp", "vss", 30.0, "xramp"),
 
     # plain supply decoupling under the control block; its damped units sit above the channel at the left
@@ -362,7 +369,7 @@ TRACKS = [
     ("xgain_pm xtrip_pm holdm", 0.5), ("gainout", 0.5), ("xgain_nm lown rampm xtrip_nm", 0.5), ("lowb", 0.5),
     ("gainbuf", 0.5), ("gainmm", 0.5), ("stop", 0.5),
     ("stopm", 0.5), ("lowm", 0.5), ("low", 0.5), ("gate", 0.5), ("xgain_filtered a", 0.5),
-    ("xtrip_filtered", 0.5), ("tripped", 0.5), ("ramp", 0.5),
+    ("xtrip_filtered", 0.5), ("tripped", 0.5), ("ramp", 0.5), ("settle", 0.5),
 ]
 PORTS = ["rfin", "rfout", "en", "gain", "vdd", "vss", "s1", "d2", "x", "d3"]
 WIDE = {"vss": 1.0, "vdd": 1.0, "s1": 0.8, "d1": 0.8, "d2": 0.8, "x": 0.8, "d3": 0.8}

@@ -71,6 +71,7 @@ HOLD_OFF_FRACTION = 0.1
 DETECTOR_DBM = (-25.0, -10.0, -30.0, -30.0)
 DETECTOR_GAIN_S = 50e-9
 DETECTOR_MARGIN_S = 20e-9
+DETECTOR_HOLD_S = 300e-9
 DETECTOR_MC_DBM = -25.0
 DETECTOR_MC_MARGIN_S = 10e-9
 STEP_GRACE_S = 100e-9
@@ -261,8 +262,15 @@ def detector(folder):
     with _about(path, "gain_25_error_db"):
         figures["gain_25_error_db"] = abs(_burst_gain(t, rfout, held, step - DETECTOR_GAIN_S, step) - s21)
 
-    with _about(path, "low_ns"):
-        figures["low_ns"] = _low_delay(t, low - vdd / 2, step, loud[1]) * 1e9
+    with _about(path, "low_ns and released"):
+        delay = _low_delay(t, low - vdd / 2, step, loud[1])
+        figures["low_ns"] = delay * 1e9
+        fall = edges[0][0]
+        if fall - loud[1] < DETECTOR_HOLD_S:
+            raise MeasureError(f"GAIN falls {(fall - loud[1]) * 1e9:.4g} ns after the -10 dBm tone ends, where the "
+                               f"latch must hold for {DETECTOR_HOLD_S * 1e9:g} ns with no tone first")
+        holding = (t >= step + delay) & (t <= fall)
+        figures["released"] = float(step + delay < loud[1] and np.any(low[holding] < vdd[holding] / 2))
 
     with _about(path, "lv_step_v, lv_step_lowest_v and hv_v"):
         rated = _rated(folder, table)
@@ -304,16 +312,15 @@ def _tone_segments(t, tone, powers):
 def _trip_time(t, strong, vdd):
     """First time at which the latch of the detector rises through half of VDD, or None when it never does.
 
-    A latch set from the start of the record is refused, since the operating point then holds low gain and no
-    tone of the record has tripped it.
+    A latch set from the start of the record trips at the start, since the amplifier then runs in low gain
+    before any tone arrives.
     """
     above = strong > vdd / 2
     if not np.any(above):
         return None
     index = int(np.argmax(above))
     if index == 0:
-        raise MeasureError("the latch of the detector is set from the start of the record, as the operating point "
-                           "found it, so no tone of the record trips it")
+        return float(t[0])
     margin = strong - vdd / 2
     fraction = margin[index - 1] / (margin[index - 1] - margin[index])
     return float(t[index - 1] + fraction * (t[index] - t[index - 1]))
@@ -681,8 +688,8 @@ def off_input(folder):
 
 
 def off_edges(folder):
-    """The input hold over the EN edges, in high gain with +6 dBm from 500 ns after the fall, and in low gain
-    with -10 dBm over the fall and the rise."""
+    """The input hold over the EN edges, in high gain with +6 dBm from 500 ns after the fall, in low gain
+    with -10 dBm over the fall and the rise, and in high gain with -10 dBm that trips the detector over the fall."""
     columns = ["time", "supply_a", "vdd_v", "en_v", "gain_v", "tone_v", "hold_v"]
     figures = {}
 
@@ -743,6 +750,29 @@ def off_edges(folder):
         figures["low_rise_lv_node_min_v"] = np.min(rated.lv_lowest[(t >= rise) & (t <= stop)])
         figures["hold_open_ns"] = (opened - rise) * 1e9
     figures["low_lv_node_min_v"] = min(figures["low_fall_lv_node_min_v"], figures["low_rise_lv_node_min_v"])
+
+    path = folder / "off_edges_tripped.dat"
+    table = wave.read_table(path, columns + ["strong_v"])
+    t, vdd, en, strong = _real(table, "time"), _real(table, "vdd_v"), _real(table, "en_v"), _real(table, "strong_v")
+    with _about(path, "the EN edges"):
+        _gain_held(t, _real(table, "gain_v"), vdd, high=True)
+        fall, rise = _en_edges(t, en, vdd, [False, True])
+        (burst,) = wave.plateaus(t, _real(table, "tone_v"))
+        _tone_level(burst[2], LOW_TONE_DBM)
+        if not burst[0] < fall < burst[1]:
+            raise MeasureError(f"the tone runs from {_ns(burst[0])} to {_ns(burst[1])}, where it must hold over the "
+                               f"EN fall at {_ns(fall)}")
+        if np.interp(fall, t, strong - vdd / 2) <= 0:
+            raise MeasureError(f"the latch of the detector is clear at the EN fall at {_ns(fall)}, where the tone "
+                               f"must have set it")
+    with _about(path, "tripped_lv_pair_v, tripped_lv_node_min_v and tripped_hv_pair_v"):
+        rated = _rated(folder, table)
+        inside = (t >= fall) & (t <= burst[1])
+        figures["tripped_lv_pair_v"] = np.max(rated.lv_widest[inside])
+        figures["tripped_lv_node_min_v"] = np.min(rated.lv_lowest[inside])
+        figures["tripped_hv_pair_v"] = np.max(rated.hv_widest)
+    with _about(path, "set_after_rise"):
+        figures["set_after_rise"] = float(np.any(strong[t >= rise] > vdd[t >= rise] / 2))
     return figures
 
 

@@ -29,12 +29,13 @@ def test_detector_figures(tmp_path, capsys):
     code, out, err = run("detector", detector_folder(tmp_path), capsys)
     assert code == 0, err
     found = figures(out)
-    assert list(found) == ["trip_25", "margin_25_mv", "gain_25_error_db", "low_ns", "lv_step_v", "lv_step_lowest_v",
-                           "hv_v", "return_error_db"]
+    assert list(found) == ["trip_25", "margin_25_mv", "gain_25_error_db", "low_ns", "released", "lv_step_v",
+                           "lv_step_lowest_v", "hv_v", "return_error_db"]
     assert found["trip_25"] == 0
     assert found["margin_25_mv"] == pytest.approx(cases.margin_25_mv(), abs=0.05)
     assert found["gain_25_error_db"] == pytest.approx(0.3, abs=0.02)
     assert found["low_ns"] == pytest.approx(545.5 - 502, abs=0.05)
+    assert found["released"] == 0
     assert found["lv_step_v"] == pytest.approx(1.1, abs=1e-3)
     assert found["lv_step_lowest_v"] == pytest.approx(-0.2, abs=1e-3)
     assert found["hv_v"] == pytest.approx(3.0, abs=1e-3)
@@ -81,6 +82,17 @@ def test_detector_low_that_never_rises_reads_the_whole_step(tmp_path, capsys):
     code, out, err = run("detector", detector_folder(tmp_path, trip=None, low_rise=None), capsys)
     assert code == 0, err
     assert figures(out)["low_ns"] == pytest.approx(150, abs=0.05)
+
+
+def test_detector_reads_low_gain_released_before_the_gain_fall(tmp_path, capsys):
+    code, out, err = run("detector", detector_folder(tmp_path, release=800e-9), capsys)
+    assert code == 0, err
+    assert figures(out)["released"] == 1
+
+
+def test_detector_refuses_a_gain_fall_too_soon_after_the_tone(tmp_path, capsys):
+    code, out, err = run("detector", detector_folder(tmp_path, fall=900e-9), capsys)
+    assert code == 1 and out == "" and "GAIN falls 248.5 ns after the -10 dBm tone ends" in err
 
 
 def test_detector_refuses_a_tone_at_another_level(tmp_path, capsys):
@@ -136,9 +148,10 @@ def test_detector_mc_figures(tmp_path, capsys, trip, expected, end):
     assert found == pytest.approx({"trip_mc": expected, "margin_mc_mv": cases.margin_mc_mv(end)}, abs=0.05)
 
 
-def test_detector_mc_refuses_a_latch_set_from_the_start(tmp_path, capsys):
+def test_detector_mc_reads_a_latch_set_from_the_start_as_a_trip(tmp_path, capsys):
     code, out, err = run("detector_mc", mc_folder(tmp_path, trip=-1e-9), capsys)
-    assert code == 1 and out == "" and "set from the start of the record" in err
+    assert code == 0, err
+    assert figures(out)["trip_mc"] == 1
 
 
 def test_detector_mc_refuses_gain_low_or_a_weaker_tone(tmp_path, capsys):

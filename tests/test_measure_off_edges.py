@@ -64,9 +64,28 @@ def low_record(fall_dip=-0.1, rise_dip=-0.26, close=50e-9, open_=60e-9, bursts=(
             "lv_widest_v": np.full(t.size, 1.0), "lv_lowest_v": lowest, "hv_widest_v": np.full(t.size, 2.9)}
 
 
-def off_edges_folder(folder, high=None, low=None):
+def tripped_record(pair=0.9, lowest=-0.2, hv=3.0, set_at=20e-9, tone_end=185e-9, relatch=None, gain=VDD):
+    """The record with the detector tripped over the EN fall: the figures are pair and lowest from the fall to
+    the tone's end and hv over the whole record, while wider swings before the fall and after the tone must not
+    count. The latch clears at the fall and, when relatch is given, sets again then."""
+    t = np.arange(0, 500e-9 + STEP / 2, STEP)
+    tone = envelope(t, [(2e-9, tone_end)], emf(-10.0))
+    inside = (t >= FALL) & (t <= tone_end)
+    widest = np.where(t < FALL, 1.3, 0.4) + np.where(inside, dip(t, 150e-9, pair, 0.4) - 0.4, 0)
+    lowest_v = np.where(t < FALL, -0.35, 0.0) + np.where(inside, dip(t, 140e-9, lowest, 0.0), 0)
+    lowest_v = np.minimum(lowest_v, dip(t, 400e-9, -0.32, 0.0))
+    strong = np.interp(t, [0, set_at, set_at + 2e-9, FALL + 5e-9, FALL + 7e-9], [0, 0, VDD, VDD, 0])
+    if relatch is not None:
+        strong = np.maximum(strong, np.interp(t, [0, relatch, relatch + 2e-9], [0, 0, VDD]))
+    return {"time": t, "supply_a": np.full(t.size, 2e-3), "vdd_v": np.full(t.size, VDD), "en_v": en_wave(t, RISE),
+            "gain_v": np.full(t.size, gain), "tone_v": tone, "hold_v": np.zeros(t.size), "strong_v": strong,
+            "lv_widest_v": widest, "lv_lowest_v": lowest_v, "hv_widest_v": dip(t, 450e-9, hv, 2.5)}
+
+
+def off_edges_folder(folder, high=None, low=None, tripped=None):
     write_table(folder / "off_edges_high.dat", high or high_record())
     write_table(folder / "off_edges_low.dat", low or low_record())
+    write_table(folder / "off_edges_tripped.dat", tripped or tripped_record())
     return write_netlist(folder)
 
 
@@ -75,7 +94,8 @@ def test_off_edges_figures(tmp_path, capsys):
     assert code == 0, err
     found = figures(out)
     assert list(found) == ["hold_close_ns", "hold_after_pull_ns", "high_lv_pair_v", "high_lv_node_min_v", "high_hv_pair_v",
-                           "low_fall_lv_node_min_v", "low_rise_lv_node_min_v", "hold_open_ns", "low_lv_node_min_v"]
+                           "low_fall_lv_node_min_v", "low_rise_lv_node_min_v", "hold_open_ns", "low_lv_node_min_v",
+                           "tripped_lv_pair_v", "tripped_lv_node_min_v", "tripped_hv_pair_v", "set_after_rise"]
 
     # EN crosses half of VDD at 100.5 ns and 300.5 ns and stop at 130.5 ns, and the hold's gate passes 0.9 of
     # VDD 1.8 ns into its rise at 450 ns and 0.1 of VDD 1.8 ns into its fall at 360 ns
@@ -88,6 +108,26 @@ def test_off_edges_figures(tmp_path, capsys):
     assert found["low_fall_lv_node_min_v"] == pytest.approx(-0.1, abs=1e-6)
     assert found["low_rise_lv_node_min_v"] == pytest.approx(-0.26, abs=1e-6)
     assert found["low_lv_node_min_v"] == pytest.approx(-0.26, abs=1e-6)
+    assert found["tripped_lv_pair_v"] == pytest.approx(0.9, abs=1e-6)
+    assert found["tripped_lv_node_min_v"] == pytest.approx(-0.2, abs=1e-6)
+    assert found["tripped_hv_pair_v"] == pytest.approx(3.0, abs=1e-6)
+    assert found["set_after_rise"] == 0
+
+
+def test_off_edges_reads_a_latch_set_after_the_en_rise(tmp_path, capsys):
+    code, out, err = run("off_edges", off_edges_folder(tmp_path, tripped=tripped_record(relatch=420e-9)), capsys)
+    assert code == 0, err
+    assert figures(out)["set_after_rise"] == 1
+
+
+@pytest.mark.parametrize("record, reason", [
+    (lambda: tripped_record(set_at=110e-9), "clear at the EN fall at 100.5 ns, where the tone must have set it"),
+    (lambda: tripped_record(tone_end=90e-9), "where it must hold over the EN fall at 100.5 ns"),
+    (lambda: tripped_record(gain=0.0), "GAIN falls below 0.7 of VDD"),
+])
+def test_off_edges_refuses_a_tripped_record(tmp_path, capsys, record, reason):
+    code, out, err = run("off_edges", off_edges_folder(tmp_path, tripped=record()), capsys)
+    assert code == 1 and out == "" and reason in err
 
 
 @pytest.mark.parametrize("fall_dip, rise_dip", [(-0.12, -0.27), (-0.27, -0.12)])
@@ -136,10 +176,12 @@ def test_off_edges_refuses_gain_low_in_the_high_gain_record(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("name, column", [("off_edges_high.dat", column) for column in ("hold_v", "tone_v", "stop_v")]
-                         + [("off_edges_low.dat", column) for column in ("hold_v", "tone_v", "lv_lowest_v")])
+                         + [("off_edges_low.dat", column) for column in ("hold_v", "tone_v", "lv_lowest_v")]
+                         + [("off_edges_tripped.dat", column) for column in ("strong_v", "tone_v")])
 def test_off_edges_refuses_a_missing_column(tmp_path, capsys, name, column):
     off_edges_folder(tmp_path)
-    record = high_record() if name == "off_edges_high.dat" else low_record()
+    record = {"off_edges_high.dat": high_record, "off_edges_low.dat": low_record,
+              "off_edges_tripped.dat": tripped_record}[name]()
     del record[column]
     write_table(tmp_path / name, record)
     code, out, err = run("off_edges", tmp_path, capsys)
@@ -153,7 +195,7 @@ def test_off_edges_refuses_a_netlist_that_lacks_a_listed_device(tmp_path, capsys
     assert code == 1 and out == "" and "lacks sg13_hv_nmos xcontrol.xtripn" in err
 
 
-@pytest.mark.parametrize("name", ["off_edges_high.dat", "off_edges_low.dat"])
+@pytest.mark.parametrize("name", ["off_edges_high.dat", "off_edges_low.dat", "off_edges_tripped.dat"])
 def test_off_edges_refuses_a_missing_or_garbled_record(tmp_path, capsys, name):
     off_edges_folder(tmp_path)
     (tmp_path / name).unlink()

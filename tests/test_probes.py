@@ -252,7 +252,7 @@ def test_the_command_writes_the_list(tmp_path):
     assert probes.main(["--circuits", str(circuits), "--out", str(out), "--saved", str(saved)]) == 1
 
 
-@pytest.mark.parametrize("fault", ["off_hold_polarity", "startup_ramp_only"])
+@pytest.mark.parametrize("fault", ["off_hold_polarity", "startup_ramp_only", "detector_inputs_swapped"])
 def test_a_planted_circuit_fault_writes_the_list_again(tmp_path, fault):
     for folder in ("circuits", "benches", "layout"):
         shutil.copytree(ROOT / folder, tmp_path / folder)

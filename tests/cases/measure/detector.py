@@ -8,12 +8,12 @@ S21_DB = 14.4
 LEVEL_V = 0.9
 STEP_S = 502e-9
 TONE_END_S = 652e-9
-FALL_S, RISE_S = 660e-9, 760e-9
-RECORD_END_S = 1795.2e-9
+FALL_S, RISE_S = 1000e-9, 1100e-9
+RECORD_END_S = 2135.2e-9
 MC_END_S = 62e-9
-FINE_WINDOWS = [(430e-9, 503e-9), (1740e-9, RECORD_END_S)]
-BURSTS = [(2e-9, STEP_S, -25.0), (STEP_S, TONE_END_S, -10.0), (720e-9, 910e-9, -30.0),
-          (1750e-9, 1795e-9, -30.0)]
+FINE_WINDOWS = [(430e-9, 503e-9), (2080e-9, RECORD_END_S)]
+BURSTS = [(2e-9, STEP_S, -25.0), (STEP_S, TONE_END_S, -10.0), (1060e-9, 1250e-9, -30.0),
+          (2090e-9, 2135e-9, -30.0)]
 
 
 def emf(dbm):
@@ -63,12 +63,13 @@ def bump(t, centre, height, base):
 
 def detector_columns(gain_25_db=S21_DB - 0.3, return_db=S21_DB + 0.4, trip=531e-9, low_rise=545e-9,
                      lv_inside=1.1, lv_outside=1.0, lowest_inside=-0.2, lowest_outside=-0.1, hv_early=3.0,
-                     hv_late=2.8, bursts=BURSTS, fall=FALL_S, rise=RISE_S):
+                     hv_late=2.8, bursts=BURSTS, fall=FALL_S, rise=RISE_S, release=None):
     """Columns of a detector record whose figures are known.
 
-    The latch trips at trip and low rises at low_rise, both cleared by the GAIN pulse. Peak climbs linearly
+    The latch trips at trip and low rises at low_rise, both cleared by the GAIN pulse, and low falls early at
+    release when it is given. Peak climbs linearly
     during the -25 dBm tone to 60 mV under level at the step. The sg13_lv pairs peak at 620 ns inside the
-    window of the -10 dBm tone and at 560 ns before it, and the sg13_hv pairs at 300 ns and at 1780 ns.
+    window of the -10 dBm tone and at 560 ns before it, and the sg13_hv pairs at 300 ns and at 2120 ns.
     """
     t = time_base(RECORD_END_S, FINE_WINDOWS)
     tone = envelope(t, bursts)
@@ -77,12 +78,14 @@ def detector_columns(gain_25_db=S21_DB - 0.3, return_db=S21_DB + 0.4, trip=531e-
 
     strong = edge(t, trip) * (t < fall)
     low = edge(t, low_rise) * (t < rise) if low_rise is not None else 0 * t
+    if release is not None:
+        low = low * (t < release)
     peak = LEVEL_V - 0.2 + 0.14 * np.clip((t - 2e-9) / (STEP_S - 2e-9), 0, 1)
     gain = np.interp(t, [0, fall, fall + 1e-9, rise, rise + 1e-9, RECORD_END_S], [VDD, VDD, 0, 0, VDD, VDD])
 
     lv_widest = np.maximum(bump(t, 620e-9, lv_inside, 0.5), bump(t, 560e-9, lv_outside, 0.5))
     lv_lowest = np.minimum(bump(t, 630e-9, lowest_inside, 0.0), bump(t, 570e-9, lowest_outside, 0.0))
-    hv_widest = np.maximum(bump(t, 300e-9, hv_early, 2.0), bump(t, 1780e-9, hv_late, 2.0))
+    hv_widest = np.maximum(bump(t, 300e-9, hv_early, 2.0), bump(t, 2120e-9, hv_late, 2.0))
     return {"time": t, "vdd_v": np.full(t.size, VDD), "gain_v": gain, "tone_v": tone, "rfout_v": rfout,
             "strong_v": strong, "low_v": low, "peak_v": peak, "level_v": np.full(t.size, LEVEL_V),
             "lv_widest_v": lv_widest, "lv_lowest_v": lv_lowest, "hv_widest_v": hv_widest}
