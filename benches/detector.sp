@@ -9,13 +9,12 @@ vgain gain_source 0 pwl(0 {vdd} 1000n {vdd} 1001n 0 1100n 0 1101n {vdd})
 rgain gain_source gain 1k
 
 * -25 dBm from 2 ns, -10 dBm from 502 ns to 652 ns, no tone for the 348 ns until the GAIN fall, over which
-* the latch must hold low gain, and -30 dBm from 40 ns before the GAIN rise to 150 ns after it and again from
-* 990 to 1035 ns after it, since a tone through the whole record would take the run many times longer
+* the latch must hold low gain, and -30 dBm from 990 to 1035 ns after the GAIN rise, since a tone through
+* the whole record would take the run many times longer
 .param emf_25={sqrt(0.4*pow(10,-25/10))}
 .param emf_10={sqrt(0.4*pow(10,-10/10))}
 .param emf_30={sqrt(0.4*pow(10,-30/10))}
 venvelope envelope 0 pwl(0 0 2n 0 2.2n {emf_25} 502n {emf_25} 502.2n {emf_10} 652n {emf_10} 652.2n 0
-+ 1060n 0 1060.2n {emf_30} 1250n {emf_30} 1250.2n 0
 + 2090n 0 2090.2n {emf_30} 2135n {emf_30} 2135.2n 0)
 
 * A B source takes no ac value, so the tone stands on a source of zero volts that drives the AC analysis.

@@ -12,7 +12,7 @@ rgain gain_source gain 1k
 
 * The first run puts +6 dBm at RFIN from 500 ns after the EN fall for 20 ns, which reaches its largest swing
 * within 4 ns. The second puts -10 dBm on from 10 ns before each edge until the hold has settled and the
-* measurement's guard has passed, with about 8 ns to spare at the slowest corner.
+* measurement's guard has passed, with about 40 ns to spare at the slowest corner.
 .param tone_dbm=6 first_on=600n first_off=620n second_on=10u second_off=10.1u
 .param emf={sqrt(0.4*pow(10,tone_dbm/10))}
 venvelope envelope 0 pwl(0 0 {first_on} 0 {first_on+0.2n} {emf} {first_off} {emf} {first_off+0.2n} 0
@@ -65,11 +65,11 @@ alterparam tone_dbm=-10
 alterparam first_on=90n
 alterparam first_off=185n
 alterparam second_on=290n
-alterparam second_off=430n
+alterparam second_off=470n
 reset
 .include saved.inc
 save i(vdd) v(vdd) v(en) v(gain) v(envelope) v(xcore.hold_gate) v(xcore.stop)
-tran 1n 431n 0 20n
+tran 1n 471n 0 20n
 let supply_a = -i(vdd)
 let vdd_v = v(vdd)
 let en_v = v(en)
@@ -80,7 +80,7 @@ let hold_v = v(xcore.hold_gate)
 wrdata off_edges_low.dat supply_a vdd_v en_v gain_v tone_v hold_v $rated
 
 * high gain, -10 dBm from 2 ns, which trips the detector, until 85 ns after the EN fall, and no tone over
-* the EN rise, after which the latch must stay clear
+* the EN rise, after which the latch must stay clear, also once settle has let it go up to 1.2 us later
 alterparam gain_level=1
 alterparam first_on=2n
 alterparam second_on=20u
@@ -88,7 +88,7 @@ alterparam second_off=20.1u
 reset
 .include saved.inc
 save i(vdd) v(vdd) v(en) v(gain) v(envelope) v(xcore.hold_gate) v(xcore.xcontrol.strong)
-tran 1n 500n 0 20n
+tran 1n 2000n 0 20n
 let supply_a = -i(vdd)
 let vdd_v = v(vdd)
 let en_v = v(en)

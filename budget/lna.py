@@ -142,6 +142,7 @@ class Amplifier:
             net.capacitor(node, "0", farad * c.wire_factor)
         for node, farad in p.switch_loads.items():
             net.capacitor(node, "0", farad)
+        net.capacitor("d2", "0", p.detector_load_f)
 
         return net
 

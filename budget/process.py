@@ -89,6 +89,10 @@ class Process:
     # High-gain loads of the mode switches: the open bypass switch at RFIN, and at D3 its far side through Cbp
     switch_loads: dict = field(default_factory=lambda: {"rfin": 22e-15, "d3": 18e-15})
 
+    # The detector's 50 fF coupling MIM at D2, in series with the follower's gate and its wiring, and the
+    # MIM's own plate to the substrate
+    detector_load_f: float = 30e-15
+
     @property
     def omega(self):
         return 2 * math.pi * self.frequency_hz

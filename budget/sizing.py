@@ -198,7 +198,8 @@ def first_estimate(process, devices, corner):
     c1, cg3 = divider(process, m3, k)
 
     # narrow-band starting points, replaced by the exact steps
-    d2 = m2.drain_capacitance + process.wires["d2"] * corner.wire_factor + k * (cg3 + m3.cgg_total)
+    d2 = (m2.drain_capacitance + process.wires["d2"] * corner.wire_factor + process.detector_load_f
+          + k * (cg3 + m3.cgg_total))
     l1 = 1 / (process.omega ** 2 * d2)
     l_out = lout_for_loaded_q(process)
     d3 = m3.drain_capacitance + process.wires["d3"] * corner.wire_factor

@@ -46,19 +46,21 @@ xgnan1 gainbuf gainout vss vss sg13_hv_nmos w=0.5u l=0.45u
 xgnan2 gainbuf strong vss vss sg13_hv_nmos w=0.5u l=0.45u
 xgnan3 gainbuf cmp vss vss sg13_hv_nmos w=2u l=0.45u
 
-* Comparator: cmp rises once peak passes level. About 6 uA from a fifth of a mirror unit slews its wiring
-* in a few ns. The pair is 8 um2 a side for an offset of a few mV against a dv of 80 mV. Cmp is low when
-* idle, so that an operating point solved from zero finds the latch clear, and drives the latch itself.
-xct ctail vp vdd vdd sg13_hv_pmos w=2u l=1u
+* Comparator: cmp rises once peak passes level. About 24 uA from four fifths of a mirror unit give the
+* pair the gain that moves cmp across its wiring soon after peak passes level on a slow rise of the input,
+* which with 6 uA came about 2 dB late on the 1 us ramp. The pair is 8 um2 a side for an offset of a few mV
+* against a dv of 80 mV. Cmp is low when idle and drives the latch itself.
+xct ctail vp vdd vdd sg13_hv_pmos w=8u l=1u
 xcpp cdiode peak ctail vdd sg13_hv_pmos w=4u l=2u
 xcpl cmp level ctail vdd sg13_hv_pmos w=4u l=2u
 xcnd cdiode cdiode vss vss sg13_hv_nmos w=1u l=2u
 xcnm cmp cdiode vss vss sg13_hv_nmos w=1u l=2u
 
-* Settle holds cmp low and the latch clear while en is low and for about 700 ns after power-up and after
-* each en rise, since the detector's peak starts above level and falls below it only once d2 has settled.
-* The mim lifts settle with a supply ramp, and 500 kohm of rhigh into 1 pF lets it fall, slower when cold
-* as is the detector.
+* Settle holds cmp low while en is low and for about 700 ns after power-up and after each en rise, since
+* the detector's peak starts above level and falls below it only once d2 has settled, and clears the latch
+* over that time once en is high. The mim lifts settle with a supply ramp, and 500 kohm of rhigh into 1 pF
+* lets it fall, slower when cold as is the detector. The rhigh ends on enb, so that it draws no current
+* while en is low.
 xsettlep settle ens vdd vdd sg13_hv_pmos w=1u l=0.45u
 xsettle_cap settle vdd cap_cmim w=26u l=26u
 xsettle_1 settle settle_1 vss rhigh w=0.5u l=18.7u
@@ -68,24 +70,28 @@ xsettle_4 settle_3 settle_4 vss rhigh w=0.5u l=18.7u
 xsettle_5 settle_4 settle_5 vss rhigh w=0.5u l=18.7u
 xsettle_6 settle_5 settle_6 vss rhigh w=0.5u l=18.7u
 xsettle_7 settle_6 settle_7 vss rhigh w=0.5u l=18.7u
-xsettle_8 settle_7 vss vss rhigh w=0.5u l=18.7u
+xsettle_8 settle_7 enb vss rhigh w=0.5u l=18.7u
 xcmpclear cmp settle vss vss sg13_hv_nmos w=1u l=0.45u
-xstrongclear strong settle vss vss sg13_hv_nmos w=1u l=0.45u
+xstrongclear strong settle strongclear vss sg13_hv_nmos w=2u l=0.45u
+xstrongclear2 strongclear ens vss vss sg13_hv_nmos w=2u l=0.45u
 
-* Latch: strong is a nor of strongb and of the clears, gain low or the hold on. The hold is on while en
-* is low, so an en rise always finds the latch clear. Both states solve the operating point, so 100 kohm
-* of rhigh holds strong to vss and strongb to vdd. A power-up, and an operating point solved by source
-* stepping, find them there first, and the latch overrides them once set, drawing 50 uA then, in low gain only.
+* Latch: strong is a nor of strongb and of gain low, and the clear above overrides its weak pull-up. The
+* latch keeps its state while en is low, so that an en fall while it is set is a fall in low gain, and an
+* en rise always clears it. Both states solve the operating point, so 100 kohm
+* of rhigh holds strong to vss and strongb to vdd while en is high. A power-up, and an operating point
+* solved by source stepping, find them there first, and the latch overrides them once set, drawing 50 uA
+* then, in low gain only. Switches on ens and enb open the pulls while en is low, so that a latch set then
+* draws nothing.
 * two segments of 14.95 um, one 30 um bar with both segments' heads counted
 xstrongr_1 strong strongr_1 vss rhigh w=0.5u l=14.95u
-xstrongr_2 strongr_1 vss vss rhigh w=0.5u l=14.95u
-xstrongbr_1 vdd strongbr_1 vss rhigh w=0.5u l=14.95u
+xstrongr_2 strongr_1 strongrs vss rhigh w=0.5u l=14.95u
+xstrongbr_1 strongbrs strongbr_1 vss rhigh w=0.5u l=14.95u
 xstrongbr_2 strongbr_1 strongb vss rhigh w=0.5u l=14.95u
+xstrongrs strongrs ens vss vss sg13_hv_nmos w=1u l=0.45u
+xstrongbrs strongbrs enb vdd vdd sg13_hv_pmos w=1u l=0.45u
 xsbp1 strongm1 gainout vdd vdd sg13_hv_pmos w=2u l=0.45u
-xsbp2 strongm2 hold_gate strongm1 vdd sg13_hv_pmos w=2u l=0.45u
-xsbp3 strong strongb strongm2 vdd sg13_hv_pmos w=2u l=0.45u
+xsbp3 strong strongb strongm1 vdd sg13_hv_pmos w=2u l=0.45u
 xsbn1 strong gainout vss vss sg13_hv_nmos w=1u l=0.45u
-xsbn2 strong hold_gate vss vss sg13_hv_nmos w=1u l=0.45u
 xsbn3 strong strongb vss vss sg13_hv_nmos w=2u l=0.45u
 
 * Cmp reaches only about 1.5 V, where the pmos it drives still conducts, so its nmos is the stronger.

@@ -320,3 +320,23 @@ Hold trigger slowed by the wires of its output
 ----------------------------------------------
 
 With the ramp drawn, the hold closed 517 ns after the EN fall at slow_hot, about 90 ns later than in the scratch decks (off_edges bench on the extracted core). The trigger's output ran 250 um from its devices in the PMOS row to those in the NMOS row and to the gate stage, and carried about 60 fF, 20 fF of it to the release track beside it. The feedback of the trigger is weak, and with the ramp rising by only about 3 mV a ns at its threshold the output took about 100 ns to fall. A scratch rerun of that deck with the output's wiring removed and two inverters after the trigger closed the hold 440 ns after the fall. The trigger now stands at the inner ends of the PMOS and NMOS lists, either side of its input filter and the ramp, with two small inverters beside it, so that its output stays short. The ramp's MIM was then trimmed from 1.8 to 1.35 pF, and the hold closes 422 ns after the fall at slow_hot and 228 ns after the G3 pull at fast_cold.
+
+Detector threshold too near -20 dBm
+-----------------------------------
+
+The first divider of the detector put level about 0.104 V above the rest value of peak, and on the schematic a -20 dBm tone in high gain did not trip it at every corner, while the ramp row needs the trip to come near -20 dBm so that D2 stays within 1.2 V. The step resistor between the two taps is now 6 um of rhigh, which sets the step near 0.08 V, and -25 dBm leaves peak 20 to 43 mV under level on the schematic while -20 dBm trips at every corner.
+
+Detector latch set by the operating point
+-----------------------------------------
+
+Both states of the latch solve the DC equations. Gmin stepping landed the latch set at some corners, and on the schematic in 7 of 40 mismatch samples of the sp bench and 3 of 20 of detector_mc at slow_cold, so that those runs began in low gain with no tone. A nodeset of the latch nodes, skipping the first Newton iteration and source stepping alone did not help on the extracted core: the nodeset is dropped once the first iteration fails, and source stepping fails at slow_cold and tt, after which ngspice's transient fallback landed it set as well. Two pulls of 100 kohm of rhigh now hold strong to VSS and strongb to VDD, so that a source-stepped supply finds the latch clear, and the operating point of every bench is found by source stepping or, where that fails, by a transient of 3 us from a 100 ns supply ramp, which is a power-up and so clears the latch as the entry below describes.
+
+Detector latch set at power-up and at each EN rise
+--------------------------------------------------
+
+On the extracted core at slow_cold, a 100 ns supply ramp with EN high left peak at 0.856 V and level at 0.551 V at its end, since the start of the stack steps D2 and the coupling MIM carries the step to the follower's gate. Cmp stayed high until about 450 ns and set the latch, which held low gain until the next GAIN pulse. While EN is low the detector's sinks are off and peak stays where it was, 0.855 V against 0.508 V for level, so an EN rise set the latch too. Settle now holds cmp low and the latch clear while EN is low and after power-up and each EN rise, until 500 kohm of rhigh have let its 1 pF MIM fall. On the schematic settle lets go 448 ns (fast_hot) to 1116 ns (slow_cold) after an EN rise and 487 to 1144 ns after power-up, while peak stays above level for 14 to 83 ns, and neither cmp nor the latch rises. A packet that arrives within that time after an EN rise finds the detector blind, as the datasheet says.
+
+Tone gain read low under gear integration
+-----------------------------------------
+
+The detector bench read the tone gain at -25 dBm 0.505 dB under the small-signal S21 at slow_hot, against 0.5 dB, and the gain 1 us after the GAIN pulse 0.404 dB under it (`signoff sim signoff/lna.toml detector --corner slow_hot --samples 0`, extracted core). Gear integration damps the tanks at the steps of about 12 ps that the tone takes. Under trapezoidal integration, which adds no damping of its own, the same run read 0.305 and 0.171 dB in 384 s in place of 646 s. The detector, ramp and gain_edges benches now run with it.

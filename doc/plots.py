@@ -15,7 +15,7 @@ from doc.figures import CONFIG, FiguresError, read_specification
 
 PENDING = "signoff/pending"
 from measure import MeasureError, rf, touchstone, wave
-from measure.post import BAND_START_HZ, BAND_STEP_HZ, BAND_STOP_HZ, PORT_OHM, compression_sweep
+from measure.post import BAND_START_HZ, BAND_STEP_HZ, BAND_STOP_HZ, P1DB_DROP_DB, PORT_OHM, compression_sweep
 
 RUNS = Path("build/plots")
 BENCHES = ("p1db", "noise", "sp")
@@ -149,13 +149,16 @@ def noise_figure(corner):
 
 
 def compression(corner):
-    """Available input power, gain at each level and the input compression point, as measure.post reads them."""
+    """Available input power, gain at each level and the input compression point, as measure.post reads them.
+
+    The curve ends at the first level 1 dB down, since the detector may trip there and leave the later levels
+    unsettled."""
     path = run_file("p1db", corner, "p1db.dat")
     table = wave.read_table(path, ["time", "tone_v", "rfout_v"])
     t, tone, rfout = table["time"], table["tone_v"], table["rfout_v"]
     try:
-        pin, gain = compression_sweep(t, tone, rfout)
-        return np.array(pin), np.array(gain), wave.compression_point(pin, gain)
+        pin, gain = compression_sweep(t, tone, rfout, P1DB_DROP_DB)
+        return np.array(pin), np.array(gain), wave.compression_point(pin, gain, P1DB_DROP_DB)
     except MeasureError as error:
         raise PlotError(f"{path}: {error}") from None
 

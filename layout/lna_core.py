@@ -121,13 +121,13 @@ CONTROL_PMOS = [
     mos("xgnap1", "pmosHV", "2u", "0.45u", 1, "gainm", "gainout", "vdd"),
     mos("xgnap2", "pmosHV", "2u", "0.45u", 1, "gainmm", "strong", "gainm"),
     mos("xgnap3", "pmosHV", "2u", "0.45u", 1, "gainbuf", "cmp", "gainmm"),
+    mos("xstrongbrs", "pmosHV", "1u", "0.45u", 1, "strongbrs", "enb", "vdd"),
     mos("xsbp1", "pmosHV", "2u", "0.45u", 1, "strongm1", "gainout", "vdd"),
-    mos("xsbp2", "pmosHV", "2u", "0.45u", 1, "strongm2", "hold_gate", "strongm1"),
-    mos("xsbp3", "pmosHV", "2u", "0.45u", 1, "strong", "strongb", "strongm2"),
+    mos("xsbp3", "pmosHV", "2u", "0.45u", 1, "strong", "strongb", "strongm1"),
     mos("xsnp1", "pmosHV", "2u", "0.45u", 1, "strongbm", "cmp", "vdd"),
     mos("xsnp2", "pmosHV", "2u", "0.45u", 1, "strongb", "strong", "strongbm"),
     mos("xsettlep", "pmosHV", "1u", "0.45u", 1, "settle", "ens", "vdd"),
-    mos("xct", "pmosHV", "2u", "1u", 1, "ctail", "vp", "vdd"),
+    mos("xct", "pmosHV", "8u", "1u", 1, "ctail", "vp", "vdd"),
     dummy("pmosHV", "4u", "2u"),
     mos("xcpp", "pmosHV", "4u", "2u", 1, "cdiode", "peak", "ctail"),
     mos("xcpl", "pmosHV", "4u", "2u", 1, "cmp", "level", "ctail"),
@@ -164,12 +164,13 @@ CONTROL_NMOS = [
     mos("xgnan1", "nmosHV", "0.5u", "0.45u", 1, "gainbuf", "gainout", "vss"),
     mos("xgnan2", "nmosHV", "0.5u", "0.45u", 1, "gainbuf", "strong", "vss"),
     mos("xgnan3", "nmosHV", "2u", "0.45u", 1, "gainbuf", "cmp", "vss"),
+    mos("xstrongrs", "nmosHV", "1u", "0.45u", 1, "strongrs", "ens", "vss"),
     mos("xsbn1", "nmosHV", "1u", "0.45u", 1, "strong", "gainout", "vss"),
-    mos("xsbn2", "nmosHV", "1u", "0.45u", 1, "strong", "hold_gate", "vss"),
     mos("xsbn3", "nmosHV", "2u", "0.45u", 1, "strong", "strongb", "vss"),
     mos("xsnn1", "nmosHV", "4u", "0.45u", 1, "strongb", "cmp", "vss"),
     mos("xsnn2", "nmosHV", "1u", "0.45u", 1, "strongb", "strong", "vss"),
-    mos("xstrongclear", "nmosHV", "1u", "0.45u", 1, "strong", "settle", "vss"),
+    mos("xstrongclear", "nmosHV", "2u", "0.45u", 1, "strong", "settle", "strongclear"),
+    mos("xstrongclear2", "nmosHV", "2u", "0.45u", 1, "strongclear", "ens", "vss"),
     mos("xcmpclear", "nmosHV", "1u", "0.45u", 1, "cmp", "settle", "vss"),
     mos("xcnd", "nmosHV", "1u", "2u", 1, "cdiode", "cdiode", "vss"),
     mos("xcnm", "nmosHV", "1u", "2u", 1, "cmp", "cdiode", "vss"),
@@ -260,11 +261,11 @@ FILTERS = resistors("rhigh", "0.5u", "20u", {
 RAMP = resistors("rppd", "0.5u", "18u", {"ramp": ("stop", "ramp", 16)}, 1.6, " ".join(["ramp"] * 16))
 
 # the rhigh that hold the latch clear at power-up
-LATCH = resistors("rhigh", "0.5u", "14.95u", {"strongr": ("strong", "vss", 2), "strongbr": ("vdd", "strongb", 2)}, 1.6,
+LATCH = resistors("rhigh", "0.5u", "14.95u", {"strongr": ("strong", "strongrs", 2), "strongbr": ("strongbrs", "strongb", 2)}, 1.6,
                   "strongr strongr strongbr strongbr")
 
 # the rhigh through which settle falls after power-up and after each en rise
-SETTLE = resistors("rhigh", "0.5u", "18.7u", {"settle": ("settle", "vss", 8)}, 1.6, " ".join(["settle"] * 8))
+SETTLE = resistors("rhigh", "0.5u", "18.7u", {"settle": ("settle", "enb", 8)}, 1.6, " ".join(["settle"] * 8))
 
 # The detector's divider and gate feed stand beside RD, the gate feed last, so that the gate node
 # stays a few um long between it, the follower and the coupling MIM below the row.
@@ -358,18 +359,18 @@ NARROW = {"xcc": 0.6}
 # The detector's gate node takes the lowest level, nearest its MIM below the row,
 # and the hold nodes peak and level run to the comparator between supply tracks.
 TRACKS = [
-    ("xdetect_gate", 0.5), ("vss", 3.0), ("level", 0.5), ("vdd", 3.0), ("peak", 0.5), ("damp", 1.0),
+    ("xdetect_gate strongclear", 0.5), ("vss", 3.0), ("level", 0.5), ("vdd", 3.0), ("peak", 0.5), ("damp", 1.0),
     ("vp", 0.5), ("vc", 0.5), ("vn strong t1", 0.5), ("trip nb gainm strongbm t2", 0.5),
-    ("release ns strongm1 ctail top", 0.5), ("tripout nr strongm2 nbias", 0.5), ("enb", 0.5), ("vgd", 0.5),
+    ("release ns strongm1 ctail top", 0.5), ("tripout nr nbias", 0.5), ("enb", 0.5), ("vgd", 0.5),
     ("vdiv", 0.5), ("y strongb", 0.5),
     ("t xs", 0.5), ("vb3", 0.5), ("vb1", 0.5),
-    ("xen_filtered rfin", 0.5), ("d4 cmp", 0.5), ("g2", 0.5), ("en g1", 0.5), ("xen_pm s1 cdiode", 1.0),
+    ("xen_filtered rfin", 0.5), ("d4 cmp", 0.5), ("g2 strongbrs", 0.5), ("en g1", 0.5), ("xen_pm s1 cdiode", 1.0),
     ("xen_nm d1", 1.0),
     ("enout x", 1.5), ("enbuf g3", 0.5), ("ens d2", 1.0), ("enb2 d3", 1.0), ("hold_gate rfout", 1.0), ("gain", 0.5),
     ("xgain_pm xtrip_pm holdm", 0.5), ("gainout", 0.5), ("xgain_nm lown rampm xtrip_nm", 0.5), ("lowb", 0.5),
     ("gainbuf", 0.5), ("gainmm", 0.5), ("stop", 0.5),
-    ("stopm", 0.5), ("lowm", 0.5), ("low", 0.5), ("gate", 0.5), ("xgain_filtered a", 0.5),
-    ("xtrip_filtered", 0.5), ("tripped", 0.5), ("ramp", 0.5), ("settle", 0.5),
+    ("stopm strongrs", 0.5), ("lowm", 0.5), ("low", 0.5), ("gate settle", 0.5), ("xgain_filtered a", 0.5),
+    ("xtrip_filtered", 0.5), ("tripped", 0.5), ("ramp", 0.5),
 ]
 PORTS = ["rfin", "rfout", "en", "gain", "vdd", "vss", "s1", "d2", "x", "d3"]
 WIDE = {"vss": 1.0, "vdd": 1.0, "s1": 0.8, "d1": 0.8, "d2": 0.8, "x": 0.8, "d3": 0.8}

@@ -98,7 +98,7 @@ def test_detector_refuses_a_gain_fall_too_soon_after_the_tone(tmp_path, capsys):
 def test_detector_refuses_a_tone_at_another_level(tmp_path, capsys):
     bursts = [(2e-9, 502e-9, -24.0), *cases.BURSTS[1:]]
     code, out, err = run("detector", detector_folder(tmp_path, bursts=bursts), capsys)
-    assert code == 1 and out == "" and "holds -24, -10, -30, -30 dBm" in err
+    assert code == 1 and out == "" and "holds -24, -10, -30 dBm" in err
 
 
 def test_detector_refuses_a_gain_fall_during_the_step(tmp_path, capsys):

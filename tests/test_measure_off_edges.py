@@ -68,7 +68,7 @@ def tripped_record(pair=0.9, lowest=-0.2, hv=3.0, set_at=20e-9, tone_end=185e-9,
     """The record with the detector tripped over the EN fall: the figures are pair and lowest from the fall to
     the tone's end and hv over the whole record, while wider swings before the fall and after the tone must not
     count. The latch clears at the fall and, when relatch is given, sets again then."""
-    t = np.arange(0, 500e-9 + STEP / 2, STEP)
+    t = np.arange(0, 2000e-9 + STEP / 2, STEP)
     tone = envelope(t, [(2e-9, tone_end)], emf(-10.0))
     inside = (t >= FALL) & (t <= tone_end)
     widest = np.where(t < FALL, 1.3, 0.4) + np.where(inside, dip(t, 150e-9, pair, 0.4) - 0.4, 0)
@@ -115,7 +115,7 @@ def test_off_edges_figures(tmp_path, capsys):
 
 
 def test_off_edges_reads_a_latch_set_after_the_en_rise(tmp_path, capsys):
-    code, out, err = run("off_edges", off_edges_folder(tmp_path, tripped=tripped_record(relatch=420e-9)), capsys)
+    code, out, err = run("off_edges", off_edges_folder(tmp_path, tripped=tripped_record(relatch=1800e-9)), capsys)
     assert code == 0, err
     assert figures(out)["set_after_rise"] == 1
 

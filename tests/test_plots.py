@@ -61,9 +61,11 @@ def test_compression_of_a_cubic(runs):
     emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (pin / 10))
     first = A1 - 0.75 * A3 * emf[0] ** 2
     target = first * 10 ** (-1 / 20)
-    assert levels == pytest.approx(pin, abs=1e-3)
+    # the curve stops at the first level 1 dB down
+    assert levels == pytest.approx(pin[:len(levels)], abs=1e-3)
+    assert 2 < len(levels) < len(pin)
     assert gain[0] == pytest.approx(20 * math.log10(first) + 10 * math.log10(4), abs=0.02)
-    assert gain[-1] < gain[0] - 1
+    assert gain[-1] < gain[0] - 1 < gain[-2]
     assert point == pytest.approx(10 * math.log10((A1 - target) / (0.75 * A3) / (8 * 50) / 1e-3), abs=0.1)
 
 

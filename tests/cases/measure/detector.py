@@ -12,8 +12,7 @@ FALL_S, RISE_S = 1000e-9, 1100e-9
 RECORD_END_S = 2135.2e-9
 MC_END_S = 62e-9
 FINE_WINDOWS = [(430e-9, 503e-9), (2080e-9, RECORD_END_S)]
-BURSTS = [(2e-9, STEP_S, -25.0), (STEP_S, TONE_END_S, -10.0), (1060e-9, 1250e-9, -30.0),
-          (2090e-9, 2135e-9, -30.0)]
+BURSTS = [(2e-9, STEP_S, -25.0), (STEP_S, TONE_END_S, -10.0), (2090e-9, 2135e-9, -30.0)]
 
 
 def emf(dbm):
