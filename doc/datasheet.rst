@@ -1,7 +1,7 @@
 2.4 GHz current-reuse LNA datasheet
 ===================================
 
-The lna IP is a low-noise amplifier for the 2.40 to 2.48 GHz ISM band of a Bluetooth LE and 802.15.4 receiver, in IHP SG13G2. An inductively degenerated cascode (M1, M2, sg13_lv) is stacked under a common-source second stage (M3, sg13_hv), so that both gain stages share one bias current. A constant-gm reference with its own start-up biases the stack, a static CMOS input, EN, turns the amplifier on and off, and a second one, GAIN, selects high gain or a low-gain bypass for strong inputs. The drawn cell lna_core holds the transistors, resistors and MIM capacitors. The inductors Ls, L1 and Lout lie outside it, and the top cell lna adds them as lumped models.
+The lna IP is a low-noise amplifier for the 2.40 to 2.48 GHz ISM band of a Bluetooth LE and 802.15.4 receiver, in IHP SG13G2. An inductively degenerated cascode (M1, M2, sg13_lv) is stacked under a common-source second stage (M3, sg13_hv), so that both gain stages share one bias current. A constant-gm reference with its own start-up biases the stack, a static CMOS input, EN, turns the amplifier on and off, and a second one, GAIN, selects high gain or a low-gain bypass for strong inputs. A detector on the drain of M2 forces low gain by itself when a strong packet arrives in high gain. The drawn cell lna_core holds the transistors, resistors and MIM capacitors. The inductors Ls, L1 and Lout lie outside it, and the top cell lna adds them as lumped models.
 
 Block diagram
 -------------
@@ -189,7 +189,7 @@ The table below gives the main figures of both modes, least and greatest over th
 
 High gain peaks near 15.9 dB and low gain near -3.7 dB, so that the step between them stays within 20 dB at every corner. The output tank resonates near 2.58 GHz, above the band, which holds high gain within 0.75 dB over the corners and centres the low-gain match in the band. With the bond wires of the package rows, the low-gain S11 is at most -9.36 dB (slow_cold).
 
-The receiver must step to low gain once it has measured a packet above -30 dBm, and at the latest before the input can exceed -20 dBm. In high gain the drain of M2 passes the 1.2 V rating of the sg13_lv devices above -20 dBm, and no detector yet forces low gain by itself while a strong packet arrives. The mode change rows of the table of figures give the tone gain 1 us after each GAIN edge under a -20 dBm tone, against the settled gain of the new mode, and the terminal voltages during both edges.
+The receiver should step to low gain once it has measured a packet above -30 dBm. In high gain the drain of M2 passes the 1.2 V rating of the sg13_lv devices near -19 dBm at fast_hot, and the detector of the next section then forces low gain by itself, which the receiver must clear by taking GAIN low. The mode change rows of the table of figures give the tone gain 1 us after each GAIN edge under a -20 dBm tone, against the settled gain of the new mode, and the terminal voltages during both edges.
 
 The absolute maximum input is the largest available power at 2.44 GHz at which every row on the device ratings holds at the five corners.
 
@@ -200,11 +200,11 @@ The absolute maximum input is the largest available power at 2.44 GHz at which e
      - absolute maximum input
      - rows
    * - high gain
-     - -20 dBm
-     - lv_terminals_strong_high
+     - -20 dBm at any time, -10 dBm from 100 ns after it arrives
+     - lv_terminals_strong_high, lv_terminals_ramp, detector_lv_pairs, detector_lv_junctions, detector_hv_terminals
    * - low gain
-     - -10 dBm, also across the EN edges
-     - lv_terminals_strong_low, hv_terminals_strong_low, off_edges_low_junctions
+     - -10 dBm, also across the EN edges, and over an EN fall with the detector tripped
+     - lv_terminals_strong_low, hv_terminals_strong_low, off_edges_low_junctions, off_edges_tripped_lv_pairs, off_edges_tripped_lv_junctions, off_edges_tripped_hv_terminals
    * - off
      - +6 dBm from 500 ns after the EN fall
      - off_input_lv_pairs, off_input_lv_junctions, off_edge_lv_pairs, off_edge_lv_junctions, off_edge_hv_terminals
@@ -253,7 +253,7 @@ The area of lna_core is the bounding box of the drawn core. It is reported witho
 Enable and start-up
 -------------------
 
-After the supply ramps with EN high, the reference starts by itself. The tran bench ramps the supply in 100 ns, and the start-up row of the table of figures gives the time from the end of the ramp until the supply current has settled. The whole circuit then amplifies a tone, as the row on the tone gain of the whole circuit shows.
+After the supply ramps with EN high, the reference starts by itself. The tran bench ramps the supply in 100 ns, and the start-up row of the table of figures gives the time from the end of the ramp until the supply current has settled. The whole circuit then amplifies a tone, as the row on the tone gain of the whole circuit shows, so the detector's latch is clear after power-up.
 
 The op bench ramps the supply with EN low, raises EN, drops it for a while and raises it again. The restart row gives the time after each rising edge of EN until the supply current has settled at the operating current, which the same bench measures with EN high from power-up. The row on the tone gain after each EN rising edge shows that the amplifier works in every EN-high phase.
 
@@ -285,7 +285,7 @@ Every curve below comes from the extracted core at the five corners. `make plots
 Verilog-A model
 ---------------
 
-model/lna.va is a behavioural model of lna between RFIN and RFOUT, with its input impedance, gain, a cubic compression term and white noise sources at the input and output. OpenVAF compiles it (`make build/model/lna.osdi`). The model bench, `python3 -m model`, simulates the extracted core at each corner, fits the model's parameters there and compares the fitted model with the transistors, and the model rows of the table hold the results. The two-tone IIP3 comes from the model alone, as the specification asks. doc/model.rst describes the parameters and the fit.
+model/lna.va is a behavioural model of lna between RFIN and RFOUT, with its input impedance, gain, a cubic compression term and white noise sources at the input and output. OpenVAF compiles it (`make build/model/lna.osdi`). The model bench, `python3 -m model`, simulates the extracted core at each corner, fits the model's parameters there and compares the fitted model with the transistors, and the model rows of the table hold the results. The two-tone IIP3 comes from the model alone, as the specification asks. The model does not trip. It has no detector, so it stands for the amplifier while the detector is idle, and it gives high gain at any input level while GAIN is high. doc/model.rst describes the parameters and the fit.
 
 Logic
 -----

@@ -160,7 +160,7 @@ The signed-off core was reviewed by one reviewer who had no part in it, simulati
    * - G3
      - With EN high and -20 dBm at fast_hot, D2 reached 1.262 V against the grounded bulk, and 1.558 V at -10 dBm, with M3 at 3.31 V from drain to source.
      - serious
-     - X now sits at 0.28 of VDD before the lift of M5, which keeps D2 under 1.2 V at -20 dBm. The low-gain mode takes inputs above -20 dBm. A detector that forces low gain while a strong packet arrives in high gain is not built, and its row stands in signoff/pending.
+     - X now sits at 0.28 of VDD before the lift of M5, which keeps D2 under 1.2 V at -20 dBm. The low-gain mode takes inputs above -20 dBm. The detector of M3 below forces low gain while a strong packet arrives in high gain.
      - rows lv_terminals_strong_high, lv_terminals_ramp, lv_terminals_strong_low, hv_terminals_strong_low
 
 Reading of the planned modes
@@ -190,8 +190,8 @@ One reader checked the planned gain and power modes against the landed circuit b
    * - M3
      - A strong packet arrives in high gain before the receiver's gain control acts, so D2 reaches 1.558 V at -10 dBm.
      - serious
-     - Not built. The detector of G3 is the fix, and the row stands in signoff/pending.
-     - row lv_terminals_ramp
+     - A detector on D2 forces low gain by itself. Its comparator takes the gain buffer low at once and sets a latch that holds low gain until GAIN falls, and a GAIN cycle returns high gain. The latch keeps its state while EN is low, and a settle node holds the comparator low and clears the latch for 0.45 to 1.1 us after power-up and each EN rise. The datasheet gives its threshold at each corner, the time to low gain and the return from the whole run.
+     - rows lv_terminals_ramp, detector_ramp_trip, detector_no_trip, detector_gain_25, detector_low_time, detector_hold, detector_lv_pairs, detector_lv_junctions, detector_hv_terminals, detector_return, detector_mc, detector_short, off_edges_tripped_lv_pairs, off_edges_tripped_lv_junctions, off_edges_tripped_hv_terminals and off_edges_clear_after_rise, and fault detector_inputs_swapped
    * - M4
      - A G1 hold of 35 ohm on ENB empties G1 in under 1 ns at EN falling and turns M1 off before M3, so X and D2 rise.
      - serious

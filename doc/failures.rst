@@ -188,7 +188,7 @@ With EN and GAIN high and -20 dBm at 2.44 GHz, the drain of M2 reached 1.249 V a
 D2 above 1.2 V while a -10 dBm packet arrives in high gain
 ---------------------------------------------------------
 
-With -10 dBm in high gain, D2 reaches 1.52 V against the bulk at fast_hot on the schematic, with the lower X of the entry above, and M3 sees 3.33 V from drain to source (`signoff sim signoff/lna.toml strong --corner fast_hot --schematic --at gain_level=1 --at tone_dbm=-10`). The row lv_terminals_ramp asks that a -10 dBm packet arriving on a 1 us ramp be brought within 1.2 V from 100 ns after the ramp starts. A clamp at D2 would have to sink about 1.3 mA at 1.2 V. An sg13_lv PMOS from D2 to X, its well on D2, only reaches its threshold near that level, so it would need a width whose capacitance retunes D2, and NMOS clamps to X lose 0.2 V of threshold to the body effect at a source near 0.8 V. The remaining way is a detector on D2 that forces low gain within 100 ns and holds it until GAIN is taken low, and it is not built. The row stays in signoff/pending with the figure of the whole run. Lowering X, the first of its attempts, took the -20 dBm case within the rating and leaves this one over it.
+With -10 dBm in high gain, D2 reaches 1.52 V against the bulk at fast_hot on the schematic, with the lower X of the entry above, and M3 sees 3.33 V from drain to source (`signoff sim signoff/lna.toml strong --corner fast_hot --schematic --at gain_level=1 --at tone_dbm=-10`). The row lv_terminals_ramp asks that a -10 dBm packet arriving on a 1 us ramp be brought within 1.2 V from 100 ns after the ramp starts. A clamp at D2 would have to sink about 1.3 mA at 1.2 V. An sg13_lv PMOS from D2 to X, its well on D2, only reaches its threshold near that level, so it would need a width whose capacitance retunes D2, and NMOS clamps to X lose 0.2 V of threshold to the body effect at a source near 0.8 V. The remaining way is a detector on D2 that forces low gain within 100 ns and holds it until GAIN is taken low. Lowering X, the first attempt, took the -20 dBm case within the rating and left this one over it. The detector is now built, and the entries below give its own failures.
 
 Model input fit refused at the fast corners
 -------------------------------------------
@@ -334,9 +334,34 @@ Both states of the latch solve the DC equations. Gmin stepping landed the latch 
 Detector latch set at power-up and at each EN rise
 --------------------------------------------------
 
-On the extracted core at slow_cold, a 100 ns supply ramp with EN high left peak at 0.856 V and level at 0.551 V at its end, since the start of the stack steps D2 and the coupling MIM carries the step to the follower's gate. Cmp stayed high until about 450 ns and set the latch, which held low gain until the next GAIN pulse. While EN is low the detector's sinks are off and peak stays where it was, 0.855 V against 0.508 V for level, so an EN rise set the latch too. Settle now holds cmp low and the latch clear while EN is low and after power-up and each EN rise, until 500 kohm of rhigh have let its 1 pF MIM fall. On the schematic settle lets go 448 ns (fast_hot) to 1116 ns (slow_cold) after an EN rise and 487 to 1144 ns after power-up, while peak stays above level for 14 to 83 ns, and neither cmp nor the latch rises. A packet that arrives within that time after an EN rise finds the detector blind, as the datasheet says.
+On the extracted core at slow_cold, a 100 ns supply ramp with EN high left peak at 0.856 V and level at 0.551 V at its end, since the start of the stack steps D2 and the coupling MIM carries the step to the follower's gate. Cmp stayed high until about 450 ns and set the latch, which held low gain until the next GAIN pulse. While EN is low the detector's sinks are off and peak stays where it was, 0.855 V against 0.508 V for level, so an EN rise set the latch too. Settle now holds cmp low while EN is low and after power-up and each EN rise, and clears the latch once EN is high, until 500 kohm of rhigh have let its 1 pF MIM fall. On the schematic settle lets go 448 ns (fast_hot) to 1116 ns (slow_cold) after an EN rise and 487 to 1144 ns after power-up, while peak stays above level for 14 to 83 ns, and neither cmp nor the latch rises. A packet that arrives within that time after an EN rise finds the detector blind, as the datasheet says.
 
 Tone gain read low under gear integration
 -----------------------------------------
 
 The detector bench read the tone gain at -25 dBm 0.505 dB under the small-signal S21 at slow_hot, against 0.5 dB, and the gain 1 us after the GAIN pulse 0.404 dB under it (`signoff sim signoff/lna.toml detector --corner slow_hot --samples 0`, extracted core). Gear integration damps the tanks at the steps of about 12 ps that the tone takes. Under trapezoidal integration, which adds no damping of its own, the same run read 0.305 and 0.171 dB in 384 s in place of 646 s. The detector, ramp and gain_edges benches now run with it.
+
+Detector trip late on the ramp at fast_hot
+------------------------------------------
+
+With the detector built, the whole run gave 1.242 V on the ramp row at fast_hot, where the pairs pass 1.2 V near -18.8 dBm and the latch set at -17.6 dBm (`signoff run signoff/lna.toml`, extracted core). The -25 dBm tone left peak 23 to 40 mV under level, least at slow_cold and most at fast_hot, and 15 to 35 mV at slow_cold under mismatch, so a lower threshold would have cost the margin where it is smallest. The delay came from the comparator. On a slow rise the input of the pair grows by a fraction of a mV a ns, and with 6 uA of tail the pair's current took of the order of 80 ns to move cmp across its wiring, about 2 dB of the ramp. The tail is now 24 uA, and the same row read 1.181 V with the trip at -19.5 dBm at fast_hot (`signoff sim signoff/lna.toml ramp --corner fast_hot --samples 0`).
+
+Terminal below -0.3 V at an EN fall with the detector tripped
+-------------------------------------------------------------
+
+The hold first cleared the latch while EN was low. At an EN fall with the detector tripped by -10 dBm, the ramp stood at VDD as in low gain, so the hold closed at once and cleared the latch, and the mode gates then left low gain with EN low and the tone still at RFIN. The lowest sg13_lv terminal reached -0.304 V at fast_cold in the whole run, where an EN fall in low gain gave -0.135 V. The latch now keeps its state while EN is low, so an EN fall while it is set is a fall in low gain, and settle clears it after the next EN rise. Its 100 kohm pulls open while EN is low, so that a latch set then draws no current.
+
+Off current over 10 uA with the settle rhigh to VSS
+---------------------------------------------------
+
+Settle's 500 kohm first ran to VSS, and while EN was low its PMOS held settle at VDD, so the rhigh drew about 5 uA. The whole run read 10.32 uA at fast_hot with EN at 0.3 VDD against 10 uA, and in low gain the op bench refused its own record, since the running current was no longer 100 times the off current. The rhigh now ends on ENB, which stands at VDD while EN is low, so it draws nothing then and still lets settle fall after an EN rise.
+
+High-gain S21 under 15 dB at slow_cold with the detector at D2
+--------------------------------------------------------------
+
+The detector's 50 fF coupling MIM, in series with the follower's gate and wiring, hangs on D2, which L1 tunes. With L1 sized without it, S21 fell from 15.14 to 14.89 dB at slow_cold and from 15.88 to 15.82 dB at tt in the whole run. The noise budget now counts the detector as a load of 30 fF at D2, which takes L1 from 16.9 to 15.1 nH, and the sp bench read 15.04 dB at slow_cold and 15.90 dB at tt (`signoff sim signoff/lna.toml sp --corner CORNER --samples 0`). A load of 20 fF gave 15.00 and 15.89 dB.
+
+Hold opening later at the slow corners
+--------------------------------------
+
+In the whole run with the detector drawn, the hold opened about 115 ns after an EN rise in low gain at slow_cold, against 104 ns before, and the -10 dBm burst of the off_edges bench, which then had 8 ns to spare, ended before the hold had settled. The bench refused its record at slow_cold and slow_hot. The burst now runs 40 ns longer.

@@ -15,7 +15,7 @@ from doc.figures import CONFIG, FiguresError, read_specification
 
 PENDING = "signoff/pending"
 from measure import MeasureError, rf, touchstone, wave
-from measure.post import BAND_START_HZ, BAND_STEP_HZ, BAND_STOP_HZ, P1DB_DROP_DB, PORT_OHM, compression_sweep
+from measure.post import BAND_START_HZ, BAND_STEP_HZ, BAND_STOP_HZ, PORT_OHM, compression_before_trip
 
 RUNS = Path("build/plots")
 BENCHES = ("p1db", "noise", "sp")
@@ -151,14 +151,14 @@ def noise_figure(corner):
 def compression(corner):
     """Available input power, gain at each level and the input compression point, as measure.post reads them.
 
-    The curve ends at the first level 1 dB down, since the detector may trip there and leave the later levels
-    unsettled."""
+    The curve ends at the first level 1 dB down or before the step in which the detector trips, whichever comes
+    first, since the trip takes the amplifier to low gain."""
     path = run_file("p1db", corner, "p1db.dat")
-    table = wave.read_table(path, ["time", "tone_v", "rfout_v"])
-    t, tone, rfout = table["time"], table["tone_v"], table["rfout_v"]
+    table = wave.read_table(path, ["time", "vdd_v", "tone_v", "rfout_v", "strong_v"])
     try:
-        pin, gain = compression_sweep(t, tone, rfout, P1DB_DROP_DB)
-        return np.array(pin), np.array(gain), wave.compression_point(pin, gain, P1DB_DROP_DB)
+        sweep = compression_before_trip(*(np.real(table[name]) for name in ("time", "tone_v", "rfout_v", "strong_v",
+                                                                             "vdd_v")))
+        return np.array(sweep.pin), np.array(sweep.gain), sweep.p1db_dbm
     except MeasureError as error:
         raise PlotError(f"{path}: {error}") from None
 

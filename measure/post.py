@@ -446,30 +446,44 @@ def p1db(folder):
     """The compression point of the staircase, and the step at which the detector trips, if it does."""
     path = folder / "p1db.dat"
     table = wave.read_table(path, ["time", "vdd_v", "tone_v", "rfout_v", "strong_v"])
-    t, tone = _real(table, "time"), _real(table, "tone_v")
+    with _about(path, "p1db_dbm, trip_dbm and trip_first"):
+        sweep = compression_before_trip(_real(table, "time"), _real(table, "tone_v"), _real(table, "rfout_v"),
+                                        _real(table, "strong_v"), _real(table, "vdd_v"))
+    return {"p1db_dbm": sweep.p1db_dbm, "gain_db": sweep.gain[0], "trip_dbm": sweep.trip_dbm,
+            "trip_first": float(sweep.trip_first)}
 
-    with _about(path, "trip_dbm"):
-        trip = _trip_time(t, _real(table, "strong_v"), _real(table, "vdd_v"))
-        if trip is None:
-            trip_dbm = NO_TRIP_DBM
-        else:
-            steps = [level for start, _, level in wave.plateaus(t, tone) if start <= trip]
-            if not steps:
-                raise MeasureError(f"the detector trips at {_ns(trip)}, before the first step of the tone")
-            trip_dbm = float(wave.available_power_dbm(steps[-1], PORT_OHM))
 
-    # Steps after the compression point are not read, since a trip of the detector may leave them unsettled.
-    try:
-        figures, pin, gain = _compression(path, table)
-    except MeasureError as error:
-        if trip is None:
-            raise
-        raise MeasureError(f"{error}, after the detector trips at {_ns(trip)} in the {trip_dbm:.4g} dBm step") from None
+class Compression(NamedTuple):
+    pin: list
+    gain: list
+    p1db_dbm: float
+    trip_dbm: float
+    trip_first: bool
 
-    # the compression point lies below the first step whose gain is 1 dB down
-    figures["trip_dbm"] = trip_dbm
-    figures["trip_first"] = float(trip is not None and trip_dbm <= pin[-1] + TONE_LEVEL_TOLERANCE_DB)
-    return figures
+
+def compression_before_trip(t, tone, rfout, strong, vdd):
+    """The compression sweep of a staircase in high gain, read only over the steps that end before the detector
+    trips, since the trip takes the amplifier to low gain within its step.
+
+    Where the gain of those steps stays within 1 dB, the trip comes first, and the level of the last of them is
+    given as the compression point, which lies above it.
+    """
+    levels = wave.plateaus(t, tone)
+    trip = _trip_time(t, strong, vdd)
+    if trip is None:
+        pin, gain = compression_sweep(t, tone, rfout, P1DB_DROP_DB)
+        return Compression(pin, gain, wave.compression_point(pin, gain, P1DB_DROP_DB), NO_TRIP_DBM, False)
+
+    tripped = [(start, stop, level) for start, stop, level in levels if start <= trip]
+    if not tripped:
+        raise MeasureError(f"the detector trips at {_ns(trip)}, before the first step of the tone")
+    trip_dbm = float(wave.available_power_dbm(tripped[-1][2], PORT_OHM))
+    cut = tripped[-1][0]
+    before = t < cut
+    pin, gain = compression_sweep(t[before], tone[before], rfout[before], P1DB_DROP_DB)
+    if gain[-1] <= gain[0] - P1DB_DROP_DB:
+        return Compression(pin, gain, wave.compression_point(pin, gain, P1DB_DROP_DB), trip_dbm, False)
+    return Compression(pin, gain, float(pin[-1]), trip_dbm, True)
 
 
 def p1db_low(folder):

@@ -216,8 +216,8 @@ def test_p1db_of_a_cubic(tmp_path, capsys):
     assert found["trip_dbm"] == 100 and found["trip_first"] == 0
 
 
-@pytest.mark.parametrize("offset, first", [(-6, 1), (0, 1), (1, 0), (4, 0)])
-def test_p1db_trip_against_the_compression_point(tmp_path, capsys, offset, first):
+@pytest.mark.parametrize("offset, first", [(1, 0), (4, 0)])
+def test_p1db_trip_after_the_compression_point(tmp_path, capsys, offset, first):
     pin = np.arange(-40.0, -14.0, 0.5)
     compressed = int(np.argmax(pin >= cubic_p1db(pin)))
     code, out, err = run("p1db", p1db_folder(tmp_path, pin, trip_step=compressed + offset), capsys)
@@ -228,6 +228,18 @@ def test_p1db_trip_against_the_compression_point(tmp_path, capsys, offset, first
     assert found["p1db_dbm"] == pytest.approx(cubic_p1db(pin), abs=0.1)
 
 
+@pytest.mark.parametrize("offset", [-6, 0])
+def test_p1db_trip_first_gives_the_last_step_before_it(tmp_path, capsys, offset):
+    pin = np.arange(-40.0, -14.0, 0.5)
+    compressed = int(np.argmax(pin >= cubic_p1db(pin)))
+    code, out, err = run("p1db", p1db_folder(tmp_path, pin, trip_step=compressed + offset), capsys)
+    assert code == 0, err
+    found = figures(out)
+    assert found["trip_dbm"] == pytest.approx(pin[compressed + offset], abs=1e-3)
+    assert found["trip_first"] == 1
+    assert found["p1db_dbm"] == pytest.approx(pin[compressed + offset - 1], abs=1e-3)
+
+
 def test_p1db_reads_no_step_after_the_compression_point(tmp_path, capsys):
     pin = np.arange(-40.0, -14.0, 0.5)
     compressed = int(np.argmax(pin >= cubic_p1db(pin)))
@@ -235,9 +247,10 @@ def test_p1db_reads_no_step_after_the_compression_point(tmp_path, capsys):
     assert code == 0, err
     assert figures(out)["p1db_dbm"] == pytest.approx(cubic_p1db(pin), abs=0.1)
 
+    # the step in which the detector trips, and those after it, are not read
     code, out, err = run("p1db", p1db_folder(tmp_path, pin, drift_step=compressed - 3, trip_step=compressed - 3), capsys)
-    assert code == 1 and out == "" and "has not settled" in err
-    assert "after the detector trips at" in err and f"in the {pin[compressed - 3]:.4g} dBm step" in err
+    assert code == 0, err
+    assert figures(out)["p1db_dbm"] == pytest.approx(pin[compressed - 4], abs=1e-3)
 
 
 def test_p1db_low_reads_no_latch(tmp_path, capsys):

@@ -9,8 +9,9 @@ This is a low-noise amplifier IP for the 2.40 to 2.48 GHz ISM band of a Bluetoot
     G3 ──────────M3           Cb                  M4 under an M2 replica, M5 replica of M3,
   C1 ─┤ CG3 to X   │ X ── C2 ─┴── VSS             dividers, the switches and pulls that lna_control drives
   │                L1 ∥ RD                        VB1 → RB1 → G1, VB2 → G2, VB3 → RB3 → G3
-  └─────────────── │ D2                           lna_control
-            G2 ──M2                               EN and GAIN Schmitt triggers, mode gates, hold driver
+  └─────────────── │ D2 ── 50 fF ── lna_detector  lna_control
+            G2 ──M2                               EN and GAIN Schmitt triggers, mode gates, hold driver,
+                   │                              the detector's comparator and latch
                    │ D1
  RFIN ── Cin ── G1 ─M1 ── Cex to S1
                    │ S1
@@ -27,6 +28,8 @@ EN enters through one sg13_hv Schmitt trigger with trip points between 0.44 and 
 While EN is low, an sg13_hv NMOS of 50 um holds G1 to VB1, so that a transmitter that shares the antenna pin cannot swing the undamped input. A PMOS of 0.5 um by 20 um feeds about 1 uA into M4 and its clamp while EN is low, which keeps VB1 near 0.33 V with its 4 pF MIM as the RF ground, so G1 may swing 0.6 V either way and half the hold of one to VSS serves. Its gate stage waits for stop, the signal that pulls G3, to charge a ramp of 150 kohm of rppd into 1.35 pF, and a Schmitt trigger then closes the hold within a few ns. In high gain that happens 226 to 364 ns after the G3 pull and at most 420 ns after the EN fall, so M1 turns off well after M3, and +6 dBm may arrive from 500 ns after the EN fall. In low gain the ramp already stands at VDD, so the hold closes soon after the EN fall, and the bypass stays closed until it has. The gate stage takes EN about 20 ns late at its rise, so the hold opens 57 to 104 ns after EN rises, once the bypass has closed. These times come from `signoff sim signoff/lna.toml off_edges` on the extracted core at the five corners. The hold's drain, about 23 fF, is part of the input match while EN is high, and the budget counts it in the load of G1. The off_input bench puts +6 dBm at RFIN with EN low from power-up, the off_edges bench puts it there 500 ns after an EN fall and holds -10 dBm across both EN edges in low gain, and the off_impedance bench gives the input impedance at RFIN with EN low, without a limit.
 
 GAIN enters through a Schmitt trigger of its own, the same as that of EN. With EN high and GAIN low, a NAND of the buffered EN and GAIN pulls G3 and X to VSS, as at an EN fall, and the low-gain signal pulls VB1 to VSS, so that M1 carries no channel and loads the input less. The reference and the dividers keep running, so high gain returns without a restart. The low-gain signal then closes the bypass, one sg13_hv switch of 40 um beside Cin whose gate floats at RF behind an rhigh feed, in series with a 1.2 pF MIM from RFIN to D3. With M3 off, D3 stands near 450 ohm, which Lg and the capacitance of the input network match to 50 ohm, so no inductor is needed. The output tank resonates near 2.58 GHz, above the band, which centres that match in the band at every corner and flattens high gain over the corners, so that the step between the modes stays within 20 dB. The far side of the switch follows X through an rhigh resistor, near 0.8 V in high gain, which keeps the open switch off under the swing of D3, and at VSS in low gain.
+
+A strong-signal detector forces low gain by itself when a packet of up to -10 dBm arrives in high gain, before the receiver's gain control acts. In lna_detector a 50 fF MIM couples D2 to the gate of a source follower, fed from a divider through 200 kohm of rhigh, whose source, peak, holds the top of the D2 swing. A second follower from a tap about 80 mV higher gives level. In lna_control a PMOS comparator with a tail of 24 uA raises cmp once peak passes level. Cmp takes the gain buffer low at once, as a fall of GAIN would, and sets a latch that holds low gain until GAIN falls. The latch keeps its state while EN is low, so that an EN fall while it is set is one in low gain. After power-up and after each EN rise, a settle node holds cmp low and clears the latch for 0.45 to 1.1 us while the detector settles, since the start of the stack lifts peak above level for a while. The noise budget counts the detector as a load of 30 fF at D2 in the tuning of L1. The detector draws about 30 uA at tt, 23 uA of it in the comparator's tail, as a scratch operating point of the schematic gives it.
 
 The IP has no clocked logic, since EN and GAIN are static levels, so no logic bench, flow or logic fault applies.
 
@@ -48,7 +51,7 @@ LS_GROUND must never be left open, since the stack current returns through it. I
 
 ## Results
 
-Every row of signoff/lna.toml runs on the extracted core at the five corners, with the layout key of lna_core in force, except the ramp row, which runs at fast_hot until the detector that it needs is built. The datasheet, doc/datasheet.rst, gives each row's least, typical and greatest figure in a table that `make figures` generates from the whole run of `signoff run signoff/lna.toml`, with the curves of `make plots`. The typical corner is tt at 2.5 V and 27 C, the mismatch rows take 20 fixed seeds, and the package rows put VDD through 1 nH and 0.1 ohm and VSS and LS_GROUND each through 0.2 nH.
+Every row of signoff/lna.toml runs on the extracted core at the five corners, with the layout key of lna_core in force. The datasheet, doc/datasheet.rst, gives each row's least, typical and greatest figure in a table that `make figures` generates from the whole run of `signoff run signoff/lna.toml`, with the curves of `make plots`. The typical corner is tt at 2.5 V and 27 C, the mismatch rows take 20 fixed seeds, and the package rows put VDD through 1 nH and 0.1 ohm and VSS and LS_GROUND each through 0.2 nH.
 
 The table gives the main figures of both gain modes from that whole run on the extracted core, least and greatest over the five corners.
 
@@ -98,7 +101,7 @@ The transient benches solve the extracted core with KLU and let the truncation e
 
 ## Drawn core
 
-layout/lna_core.py draws lna_core with the kit's PCells, and `make gds` writes build/gds/lna_core.gds. The transistors and resistors stand in one row over tap rails, a vss rail under the NMOS and a vdd rail in each well of the PMOS. Each terminal rises on Metal3 to its own net's Metal4 track in a channel above the row, and each MIM unit lies above the channel or below the row, with its plates brought down or up to their tracks on Metal5. The enable and reference nets at the left of the row share track levels with the RF nets at the right, which keeps the channel low and the RF wiring short. M4 stands beside M1 from the same 5 um fingers, and both sit with M2 inside a substrate ring with dummies at the ends. The constant-gm pair and the PMOS mirror units each form one row with dummies, M5 stands beside M3, and the segments of R4 and R5 and of R1 and R3 are interleaved. The detector stands at the right end beside RD, with its two followers and its three sinks each between dummies and its PMOS in a small well of their own. Its coupling MIM lies below the row beside C2, so that the gate node runs a few um on the lowest track between the MIM, the follower and the end of RB. The comparator pair stands between dummies in the control block beside the latch and the gain NOR, and the hold nodes peak and level run to it between the supply tracks. C2 and the supply decoupling are MIM units of at most 5,625 um2 each, and the long bias resistors are series segments, written the same way in the block files.
+layout/lna_core.py draws lna_core with the kit's PCells, and `make gds` writes build/gds/lna_core.gds. The transistors and resistors stand in one row over tap rails, a vss rail under the NMOS and a vdd rail in each well of the PMOS. Each terminal rises on Metal3 to its own net's Metal4 track in a channel above the row, and each MIM unit lies above the channel or below the row, with its plates brought down or up to their tracks on Metal5. The enable and reference nets at the left of the row share track levels with the RF nets at the right, which keeps the channel low and the RF wiring short. M4 stands beside M1 from the same 5 um fingers, and both sit with M2 inside a substrate ring with dummies at the ends. The constant-gm pair and the PMOS mirror units each form one row with dummies, M5 stands beside M3, and the segments of R4 and R5 and of R1 and R3 are interleaved. The detector stands at the right end beside RD, with its two followers and its three sinks each between dummies and its PMOS in a small well of their own. Its coupling MIM lies below the row beside C2, so that the gate node runs a few um on the lowest track between the MIM, the follower and the end of RB. The comparator pair stands between dummies in the control block beside the latch and the gain NOR, and the hold nodes peak and level run to it between the supply tracks. The settle node's 1 pF MIM lies below the control block beside the release MIM, and its rhigh segments stand in the control block's resistor row beside the latch pulls. The new control nets share track levels with nets at the far end of the row, which keeps the channel as low as before. C2 and the supply decoupling are MIM units of at most 5,625 um2 each, and the long bias resistors are series segments, written the same way in the block files.
 
 ![layout of lna_core](doc/layout.png)
 
