@@ -82,8 +82,8 @@ class Process:
     # Estimated wire loads of the core, before the kit's corner factor. G1 also carries the 23 fF of
     # the input hold's drain, which is off while EN is high.
     wires: dict = field(default_factory=lambda: {
-        "rfin": 30e-15, "g1": 38e-15, "s1": 20e-15, "d2": 25e-15,
-        "g3": 10e-15, "x": 25e-15, "d3": 25e-15, "rfout": 30e-15,
+        "rfin": 31e-15, "g1": 38e-15, "s1": 20e-15, "d2": 25e-15,
+        "g3": 10e-15, "x": 25e-15, "d3": 28e-15, "rfout": 30e-15,
     })
 
     # High-gain loads of the mode switches: the open bypass switch at RFIN, and at D3 its far side through Cbp

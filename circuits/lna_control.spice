@@ -60,7 +60,8 @@ xcnm cmp cdiode vss vss sg13_hv_nmos w=1u l=2u
 * the detector's peak starts above level and falls below it only once d2 has settled, and clears the latch
 * over that time once en is high. The mim lifts settle with a supply ramp, and 500 kohm of rhigh into 1 pF
 * lets it fall, slower when cold as is the detector. The rhigh ends on enb, so that it draws no current
-* while en is low.
+* while en is low. The clear takes enbuf, two gates ahead of ens, so that at an en rise after a trip the
+* latch has cleared before the stack starts, which at ens took an sg13_hv device to 3.30 V at fast_cold.
 xsettlep settle ens vdd vdd sg13_hv_pmos w=1u l=0.45u
 xsettle_cap settle vdd cap_cmim w=26u l=26u
 xsettle_1 settle settle_1 vss rhigh w=0.5u l=18.7u
@@ -73,7 +74,7 @@ xsettle_7 settle_6 settle_7 vss rhigh w=0.5u l=18.7u
 xsettle_8 settle_7 enb vss rhigh w=0.5u l=18.7u
 xcmpclear cmp settle vss vss sg13_hv_nmos w=1u l=0.45u
 xstrongclear strong settle strongclear vss sg13_hv_nmos w=2u l=0.45u
-xstrongclear2 strongclear ens vss vss sg13_hv_nmos w=2u l=0.45u
+xstrongclear2 strongclear enbuf vss vss sg13_hv_nmos w=2u l=0.45u
 
 * Latch: strong is a nor of strongb and of gain low, and the clear above overrides its weak pull-up. The
 * latch keeps its state while en is low, so that an en fall while it is set is a fall in low gain, and an

@@ -170,7 +170,7 @@ CONTROL_NMOS = [
     mos("xsnn1", "nmosHV", "4u", "0.45u", 1, "strongb", "cmp", "vss"),
     mos("xsnn2", "nmosHV", "1u", "0.45u", 1, "strongb", "strong", "vss"),
     mos("xstrongclear", "nmosHV", "2u", "0.45u", 1, "strong", "settle", "strongclear"),
-    mos("xstrongclear2", "nmosHV", "2u", "0.45u", 1, "strongclear", "ens", "vss"),
+    mos("xstrongclear2", "nmosHV", "2u", "0.45u", 1, "strongclear", "enbuf", "vss"),
     mos("xcmpclear", "nmosHV", "1u", "0.45u", 1, "cmp", "settle", "vss"),
     mos("xcnd", "nmosHV", "1u", "2u", 1, "cdiode", "cdiode", "vss"),
     mos("xcnm", "nmosHV", "1u", "2u", 1, "cmp", "cdiode", "vss"),

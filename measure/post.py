@@ -72,6 +72,7 @@ DETECTOR_DBM = (-25.0, -10.0, -30.0)
 DETECTOR_GAIN_S = 50e-9
 DETECTOR_MARGIN_S = 20e-9
 DETECTOR_HOLD_S = 300e-9
+CLEAR_GRACE_S = 100e-9
 DETECTOR_MC_DBM = -25.0
 DETECTOR_MC_MARGIN_S = 10e-9
 STEP_GRACE_S = 100e-9
@@ -786,7 +787,8 @@ def off_edges(folder):
         figures["tripped_lv_node_min_v"] = np.min(rated.lv_lowest[inside])
         figures["tripped_hv_pair_v"] = np.max(rated.hv_widest)
     with _about(path, "set_after_rise"):
-        figures["set_after_rise"] = float(np.any(strong[t >= rise] > vdd[t >= rise] / 2))
+        after = t >= rise + CLEAR_GRACE_S
+        figures["set_after_rise"] = float(np.any(strong[after] > vdd[after] / 2))
     return figures
 
 

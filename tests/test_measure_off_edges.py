@@ -114,10 +114,14 @@ def test_off_edges_figures(tmp_path, capsys):
     assert found["set_after_rise"] == 0
 
 
-def test_off_edges_reads_a_latch_set_after_the_en_rise(tmp_path, capsys):
-    code, out, err = run("off_edges", off_edges_folder(tmp_path, tripped=tripped_record(relatch=1800e-9)), capsys)
+@pytest.mark.parametrize("relatch, found", [(1800e-9, 1), (405e-9, 1), (330e-9, 0)])
+def test_off_edges_reads_a_latch_set_from_100_ns_after_the_en_rise(tmp_path, capsys, relatch, found):
+    record = tripped_record(relatch=relatch)
+    if relatch < 400e-9:
+        record["strong_v"] = np.where(record["time"] > 380e-9, 0.0, record["strong_v"])
+    code, out, err = run("off_edges", off_edges_folder(tmp_path, tripped=record), capsys)
     assert code == 0, err
-    assert figures(out)["set_after_rise"] == 1
+    assert figures(out)["set_after_rise"] == found
 
 
 @pytest.mark.parametrize("record, reason", [

@@ -289,7 +289,7 @@ def test_the_sizes_must_be_there(tmp_path):
     path.write_text(".param l_g=10.1n\n")
     with pytest.raises(ModelError, match="sets no c_a"):
         results.read_sizes(path, ("l_g", "c_a"))
-    assert results.read_sizes(ROOT / "circuits" / "sizes.spice", ("l_g",))["l_g"] == pytest.approx(9.43e-9)
+    assert results.read_sizes(ROOT / "circuits" / "sizes.spice", ("l_g",))["l_g"] == pytest.approx(9.41e-9)
 
 
 # the bench
