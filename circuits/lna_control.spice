@@ -78,11 +78,10 @@ xstrongclear2 strongclear enbuf vss vss sg13_hv_nmos w=2u l=0.45u
 
 * Latch: strong is a nor of strongb and of gain low, and the clear above overrides its weak pull-up. The
 * latch keeps its state while en is low, so that an en fall while it is set is a fall in low gain, and an
-* en rise always clears it. Both states solve the operating point, so 100 kohm
-* of rhigh holds strong to vss and strongb to vdd while en is high. A power-up, and an operating point
-* solved by source stepping, find them there first, and the latch overrides them once set, drawing 50 uA
-* then, in low gain only. Switches on ens and enb open the pulls while en is low, so that a latch set then
-* draws nothing.
+* en rise always clears it. Both states solve the operating point, so 100 kohm of rhigh holds strong to
+* vss and strongb to vdd while en is high. A power-up, and an operating point solved by source stepping,
+* find them there first, and the latch overrides them once set, drawing 50 uA then, in low gain only.
+* Switches on ens and enb open the pulls while en is low, so that a latch set then draws nothing.
 * two segments of 14.95 um, one 30 um bar with both segments' heads counted
 xstrongr_1 strong strongr_1 vss rhigh w=0.5u l=14.95u
 xstrongr_2 strongr_1 strongrs vss rhigh w=0.5u l=14.95u

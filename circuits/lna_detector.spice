@@ -1,7 +1,8 @@
 * Strong-signal detector: a peak follower on D2 and its replica, compared in lna_control.
 .subckt lna_detector d2 peak level vp enb vdd vss
-* 50 fF against about 4 fF at the gate passes 0.93 of the d2 swing, and loads d2 with under 5 fF.
-* The bottom plate sits on d2, where its few fF to the substrate add to a large node.
+* 50 fF against the few fF of the gate passes most of the d2 swing. The bottom plate sits on d2, where
+* its few fF to the substrate add to a large node, and the noise budget counts the detector as 30 fF at d2
+* in the tuning of l1.
 xcc gate d2 cap_cmim w=5.8u l=5.8u
 
 * 200 kohm and 55 fF, about 11 ns: far above the rf period, far below the rise of x at start-up

@@ -155,39 +155,39 @@ The table below gives the main figures of both modes, least and greatest over th
      - low gain
      - unit
    * - S21 at 2.44 GHz
-     - 15.14 to 15.88, 15.88 at tt
-     - -4.00 to -3.64, -3.64 at tt
+     - 15.04 to 15.84, 15.84 at tt
+     - -4.06 to -3.68, -3.68 at tt
      - dB
    * - gain step, high-gain S21 less low-gain S21
      -
-     - 18.86 to 19.68, 19.52 at tt
+     - 18.81 to 19.70, 19.52 at tt
      - dB
    * - NF, worst point from 2.40 to 2.48 GHz
-     - 1.84 to 2.80, 2.30 at tt
-     - 2.43 to 3.94, 3.17 at tt
+     - 1.86 to 2.83, 2.33 at tt
+     - 2.45 to 3.97, 3.20 at tt
      - dB
    * - S11, worst point from 2.40 to 2.48 GHz
-     - -23.30 to -14.12, -23.30 at tt
-     - -13.77 to -9.29, -13.77 at tt
+     - -23.75 to -13.77, -23.75 at tt
+     - -13.42 to -9.06, -13.42 at tt
      - dB
    * - Rollett K, lowest point from 0.1 to 12 GHz
-     - 2.57 at the worst corner
+     - 2.63 at the worst corner
      - 1.09 at the worst corner
      -
    * - input 1 dB compression point
-     - -20.83 to -17.93, -19.30 at tt
-     - 2.44 to 4.68, 3.29 at tt
+     - -20.54 to -18.00, -19.13 at tt
+     - 2.46 to 4.64, 3.28 at tt
      - dBm
    * - DC power at tt
-     - 4.69
-     - 1.11
+     - 4.77
+     - 1.19
      - mW
    * - tone gain 1 us after the GAIN edge into the mode, less its settled value
-     - at most 0.26 (slow_cold)
+     - at most 0.29 (slow_cold)
      - at most 0.003
      - dB
 
-High gain peaks near 15.9 dB and low gain near -3.7 dB, so that the step between them stays within 20 dB at every corner. The output tank resonates near 2.58 GHz, above the band, which holds high gain within 0.75 dB over the corners and centres the low-gain match in the band. With the bond wires of the package rows, the low-gain S11 is at most -9.36 dB (slow_cold).
+High gain peaks near 15.8 dB and low gain near -3.7 dB, so that the step between them stays within 20 dB at every corner. The output tank resonates near 2.58 GHz, above the band, which holds high gain within 0.75 dB over the corners and centres the low-gain match in the band. With the bond wires of the package rows, the low-gain S11 is at most -9.19 dB (slow_cold).
 
 The receiver should step to low gain once it has measured a packet above -30 dBm. In high gain the drain of M2 passes the 1.2 V rating of the sg13_lv devices near -19 dBm at fast_hot, and the detector of the next section then forces low gain by itself, which the receiver must clear by taking GAIN low. The mode change rows of the table of figures give the tone gain 1 us after each GAIN edge under a -20 dBm tone, against the settled gain of the new mode, and the terminal voltages during both edges.
 
@@ -240,6 +240,75 @@ With EN low, the input impedance at RFIN, on the chip side of Lg, is that of Cin
      - 20.1 - j40.1
      - 20.1 - j39.6
      - 20.1 - j39.0
+
+Strong-signal detector
+----------------------
+
+A Bluetooth LE packet of up to -10 dBm may arrive while the amplifier is in high gain, before the receiver's gain control acts, and it would take the drain of M2 past the 1.2 V rating of the sg13_lv devices. A detector on D2 then forces low gain by itself. A 50 fF MIM couples D2 to the gate of a source follower, which a 200 kohm feed biases from a divider, so that its source, peak, holds the top of the D2 swing on a small MIM. A second follower from a tap about 80 mV higher gives level, and a PMOS comparator raises cmp once peak passes level. Cmp takes the gain buffer low at once, as a fall of GAIN would, and sets a latch that holds low gain whatever the input does after. Taking GAIN low clears the latch, and high gain returns at the GAIN rise.
+
+The latch keeps its state while EN is low, so that an EN fall while it is set is a fall in low gain. After power-up and after each EN rise, a settle node holds cmp low and the latch clear while the detector settles, for 0.45 us at fast_hot to 1.1 us at slow_cold after an EN rise on the schematic, and during that time a strong packet finds the detector blind. The detector draws about 30 uA from VDD at tt, 23 uA of it in the comparator's tail, from the device currents of a scratch operating point of the schematic run through `signoff sim`.
+
+The table gives the detector's figures at each corner from the whole run of `signoff run signoff/lna.toml` that `bash .ci/run` made in a fresh clone, on the extracted core. The threshold is the available power at which the latch sets on a tone ramped from zero to -10 dBm over 1 us, so it includes the detector's delay on a slow rise. The margin is the distance of peak under level at the end of 500 ns of -25 dBm. The time to low gain runs from a step of the tone from -25 to -10 dBm until the low-gain signal rises, and the return is the tone gain at -30 dBm 1 us after GAIN rises again, less the small-signal S21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_hot
+     - fast_cold
+   * - threshold on the 1 us ramp (dBm)
+     - -19.6
+     - -19.7
+     - -19.5
+     - -19.4
+     - -19.1
+   * - peak under level after 500 ns of -25 dBm (mV)
+     - 28
+     - 26
+     - 22
+     - 40
+     - 35
+   * - tone gain at -25 dBm less S21 (dB)
+     - 0.19
+     - 0.28
+     - 0.41
+     - 0.04
+     - 0.19
+   * - time to low gain after a step to -10 dBm (ns)
+     - 24
+     - 27
+     - 26
+     - 22
+     - 21
+   * - widest sg13_lv pair from 100 ns after the step (V)
+     - 1.041
+     - 1.015
+     - 1.077
+     - 0.995
+     - 1.059
+   * - widest sg13_lv pair on the ramp (V)
+     - 1.102
+     - 1.087
+     - 1.048
+     - 1.185
+     - 1.110
+   * - tone gain 1 us after the GAIN rise less S21 (dB)
+     - 0.02
+     - 0.14
+     - 0.38
+     - 0.09
+     - 0.03
+   * - level of the p1db step in which it trips (dBm)
+     - -17
+     - -16
+     - -16
+     - -17
+     - -16
+
+Under mismatch at slow_cold, where the margin is least, 60 ns of -25 dBm leaves peak 13 to 32 mV under level over 20 fixed seeds, and no seed trips. The p1db bench raises the tone in steps of 1 dB of 12 ns each, too short for the detector near its threshold, so it trips there in the -17 or -16 dBm step. At tt, slow_hot, slow_cold and fast_cold the gain has fallen 1 dB before that, and the bench gives the compression point. At fast_hot the detector trips first, in the -17 dBm step, with the gain still within 1 dB, and the bench gives -18 dBm, the level of the last step before the trip, which lies under the compression point. The table of figures gives that value for fast_hot. The Verilog-A model does not trip. It is unchanged while the detector is idle, and it gives high gain at any input level while GAIN is high.
 
 Figures
 -------

@@ -359,9 +359,19 @@ Settle's 500 kohm first ran to VSS, and while EN was low its PMOS held settle at
 High-gain S21 under 15 dB at slow_cold with the detector at D2
 --------------------------------------------------------------
 
-The detector's 50 fF coupling MIM, in series with the follower's gate and wiring, hangs on D2, which L1 tunes. With L1 sized without it, S21 fell from 15.14 to 14.89 dB at slow_cold and from 15.88 to 15.82 dB at tt in the whole run. The noise budget now counts the detector as a load of 30 fF at D2, which takes L1 from 16.9 to 15.1 nH, and the sp bench read 15.04 dB at slow_cold and 15.90 dB at tt (`signoff sim signoff/lna.toml sp --corner CORNER --samples 0`). A load of 20 fF gave 15.00 and 15.89 dB.
+The detector's 50 fF coupling MIM, in series with the follower's gate and wiring, hangs on D2, which L1 tunes. With L1 sized without it, S21 fell from 15.14 to 14.89 dB at slow_cold and from 15.88 to 15.82 dB at tt in the whole run. The noise budget now counts the detector as a load of 30 fF at D2, which takes L1 from 16.9 to 15.1 nH, and the sp bench read 15.04 dB at slow_cold and 15.90 dB at tt (`signoff sim signoff/lna.toml sp --corner CORNER --samples 0`). A load of 20 fF gave 15.00 and 15.89 dB. The entry below moved the input match, and the whole run of the design as built gives 15.04 dB at slow_cold and 15.84 dB at tt, 0.10 and 0.04 dB under the core before the detector, with NF 0.03 dB over it at tt and slow_hot. The detector and its divider also draw about 75 uW, which raises the DC power at tt from 4.69 to 4.77 mW.
+
+Low-gain S11 over -9 dB at slow_cold with the detector drawn
+------------------------------------------------------------
+
+The whole runs with the detector drawn gave a low-gain S11 of -8.82 dB at slow_cold against -9 dB, and -8.99 dB with the package, against -9.29 and -9.36 dB before. The extracted wiring of the drawn core had grown by about 1 fF at RFIN, 3 fF at G1, 3 fF at D3 and 2 fF at the switch's far side, on the one low-gain node whose every femtofarad moves the match down (see the entry "Low-gain step above 20 dB and S11 above -9 dB at the slow corners"). The noise budget now takes the wire loads at RFIN and D3 as 31 and 28 fF in place of 30 and 25 fF, which trims Ca, Cb, Lg and Ls, and the whole run gives -9.06 dB at slow_cold, and -9.19 dB with the package. Counting 3 fF more at G1 as well gave -9.13 dB but took high-gain S21 at tt to 15.805 dB, against the row's 15.8 dB.
 
 Hold opening later at the slow corners
 --------------------------------------
 
 In the whole run with the detector drawn, the hold opened about 115 ns after an EN rise in low gain at slow_cold, against 104 ns before, and the -10 dBm burst of the off_edges bench, which then had 8 ns to spare, ended before the hold had settled. The bench refused its record at slow_cold and slow_hot. The burst now runs 40 ns longer.
+
+Whole run over 200 CPU minutes with the detector
+------------------------------------------------
+
+The first whole run with the detector took 38.8 minutes on 8 cores and 238 CPU minutes (`signoff run signoff/lna.toml`, time(1)), against 30 minutes and 200 CPU minutes, where the fresh clone before the detector had taken 22.8 minutes and 142. The detector's own runs came to about 75 CPU minutes: the ramp bench now runs at all five corners, and the detector bench, the 21 runs of detector_mc and the third run of off_edges are new. The operating point by a transient power-up, which source stepping hands over to in most benches, took the small-signal benches and the model bench from 5.9 to 29.4 minutes. Trapezoidal integration in the ramp, detector and gain_edges benches, in place of gear, cut those runs by about 40% with their figures within a few hundredths of a dB and a few mV (see the entry "Tone gain read low under gear integration"), a power-up of 2 us in 20 ns steps in place of 3 us in 10 ns steps changed the operating points little, and the detector bench lost a burst of -30 dBm that no figure read. The fresh clone of the design as built ran `bash .ci/run` green in 34.7 minutes and 216 CPU minutes, which misses both aims. The remaining cost is that of the rows themselves at every corner, and of the transient operating point, which no other solver gives with the latch clear. On a machine of 2 cores the run would take about 110 minutes, near the 120 at which CI stops, which was not measured.

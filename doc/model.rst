@@ -61,53 +61,53 @@ From the model bench of a whole `signoff run signoff/lna.toml` in a fresh clone 
      - fast_hot
      - fast_cold
    * - S21, transistors (dB)
-     - 15.88
-     - 15.64
-     - 15.14
-     - 15.74
-     - 15.36
+     - 15.84
+     - 15.54
+     - 15.03
+     - 15.75
+     - 15.37
    * - S21, model (dB)
-     - 15.91
-     - 15.39
-     - 14.91
-     - 16.12
-     - 15.71
+     - 15.83
+     - 15.26
+     - 14.79
+     - 16.10
+     - 15.68
    * - s21_error_db
-     - 0.02
+     - -0.01
+     - -0.28
      - -0.25
-     - -0.23
-     - 0.38
-     - 0.34
+     - 0.35
+     - 0.31
    * - NF, transistors (dB)
-     - 2.24
-     - 2.71
-     - 2.11
-     - 2.35
-     - 1.80
+     - 2.27
+     - 2.74
+     - 2.14
+     - 2.37
+     - 1.82
    * - NF, model (dB)
+     - 2.20
+     - 2.78
      - 2.17
-     - 2.75
-     - 2.13
-     - 2.12
-     - 1.62
+     - 2.14
+     - 1.63
    * - IIP3, model, two tones of -30 dBm (dBm)
-     - -9.33
-     - -9.35
-     - -10.62
-     - -8.01
-     - -9.96
+     - -9.17
+     - -9.16
+     - -10.34
+     - -7.96
+     - -9.83
    * - gm (mS)
-     - 22.7
-     - 19.1
-     - 18.0
-     - 27.7
-     - 26.2
+     - 22.5
+     - 19.0
+     - 17.9
+     - 27.4
+     - 26.0
    * - k3 (1/V^2)
-     - 13.85
-     - 14.60
-     - 18.80
-     - 10.06
-     - 15.11
+     - 13.38
+     - 14.02
+     - 17.72
+     - 9.93
+     - 14.71
 
 Low gain
 --------
@@ -130,67 +130,67 @@ From the same whole run, on the extracted core:
      - fast_hot
      - fast_cold
    * - S21, transistors (dB)
-     - -3.64
-     - -4.00
-     - -3.72
-     - -3.94
-     - -3.70
+     - -3.68
+     - -4.06
+     - -3.77
+     - -3.95
+     - -3.71
    * - S21, model (dB)
-     - -4.01
-     - -4.53
-     - -4.35
-     - -4.40
-     - -4.20
+     - -4.06
+     - -4.59
+     - -4.41
+     - -4.41
+     - -4.21
    * - s21_low_error_db
      - -0.38
      - -0.53
-     - -0.63
-     - -0.46
-     - -0.51
+     - -0.64
+     - -0.45
+     - -0.50
    * - S11, transistors (dB)
-     - -16.1
-     - -11.6
-     - -11.5
-     - -13.9
-     - -13.0
+     - -15.92
+     - -11.30
+     - -11.21
+     - -14.28
+     - -13.35
    * - S11, model (dB)
-     - -14.2
-     - -9.6
-     - -9.5
-     - -13.4
-     - -12.6
+     - -13.90
+     - -9.34
+     - -9.25
+     - -13.67
+     - -12.83
    * - NF, transistors (dB)
-     - 3.13
-     - 3.88
-     - 2.58
-     - 3.58
-     - 2.39
+     - 3.16
+     - 3.91
+     - 2.60
+     - 3.61
+     - 2.41
    * - NF, model (dB)
-     - 3.39
-     - 4.28
-     - 2.97
-     - 4.02
-     - 2.78
+     - 3.41
+     - 4.31
+     - 2.99
+     - 4.03
+     - 2.79
    * - r_bypass (ohm)
-     - 45.2
-     - 67.5
+     - 45.3
+     - 67.6
      - 42.2
-     - 46.2
+     - 46.3
      - 30.3
    * - c_bypass (fF)
      - 1277
-     - 1302
-     - 1308
+     - 1301
+     - 1305
      - 1217
      - 1191
    * - l_tank (nH)
      - 6.68
      - 7.60
-     - 7.58
+     - 7.61
      - 5.88
-     - 5.90
+     - 5.89
 
-The model's S21 lies 0.28 to 0.50 dB under that of the transistors at every corner, and its NF 0.18 to 0.35 dB over it.
+The model's S21 lies 0.38 to 0.64 dB under that of the transistors at every corner, and its NF 0.26 to 0.43 dB over it.
 
 Full-band S-parameters
 ----------------------
@@ -209,19 +209,19 @@ Full-band S-parameters
      - 5
      - 10
    * - S21, model (dB)
-     - -36.8
-     - -16.5
-     - 10.58
-     - 16.01
-     - 10.19
+     - -4.06
+     - -4.59
+     - -4.41
+     - -4.41
+     - -4.21
      - -13.1
      - -40.1
    * - S21, transistors (dB)
-     - -33.3
-     - -15.2
-     - 10.62
-     - 16.06
-     - 10.03
+     - -3.68
+     - -4.06
+     - -3.77
+     - -3.95
+     - -3.71
      - -11.1
      - -32.1
 

@@ -208,7 +208,9 @@ def draw(corners, out):
         drawing, axes = _figure(1)
         for corner, (pin, gain, point) in p1db.items():
             axes.plot(pin, gain, color=colours[corner], marker=".", label=corner)
-            axes.plot(point, gain[0] - 1, color=colours[corner], marker="o", fillstyle="none", ms=7)
+            # where the detector trips first, the point is the last level read, on the curve itself
+            mark = gain[0] - 1 if point < pin[-1] else gain[-1]
+            axes.plot(point, mark, color=colours[corner], marker="o", fillstyle="none", ms=7)
         axes.set_xlabel("available input power at 2.44 GHz (dBm)")
         axes.set_ylabel("transducer gain (dB)")
         axes.legend(ncol=len(corners), fontsize=7, frameon=False)

@@ -216,28 +216,19 @@ def test_p1db_of_a_cubic(tmp_path, capsys):
     assert found["trip_dbm"] == 100 and found["trip_first"] == 0
 
 
-@pytest.mark.parametrize("offset, first", [(1, 0), (4, 0)])
-def test_p1db_trip_after_the_compression_point(tmp_path, capsys, offset, first):
+@pytest.mark.parametrize("offset", [-6, 0, 1, 4])
+def test_p1db_trip_against_the_compression_point(tmp_path, capsys, offset):
     pin = np.arange(-40.0, -14.0, 0.5)
     compressed = int(np.argmax(pin >= cubic_p1db(pin)))
     code, out, err = run("p1db", p1db_folder(tmp_path, pin, trip_step=compressed + offset), capsys)
     assert code == 0, err
     found = figures(out)
     assert found["trip_dbm"] == pytest.approx(pin[compressed + offset], abs=1e-3)
-    assert found["trip_first"] == first
-    assert found["p1db_dbm"] == pytest.approx(cubic_p1db(pin), abs=0.1)
 
-
-@pytest.mark.parametrize("offset", [-6, 0])
-def test_p1db_trip_first_gives_the_last_step_before_it(tmp_path, capsys, offset):
-    pin = np.arange(-40.0, -14.0, 0.5)
-    compressed = int(np.argmax(pin >= cubic_p1db(pin)))
-    code, out, err = run("p1db", p1db_folder(tmp_path, pin, trip_step=compressed + offset), capsys)
-    assert code == 0, err
-    found = figures(out)
-    assert found["trip_dbm"] == pytest.approx(pin[compressed + offset], abs=1e-3)
-    assert found["trip_first"] == 1
-    assert found["p1db_dbm"] == pytest.approx(pin[compressed + offset - 1], abs=1e-3)
+    # a trip in or before the step 1 dB down leaves the last step before it as the point
+    assert found["trip_first"] == (offset <= 0)
+    expected = cubic_p1db(pin) if offset > 0 else pin[compressed + offset - 1]
+    assert found["p1db_dbm"] == pytest.approx(expected, abs=0.1 if offset > 0 else 1e-3)
 
 
 def test_p1db_reads_no_step_after_the_compression_point(tmp_path, capsys):

@@ -57,51 +57,55 @@ The table gives the main figures of both gain modes from that whole run on the e
 
 | figure | high gain | low gain | limit |
 |---|---|---|---|
-| S21 at 2.44 GHz | 15.14 to 15.88 dB | -4.00 to -3.64 dB | at least 13 dB in high gain |
-| gain step | | 18.86 to 19.68 dB | 12 to 20 dB |
-| NF, 2.40 to 2.48 GHz | 1.84 to 2.80 dB | 2.43 to 3.94 dB | at most 3.5 dB, 10 dB in low gain |
-| S11, 2.40 to 2.48 GHz | -23.30 to -14.12 dB | -13.77 to -9.29 dB | at most -9 dB |
-| Rollett K, 0.1 to 12 GHz | at least 2.57 | at least 1.09 | above 1 |
-| input P1dB | -20.83 to -17.93 dBm | 2.44 to 4.68 dBm | at least -25 dBm, -10 dBm in low gain |
-| DC power at tt | 4.69 mW | 1.11 mW | at most 6 mW |
-| largest input within the device ratings | -20 dBm | -10 dBm | |
+| S21 at 2.44 GHz | 15.04 to 15.84 dB | -4.06 to -3.68 dB | at least 13 dB in high gain |
+| gain step | | 18.81 to 19.70 dB | 12 to 20 dB |
+| NF, 2.40 to 2.48 GHz | 1.86 to 2.83 dB | 2.45 to 3.97 dB | at most 3.5 dB, 10 dB in low gain |
+| S11, 2.40 to 2.48 GHz | -23.75 to -13.77 dB | -13.42 to -9.06 dB | at most -9 dB |
+| Rollett K, 0.1 to 12 GHz | at least 2.63 | at least 1.09 | above 1 |
+| input P1dB | -20.54 to -18.00 dBm | 2.46 to 4.64 dBm | at least -25 dBm, -10 dBm in low gain |
+| DC power at tt | 4.77 mW | 1.19 mW | at most 6 mW |
+| largest input within the device ratings | -20 dBm, and -10 dBm from 100 ns after it arrives | -10 dBm | |
 
-With EN low the input hold keeps every sg13_lv device within its rating up to +6 dBm at RFIN, from 500 ns after the EN fall. Over the 1 ns EN and GAIN edges every sg13_hv device, the logic's included, stays within 2.97 V between its terminals (fast_cold), against 3.3 V. The rows that this run misses stand in signoff/pending, which CI prints, and doc/failures.rst records the attempts at each. High-gain NF reads 2.30 dB at tt and 2.80 dB at slow_hot against the rows of 2.2 and 2.7 dB that hold it near the core before the modes, since the gain that a lower NF needs would take the step between the modes over 20 dB. A -10 dBm packet arriving in high gain lifts D2 to 1.53 V at fast_hot, since the detector that would force low gain is not built. The receiver must therefore select low gain before the input can pass -20 dBm.
+With EN low the input hold keeps every sg13_lv device within its rating up to +6 dBm at RFIN, from 500 ns after the EN fall. Over the 1 ns EN and GAIN edges every sg13_hv device, the logic's included, stays within 2.98 V between its terminals (fast_cold), against 3.3 V. The rows that this run misses stand in signoff/pending, which CI prints, and doc/failures.rst records the attempts at each. High-gain NF reads 2.33 dB at tt and 2.83 dB at slow_hot against the rows of 2.2 and 2.7 dB that hold it near the core before the modes, since the gain that a lower NF needs would take the step between the modes over 20 dB.
+
+The detector trips on a tone ramped to -10 dBm over 1 us at -19.7 to -19.1 dBm over the corners, and the widest sg13_lv pair on that ramp is 1.185 V (fast_hot). A step from -25 to -10 dBm brings low gain within 21 to 27 ns. After 500 ns of -25 dBm, peak stands 22 to 40 mV under level over the corners (least at slow_cold), and 13 to 32 mV at slow_cold over 20 mismatch seeds, with no trip and the tone gain within 0.41 dB of S21. A GAIN cycle returns the gain within 0.38 dB of S21 in 1 us. At fast_hot the p1db bench's staircase trips the detector before the gain has fallen 1 dB, so its P1dB there is the level of the last step before the trip, -18.00 dBm, under the compression point. The datasheet gives these figures at each corner.
 
 The largest |delta| lies at 0.1 GHz, where both ports reflect almost fully through their DC blocks, and the lowest K with the package at 12 GHz. The X reading of the quiet bench at slow_cold is the slow settling of the bias after the supply step, not an oscillation. `signoff run signoff/lna_core.toml` passes DRC, LVS and its own row core_nf, NF at most 3.5 dB on the drawn core. The crossings of the specification's ranges are in doc/crossings.rst, from runs made before the gain modes were added.
 
 ### Run time
 
-A fresh clone ran `bash .ci/run` green in 25.0 minutes on 8 cores, with a stock Debian python3 first on PATH and an empty HOME, and spent 143 CPU minutes of user and system time as time(1) gives them. Two ngspice runs of `make plots` and a few single benches shared the machine for most of that run, so its times are longer than those of a machine to itself, where the fresh clone of the design before the present one took 17.4 minutes and 107 CPU minutes. The specification section of `signoff run signoff/lna.toml` took 1160 s of that and its planted faults 294 s. The figures of this README and of the datasheet come from that run. Every ngspice run takes one thread, so a machine of 2 cores should need about an hour and a half, which was not measured. The table gives the time of each bench summed over its runs in the specification section, as `python3 -m doc.runtime` reads it from the run folders. Each run is one ngspice thread, so the minutes are close to CPU minutes. The faults, pytest and the drawn core's own sign-off take the rest.
+A fresh clone ran `bash .ci/run` green in 34.7 minutes on 8 cores, with a stock Debian python3 first on PATH and an empty HOME, and spent 216 CPU minutes of user and system time as time(1) gives them. Nothing else ran on the machine. That misses the aims of 30 minutes and 200 CPU minutes, where the fresh clone of the design before the detector took 22.8 minutes and 142 CPU minutes, and doc/failures.rst gives the causes under "Whole run over 200 CPU minutes with the detector". The specification section of `signoff run signoff/lna.toml` took 1590 s of that and its planted faults 394 s. The figures of this README and of the datasheet come from that run. Every ngspice run takes one thread, so a machine of 2 cores should need about 110 minutes, which was not measured. The table gives the time of each bench summed over its runs in the specification section, as `python3 -m doc.runtime` reads it from the run folders. Each run is one ngspice thread, so the minutes are close to CPU minutes. The faults, pytest and the drawn core's own sign-off take the rest.
 
 | bench | runs | minutes |
 |---|---|---|
-| strong | 10 | 26.4 |
-| quiet | 5 | 25.2 |
-| gain_edges | 5 | 22.2 |
-| op | 30 | 18.9 |
-| ramp | 1 | 11.6 |
-| p1db_low | 5 | 8.2 |
-| off_edges | 5 | 8.0 |
-| p1db | 5 | 7.7 |
-| enable | 10 | 5.6 |
-| off_input | 5 | 3.1 |
-| tran | 5 | 2.7 |
-| model | 5 | 2.5 |
-| sp | 25 | 1.6 |
-| collapse | 5 | 0.9 |
-| sp_low | 5 | 0.6 |
-| noise | 10 | 0.5 |
-| sp_package | 5 | 0.4 |
-| sp_lg | 5 | 0.3 |
-| budget | 1 | 0.0 |
-| all | 147 | 146.5 |
+| ramp | 5 | 27.9 |
+| quiet | 5 | 22.5 |
+| strong | 10 | 21.7 |
+| detector | 5 | 20.2 |
+| op | 30 | 18.8 |
+| off_edges | 5 | 16.6 |
+| gain_edges | 5 | 15.8 |
+| detector_mc | 21 | 9.0 |
+| p1db | 5 | 7.5 |
+| p1db_low | 5 | 7.4 |
+| model | 5 | 6.5 |
+| enable | 10 | 5.1 |
+| sp_package | 5 | 4.4 |
+| noise | 10 | 3.9 |
+| sp_low | 5 | 3.6 |
+| sp | 25 | 3.4 |
+| sp_lg | 5 | 3.3 |
+| off_input | 5 | 2.9 |
+| tran | 5 | 2.8 |
+| collapse | 5 | 0.7 |
+| budget | 1 | 0.3 |
+| all | 177 | 204.6 |
 
-The transient benches solve the extracted core with KLU and let the truncation error control take steps of up to 20 ns between edges and tones, and the quiet bench starts from the operating point. doc/failures.rst records what the run time was before, and why.
+The transient benches solve the extracted core with KLU and let the truncation error control take steps of up to 20 ns between edges and tones, and the quiet bench starts from the operating point. Every bench finds its operating point by source stepping or, where that fails, as ngspice's transient from a supply ramp of 100 ns over 2 us, since gmin stepping lands the detector's latch set, a state that no power-up reaches. signoff notes each bench whose operating point came from that transient. doc/failures.rst records what the run time was before, and why.
 
 ## Drawn core
 
-layout/lna_core.py draws lna_core with the kit's PCells, and `make gds` writes build/gds/lna_core.gds. The transistors and resistors stand in one row over tap rails, a vss rail under the NMOS and a vdd rail in each well of the PMOS. Each terminal rises on Metal3 to its own net's Metal4 track in a channel above the row, and each MIM unit lies above the channel or below the row, with its plates brought down or up to their tracks on Metal5. The enable and reference nets at the left of the row share track levels with the RF nets at the right, which keeps the channel low and the RF wiring short. M4 stands beside M1 from the same 5 um fingers, and both sit with M2 inside a substrate ring with dummies at the ends. The constant-gm pair and the PMOS mirror units each form one row with dummies, M5 stands beside M3, and the segments of R4 and R5 and of R1 and R3 are interleaved. The detector stands at the right end beside RD, with its two followers and its three sinks each between dummies and its PMOS in a small well of their own. Its coupling MIM lies below the row beside C2, so that the gate node runs a few um on the lowest track between the MIM, the follower and the end of RB. The comparator pair stands between dummies in the control block beside the latch and the gain NOR, and the hold nodes peak and level run to it between the supply tracks. The settle node's 1 pF MIM lies below the control block beside the release MIM, and its rhigh segments stand in the control block's resistor row beside the latch pulls. The new control nets share track levels with nets at the far end of the row, which keeps the channel as low as before. C2 and the supply decoupling are MIM units of at most 5,625 um2 each, and the long bias resistors are series segments, written the same way in the block files.
+layout/lna_core.py draws lna_core with the kit's PCells, and `make gds` writes build/gds/lna_core.gds. The transistors and resistors stand in one row over tap rails, a vss rail under the NMOS and a vdd rail in each well of the PMOS. Each terminal rises on Metal3 to its own net's Metal4 track in a channel above the row, and each MIM unit lies above the channel or below the row, with its plates brought down or up to their tracks on Metal5. The enable and reference nets at the left of the row share track levels with the RF nets at the right, which keeps the channel low and the RF wiring short. M4 stands beside M1 from the same 5 um fingers, and both sit with M2 inside a substrate ring with dummies at the ends. The constant-gm pair and the PMOS mirror units each form one row with dummies, M5 stands beside M3, and the segments of R4 and R5 and of R1 and R3 are interleaved. The detector stands at the right end beside RD, with its two followers and its three sinks each between dummies and its PMOS in a small well of their own. Its coupling MIM lies below the row beside C2, so that the gate node runs a few um on the lowest track between the MIM, the follower and the end of RB. The comparator pair stands between dummies in the control block beside the latch and the gain NOR, and the hold nodes peak and level run to it between the supply tracks. The settle node's 1 pF MIM lies below the control block beside the release MIM, and its rhigh segments stand in the control block's resistor row beside the latch pulls. The control nets of the settle node and the latch clear share track levels with nets at the far end of the row, so they add no level to the channel. C2 and the supply decoupling are MIM units of at most 5,625 um2 each, and the long bias resistors are series segments, written the same way in the block files.
 
 ![layout of lna_core](doc/layout.png)
 
@@ -111,7 +115,7 @@ A device is one line in its block's list in layout/lna_core.py, with its PCell, 
 
 ## Model
 
-model/lna.va is a Verilog-A two-port of the whole LNA for system simulation, with the input impedance, the gain into the output tank and its tap, white noise sources at the input and the output, and a cubic compression term. The `model` bench fits its parameters at each corner from the extracted core and simulates the compiled model in the same application circuit, and row model_s21 holds its S21 within 1 dB of the transistors. A second card, with gain=0, describes the low-gain mode as a passive bypass from RFIN into the tank, and row model_s21_low holds its S21 within 1 dB of the transistors in low gain. doc/model.rst gives the equations, the fit, its results at the five corners and the two make targets on the model, `make sparams` and `make iip3`.
+model/lna.va is a Verilog-A two-port of the whole LNA for system simulation, with the input impedance, the gain into the output tank and its tap, white noise sources at the input and the output, and a cubic compression term. The `model` bench fits its parameters at each corner from the extracted core and simulates the compiled model in the same application circuit, and row model_s21 holds its S21 within 1 dB of the transistors. A second card, with gain=0, describes the low-gain mode as a passive bypass from RFIN into the tank, and row model_s21_low holds its S21 within 1 dB of the transistors in low gain. doc/model.rst gives the equations, the fit, its results at the five corners and the two make targets on the model, `make sparams` and `make iip3`. The model has no detector and does not trip, so it stands for the amplifier while the detector is idle.
 
 ## Use
 
@@ -124,7 +128,7 @@ Two commands do all the set-up on a fresh machine that has the tools below:
 
 Both install numpy, pytest and klayout into a virtual environment, build/venv, which the first run makes with `python3 -m venv` and later runs reuse. Its bin/ comes first on PATH for make and for the scripts that the benches run. Debian's python3 serves, and .ci/run installs python3-venv when the venv module is missing. To run make by hand, put it first on PATH yourself, as in `PATH=$PWD/build/venv/bin:$PATH make table`.
 
-The table runs the benches side by side, one signoff sim with one ngspice run at a time for each, up to JOBS at once, by default one for each core. The longest start first, and each writes into build/table/BENCH with its log in build/table/BENCH.log. A line tells when each bench starts and when it ends, with its time in seconds and whether it passed, and the table follows once all have ended. A bench passes only when `signoff sim` exits 0, which needs every run to end and every row but the stretch rows to be met, its log holds the figures of its run at tt, and none of its rows is left not measured. A failing bench is named with its log, and the command then exits non-zero. Make variables after `table` narrow the run, as in `bash .ci/run table BENCHES="sp noise sp_low"`. In a fresh clone of the design before the present one, the table took 9.1 minutes on 8 cores and 28.6 CPU minutes, and it was not timed again. The ramp bench fails it, with the sg13_lv pairs at 1.37 V at tt, since its row stands in signoff/pending until the detector is built.
+The table runs the benches side by side, one signoff sim with one ngspice run at a time for each, up to JOBS at once, by default one for each core. The longest start first, and each writes into build/table/BENCH with its log in build/table/BENCH.log. A line tells when each bench starts and when it ends, with its time in seconds and whether it passed, and the table follows once all have ended. A bench passes only when `signoff sim` exits 0, which needs every run to end and every row but the stretch rows to be met, its log holds the figures of its run at tt, and none of its rows is left not measured. A failing bench is named with its log, and the command then exits non-zero. Make variables after `table` narrow the run, as in `bash .ci/run table BENCHES="sp noise sp_low"`. In a fresh clone of the design before the present one, the table took 9.1 minutes on 8 cores and 28.6 CPU minutes, and it was not timed again.
 
 Outside CI, since they take several minutes at each corner, `make sparams` writes the model's Touchstone files from 0.1 to 12 GHz at each corner into build/model/, `make iip3` runs two tones through the model at each corner, and `make crossings` runs the shortest benches at the crossings of the specification's ranges. `make plots` draws the datasheet's curves with matplotlib, and `make figures` writes the datasheet's table from the values that the last whole `make signoff` left in build/signoff/lna/spec/values.csv.
 
