@@ -248,7 +248,7 @@ A Bluetooth LE packet of up to -10 dBm may arrive while the amplifier is in high
 
 The latch keeps its state while EN is low, so that an EN fall while it is set is a fall in low gain. After power-up and after each EN rise, a settle node holds cmp low and the latch clear while the detector settles, for 0.45 us at fast_hot to 1.1 us at slow_cold after an EN rise on the schematic, and during that time a strong packet finds the detector blind. The detector draws about 30 uA from VDD at tt, 23 uA of it in the comparator's tail, from the device currents of a scratch operating point of the schematic run through `signoff sim`.
 
-The table gives the detector's figures at each corner from the whole run of `signoff run signoff/lna.toml` that `bash .ci/run` made in a fresh clone, on the extracted core. The threshold is the available power at which the latch sets on a tone ramped from zero to -10 dBm over 1 us, so it includes the detector's delay on a slow rise. The margin is the distance of peak under level at the end of 500 ns of -25 dBm. The time to low gain runs from a step of the tone from -25 to -10 dBm until the low-gain signal rises, and the return is the tone gain at -30 dBm 1 us after GAIN rises again, less the small-signal S21.
+The table gives the detector's figures at each corner from the whole run of `signoff run signoff/lna.toml` that `bash .ci/run` made in a fresh clone, on the extracted core. The threshold is the available power at which the latch sets on a tone ramped from zero to -10 dBm over 1 us, so it includes the detector's delay on a slow rise. The margin is the distance of peak under level over the last 20 ns of 500 ns of -25 dBm. The time to low gain runs from a step of the tone from -25 to -10 dBm until the low-gain signal rises, and the return is the tone gain at -30 dBm 1 us after GAIN rises again, less the small-signal S21.
 
 .. list-table::
    :header-rows: 1
@@ -308,6 +308,8 @@ The table gives the detector's figures at each corner from the whole run of `sig
      - -17
      - -16
 
+Low gain holds through the 348 ns with no tone that the detector bench leaves after the -10 dBm packet, at every corner, until GAIN falls. An EN fall while the detector is tripped, with -10 dBm still at RFIN, leaves every sg13_lv pair within 1.079 V (slow_cold) and every sg13_lv terminal above -0.146 V (fast_cold). Every sg13_hv device stays within 3.17 V (fast_cold) over that run of the off_edges bench, and the latch is clear from 100 ns after the next EN rise.
+
 Under mismatch at slow_cold, where the margin is least, 60 ns of -25 dBm leaves peak 13 to 32 mV under level over 20 fixed seeds, and no seed trips. The p1db bench raises the tone in steps of 1 dB of 12 ns each, too short for the detector near its threshold, so it trips there in the -17 or -16 dBm step. At tt, slow_hot, slow_cold and fast_cold the gain has fallen 1 dB before that, and the bench gives the compression point. At fast_hot the detector trips first, in the -17 dBm step, with the gain still within 1 dB, and the bench gives -18 dBm, the level of the last step before the trip, which lies under the compression point. The table of figures gives that value for fast_hot. The Verilog-A model does not trip. It is unchanged while the detector is idle, and it gives high gain at any input level while GAIN is high.
 
 Figures
@@ -345,7 +347,7 @@ Every curve below comes from the extracted core at the five corners. `make plots
 
 .. figure:: compression.png
 
-   Transducer gain against available input power at 2.44 GHz, one point for each level of the tone, and the input 1 dB compression point of each corner as a circle. Drawn by `make plots` from the p1db bench on the extracted core.
+   Transducer gain against available input power at 2.44 GHz, one point for each level of the tone up to the first level 1 dB down or the last level before the detector trips, and the input 1 dB compression point of each corner as a circle. At fast_hot the detector trips first, and the circle marks the last level read. Drawn by `make plots` from the p1db bench on the extracted core.
 
 .. figure:: layout.png
 
