@@ -74,7 +74,7 @@ The largest |delta| lies at 0.1 GHz, where both ports reflect almost fully throu
 
 ### Run time
 
-A fresh clone ran `bash .ci/run` green in 34.7 minutes on 8 cores, with a stock Debian python3 first on PATH and an empty HOME, and spent 216 CPU minutes of user and system time as time(1) gives them. Nothing else ran on the machine. That misses the aims of 30 minutes and 200 CPU minutes, where the fresh clone of the design before the detector took 22.8 minutes and 142 CPU minutes, and doc/failures.rst gives the causes under "Whole run over 200 CPU minutes with the detector". The specification section of `signoff run signoff/lna.toml` took 1590 s of that and its planted faults 394 s. The figures of this README and of the datasheet come from that run. Every ngspice run takes one thread, so a machine of 2 cores should need about 110 minutes, which was not measured. The table gives the time of each bench summed over its runs in the specification section, as `python3 -m doc.runtime` reads it from the run folders. Each run is one ngspice thread, so the minutes are close to CPU minutes. The faults, pytest and the drawn core's own sign-off take the rest.
+A fresh clone ran `bash .ci/run` green in 34.7 minutes on 8 cores, with a stock Debian python3 first on PATH and an empty HOME, and spent 216 CPU minutes of user and system time as time(1) gives them. Nothing else ran on the machine. That misses the aims of 30 minutes and 200 CPU minutes, where the fresh clone of the design before the detector took 22.8 minutes and 142 CPU minutes, and doc/failures.rst gives the causes under "Whole run over 200 CPU minutes with the detector". The specification section of `signoff run signoff/lna.toml` took 1590 s of that and its planted faults 394 s. The figures of this README and of the datasheet come from that run. A second fresh clone, of main with these documents, ran green with the same figures in 41.1 minutes and 256 CPU minutes, so this machine's speed varied by about a fifth between the two runs. Every ngspice run takes one thread, so a machine of 2 cores should need about 110 minutes, which was not measured. The table gives the time of each bench summed over its runs in the specification section, as `python3 -m doc.runtime` reads it from the run folders. Each run is one ngspice thread, so the minutes are close to CPU minutes. The faults, pytest and the drawn core's own sign-off take the rest.
 
 | bench | runs | minutes |
 |---|---|---|
