@@ -190,7 +190,7 @@ One reader checked the planned gain and power modes against the landed circuit b
    * - M3
      - A strong packet arrives in high gain before the receiver's gain control acts, so D2 reaches 1.558 V at -10 dBm.
      - serious
-     - A detector on D2 forces low gain by itself. Its comparator takes the gain buffer low at once and sets a latch that holds low gain until GAIN falls, and a GAIN cycle returns high gain. The latch keeps its state while EN is low, and a settle node holds the comparator low and clears the latch for 0.45 to 1.1 us after power-up and each EN rise. The datasheet gives its threshold at each corner, the time to low gain and the return from the whole run.
+     - A detector on D2 forces low gain by itself. Its comparator takes the gain buffer low at once and sets a latch that holds low gain until GAIN falls, and a GAIN cycle returns high gain. The latch keeps its state while EN is low, and a settle node holds the comparator low and clears the latch after power-up and each EN rise, for 0.45 to 1.1 us in scratch runs of the schematic. The datasheet gives its threshold at each corner, the time to low gain and the return from the whole run.
      - rows lv_terminals_ramp, detector_ramp_trip, detector_no_trip, detector_gain_25, detector_low_time, detector_hold, detector_lv_pairs, detector_lv_junctions, detector_hv_terminals, detector_return, detector_mc, detector_short, off_edges_tripped_lv_pairs, off_edges_tripped_lv_junctions, off_edges_tripped_hv_terminals and off_edges_clear_after_rise, and fault detector_inputs_swapped
    * - M4
      - A G1 hold of 35 ohm on ENB empties G1 in under 1 ns at EN falling and turns M1 off before M3, so X and D2 rise.

@@ -29,7 +29,7 @@ While EN is low, an sg13_hv NMOS of 50 um holds G1 to VB1, so that a transmitter
 
 GAIN enters through a Schmitt trigger of its own, the same as that of EN. With EN high and GAIN low, a NAND of the buffered EN and GAIN pulls G3 and X to VSS, as at an EN fall, and the low-gain signal pulls VB1 to VSS, so that M1 carries no channel and loads the input less. The reference and the dividers keep running, so high gain returns without a restart. The low-gain signal then closes the bypass, one sg13_hv switch of 40 um beside Cin whose gate floats at RF behind an rhigh feed, in series with a 1.2 pF MIM from RFIN to D3. With M3 off, D3 stands near 450 ohm, which Lg and the capacitance of the input network match to 50 ohm, so no inductor is needed. The output tank resonates near 2.58 GHz, above the band, which centres that match in the band at every corner and flattens high gain over the corners, so that the step between the modes stays within 20 dB. The far side of the switch follows X through an rhigh resistor, near 0.8 V in high gain, which keeps the open switch off under the swing of D3, and at VSS in low gain.
 
-A strong-signal detector forces low gain by itself when a packet of up to -10 dBm arrives in high gain, before the receiver's gain control acts. In lna_detector a 50 fF MIM couples D2 to the gate of a source follower, fed from a divider through 200 kohm of rhigh, whose source, peak, holds the top of the D2 swing. A second follower from a tap about 80 mV higher gives level. In lna_control a PMOS comparator with a tail of 24 uA raises cmp once peak passes level. Cmp takes the gain buffer low at once, as a fall of GAIN would, and sets a latch that holds low gain until GAIN falls. The latch keeps its state while EN is low, so that an EN fall while it is set is one in low gain. After power-up and after each EN rise, a settle node holds cmp low and clears the latch for 0.45 to 1.1 us while the detector settles, since the start of the stack lifts peak above level for a while. The noise budget counts the detector as a load of 30 fF at D2 in the tuning of L1. The detector draws about 30 uA at tt, 23 uA of it in the comparator's tail, as a scratch operating point of the schematic gives it.
+A strong-signal detector forces low gain by itself when a packet of up to -10 dBm arrives in high gain, before the receiver's gain control acts. In lna_detector a 50 fF MIM couples D2 to the gate of a source follower, fed from a divider through 200 kohm of rhigh, whose source, peak, holds the top of the D2 swing. A second follower from a tap about 80 mV higher gives level. In lna_control a PMOS comparator with a tail of 24 uA raises cmp once peak passes level. Cmp takes the gain buffer low at once, as a fall of GAIN would, and sets a latch that holds low gain until GAIN falls. The latch keeps its state while EN is low, so that an EN fall while it is set is one in low gain. After power-up and after each EN rise, a settle node holds cmp low and clears the latch while the detector settles, 0.45 to 1.1 us after an EN rise in scratch runs of the schematic at the five corners, since the start of the stack lifts peak above level for a while. The noise budget counts the detector as a load of 30 fF at D2 in the tuning of L1. The detector draws about 30 uA at tt, 23 uA of it in the comparator's tail, as a scratch operating point of the schematic gives it.
 
 The IP has no clocked logic, since EN and GAIN are static levels, so no logic bench, flow or logic fault applies.
 
@@ -68,7 +68,7 @@ The table gives the main figures of both gain modes from that whole run on the e
 
 With EN low the input hold keeps every sg13_lv device within its rating up to +6 dBm at RFIN, from 500 ns after the EN fall. Over the 1 ns EN and GAIN edges every sg13_hv device, the logic's included, stays within 2.98 V between its terminals (fast_cold), against 3.3 V. The rows that this run misses stand in signoff/pending, which CI prints, and doc/failures.rst records the attempts at each. High-gain NF reads 2.33 dB at tt and 2.83 dB at slow_hot against the rows of 2.2 and 2.7 dB that hold it near the core before the modes, since the gain that a lower NF needs would take the step between the modes over 20 dB.
 
-The detector trips on a tone ramped to -10 dBm over 1 us at -19.7 to -19.1 dBm over the corners, and the widest sg13_lv pair on that ramp is 1.185 V (fast_hot). A step from -25 to -10 dBm brings low gain within 21 to 27 ns. After 500 ns of -25 dBm, peak stands 22 to 40 mV under level over the corners (least at slow_cold), and 13 to 32 mV at slow_cold over 20 mismatch seeds, with no trip and the tone gain within 0.41 dB of S21. A GAIN cycle returns the gain within 0.38 dB of S21 in 1 us. At fast_hot the p1db bench's staircase trips the detector before the gain has fallen 1 dB, so its P1dB there is the level of the last step before the trip, -18.00 dBm, under the compression point. The datasheet gives these figures at each corner.
+In the same run on the extracted core, the detector trips on a tone ramped to -10 dBm over 1 us at -19.7 to -19.1 dBm over the corners, and the widest sg13_lv pair on that ramp is 1.185 V (fast_hot). A step from -25 to -10 dBm brings low gain within 21 to 27 ns. After 500 ns of -25 dBm, peak stands 22 to 40 mV under level over the corners (least at slow_cold), and 13 to 32 mV at slow_cold over 20 mismatch seeds, with no trip and the tone gain within 0.41 dB of S21. A GAIN cycle returns the gain within 0.38 dB of S21 in 1 us. At fast_hot the p1db bench's staircase trips the detector before the gain has fallen 1 dB, so its P1dB there is the level of the last step before the trip, -18.00 dBm, under the compression point. The datasheet gives these figures at each corner.
 
 The largest |delta| lies at 0.1 GHz, where both ports reflect almost fully through their DC blocks, and the lowest K with the package at 12 GHz. The X reading of the quiet bench at slow_cold is the slow settling of the bias after the supply step, not an oscillation. `signoff run signoff/lna_core.toml` passes DRC, LVS and its own row core_nf, NF at most 3.5 dB on the drawn core. The crossings of the specification's ranges are in doc/crossings.rst, from runs made before the gain modes were added.
 
