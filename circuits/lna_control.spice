@@ -56,13 +56,43 @@ xcpl cmp level ctail vdd sg13_hv_pmos w=4u l=2u
 xcnd cdiode cdiode vss vss sg13_hv_nmos w=1u l=2u
 xcnm cmp cdiode vss vss sg13_hv_nmos w=1u l=2u
 
-* Settle holds cmp low while en is low and for about 700 ns after power-up and after each en rise, since
-* the detector's peak starts above level and falls below it only once d2 has settled, and clears the latch
-* over that time once en is high. The mim lifts settle with a supply ramp, and 500 kohm of rhigh into 1 pF
-* lets it fall, slower when cold as is the detector. The rhigh ends on enb, so that it draws no current
+* Settle holds cmp low and clears the latch while en is low and while started is low, since the detector's
+* peak starts above level and falls below it only once d2 has settled. Then 500 kohm of rhigh into 1 pF let
+* it fall within about 0.5 to 1.3 us, slower when cold as is the detector. The mim sits on vdd, so that a fast
+* supply ramp lifts settle before started can act. The rhigh ends on enb, so that it draws no current
 * while en is low. The clear takes enbuf, two gates ahead of ens, so that at an en rise after a trip the
 * latch has cleared before the stack starts, which at ens took an sg13_hv device to 3.30 V at fast_cold.
 xsettlep settle ens vdd vdd sg13_hv_pmos w=1u l=0.45u
+
+* Starting stands high until the reference has lifted vp into regulation, above the threshold of xstartn,
+* which at tt takes about 1.75 V of vdd. Started then holds settle at vdd, so that the detector stays clear
+* at low supply however slow the ramp. The pull-up is 1 Mohm of rhigh, about 2.5 uA at tt, since a pmos
+* pull-up is in weak inversion at the low supply where the comparator can first move. Xstartv takes a copy
+* of the reference current, which flows only once vp has fallen, so that vp still at vdd as the reference
+* starts cannot pull starting low.
+xstartr_1 vdd startr_1 vss rhigh w=0.5u l=18.7u
+xstartr_2 startr_1 startr_2 vss rhigh w=0.5u l=18.7u
+xstartr_3 startr_2 startr_3 vss rhigh w=0.5u l=18.7u
+xstartr_4 startr_3 startr_4 vss rhigh w=0.5u l=18.7u
+xstartr_5 startr_4 startr_5 vss rhigh w=0.5u l=18.7u
+xstartr_6 startr_5 startr_6 vss rhigh w=0.5u l=18.7u
+xstartr_7 startr_6 startr_7 vss rhigh w=0.5u l=18.7u
+xstartr_8 startr_7 startr_8 vss rhigh w=0.5u l=18.7u
+xstartr_9 startr_8 startr_9 vss rhigh w=0.5u l=18.7u
+xstartr_10 startr_9 startr_10 vss rhigh w=0.5u l=18.7u
+xstartr_11 startr_10 startr_11 vss rhigh w=0.5u l=18.7u
+xstartr_12 startr_11 startr_12 vss rhigh w=0.5u l=18.7u
+xstartr_13 startr_12 startr_13 vss rhigh w=0.5u l=18.7u
+xstartr_14 startr_13 startr_14 vss rhigh w=0.5u l=18.7u
+xstartr_15 startr_14 startr_15 vss rhigh w=0.5u l=18.7u
+xstartr_16 startr_15 starting vss rhigh w=0.5u l=18.7u
+xstartcopy startbias vp vdd vdd sg13_hv_pmos w=1u l=4u
+xstartdiode startbias startbias vss vss sg13_hv_nmos w=1u l=2u
+xstartn starting vp startm vss sg13_hv_nmos w=2u l=1u
+xstartv startm startbias vss vss sg13_hv_nmos w=8u l=1u
+xstartedp started starting vdd vdd sg13_hv_pmos w=1u l=0.45u
+xstartedn started starting vss vss sg13_hv_nmos w=0.5u l=0.45u
+xsettleq settle started vdd vdd sg13_hv_pmos w=1u l=0.45u
 xsettle_cap settle vdd cap_cmim w=26u l=26u
 xsettle_1 settle settle_1 vss rhigh w=0.5u l=18.7u
 xsettle_2 settle_1 settle_2 vss rhigh w=0.5u l=18.7u

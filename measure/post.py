@@ -517,7 +517,15 @@ def compression_sweep(t, tone, rfout, drop_db=None):
 
 
 def tran(folder):
-    path = folder / "tran.dat"
+    return _power_up(folder / "tran.dat")
+
+
+def powerup(folder):
+    return _power_up(folder / "powerup.dat")
+
+
+def _power_up(path):
+    """Settling of the supply current after the supply ramp, and the gain of the first tone after it."""
     table = wave.read_table(path, ["time", "supply_a", "vdd_v", "tone_v", "rfout_v"])
     t, supply = _real(table, "time"), _real(table, "supply_a")
     tone, rfout = _real(table, "tone_v"), _real(table, "rfout_v")
@@ -1058,7 +1066,7 @@ def _ns(time):
     return f"{time * 1e9:.6g} ns"
 
 
-BENCHES = {"sp": sp, "noise": noise, "p1db": p1db, "p1db_low": p1db_low, "tran": tran, "op": op, "enable": enable,
+BENCHES = {"sp": sp, "noise": noise, "p1db": p1db, "p1db_low": p1db_low, "tran": tran, "powerup": powerup, "op": op, "enable": enable,
            "sp_package": sp_package, "quiet": quiet, "collapse": collapse, "sp_lg": sp_lg,
            "sp_low": sp_low, "strong": strong, "gain_edges": gain_edges, "ramp": ramp,
            "off_input": off_input, "off_impedance": off_impedance, "off_edges": off_edges,

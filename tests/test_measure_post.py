@@ -352,6 +352,33 @@ def test_tran_refuses_a_record_without_a_tone(tmp_path, capsys):
     assert code == 1 and out == "" and "no tone" in err
 
 
+# powerup
+
+def powerup_folder(folder, ramp=200e-6, gain=3.16, name="powerup.dat"):
+    tone_at = ramp + 5e-6
+    coarse = np.linspace(0, tone_at, 4001)[:-1]
+    t = np.concatenate((coarse, jittered_time(tone_at, tone_at + 20e-9, PERIOD / 25)))
+    vdd = 2.5 * np.clip(t / ramp, 0, 1)
+    supply = np.where(t < 0.99 * ramp, 0.1 * SUPPLY_A * t / ramp, SUPPLY_A)
+    tone = np.interp(t, [0, tone_at, tone_at + 0.2e-9, t[-1]], [0, 0, 0.01, 0.01])
+    rfout = gain * tone * np.sin(2 * np.pi * TONE_HZ * t + 0.5)
+    write_table(folder / name, {"time": t, "supply_a": supply, "vdd_v": vdd, "tone_v": tone, "rfout_v": rfout})
+    return folder
+
+
+@pytest.mark.parametrize("ramp, gain", [(200e-6, 3.16), (2e-6, 3.16), (200e-6, 0.2)])
+def test_powerup_gain_after_a_slow_ramp(tmp_path, capsys, ramp, gain):
+    code, out, err = run("powerup", powerup_folder(tmp_path, ramp=ramp, gain=gain), capsys)
+    assert code == 0, err
+    assert figures(out)["gain_db"] == pytest.approx(20 * math.log10(gain) + 10 * math.log10(4), abs=0.02)
+
+
+def test_powerup_reads_its_own_record(tmp_path, capsys):
+    powerup_folder(tmp_path, name="tran.dat")
+    code, out, err = run("powerup", tmp_path, capsys)
+    assert code == 1 and out == "" and "powerup.dat: no such table" in err
+
+
 # op
 
 ON_A = 1.4e-3
@@ -564,10 +591,11 @@ FOLDERS = {
     "p1db": lambda folder: p1db_folder(folder, np.arange(-40.0, -14.0, 2.0)),
     "p1db_low": lambda folder: p1db_folder(folder, np.arange(-40.0, -14.0, 2.0)),
     "tran": lambda folder: tran_folder(folder),
+    "powerup": lambda folder: powerup_folder(folder),
     "op": lambda folder: op_folder(folder),
 }
 FILES = {"sp": ["band.s2p", "wide.s2p"], "noise": ["noise.dat"], "p1db": ["p1db.dat"], "p1db_low": ["p1db.dat"],
-         "tran": ["tran.dat"],
+         "tran": ["tran.dat"], "powerup": ["powerup.dat"],
          "op": ["op.dat", "op_reference.dat"]}
 
 
