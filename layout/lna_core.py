@@ -83,6 +83,20 @@ MIRROR = [
     dummy("pmosHV", "5u", "1u"),
 ]
 
+# The start detector of lna_control stands at the left end of the row, its pull-up and NMOS before the
+# mirror's well and its PMOS after the mirror, so that it adds no length to the nets of the control block.
+START_PMOS = [
+    mos("xstartcopy", "pmosHV", "1u", "4u", 1, "startbias", "vp", "vdd"),
+    mos("xstartedp", "pmosHV", "1u", "0.45u", 1, "started", "starting", "vdd"),
+    mos("xsettleq", "pmosHV", "1u", "0.45u", 1, "settle", "started", "vdd"),
+]
+START_NMOS = [
+    mos("xstartdiode", "nmosHV", "1u", "2u", 1, "startbias", "startbias", "vss"),
+    mos("xstartv", "nmosHV", "8u", "1u", 1, "startm", "startbias", "vss"),
+    mos("xstartn", "nmosHV", "2u", "1u", 1, "starting", "vp", "startm"),
+    mos("xstartedn", "nmosHV", "0.5u", "0.45u", 1, "started", "starting", "vss"),
+]
+
 # the reference's starve pull and start-up, and the divider switches
 BIAS_PMOS = [
     mos("xoff", "pmosHV", "1u", "0.45u", 1, "vp", "ens", "vdd"),
@@ -127,9 +141,6 @@ CONTROL_PMOS = [
     mos("xsnp1", "pmosHV", "2u", "0.45u", 1, "strongbm", "cmp", "vdd"),
     mos("xsnp2", "pmosHV", "2u", "0.45u", 1, "strongb", "strong", "strongbm"),
     mos("xsettlep", "pmosHV", "1u", "0.45u", 1, "settle", "ens", "vdd"),
-    mos("xsettleq", "pmosHV", "1u", "0.45u", 1, "settle", "started", "vdd"),
-    mos("xstartedp", "pmosHV", "1u", "0.45u", 1, "started", "starting", "vdd"),
-    mos("xstartcopy", "pmosHV", "1u", "4u", 1, "startbias", "vp", "vdd"),
     mos("xct", "pmosHV", "8u", "1u", 1, "ctail", "vp", "vdd"),
     dummy("pmosHV", "4u", "2u"),
     mos("xcpp", "pmosHV", "4u", "2u", 1, "cdiode", "peak", "ctail"),
@@ -175,10 +186,6 @@ CONTROL_NMOS = [
     mos("xstrongclear", "nmosHV", "2u", "0.45u", 1, "strong", "settle", "strongclear"),
     mos("xstrongclear2", "nmosHV", "2u", "0.45u", 1, "strongclear", "enbuf", "vss"),
     mos("xcmpclear", "nmosHV", "1u", "0.45u", 1, "cmp", "settle", "vss"),
-    mos("xstartedn", "nmosHV", "0.5u", "0.45u", 1, "started", "starting", "vss"),
-    mos("xstartn", "nmosHV", "2u", "1u", 1, "starting", "vp", "startm"),
-    mos("xstartv", "nmosHV", "8u", "1u", 1, "startm", "startbias", "vss"),
-    mos("xstartdiode", "nmosHV", "1u", "2u", 1, "startbias", "startbias", "vss"),
     mos("xcnd", "nmosHV", "1u", "2u", 1, "cdiode", "cdiode", "vss"),
     mos("xcnm", "nmosHV", "1u", "2u", 1, "cmp", "cdiode", "vss"),
     mos("xstopn1", "nmosHV", "2u", "0.45u", 1, "stop", "enbuf", "stopm"),
@@ -274,7 +281,7 @@ LATCH = resistors("rhigh", "0.5u", "14.95u", {"strongr": ("strong", "strongrs", 
 # the rhigh through which settle falls after power-up and after each en rise
 SETTLE = resistors("rhigh", "0.5u", "18.7u", {"settle": ("settle", "enb", 8)}, 1.6, " ".join(["settle"] * 8))
 
-# the 1 Mohm pull-up of starting
+# the 1 Mohm pull-up of the start detector
 STARTR = resistors("rhigh", "0.5u", "18.7u", {"startr": ("vdd", "starting", 16)}, 1.6, " ".join(["startr"] * 16))
 
 # The detector's divider and gate feed stand beside RD, the gate feed last, so that the gate node
@@ -304,8 +311,10 @@ DETECTOR_PMOS = [
 ]
 
 ROW = [
-    ("nwell", MIRROR + BIAS_PMOS + CONTROL_PMOS),
-    ("poly", [LATCH, SETTLE, STARTR, FILTERS, RAMP]),
+    ("poly", [STARTR]),
+    ("substrate", START_NMOS),
+    ("nwell", MIRROR + START_PMOS + BIAS_PMOS + CONTROL_PMOS),
+    ("poly", [LATCH, SETTLE, FILTERS, RAMP]),
     ("substrate", CONTROL_NMOS + BIAS_NMOS + REFERENCE),
     ("poly", [RDAMP, RREF, R1_R3, R4_R5]),
     ("poly", [RGATE]),
@@ -378,8 +387,8 @@ TRACKS = [
     ("xen_nm d1", 1.0),
     ("enout x", 1.5), ("enbuf g3", 0.5), ("ens d2", 1.0), ("enb2 d3", 1.0), ("hold_gate rfout", 1.0), ("gain", 0.5),
     ("xgain_pm xtrip_pm holdm", 0.5), ("gainout", 0.5), ("xgain_nm lown rampm xtrip_nm", 0.5), ("lowb", 0.5),
-    ("gainbuf", 0.5), ("gainmm starting", 0.5), ("stop", 0.5),
-    ("stopm strongrs", 0.5), ("lowm startm", 0.5), ("low", 0.5), ("gate settle", 0.5), ("started", 0.5), ("startbias", 0.5), ("xgain_filtered a", 0.5),
+    ("gainbuf started", 0.5), ("gainmm starting", 0.5), ("stop startbias", 0.5),
+    ("stopm strongrs", 0.5), ("lowm startm", 0.5), ("low", 0.5), ("gate settle", 0.5), ("xgain_filtered a", 0.5),
     ("xtrip_filtered", 0.5), ("tripped", 0.5), ("ramp", 0.5),
 ]
 PORTS = ["rfin", "rfout", "en", "gain", "vdd", "vss", "s1", "d2", "x", "d3"]
