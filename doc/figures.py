@@ -1,5 +1,7 @@
 import argparse
 import csv
+import dataclasses
+import itertools
 import math
 import re
 import sys
@@ -143,7 +145,42 @@ def lines(specification, values, path=VALUES):
     if unknown:
         raise FiguresError(f"{path}: rows {', '.join(unknown)} are in no [[spec]] table, so the values are of "
                            f"another configuration")
-    return [line(specification, row, values.get(row.name, []), path) for row in specification.rows]
+    entries = []
+    for row in specification.rows:
+        found = values.get(row.name, [])
+        each = _combinations(row)
+        if each == [row]:
+            entries.append(line(specification, row, found, path))
+            continue
+        for combination in each:
+            wanted = {name: float(value) for name, value in combination.at.items()}
+            entries.append(line(specification, combination,
+                                [value for value in found if _conditions_of(value.where) == wanted], path))
+        given = [{name: float(value) for name, value in combination.at.items()} for combination in each]
+        stray = [value.where for value in found if _conditions_of(value.where) not in given]
+        if stray:
+            raise FiguresError(f"{path}: row {row.name} has a value at '{stray[0]}', of conditions that the table does "
+                               f"not give")
+    return entries
+
+
+def _combinations(row):
+    """One row for each combination of a row's conditions that list several values, each with its own words."""
+    listed = {name: value for name, value in row.at.items() if isinstance(value, list)}
+    if not listed:
+        return [row]
+    rows = []
+    for values in itertools.product(*listed.values()):
+        chosen = dict(zip(listed, values))
+        words = ", ".join(f"{name} = {value:g}" for name, value in chosen.items())
+        rows.append(dataclasses.replace(row, at=row.at | chosen, about=f"{row.about}, at {words}"))
+    return rows
+
+
+def _conditions_of(where):
+    """{name: value} of the words of a place that hold an equals sign."""
+    return {name: float(value) for name, _, value in
+            (word.partition("=") for word in where.split()[1:] if "=" in word)}
 
 
 def line(specification, row, found, path):
@@ -193,14 +230,18 @@ def _where(row, where, corners, path):
     words = where.split(" ", 1)
     if words[0] not in corners:
         raise FiguresError(f"{path}: row {row.name} has a value at '{where}', which names no corner")
-    if len(words) == 1:
+    rest = words[1] if len(words) > 1 else ""
+    conditions = " ".join(word for word in rest.split() if "=" in word)
+    sample = " ".join(word for word in rest.split() if "=" not in word)
+    if conditions and not (row.at and _conditions(conditions) == {name: float(value) for name, value in row.at.items()}):
+        raise FiguresError(f"{path}: row {row.name} has a value at '{where}', of conditions that the table does "
+                           f"not give")
+    if not sample:
         if row.samples:
             raise FiguresError(f"{path}: row {row.name} has a value at {where} without a seed, where it takes "
                                f"{row.samples} samples")
         return words[0], None
-    if row.at and _conditions(words[1]) == {name: float(value) for name, value in row.at.items()}:
-        return words[0], None
-    match = SAMPLE.fullmatch(words[1])
+    match = SAMPLE.fullmatch(sample)
     if not match or not row.samples:
         raise FiguresError(f"{path}: row {row.name} has a value at '{where}', of conditions that the table does "
                            f"not give")

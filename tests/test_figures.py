@@ -44,7 +44,7 @@ def test_rows_name_their_source_and_limit():
     assert {name: line.source for name, line in found.items()} == {
         "s21": "extracted layout", "nf": "extracted layout", "k": "extracted layout", "quiet": "extracted layout",
         "s21_mc": "extracted layout", "budget_nf": "Python budget", "model_gain": "model", "nf_low": "extracted layout",
-        "area": "drawn layout"}
+        "area": "drawn layout", "powerup_gain": "extracted layout", "powerup_gain_mc": "extracted layout"}
     assert [figures.limit(found[name].row) for name in ("s21", "nf", "k", "budget_nf", "area")] == [
         "at least 13 dB", "at most 3.5 dB", "at least 1", "-0.5 to 0.5 dB", "none"]
 
@@ -59,7 +59,10 @@ def test_written_table(tmp_path):
     assert [row[0] for row in rows] == ["S21 at 2.44 GHz", "NF, worst point in the band", r"Rollett K \| lowest point",
                                         "RFOUT peak to peak with no input", "S21 under mismatch",
                                         "budget NF less the schematic NF", "S21 of the model", "NF in low gain",
-                                        "bounding box of the drawn core"]
+                                        "bounding box of the drawn core", "tone gain after the supply ramp, at ramp_us = 2",
+                                        "tone gain after the supply ramp, at ramp_us = 200",
+                                        "tone gain after the supply ramp under mismatch, at ramp_us = 2",
+                                        "tone gain after the supply ramp under mismatch, at ramp_us = 200"]
     cells = {row[0]: [cell.removeprefix("     -").strip() for cell in row[1:]] for row in rows}
     assert cells["S21 at 2.44 GHz"] == ["at least 13 dB", "15.5", "16.1", "17", "dB", "all", "extracted layout", "sp"]
     assert cells["RFOUT peak to peak with no input"][1:4] == ["1.7e-8", "1.7e-8", "2.8e-8"]
@@ -78,6 +81,29 @@ def test_row_at_set_conditions_spans_its_corners():
 def test_row_at_other_conditions_fails(tmp_path, conditions):
     values = edited(tmp_path, lambda line: line.replace("tt gain_level=0", f"tt {conditions}"))
     with pytest.raises(figures.FiguresError, match="of conditions that the table does not give"):
+        table(values)
+
+
+def test_row_of_listed_conditions_gives_a_line_for_each():
+    specification = figures.read_specification(CONFIG)
+    found = [line for line in figures.lines(specification, figures.read_values(VALUES), VALUES)
+             if line.row.name.startswith("powerup_gain")]
+    assert [(line.row.about.rpartition(", at ")[2], line.least, line.typical, line.greatest, line.corners)
+            for line in found] == [("ramp_us = 2", 14.9, 15.8, 16.2, "all"), ("ramp_us = 200", 15.4, 15.9, 16.0, "all"),
+                                   ("ramp_us = 2", 15.1, None, 16.3, "fast_cold, 2 seeds"),
+                                   ("ramp_us = 200", 15.6, None, 15.7, "fast_cold, 2 seeds")]
+
+
+def test_row_of_listed_conditions_missing_one_fails(tmp_path):
+    values = edited(tmp_path, lambda line: "" if line.startswith("powerup_gain,slow_hot ramp_us=2,") else line)
+    with pytest.raises(figures.FiguresError, match="row powerup_gain has values at tt, fast_cold, where it is run at"):
+        table(values)
+
+
+@pytest.mark.parametrize("conditions", ["ramp_us=20", "ramp_us=2 gain_level=0"])
+def test_row_of_listed_conditions_at_others_fails(tmp_path, conditions):
+    values = edited(tmp_path, lambda line: line.replace("fast_cold ramp_us=200 sample 1", f"fast_cold {conditions} sample 1"))
+    with pytest.raises(figures.FiguresError, match="powerup_gain_mc has .*(conditions that the table does not give|1 runs)"):
         table(values)
 
 

@@ -26,3 +26,21 @@ figure = "lna_core.area_um2"
 stretch = true
 unit = "um2"
 about = "bounding box of the drawn core"
+
+[[spec]]
+name = "powerup_gain"
+figure = "powerup.gain_db"
+min = 13
+unit = "dB"
+at = {ramp_us = [2, 200]}
+about = "tone gain after the supply ramp"
+
+[[spec]]
+name = "powerup_gain_mc"
+figure = "powerup.gain_db"
+min = 13
+unit = "dB"
+samples = 2
+corners = ["fast_cold"]
+at = {ramp_us = [2, 200]}
+about = "tone gain after the supply ramp under mismatch"
