@@ -179,8 +179,8 @@ The table below gives the main figures of both modes, least and greatest over th
      - 2.46 to 4.64, 3.28 at tt
      - dBm
    * - DC power at tt
-     - 4.77
-     - 1.19
+     - 4.78
+     - 1.20
      - mW
    * - tone gain 1 us after the GAIN edge into the mode, less its settled value
      - at most 0.29 (slow_cold)
@@ -209,7 +209,7 @@ The absolute maximum input is the largest available power at 2.44 GHz at which e
      - +6 dBm from 500 ns after the EN fall
      - off_input_lv_pairs, off_input_lv_junctions, off_edge_lv_pairs, off_edge_lv_junctions, off_edge_hv_terminals
 
-The hold closes some time after the EN fall, so the off state's maximum applies from 500 ns after the fall, and until then the input must stay within the maximum of the state that EN left. In high gain the hold waits for the G3 pull to charge a slow ramp, so that M1 turns off well after M3, and then closes within a few ns, 259 to 420 ns after the EN fall. In low gain M1 is off already and the ramp stands at VDD, so the hold closes soon after the fall, which the bench does not time, while the bypass stays closed until it has. At an EN rise the bypass closes first and the hold opens 57 to 104 ns after the edge, so a -10 dBm input in low gain may stay at RFIN across both EN edges. The off_edges bench gives these figures on the extracted core at the five corners (`signoff sim signoff/lna.toml off_edges --corner CORNER --samples 0`). It puts +6 dBm at RFIN from 500 ns after an EN fall in high gain, and -10 dBm from 10 ns before each EN edge until the hold has settled in low gain.
+The hold closes some time after the EN fall, so the off state's maximum applies from 500 ns after the fall, and until then the input must stay within the maximum of the state that EN left. In high gain the hold waits for the G3 pull to charge a slow ramp, so that M1 turns off well after M3, and then closes within a few ns, 269 to 436 ns after the EN fall. In low gain M1 is off already and the ramp stands at VDD, so the hold closes soon after the fall, which the bench does not time, while the bypass stays closed until it has. At an EN rise the bypass closes first and the hold opens 64 to 115 ns after the edge, so a -10 dBm input in low gain may stay at RFIN across both EN edges. The off_edges bench gives these figures on the extracted core at the five corners (`signoff sim signoff/lna.toml off_edges --corner CORNER --samples 0`). It puts +6 dBm at RFIN from 500 ns after an EN fall in high gain, and -10 dBm from 10 ns before each EN edge until the hold has settled in low gain.
 
 With EN low, the input impedance at RFIN, on the chip side of Lg, is that of Cin in series with the hold and the 4 pF MIM of VB1. The off_impedance bench gives it at the band edges and centre (`signoff sim signoff/lna.toml off_impedance --corner CORNER --samples 0` on the extracted core at each corner).
 
@@ -246,7 +246,7 @@ Strong-signal detector
 
 A Bluetooth LE packet of up to -10 dBm may arrive while the amplifier is in high gain, before the receiver's gain control acts, and it would take the drain of M2 past the 1.2 V rating of the sg13_lv devices. A detector on D2 then forces low gain by itself. A 50 fF MIM couples D2 to the gate of a source follower, which a 200 kohm feed biases from a divider, so that its source, peak, holds the top of the D2 swing on a small MIM. A second follower from a tap about 80 mV higher gives level, and a PMOS comparator raises cmp once peak passes level. Cmp takes the gain buffer low at once, as a fall of GAIN would, and sets a latch that holds low gain whatever the input does after. Taking GAIN low clears the latch, and high gain returns at the GAIN rise.
 
-The latch keeps its state while EN is low, so that an EN fall while it is set is a fall in low gain. After power-up and after each EN rise, a settle node holds cmp low and the latch clear while the detector settles, for 0.45 us at fast_hot to 1.1 us at slow_cold after an EN rise on the schematic, and during that time a strong packet finds the detector blind. The detector draws about 30 uA from VDD at tt, 23 uA of it in the comparator's tail, from the device currents of a scratch operating point of the schematic run through `signoff sim`.
+The latch keeps its state while EN is low, so that an EN fall while it is set is a fall in low gain. A settle node holds cmp low and the latch clear while EN is low and while the reference is out of regulation, and then while the detector settles. A start detector finds the reference in regulation once the gate line of its PMOS mirror stands above the threshold of an NMOS, which happens at 1.68 V (fast_hot) to 1.84 V (slow_cold) of VDD. Settle lets go 0.54 us (fast_hot) to 1.32 us (slow_cold) after an EN rise, 0.59 to 1.37 us after the start of a 100 ns supply ramp with EN high, and at 1.68 to 1.85 V of VDD on a 200 us ramp. During that time a strong packet finds the detector blind. These times and levels come from scratch runs of the schematic through `signoff sim` at the five corners. The detector draws about 30 uA from VDD at tt, 23 uA of it in the comparator's tail, from the device currents of a scratch operating point of the schematic run through `signoff sim`, and the start detector about 3 uA more, 2.5 uA of it in its 1 Mohm pull-up of rhigh, from the drop across the pull-up in a scratch run of the schematic at tt.
 
 The table gives the detector's figures at each corner from the whole run of `signoff run signoff/lna.toml` that `bash .ci/run` made in a fresh clone, on the extracted core. The threshold is the available power at which the latch sets on a tone ramped from zero to -10 dBm over 1 us, so it includes the detector's delay on a slow rise. The margin is the distance of peak under level over the last 20 ns of 500 ns of -25 dBm. The time to low gain runs from a step of the tone from -25 to -10 dBm until the low-gain signal rises, and the return is the tone gain at -30 dBm 1 us after GAIN rises again, less the small-signal S21.
 
@@ -278,7 +278,7 @@ The table gives the detector's figures at each corner from the whole run of `sig
      - 0.04
      - 0.19
    * - time to low gain after a step to -10 dBm (ns)
-     - 24
+     - 23
      - 27
      - 26
      - 22
@@ -308,9 +308,9 @@ The table gives the detector's figures at each corner from the whole run of `sig
      - -17
      - -16
 
-Low gain holds through the 348 ns with no tone that the detector bench leaves after the -10 dBm packet, at every corner, until GAIN falls. An EN fall while the detector is tripped, with -10 dBm still at RFIN, leaves every sg13_lv pair within 1.079 V (slow_cold) and every sg13_lv terminal above -0.146 V (fast_cold). Every sg13_hv device stays within 3.17 V (fast_cold) over that run of the off_edges bench, and the latch is clear from 100 ns after the next EN rise.
+Low gain holds through the 348 ns with no tone that the detector bench leaves after the -10 dBm packet, at every corner, until GAIN falls. An EN fall while the detector is tripped, with -10 dBm still at RFIN, leaves every sg13_lv pair within 1.079 V (slow_cold) and every sg13_lv terminal above -0.146 V (fast_cold). Every sg13_hv device stays within 3.16 V (fast_cold) over that run of the off_edges bench, and the latch is clear from 100 ns after the next EN rise.
 
-Under mismatch at slow_cold, where the margin is least, 60 ns of -25 dBm leaves peak 13 to 32 mV under level over 20 fixed seeds, and no seed trips. The p1db bench raises the tone in steps of 1 dB of 12 ns each, too short for the detector near its threshold, so it trips there in the -17 or -16 dBm step. At tt, slow_hot, slow_cold and fast_cold the gain has fallen 1 dB before that, and the bench gives the compression point. At fast_hot the detector trips first, in the -17 dBm step, with the gain still within 1 dB, and the bench gives -18 dBm, the level of the last step before the trip, which lies under the compression point. The table of figures gives that value for fast_hot. The Verilog-A model does not trip. It is unchanged while the detector is idle, and it gives high gain at any input level while GAIN is high.
+Under mismatch at slow_cold, where the margin is least, 60 ns of -25 dBm leaves peak 10 to 35 mV under level over 20 fixed seeds, and no seed trips. The p1db bench raises the tone in steps of 1 dB of 12 ns each, too short for the detector near its threshold, so it trips there in the -17 or -16 dBm step. At tt, slow_hot, slow_cold and fast_cold the gain has fallen 1 dB before that, and the bench gives the compression point. At fast_hot the detector trips first, in the -17 dBm step, with the gain still within 1 dB, and the bench gives -18 dBm, the level of the last step before the trip, which lies under the compression point. The table of figures gives that value for fast_hot. The Verilog-A model does not trip. It is unchanged while the detector is idle, and it gives high gain at any input level while GAIN is high.
 
 Figures
 -------
@@ -325,6 +325,8 @@ Enable and start-up
 -------------------
 
 After the supply ramps with EN high, the reference starts by itself. The tran bench ramps the supply in 100 ns, and the start-up row of the table of figures gives the time from the end of the ramp until the supply current has settled. The whole circuit then amplifies a tone, as the row on the tone gain of the whole circuit shows, so the detector's latch is clear after power-up.
+
+The powerup bench ramps the supply from 0 V over 2 us and over 200 us with EN and GAIN tied to VDD through 1 kohm, and reads the gain of a -30 dBm tone at 2.44 GHz 5 us after the ramp, at the five corners and over 20 mismatch seeds at fast_hot. Its rows hold that gain to 13 dB, which a latch set at power-up would take to about -4 dB, so the amplifier comes up in high gain however slowly the supply rises.
 
 The op bench ramps the supply with EN low, raises EN, drops it for a while and raises it again. The restart row gives the time after each rising edge of EN until the supply current has settled at the operating current, which the same bench measures with EN high from power-up. The row on the tone gain after each EN rising edge shows that the amplifier works in every EN-high phase.
 

@@ -190,7 +190,7 @@ One reader checked the planned gain and power modes against the landed circuit b
    * - M3
      - A strong packet arrives in high gain before the receiver's gain control acts, so D2 reaches 1.558 V at -10 dBm.
      - serious
-     - A detector on D2 forces low gain by itself. Its comparator takes the gain buffer low at once and sets a latch that holds low gain until GAIN falls, and a GAIN cycle returns high gain. The latch keeps its state while EN is low, and a settle node holds the comparator low and clears the latch after power-up and each EN rise, for 0.45 to 1.1 us in scratch runs of the schematic. The datasheet gives its threshold at each corner, the time to low gain and the return from the whole run.
+     - A detector on D2 forces low gain by itself. Its comparator takes the gain buffer low at once and sets a latch that holds low gain until GAIN falls, and a GAIN cycle returns high gain. The latch keeps its state while EN is low, and a settle node holds the comparator low and clears the latch while EN is low or the reference is out of regulation, and for 0.54 to 1.32 us after an EN rise in scratch runs of the schematic. The datasheet gives its threshold at each corner, the time to low gain and the return from the whole run.
      - rows lv_terminals_ramp, detector_ramp_trip, detector_no_trip, detector_gain_25, detector_low_time, detector_hold, detector_lv_pairs, detector_lv_junctions, detector_hv_terminals, detector_return, detector_mc, detector_short, off_edges_tripped_lv_pairs, off_edges_tripped_lv_junctions, off_edges_tripped_hv_terminals and off_edges_clear_after_rise, and fault detector_inputs_swapped
    * - M4
      - A G1 hold of 35 ohm on ENB empties G1 in under 1 ns at EN falling and turns M1 off before M3, so X and D2 rise.
@@ -220,7 +220,7 @@ The landing with the low-gain bypass and the input hold was reviewed by one revi
    * - R1
      - At slow_hot in high gain, a +6 dBm tone at 2.44 GHz that arrives 1 us after an EN fall puts 2.22 V between drain and gate of M1 and takes G1 to -0.886 V, and 2.96 V when it arrives after 500 ns. The one weak long pull-up of the hold's gate needs microseconds, and nothing tells the user when the off-state maximum holds. In low gain with -10 dBm present, the bypass opens at an EN fall long before the hold closes and closes at an EN rise after the hold has opened, which takes G1 to -0.389 and -0.331 V at fast_hot.
      - serious
-     - Stop, which pulls G3, charges a ramp of 150 kohm of rppd and 1.35 pF, and a Schmitt trigger, two inverters and a NOR close the hold within a few ns once the ramp passes about 0.57 of VDD. In high gain the hold closes 226 to 364 ns after the G3 pull and 259 to 420 ns after the EN fall, and the datasheet allows +6 dBm from 500 ns after the fall. In low gain the ramp already stands at VDD, so the hold closes soon after the fall, and the bypass stays closed until it has. The NOR takes EN about 20 ns late at its rise, so the hold opens 57 to 104 ns after an EN rise, once the bypass has closed. In the whole run, with the hold of R3, +6 dBm from 500 ns after the fall leaves the widest sg13_lv pair at most 1.048 V and the lowest terminal at -0.223 V (slow_hot), and with -10 dBm in low gain the lowest terminal is -0.233 V (tt).
+     - Stop, which pulls G3, charges a ramp of 150 kohm of rppd and 1.35 pF, and a Schmitt trigger, two inverters and a NOR close the hold within a few ns once the ramp passes about 0.57 of VDD. In high gain the hold closes 231 to 372 ns after the G3 pull and 269 to 436 ns after the EN fall, and the datasheet allows +6 dBm from 500 ns after the fall. In low gain the ramp already stands at VDD, so the hold closes soon after the fall, and the bypass stays closed until it has. The NOR takes EN about 20 ns late at its rise, so the hold opens 64 to 115 ns after an EN rise, once the bypass has closed. In the whole run, with the hold of R3, +6 dBm from 500 ns after the fall leaves the widest sg13_lv pair at most 1.055 V and the lowest terminal at -0.221 V (slow_hot), and with -10 dBm in low gain the lowest terminal is -0.232 V (tt).
      - rows off_edge_lv_pairs, off_edge_lv_junctions, off_edge_hv_terminals and off_edges_low_junctions of the off_edges bench, and fault off_hold_polarity
    * - R2
      - With 1 ns edges on EN or GAIN at fast_hot, the inner nodes of the Schmitt triggers leave the rails by about 0.8 V for about 1.3 ns, and the feedback devices see 3.37 to 3.45 V between terminals against 3.3 V.
@@ -232,3 +232,23 @@ The landing with the low-gain bypass and the input hold was reviewed by one revi
      - serious
      - Deleting elements from the extracted netlist attributed the rest to the wire capacitance at RFIN and G1, and the noise budget prices the hold's 45 fF at G1 at 0.21 dB of NF once the input is matched again. The hold now returns G1 to VB1, held near 0.33 V while EN is low, so that a hold of half the width keeps the off-state rows, and the budget sets the M3 gain for -25.05 dBm with C1 at five times the M3 gate. The output tank resonates at 2.575 GHz, which flattens high gain over the corners, since the gain step of at most 20 dB caps high gain near 16 dB at every corner. S21 is met at every corner and under mismatch. NF reached 2.19 dB at tt and 2.68 dB at slow_hot with more M3 gain, which took the step over 20 dB, so it stays over its rows (doc/failures.rst).
      - rows s21_high_tt, nf_high_tt, s21_high, nf_high and s21_high_mc, the two NF rows pending
+
+Faults found after landing
+--------------------------
+
+Each row is a fault that a run outside the sign-off found in the landed design, with its fix as built and the rows that now cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - id
+     - failing case
+     - severity
+     - fix as built
+     - covered by
+   * - P1
+     - With EN and GAIN tied high, a 2 us supply ramp latched low gain at fast_hot, and a 200 us ramp did so under mismatch.
+     - serious
+     - A start detector holds the clear until the reference is in regulation.
+     - rows powerup_gain, powerup_gain_mc

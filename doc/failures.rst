@@ -375,3 +375,20 @@ Whole run over 200 CPU minutes with the detector
 ------------------------------------------------
 
 The first whole run with the detector took 38.8 minutes on 8 cores and 238 CPU minutes (`signoff run signoff/lna.toml`, time(1)), against 30 minutes and 200 CPU minutes, where the fresh clone before the detector had taken 22.8 minutes and 142. The detector's own runs came to about 75 CPU minutes: the ramp bench now runs at all five corners, and the detector bench, the 21 runs of detector_mc and the third run of off_edges are new. The operating point by a transient power-up, which source stepping hands over to in most benches, took the small-signal benches and the model bench from 5.9 to 29.4 minutes. Trapezoidal integration in the ramp, detector and gain_edges benches, in place of gear, cut those runs by about 40% with their figures within a few hundredths of a dB and a few mV (see the entry "Tone gain read low under gear integration"), a power-up of 2 us in 20 ns steps in place of 3 us in 10 ns steps changed the operating points little, and the detector bench lost a burst of -30 dBm that no figure read. The fresh clone of the design as built ran `bash .ci/run` green in 34.7 minutes and 216 CPU minutes, which misses both aims. The remaining cost is that of the rows themselves at every corner, and of the transient operating point, which no other solver gives with the latch clear. On a machine of 2 cores the run would take about 110 minutes, near the 120 at which CI stops, which was not measured.
+
+Detector latch set at power-up on a slow supply ramp
+----------------------------------------------------
+
+With EN and GAIN tied to VDD through 1 kohm, a supply ramp slower than the 100 ns of the benches could bring the amplifier up latched in low gain. The powerup bench ramps the supply from 0 V over 2 us and over 200 us and reads a -30 dBm tone 5 us after the ramp. On the design before the fix it read -3.91 dB at fast_hot on the 2 us ramp against 13 dB, and 23 of its 40 mismatch runs at fast_hot came up in low gain, every seed on the 2 us ramp and 3 of 20 on the 200 us ramp (`signoff sim signoff/lna.toml powerup`, extracted core). Settle was lifted after power-up only by its MIM from VDD, in proportion to the ramp rate. On a 2 us ramp it stood near 0.6 V when the comparator began to move near 1 V of VDD, too low for the clear devices, and on a 200 us ramp it had long fallen, so that the state of the followers at low supply decided the latch.
+
+A start detector now holds settle at VDD until the reference is in regulation, which an NMOS on vp finds at 1.68 to 1.84 V of VDD over the corners on the schematic. Its first pull-ups were PMOS devices, from vp and then from VSS or ENB with a keeper, and on the schematic they left starting at 0.2 to 0.4 V between 0.5 and 0.9 V of VDD, where they are in weak inversion (sf process with typical passives at 2.375 V and 85 C, and fast_hot). With an NMOS on vc in series with the one on vp, vp still at VDD as the reference started pulled starting low for about 50 ns at fast_hot, and cmp rose to 0.77 V and the latch to 0.5 V before the clear took hold. The pull-up is now 1 Mohm of rhigh, and the series NMOS takes a copy of the reference current, which flows only once vp has fallen. In the whole run of the design as built the powerup rows read 14.88 to 15.84 dB over the corners and both ramps, and 15.15 to 16.44 dB over the 40 mismatch runs (`signoff run signoff/lna.toml` in a fresh clone, extracted core). The start detector draws about 3 uA, which raises the DC power at tt from 4.77 to 4.78 mW, and the other figures of high gain are those of the design before it.
+
+Hold settling after the low-gain burst with the start detector in the control block
+-----------------------------------------------------------------------------------
+
+The first drawing of the start detector put its 1 Mohm pull-up in the control block's resistor row and its devices among those of the control block, which lengthened every net between the control block's PMOS and NMOS by about 35 um. After an EN fall in low gain at slow_hot the hold then settled 77 ns after the fall, where the off_edges bench needs it settled 10 ns before its -10 dBm burst ends, 84.5 ns after the fall, and the whole run refused that record (`signoff run signoff/lna.toml`, extracted core). The start detector now stands at the left end of the row, where its nets share track levels with those of the control block, and the hold settles 73.5 ns after the fall at slow_hot, as it did before the start detector was drawn (`signoff sim signoff/lna.toml off_edges --corner slow_hot --samples 0`).
+
+Whole run over 400 CPU minutes with the start detector
+------------------------------------------------------
+
+The fresh clone of the design with the start detector ran `bash .ci/run` green in 75.6 minutes and 454 CPU minutes on 8 cores, against 34.7 minutes and 216 CPU minutes for the design before it, and the specification section took 3432 s against 1590 s. For the first 12 minutes of that run `make plots` took two of the cores. The powerup bench adds 16.4 CPU minutes over its 50 runs. The transient benches took 1.7 to 2.2 times their summed time of the last landing, and the small-signal benches, whose operating point is mostly found as a transient power-up, 2 to 8 times. In scratch runs made on the extracted core at tt while the faults of that run went on, the operating point of the sp bench took 43.8 s with the start detector and 31.7 s on the design before it, and the whole sp run 56 and 39 s, so the start detector makes the transient power-up about 40% slower, which was not traced further. The sp run of the design before it took 39 s there, where the summed times of the last landing give about 8 s a run, so the machine's speed or the solver's path to the operating point also differed between the two runs. The cost is left open in the pending list.

@@ -25,11 +25,11 @@ The input network (off-chip Lg of Q 40, Cin, Cex and Ls) matches 50 ohm and sets
 
 EN enters through one sg13_hv Schmitt trigger with trip points between 0.44 and 0.59 of VDD at every corner. Each trigger takes its pin through an RC of about 6 ns, an rhigh resistor and a MIM to VSS, which keeps the trigger's inner nodes within 0.2 V of the rails at a 1 ns edge. The pulls that turn M3 off act two gates after it, and the reference switch, its starve pulls and the start-up one gate later, so that M3 is off before the reference is starved at any EN edge, however slow. The start-up senses the reference whenever EN is high. The triggers, the buffers after them, the mode gates and the hold's gate stage form the control block, lna_control, which drives the switches and pulls of lna_bias.
 
-While EN is low, an sg13_hv NMOS of 50 um holds G1 to VB1, so that a transmitter that shares the antenna pin cannot swing the undamped input. A PMOS of 0.5 um by 20 um feeds about 1 uA into M4 and its clamp while EN is low, which keeps VB1 near 0.33 V with its 4 pF MIM as the RF ground, so G1 may swing 0.6 V either way and half the hold of one to VSS serves. Its gate stage waits for stop, the signal that pulls G3, to charge a ramp of 150 kohm of rppd into 1.35 pF, and a Schmitt trigger then closes the hold within a few ns. In high gain that happens 226 to 364 ns after the G3 pull and at most 420 ns after the EN fall, so M1 turns off well after M3, and +6 dBm may arrive from 500 ns after the EN fall. In low gain the ramp already stands at VDD, so the hold closes soon after the EN fall, and the bypass stays closed until it has. The gate stage takes EN about 20 ns late at its rise, so the hold opens 57 to 104 ns after EN rises, once the bypass has closed. These times come from `signoff sim signoff/lna.toml off_edges` on the extracted core at the five corners. The hold's drain, about 23 fF, is part of the input match while EN is high, and the budget counts it in the load of G1. The off_input bench puts +6 dBm at RFIN with EN low from power-up, the off_edges bench puts it there 500 ns after an EN fall and holds -10 dBm across both EN edges in low gain, and the off_impedance bench gives the input impedance at RFIN with EN low, without a limit.
+While EN is low, an sg13_hv NMOS of 50 um holds G1 to VB1, so that a transmitter that shares the antenna pin cannot swing the undamped input. A PMOS of 0.5 um by 20 um feeds about 1 uA into M4 and its clamp while EN is low, which keeps VB1 near 0.33 V with its 4 pF MIM as the RF ground, so G1 may swing 0.6 V either way and half the hold of one to VSS serves. Its gate stage waits for stop, the signal that pulls G3, to charge a ramp of 150 kohm of rppd into 1.35 pF, and a Schmitt trigger then closes the hold within a few ns. In high gain that happens 231 to 372 ns after the G3 pull and at most 436 ns after the EN fall, so M1 turns off well after M3, and +6 dBm may arrive from 500 ns after the EN fall. In low gain the ramp already stands at VDD, so the hold closes soon after the EN fall, and the bypass stays closed until it has. The gate stage takes EN about 20 ns late at its rise, so the hold opens 64 to 115 ns after EN rises, once the bypass has closed. These times come from `signoff sim signoff/lna.toml off_edges` on the extracted core at the five corners. The hold's drain, about 23 fF, is part of the input match while EN is high, and the budget counts it in the load of G1. The off_input bench puts +6 dBm at RFIN with EN low from power-up, the off_edges bench puts it there 500 ns after an EN fall and holds -10 dBm across both EN edges in low gain, and the off_impedance bench gives the input impedance at RFIN with EN low, without a limit.
 
 GAIN enters through a Schmitt trigger of its own, the same as that of EN. With EN high and GAIN low, a NAND of the buffered EN and GAIN pulls G3 and X to VSS, as at an EN fall, and the low-gain signal pulls VB1 to VSS, so that M1 carries no channel and loads the input less. The reference and the dividers keep running, so high gain returns without a restart. The low-gain signal then closes the bypass, one sg13_hv switch of 40 um beside Cin whose gate floats at RF behind an rhigh feed, in series with a 1.2 pF MIM from RFIN to D3. With M3 off, D3 stands near 450 ohm, which Lg and the capacitance of the input network match to 50 ohm, so no inductor is needed. The output tank resonates near 2.58 GHz, above the band, which centres that match in the band at every corner and flattens high gain over the corners, so that the step between the modes stays within 20 dB. The far side of the switch follows X through an rhigh resistor, near 0.8 V in high gain, which keeps the open switch off under the swing of D3, and at VSS in low gain.
 
-A strong-signal detector forces low gain by itself when a packet of up to -10 dBm arrives in high gain, before the receiver's gain control acts. In lna_detector a 50 fF MIM couples D2 to the gate of a source follower, fed from a divider through 200 kohm of rhigh, whose source, peak, holds the top of the D2 swing. A second follower from a tap about 80 mV higher gives level. In lna_control a PMOS comparator with a tail of 24 uA raises cmp once peak passes level. Cmp takes the gain buffer low at once, as a fall of GAIN would, and sets a latch that holds low gain until GAIN falls. The latch keeps its state while EN is low, so that an EN fall while it is set is one in low gain. After power-up and after each EN rise, a settle node holds cmp low and clears the latch while the detector settles, 0.45 to 1.1 us after an EN rise in scratch runs of the schematic at the five corners, since the start of the stack lifts peak above level for a while. The noise budget counts the detector as a load of 30 fF at D2 in the tuning of L1. The detector draws about 30 uA at tt, 23 uA of it in the comparator's tail, as a scratch operating point of the schematic gives it.
+A strong-signal detector forces low gain by itself when a packet of up to -10 dBm arrives in high gain, before the receiver's gain control acts. In lna_detector a 50 fF MIM couples D2 to the gate of a source follower, fed from a divider through 200 kohm of rhigh, whose source, peak, holds the top of the D2 swing. A second follower from a tap about 80 mV higher gives level. In lna_control a PMOS comparator with a tail of 24 uA raises cmp once peak passes level. Cmp takes the gain buffer low at once, as a fall of GAIN would, and sets a latch that holds low gain until GAIN falls. The latch keeps its state while EN is low, so that an EN fall while it is set is one in low gain. A settle node holds cmp low and clears the latch while EN is low and while the reference is out of regulation, and lets go 0.54 to 1.32 us after an EN rise, since the start of the stack lifts peak above level for a while. A start detector in lna_control finds the reference in regulation once vp, the gate line of its PMOS mirror, stands above the threshold of an NMOS, at 1.68 to 1.84 V of VDD, so that the latch comes up clear however slowly the supply rises. These figures come from scratch runs of the schematic at the five corners. The noise budget counts the detector as a load of 30 fF at D2 in the tuning of L1. The detector draws about 30 uA at tt, 23 uA of it in the comparator's tail, as a scratch operating point of the schematic gives it, and the start detector about 3 uA more, 2.5 uA of it in its 1 Mohm pull-up, from the drop across the pull-up in a scratch run of the schematic.
 
 The IP has no clocked logic, since EN and GAIN are static levels, so no logic bench, flow or logic fault applies.
 
@@ -63,49 +63,50 @@ The table gives the main figures of both gain modes from that whole run on the e
 | S11, 2.40 to 2.48 GHz | -23.75 to -13.77 dB | -13.42 to -9.06 dB | at most -9 dB |
 | Rollett K, 0.1 to 12 GHz | at least 2.63 | at least 1.09 | above 1 |
 | input P1dB | -20.54 to -18.00 dBm | 2.46 to 4.64 dBm | at least -25 dBm, -10 dBm in low gain |
-| DC power at tt | 4.77 mW | 1.19 mW | at most 6 mW |
+| DC power at tt | 4.78 mW | 1.20 mW | at most 6 mW |
 | largest input within the device ratings | -20 dBm, and -10 dBm from 100 ns after it arrives | -10 dBm | |
 
 With EN low the input hold keeps every sg13_lv device within its rating up to +6 dBm at RFIN, from 500 ns after the EN fall. Over the 1 ns EN and GAIN edges every sg13_hv device, the logic's included, stays within 2.98 V between its terminals (fast_cold), against 3.3 V. The rows that this run misses stand in signoff/pending, which CI prints, and doc/failures.rst records the attempts at each. High-gain NF reads 2.33 dB at tt and 2.83 dB at slow_hot against the rows of 2.2 and 2.7 dB that hold it near the core before the modes, since the gain that a lower NF needs would take the step between the modes over 20 dB.
 
-In the same run on the extracted core, the detector trips on a tone ramped to -10 dBm over 1 us at -19.7 to -19.1 dBm over the corners, and the widest sg13_lv pair on that ramp is 1.185 V (fast_hot). A step from -25 to -10 dBm brings low gain within 21 to 27 ns. After 500 ns of -25 dBm, peak stands 22 to 40 mV under level over the corners (least at slow_cold), and 13 to 32 mV at slow_cold over 20 mismatch seeds, with no trip and the tone gain within 0.41 dB of S21. A GAIN cycle returns the gain within 0.38 dB of S21 in 1 us. At fast_hot the p1db bench's staircase trips the detector before the gain has fallen 1 dB, so its P1dB there is the level of the last step before the trip, -18.00 dBm, under the compression point. The datasheet gives these figures at each corner.
+In the same run on the extracted core, the detector trips on a tone ramped to -10 dBm over 1 us at -19.7 to -19.1 dBm over the corners, and the widest sg13_lv pair on that ramp is 1.185 V (fast_hot). A step from -25 to -10 dBm brings low gain within 21 to 27 ns. After 500 ns of -25 dBm, peak stands 22 to 40 mV under level over the corners (least at slow_cold), and 10 to 35 mV at slow_cold over 20 mismatch seeds after 60 ns of it, with no trip and the tone gain within 0.41 dB of S21. A GAIN cycle returns the gain within 0.38 dB of S21 in 1 us. At fast_hot the p1db bench's staircase trips the detector before the gain has fallen 1 dB, so its P1dB there is the level of the last step before the trip, -18.00 dBm, under the compression point. The datasheet gives these figures at each corner. After supply ramps of 2 and 200 us with EN and GAIN tied to VDD, the tone gain 5 us after the ramp is 14.88 to 15.84 dB over the corners and 15.15 to 16.44 dB over 20 mismatch seeds at fast_hot, so the latch comes up clear.
 
 The largest |delta| lies at 0.1 GHz, where both ports reflect almost fully through their DC blocks, and the lowest K with the package at 12 GHz. The X reading of the quiet bench at slow_cold is the slow settling of the bias after the supply step, not an oscillation. `signoff run signoff/lna_core.toml` passes DRC, LVS and its own row core_nf, NF at most 3.5 dB on the drawn core. The crossings of the specification's ranges are in doc/crossings.rst, from runs made before the gain modes were added.
 
 ### Run time
 
-A fresh clone ran `bash .ci/run` green in 34.7 minutes on 8 cores, with a stock Debian python3 first on PATH and an empty HOME, and spent 216 CPU minutes of user and system time as time(1) gives them. Nothing else ran on the machine. That misses the aims of 30 minutes and 200 CPU minutes, where the fresh clone of the design before the detector took 22.8 minutes and 142 CPU minutes, and doc/failures.rst gives the causes under "Whole run over 200 CPU minutes with the detector". The specification section of `signoff run signoff/lna.toml` took 1590 s of that and its planted faults 394 s. The figures of this README and of the datasheet come from that run. A second fresh clone, of main with these documents, ran green with the same figures in 41.1 minutes and 256 CPU minutes, so this machine's speed varied by about a fifth between the two runs. Every ngspice run takes one thread, so a machine of 2 cores should need about 110 minutes, which was not measured. The table gives the time of each bench summed over its runs in the specification section, as `python3 -m doc.runtime` reads it from the run folders. Each run is one ngspice thread, so the minutes are close to CPU minutes. The faults, pytest and the drawn core's own sign-off take the rest.
+A fresh clone ran `bash .ci/run` green in 75.6 minutes on 8 cores, with a stock Debian python3 first on PATH and an empty HOME, and spent 454 CPU minutes of user and system time as time(1) gives them. For its first 12 minutes `make plots` ran beside it on two cores. That misses the aims of 30 minutes and 200 CPU minutes by far, where the fresh clone of the design before the start detector had taken 34.7 minutes and 216 CPU minutes, and doc/failures.rst gives what is known of the causes under "Whole run over 400 CPU minutes with the start detector". The specification section of `signoff run signoff/lna.toml` took 3432 s of that and its planted faults 919 s. The figures of this README and of the datasheet come from that run. Every ngspice run takes one thread, so a machine of 2 cores would need about four times as long, past the 120 minutes at which CI stops, which was not measured. The table gives the time of each bench summed over its runs in the specification section, as `python3 -m doc.runtime` reads it from the run folders. Each run is one ngspice thread, so the minutes are close to CPU minutes. The faults, pytest and the drawn core's own sign-off take the rest.
 
 | bench | runs | minutes |
 |---|---|---|
-| ramp | 5 | 27.9 |
-| quiet | 5 | 22.5 |
-| strong | 10 | 21.7 |
-| detector | 5 | 20.2 |
-| op | 30 | 18.8 |
-| off_edges | 5 | 16.6 |
-| gain_edges | 5 | 15.8 |
-| detector_mc | 21 | 9.0 |
-| p1db | 5 | 7.5 |
-| p1db_low | 5 | 7.4 |
-| model | 5 | 6.5 |
-| enable | 10 | 5.1 |
-| sp_package | 5 | 4.4 |
-| noise | 10 | 3.9 |
-| sp_low | 5 | 3.6 |
-| sp | 25 | 3.4 |
-| sp_lg | 5 | 3.3 |
-| off_input | 5 | 2.9 |
-| tran | 5 | 2.8 |
-| collapse | 5 | 0.7 |
-| budget | 1 | 0.3 |
-| all | 177 | 204.6 |
+| ramp | 5 | 50.6 |
+| quiet | 5 | 43.3 |
+| op | 30 | 41.2 |
+| strong | 10 | 41.1 |
+| detector | 5 | 38.8 |
+| gain_edges | 5 | 31.7 |
+| off_edges | 5 | 28.1 |
+| sp | 25 | 26.2 |
+| detector_mc | 21 | 17.0 |
+| powerup | 50 | 16.4 |
+| p1db_low | 5 | 14.9 |
+| p1db | 5 | 14.9 |
+| model | 5 | 13.8 |
+| sp_package | 5 | 13.3 |
+| noise | 10 | 12.5 |
+| enable | 10 | 9.5 |
+| sp_low | 5 | 9.4 |
+| sp_lg | 5 | 9.2 |
+| tran | 5 | 6.6 |
+| off_input | 5 | 4.6 |
+| collapse | 5 | 1.1 |
+| budget | 1 | 0.9 |
+| all | 227 | 445.0 |
 
 The transient benches solve the extracted core with KLU and let the truncation error control take steps of up to 20 ns between edges and tones, and the quiet bench starts from the operating point. Every bench finds its operating point by source stepping or, where that fails, as ngspice's transient from a supply ramp of 100 ns over 2 us, since gmin stepping lands the detector's latch set, a state that no power-up reaches. signoff notes each bench whose operating point came from that transient. doc/failures.rst records what the run time was before, and why.
 
 ## Drawn core
 
-layout/lna_core.py draws lna_core with the kit's PCells, and `make gds` writes build/gds/lna_core.gds. The transistors and resistors stand in one row over tap rails, a vss rail under the NMOS and a vdd rail in each well of the PMOS. Each terminal rises on Metal3 to its own net's Metal4 track in a channel above the row, and each MIM unit lies above the channel or below the row, with its plates brought down or up to their tracks on Metal5. The enable and reference nets at the left of the row share track levels with the RF nets at the right, which keeps the channel low and the RF wiring short. M4 stands beside M1 from the same 5 um fingers, and both sit with M2 inside a substrate ring with dummies at the ends. The constant-gm pair and the PMOS mirror units each form one row with dummies, M5 stands beside M3, and the segments of R4 and R5 and of R1 and R3 are interleaved. The detector stands at the right end beside RD, with its two followers and its three sinks each between dummies and its PMOS in a small well of their own. Its coupling MIM lies below the row beside C2, so that the gate node runs a few um on the lowest track between the MIM, the follower and the end of RB. The comparator pair stands between dummies in the control block beside the latch and the gain NOR, and the hold nodes peak and level run to it between the supply tracks. The settle node's 1 pF MIM lies below the control block beside the release MIM, and its rhigh segments stand in the control block's resistor row beside the latch pulls. The control nets of the settle node and the latch clear share track levels with nets at the far end of the row, so they add no level to the channel. C2 and the supply decoupling are MIM units of at most 5,625 um2 each, and the long bias resistors are series segments, written the same way in the block files.
+layout/lna_core.py draws lna_core with the kit's PCells, and `make gds` writes build/gds/lna_core.gds. The transistors and resistors stand in one row over tap rails, a vss rail under the NMOS and a vdd rail in each well of the PMOS. Each terminal rises on Metal3 to its own net's Metal4 track in a channel above the row, and each MIM unit lies above the channel or below the row, with its plates brought down or up to their tracks on Metal5. The enable and reference nets at the left of the row share track levels with the RF nets at the right, which keeps the channel low and the RF wiring short. M4 stands beside M1 from the same 5 um fingers, and both sit with M2 inside a substrate ring with dummies at the ends. The constant-gm pair and the PMOS mirror units each form one row with dummies, M5 stands beside M3, and the segments of R4 and R5 and of R1 and R3 are interleaved. The detector stands at the right end beside RD, with its two followers and its three sinks each between dummies and its PMOS in a small well of their own. Its coupling MIM lies below the row beside C2, so that the gate node runs a few um on the lowest track between the MIM, the follower and the end of RB. The comparator pair stands between dummies in the control block beside the latch and the gain NOR, and the hold nodes peak and level run to it between the supply tracks. The settle node's 1 pF MIM lies below the control block beside the release MIM, and its rhigh segments stand in the control block's resistor row beside the latch pulls. The start detector stands at the left end of the row, its 1 Mohm pull-up and its NMOS before the mirror's well and its PMOS beside the mirror, so that it adds no length to the nets of the control block. The control nets of the settle node and the latch clear share track levels with nets at the far end of the row, and those of the start detector with nets of the control block, so they add no level to the channel. C2 and the supply decoupling are MIM units of at most 5,625 um2 each, and the long bias resistors are series segments, written the same way in the block files.
 
 ![layout of lna_core](doc/layout.png)
 
