@@ -22,7 +22,7 @@ xlna rfin rfout en gain vdd 0 0 lna
 rload rfout 0 50
 
 * Trapezoidal integration adds no damping of its own under the tone, as in the detector benches, and with
-* steps of up to 200 ns over the ramp it takes a third of the time of gear.
+* steps of up to 200 ns over the ramp it takes less than half the time of gear with a tight truncation error.
 .option method=trap
 
 * KLU, which .noise cannot use, solves the extracted core about three times faster than the default solver

@@ -1066,8 +1066,8 @@ def _ns(time):
     return f"{time * 1e9:.6g} ns"
 
 
-BENCHES = {"sp": sp, "noise": noise, "p1db": p1db, "p1db_low": p1db_low, "tran": tran, "powerup": powerup, "op": op, "enable": enable,
-           "sp_package": sp_package, "quiet": quiet, "collapse": collapse, "sp_lg": sp_lg,
+BENCHES = {"sp": sp, "noise": noise, "p1db": p1db, "p1db_low": p1db_low, "tran": tran, "powerup": powerup, "op": op,
+           "enable": enable, "sp_package": sp_package, "quiet": quiet, "collapse": collapse, "sp_lg": sp_lg,
            "sp_low": sp_low, "strong": strong, "gain_edges": gain_edges, "ramp": ramp,
            "off_input": off_input, "off_impedance": off_impedance, "off_edges": off_edges,
            "detector": detector, "detector_mc": detector_mc}
