@@ -178,9 +178,8 @@ def _combinations(row):
 
 
 def _conditions_of(where):
-    """{name: value} of the words of a place that hold an equals sign."""
-    return {name: float(value) for name, _, value in
-            (word.partition("=") for word in where.split()[1:] if "=" in word)}
+    """{name: value} of the words of a place that hold an equals sign, or None where one is not a number."""
+    return _conditions(" ".join(word for word in where.split()[1:] if "=" in word))
 
 
 def line(specification, row, found, path):

@@ -100,7 +100,7 @@ def test_row_of_listed_conditions_missing_one_fails(tmp_path):
         table(values)
 
 
-@pytest.mark.parametrize("conditions", ["ramp_us=20", "ramp_us=2 gain_level=0"])
+@pytest.mark.parametrize("conditions", ["ramp_us=20", "ramp_us=2 gain_level=0", "ramp_us=two"])
 def test_row_of_listed_conditions_at_others_fails(tmp_path, conditions):
     values = edited(tmp_path, lambda line: line.replace("fast_cold ramp_us=200 sample 1", f"fast_cold {conditions} sample 1"))
     with pytest.raises(figures.FiguresError, match="powerup_gain_mc has .*(conditions that the table does not give|1 runs)"):
