@@ -1,4 +1,4 @@
-LNA detector in high gain under a -25 dBm tone held for 60 ns, for mismatch
+LNA detector in high gain under a -25 dBm tone held for 500 ns, for mismatch
 .include ../circuits/lna.spice
 
 * supply, enable and gain high, GAIN through its own source
@@ -8,9 +8,10 @@ ren enable en 1k
 vgain gain_source 0 {vdd}
 rgain gain_source gain 1k
 
-* the tone rises at 2 ns and holds for 60 ns
+* The tone rises at 2 ns and holds for 500 ns, since a comparator left with a few mV of overdrive by
+* mismatch takes hundreds of ns to move cmp.
 .param emf={sqrt(0.4*pow(10,-25/10))}
-venvelope envelope 0 pwl(0 0 2n 0 2.2n {emf} 62n {emf})
+venvelope envelope 0 pwl(0 0 2n 0 2.2n {emf} 502n {emf})
 btone src 0 v=v(envelope)*sin(1.5331e10*time)
 rsrc src pad 50
 xlg pad rfin inductor l={l_g} q=40
@@ -32,7 +33,7 @@ rload rfout 0 50
 
 .control
 save v(vdd) v(gain) v(envelope) v(xcore.xcontrol.strong) v(xcore.peak) v(xcore.level)
-tran 1n 62n 0 20n
+tran 1n 502n 0 20n
 let vdd_v = v(vdd)
 let gain_v = v(gain)
 let tone_v = v(envelope)

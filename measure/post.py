@@ -287,7 +287,7 @@ def detector(folder):
 
 
 def detector_mc(folder):
-    """Whether the detector trips under a short -25 dBm tone in high gain, and its margin at the end."""
+    """Whether the detector trips under a held -25 dBm tone in high gain, and its margin at the end of the tone."""
     path = folder / "detector_mc.dat"
     table = wave.read_table(path, ["time", "vdd_v", "gain_v", "tone_v", "strong_v", "peak_v", "level_v"])
     t, vdd = _real(table, "time"), _real(table, "vdd_v")
