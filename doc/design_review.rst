@@ -252,3 +252,8 @@ Each row is a fault that a run outside the sign-off found in the landed design, 
      - serious
      - A start detector holds the clear until the reference is in regulation.
      - rows powerup_gain, powerup_gain_mc
+   * - P2
+     - A -25 dBm tone held 500 ns at slow_cold tripped the detector in one of 20 mismatch samples.
+     - minor
+     - Larger comparator devices, follower sinks and tap resistor cut the trip's spread from 8.3 to 4.9 mV sigma.
+     - row detector_mc

@@ -392,3 +392,12 @@ Whole run over 400 CPU minutes with the start detector
 ------------------------------------------------------
 
 The fresh clone of the design with the start detector ran `bash .ci/run` green in 75.6 minutes and 454 CPU minutes on 8 cores, against 34.7 minutes and 216 CPU minutes for the design before it, and the specification section took 3432 s against 1590 s. For the first 12 minutes of that run `make plots` took two of the cores. The powerup bench adds 16.4 CPU minutes over its 50 runs. The transient benches took 1.7 to 2.2 times their summed time of the last landing, and the small-signal benches, whose operating point is mostly found as a transient power-up, 2 to 8 times. In scratch runs made on the extracted core at tt while the faults of that run went on, the operating point of the sp bench took 43.8 s with the start detector and 31.7 s on the design before it, and the whole sp run 56 and 39 s, so the start detector makes the transient power-up about 40% slower, which was not traced further. The sp run of the design before it took 39 s there, where the summed times of the last landing give about 8 s a run, so the machine's speed or the solver's path to the operating point also differed between the two runs. The cost is left open in the pending list.
+
+Detector tripped by a held -25 dBm tone under mismatch
+------------------------------------------------------
+
+A -25 dBm tone held for 500 ns at slow_cold tripped the detector in one of 20 mismatch samples of the extracted core, 371 ns after the tone started, and on the schematic in two of another 20. The detector_mc bench held the tone for 60 ns, and a comparator left with a few mV of overdrive takes hundreds of ns to move cmp, so such a sample read a positive margin and no trip. The bench now holds the tone for 500 ns. On the project's 20 fixed seeds the design before the fix held it without a trip, peak 9.6 to 33.8 mV under level at its end (`signoff sim signoff/lna.toml detector_mc --corner slow_cold`, extracted core), and on the schematic with the draw of `--seed 2` one of 20 seeds tripped.
+
+The comparator decides on level less peak plus its own offset. Scratch runs of the schematic at slow_cold over 40 seeds, each an operating point and then a current ramped slowly into peak until the latch set, gave level less peak at the trip a sigma of 7.4 mV, and the idle level less peak one of 4.6 mV, so that the distance between them spread with a sigma of 8.3 mV. The comparator's mirror of 2 um2 a side carried most of its offset, since its gm is near that of the pair at slow_cold. The mirror is now 18 um2 a side, the pair 16 um2, the follower sinks 16 um2 and xrd 1 um wide, and the same scratch runs give sigmas of 2.8, 3.9 and 4.9 mV. The followers keep their 4 um2, since a larger gate takes a share of the D2 swing from the 50 fF coupling MIM.
+
+The larger pair also moved the comparator's trip closer to level, by about 4 mV at slow_cold, and xrd was first lengthened to 13.83 um to give that back. The threshold on the 1 us ramp at fast_hot then came 0.4 dB later, at -19.0 dBm, and the widest sg13_lv pair on the ramp reached 1.201 V against 1.2 (`signoff sim signoff/lna.toml ramp --corner fast_hot`, extracted core). With xrd at 12.9 um it reads -19.30 dBm and 1.1905 V, and the threshold at slow_cold is -19.48 dBm against -19.5 before, so the detector's threshold stands where it stood with a smaller spread.
