@@ -76,19 +76,19 @@ The source reaches RFIN through Lg off chip, and RFOUT drives a 50 ohm load dire
      - Q at 2.44 GHz
    * - Lg
      - the source and RFIN, off chip
-     - l_g = 9.22 nH
+     - l_g = 9.41 nH
      - 40
    * - Ls
      - S1 and LS_GROUND
-     - l_s = 1.98 nH
+     - l_s = 1.85 nH
      - 10
    * - L1
      - D2 and X
-     - l_1 = 18.3 nH
+     - l_1 = 15.1 nH
      - 10
    * - Lout
      - VDD and D3
-     - l_out = 9.78 nH
+     - l_out = 6.95 nH
      - 10
 
 LS_GROUND must never be left open, since the whole stack current returns through it. It goes to the board ground through its own downbond, of no more inductance than the package rows of the table of figures give it, and must not be joined to VSS on the chip. Tied to VSS, the amplifier stays stable, but the VSS bond wire adds to Ls and S11 misses its limit at fast_hot, as the README's section on ports records from a scratch run on the schematic.
@@ -175,7 +175,7 @@ The table below gives the main figures of both modes, least and greatest over th
      - 1.09 at the worst corner
      -
    * - input 1 dB compression point
-     - -20.54 to -18.00, -19.13 at tt
+     - -20.54 to -18.00, -19.13 at tt, for steps of 12 ns. A held tone trips the detector at a lower level, so that the compression point for a held tone lies below these figures.
      - 2.46 to 4.64, 3.28 at tt
      - dBm
    * - DC power at tt
@@ -248,7 +248,7 @@ A Bluetooth LE packet of up to -10 dBm may arrive while the amplifier is in high
 
 The latch keeps its state while EN is low, so that an EN fall while it is set is a fall in low gain. A settle node holds cmp low and the latch clear while EN is low and while the reference is out of regulation, and then while the detector settles. A start detector finds the reference in regulation once the gate line of its PMOS mirror stands above the threshold of an NMOS, which happens at 1.68 V (fast_hot) to 1.84 V (slow_cold) of VDD. Settle lets go 0.54 us (fast_hot) to 1.32 us (slow_cold) after an EN rise, 0.59 to 1.37 us after the start of a 100 ns supply ramp with EN high, and at 1.68 to 1.85 V of VDD on a 200 us ramp. During that time a strong packet finds the detector blind. These times and levels come from scratch runs of the schematic through `signoff sim` at the five corners. The detector draws about 30 uA from VDD at tt, 23 uA of it in the comparator's tail, from the device currents of a scratch operating point of the schematic run through `signoff sim`, and the start detector about 3 uA more, 2.5 uA of it in its 1 Mohm pull-up of rhigh, from the drop across the pull-up in a scratch run of the schematic at tt.
 
-The table gives the detector's figures at each corner from the whole run of `signoff run signoff/lna.toml` that `bash .ci/run` made in a fresh clone, on the extracted core. The threshold is the available power at which the latch sets on a tone ramped from zero to -10 dBm over 1 us, so it includes the detector's delay on a slow rise. The margin is the distance of peak under level over the last 20 ns of 500 ns of -25 dBm. The time to low gain runs from a step of the tone from -25 to -10 dBm until the low-gain signal rises, and the return is the tone gain at -30 dBm 1 us after GAIN rises again, less the small-signal S21.
+The table gives the detector's figures at each corner from the whole run of `signoff run signoff/lna.toml` that `bash .ci/run` made in a fresh clone, on the extracted core. The threshold is the available power at which the latch sets on a tone ramped from zero to -10 dBm over 1 us, so it includes the detector's delay on a slow rise. A tone held for a few hundred ns trips the detector below that threshold, though not at -25 dBm held for 500 ns. The margin is the distance of peak under level over the last 20 ns of 500 ns of -25 dBm. The time to low gain runs from a step of the tone from -25 to -10 dBm until the low-gain signal rises, and the return is the tone gain at -30 dBm 1 us after GAIN rises again, less the small-signal S21.
 
 .. list-table::
    :header-rows: 1
@@ -349,7 +349,7 @@ Every curve below comes from the extracted core at the five corners. `make plots
 
 .. figure:: compression.png
 
-   Transducer gain against available input power at 2.44 GHz, one point for each level of the tone up to the first level 1 dB down or the last level before the detector trips, and the input 1 dB compression point of each corner as a circle. At fast_hot the detector trips first, and the circle marks the last level read. Drawn by `make plots` from the p1db bench on the extracted core.
+   Transducer gain against available input power at 2.44 GHz, one point for each level of the tone up to the first level 1 dB down or the last level before the detector trips, and the input 1 dB compression point of each corner as a circle. At fast_hot the detector trips first, and the circle marks the last level read. These points hold for the bench's steps of 12 ns. A tone held for a few hundred ns trips the detector at a lower level, so that the compression point for a held tone lies below the circles. Drawn by `make plots` from the p1db bench on the extracted core.
 
 .. figure:: layout.png
 

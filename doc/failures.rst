@@ -223,7 +223,7 @@ The first gate stage of the hold had a pull-up of 0.5 um by 10 um. In a scratch 
 S11 over -9 dB at slow_cold with the hold on G1
 -----------------------------------------------
 
-With the hold drawn and the earlier sizes, S11 reached -8.42 dB at slow_cold and -9.01 dB at slow_hot (sp bench on the extracted core). The hold's drain adds about 45 fF to G1, which the budget did not know. The budget now counts it in its estimate of the G1 wire load, and `make sizes` moved Lg from 10.1 to 9.52 nH and Ls from 1.48 to 1.81 nH. With the off-state loads of the bypass switch at RFIN and D3 counted as well, the budget of both modes set Lg to 9.22 nH and Ls to 1.98 nH. The smaller hold and the later changes of the entry "High gain below the figures of the core before the modes" brought them to the 9.43 nH and 1.84 nH of circuits/sizes.spice.
+With the hold drawn and the earlier sizes, S11 reached -8.42 dB at slow_cold and -9.01 dB at slow_hot (sp bench on the extracted core). The hold's drain adds about 45 fF to G1, which the budget did not know. The budget now counts it in its estimate of the G1 wire load, and `make sizes` moved Lg from 10.1 to 9.52 nH and Ls from 1.48 to 1.81 nH. With the off-state loads of the bypass switch at RFIN and D3 counted as well, the budget of both modes set Lg to 9.22 nH and Ls to 1.98 nH. The smaller hold and the later changes of the entry "High gain below the figures of the core before the modes" brought them to the 9.41 nH and 1.85 nH of circuits/sizes.spice.
 
 Whole run past its time on the extracted core
 ---------------------------------------------

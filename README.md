@@ -62,13 +62,13 @@ The table gives the main figures of both gain modes from that whole run on the e
 | NF, 2.40 to 2.48 GHz | 1.86 to 2.83 dB | 2.45 to 3.97 dB | at most 3.5 dB, 10 dB in low gain |
 | S11, 2.40 to 2.48 GHz | -23.75 to -13.77 dB | -13.42 to -9.06 dB | at most -9 dB |
 | Rollett K, 0.1 to 12 GHz | at least 2.63 | at least 1.09 | above 1 |
-| input P1dB | -20.54 to -18.00 dBm | 2.46 to 4.64 dBm | at least -25 dBm, -10 dBm in low gain |
+| input P1dB | -20.54 to -18.00 dBm for steps of 12 ns, lower for a held tone, which trips the detector below these levels | 2.46 to 4.64 dBm | at least -25 dBm, -10 dBm in low gain |
 | DC power at tt | 4.78 mW | 1.20 mW | at most 6 mW |
 | largest input within the device ratings | -20 dBm, and -10 dBm from 100 ns after it arrives | -10 dBm | |
 
 With EN low the input hold keeps every sg13_lv device within its rating up to +6 dBm at RFIN, from 500 ns after the EN fall. Over the 1 ns EN and GAIN edges every sg13_hv device, the logic's included, stays within 2.98 V between its terminals (fast_cold), against 3.3 V. The rows that this run misses stand in signoff/pending, which CI prints, and doc/failures.rst records the attempts at each. High-gain NF reads 2.33 dB at tt and 2.83 dB at slow_hot against the rows of 2.2 and 2.7 dB that hold it near the core before the modes, since the gain that a lower NF needs would take the step between the modes over 20 dB.
 
-In the same run on the extracted core, the detector trips on a tone ramped to -10 dBm over 1 us at -19.7 to -19.1 dBm over the corners, and the widest sg13_lv pair on that ramp is 1.185 V (fast_hot). A step from -25 to -10 dBm brings low gain within 21 to 27 ns. After 500 ns of -25 dBm, peak stands 22 to 40 mV under level over the corners (least at slow_cold), and 10 to 35 mV at slow_cold over 20 mismatch seeds after 60 ns of it, with no trip and the tone gain within 0.41 dB of S21. A GAIN cycle returns the gain within 0.38 dB of S21 in 1 us. At fast_hot the p1db bench's staircase trips the detector before the gain has fallen 1 dB, so its P1dB there is the level of the last step before the trip, -18.00 dBm, under the compression point. The datasheet gives these figures at each corner. After supply ramps of 2 and 200 us with EN and GAIN tied to VDD, the tone gain 5 us after the ramp is 14.88 to 15.84 dB over the corners and 15.15 to 16.44 dB over 20 mismatch seeds at fast_hot, so the latch comes up clear.
+In the same run on the extracted core, the detector trips on a tone ramped to -10 dBm over 1 us at -19.7 to -19.1 dBm over the corners. A tone held for a few hundred ns trips it below that threshold, though not at the -25 dBm that the detector rows hold for 500 ns, and the widest sg13_lv pair on that ramp is 1.185 V (fast_hot). A step from -25 to -10 dBm brings low gain within 21 to 27 ns. After 500 ns of -25 dBm, peak stands 22 to 40 mV under level over the corners (least at slow_cold), and 10 to 35 mV at slow_cold over 20 mismatch seeds after 60 ns of it, with no trip and the tone gain within 0.41 dB of S21. A GAIN cycle returns the gain within 0.38 dB of S21 in 1 us. At fast_hot the p1db bench's staircase trips the detector before the gain has fallen 1 dB, so its P1dB there is the level of the last step before the trip, -18.00 dBm, under the compression point. The datasheet gives these figures at each corner. After supply ramps of 2 and 200 us with EN and GAIN tied to VDD, the tone gain 5 us after the ramp is 14.88 to 15.84 dB over the corners and 15.15 to 16.44 dB over 20 mismatch seeds at fast_hot, so the latch comes up clear.
 
 The largest |delta| lies at 0.1 GHz, where both ports reflect almost fully through their DC blocks, and the lowest K with the package at 12 GHz. The X reading of the quiet bench at slow_cold is the slow settling of the bias after the supply step, not an oscillation. `signoff run signoff/lna_core.toml` passes DRC, LVS and its own row core_nf, NF at most 3.5 dB on the drawn core. The crossings of the specification's ranges are in doc/crossings.rst, from runs made before the gain modes were added.
 
