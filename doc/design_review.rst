@@ -255,5 +255,5 @@ Each row is a fault that a run outside the sign-off found in the landed design, 
    * - P2
      - A -25 dBm tone held 500 ns at slow_cold tripped the detector in one of 20 mismatch samples.
      - minor
-     - Larger comparator devices, follower sinks and tap resistor cut the trip's spread from 8.3 to 4.9 mV sigma.
-     - row detector_mc
+     - None yet. Better matching redrew the core, and the new mismatch draw failed s21_high_mc.
+     - row detector_mc, now 500 ns
