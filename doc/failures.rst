@@ -396,8 +396,8 @@ The fresh clone of the design with the start detector ran `bash .ci/run` green i
 Detector tripped by a held -25 dBm tone under mismatch
 ------------------------------------------------------
 
-A -25 dBm tone held for 500 ns at slow_cold tripped the detector in one of 20 mismatch samples of the extracted core, 371 ns after the tone started. The detector_mc bench held the tone for 60 ns, and a comparator left with a few mV of overdrive takes hundreds of ns to move cmp, so such a sample read a positive margin and no trip. The bench now holds the tone for 500 ns, and each of its 21 runs takes about 3.4 minutes in place of 49 s (the whole runs of `bash .ci/run` before and after). On the project's 20 fixed seeds the design holds it without a trip, peak 9.6 to 33.8 mV under level at its end (`signoff sim signoff/lna.toml detector_mc --corner slow_cold`, extracted core). On the schematic the draw of `--seed 2` trips in one of its 20 seeds.
+A -25 dBm tone held for 500 ns at slow_cold can trip the detector under mismatch. On the schematic, one of the 20 seeds of the draw of `--seed 2` trips 273 ns after the tone starts, with peak 8.9 mV under level 40 to 60 ns into it (`signoff sim signoff/lna.toml detector_mc --corner slow_cold --schematic --seed 2`). The detector_mc bench held the tone for 60 ns, and a comparator left with a few mV of overdrive takes hundreds of ns to move cmp, so such a sample read a positive margin and no trip. The bench now holds the tone for 500 ns, and each of its 21 runs takes about 3.4 minutes in place of 49 s (the whole runs of `bash .ci/run` before and after). On the project's 20 fixed seeds the design holds it without a trip, peak 9.6 to 33.8 mV under level at its end (`signoff sim signoff/lna.toml detector_mc --corner slow_cold`, extracted core).
 
 The comparator decides on level less peak plus its own offset. Scratch runs of the schematic at slow_cold over 40 seeds, each an operating point and then a current ramped slowly into peak until the latch set, gave level less peak at the trip a sigma of 7.4 mV and the idle level less peak one of 4.6 mV, so that the distance between them spread with a sigma of 8.3 mV. The comparator's mirror of 2 um2 a side carries most of its offset, since its gm is near that of the pair at slow_cold.
 
-A first attempt made the mirror 3u/6u a side, the pair 8u/2u, the follower sinks and their bias diode 4u/4u and xrd 1 um wide, and kept the followers at 4 um2, since a larger gate takes a share of the D2 swing from the coupling MIM. The same scratch runs gave sigmas of 2.7, 3.9 and 4.9 mV. The larger pair brought the comparator's trip about 4 mV closer to level. xrd at 13.83 um gave that back at slow_cold, but the threshold on the 1 us ramp at fast_hot came 0.4 dB later, at -19.0 dBm, and the widest sg13_lv pair on the ramp reached 1.201 V against 1.2 (`signoff sim signoff/lna.toml ramp --corner fast_hot`, extracted core). With xrd at 12.9 um the ramp read -19.30 dBm and 1.1905 V at fast_hot and -19.48 dBm at slow_cold, the 20 fixed seeds held the 500 ns tone with peak 9.8 to 27.9 mV under level, the draw of `--seed 2` held it on the schematic, and the detector, strong, collapse and noise benches read as before at the five corners. The whole run of that design in a fresh clone (`bash .ci/run`) then failed row s21_high_mc with 14.33 dB at slow_hot, seed 3, two of its 20 seeds under 14.5 dB, where the design before it reads 14.65 dB at worst. Every other row of that run's specification section held, the two pending NF rows apart, and the run was stopped during its planted faults, five of six of which had passed. The extraction lists the devices in another order once the layout changes, so every seed's draw falls on other devices, and the new draw finds the spread of the stack current that the entry "S21 under mismatch below 13 dB at slow_hot" traces to the constant-gm pair. The attempt was left out, and the detector's matching waits on a smaller spread of the high-gain S21 under mismatch.
+A first attempt made the mirror 3u/6u a side, the pair 8u/2u, the follower sinks and their bias diode 4u/4u and xrd 1 um wide, and kept the followers at 4 um2, since a larger gate takes a share of the D2 swing from the coupling MIM. The same scratch runs gave sigmas of 2.7, 3.9 and 4.9 mV. The larger pair brought the comparator's trip about 4 mV closer to level. xrd at 13.83 um gave that back at slow_cold, but the threshold on the 1 us ramp at fast_hot came 0.4 dB later, at -19.0 dBm, and the widest sg13_lv pair on the ramp reached 1.201 V against 1.2 (`signoff sim signoff/lna.toml ramp --corner fast_hot`, extracted core). With xrd at 12.9 um the ramp read -19.30 dBm and 1.1905 V at fast_hot and -19.48 dBm at slow_cold, the 20 fixed seeds held the 500 ns tone with peak 9.8 to 27.9 mV under level, the draw of `--seed 2` held it on the schematic, and the detector, strong and collapse benches read as before at the five corners, as did the noise bench at tt and slow_hot with xrd at 13.83 um. The whole run of that design in a fresh clone (`bash .ci/run`) then failed row s21_high_mc with 14.33 dB at slow_hot, seed 3, two of its 20 seeds under 14.5 dB, where the design before it reads 14.65 dB at worst. Every other row of that run's specification section held, the two pending NF rows apart, and the run was stopped during its planted faults, five of six of which had passed. The extraction lists the devices in another order once the layout changes, so every seed's draw falls on other devices, and the new draw finds the spread of the stack current that the entry "S21 under mismatch below 13 dB at slow_hot" traces to the constant-gm pair. The attempt was left out, and the detector's matching waits on a smaller spread of the high-gain S21 under mismatch.
