@@ -253,7 +253,7 @@ Each row is a fault that a run outside the sign-off found in the landed design, 
      - A start detector holds the clear until the reference is in regulation.
      - rows powerup_gain, powerup_gain_mc
    * - P2
-     - A -25 dBm tone held 500 ns at slow_cold tripped the detector in one of 20 mismatch samples.
+     - A -25 dBm tone held 500 ns at slow_cold tripped one of 20 mismatch samples of the schematic.
      - minor
      - None yet. Better matching redrew the core, and the new mismatch draw failed s21_high_mc.
      - row detector_mc, now 500 ns
