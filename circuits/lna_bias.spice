@@ -8,17 +8,18 @@ xpb vp vp vdd vdd sg13_hv_pmos w=10u l=1u ng=2
 xca vc vc vn vss sg13_hv_nmos w=2u l=0.45u
 xcb vp vc nb vss sg13_hv_nmos w=2u l=0.45u
 
-* k of 4. A short l lets the current rise at hot enough to hold gm3 as well as gm1, and 0.45 um gives the pair
-* 2.25 times the area of 0.3 um, since its offset over i*rref sets most of the spread of the stack current.
+* K of 8. The pair's offset over i*rref sets the largest share of the spread of the stack current, and K of 8
+* raises i*rref by about a third against K of 4 at the same current. A short l lets the current rise at hot
+* enough to hold gm3 as well as gm1, where 0.6 um took less current when cold.
 xma vn vn ns vss sg13_lv_nmos w=3u l=0.45u
-xmb nb vn nr vss sg13_lv_nmos w=12u l=0.45u ng=4
+xmb nb vn nr vss sg13_lv_nmos w=24u l=0.45u ng=8
 
 * The hold keeps nb, and through mb also nr and ns, near ground when a supply collapse opens the reference switch
 * while the gates of the pair and of xcb still fall. Half its 0.29 pF leaves them below -0.3 V at slow_cold.
 xcnb nb vss cap_cmim w=14u l=14u
 
-* rref about 3.0 kohm, 1.4 mA in the stack at typical
-xrref nr ns vss rppd w=1u l=11.4u
+* rref about 4.1 kohm, 1.4 mA in the stack at typical
+xrref nr ns vss rppd w=1u l=15.56u
 
 * the switch sits in the common source, so its drop adds to both branches and cancels
 xsw ns ens vss vss sg13_hv_nmos w=10u l=0.45u

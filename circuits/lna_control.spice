@@ -48,13 +48,14 @@ xgnan3 gainbuf cmp vss vss sg13_hv_nmos w=2u l=0.45u
 
 * Comparator: cmp rises once peak passes level. About 24 uA from four fifths of a mirror unit give the
 * pair the gain that moves cmp across its wiring soon after peak passes level on a slow rise of the input,
-* which with 6 uA came about 2 dB late on the 1 us ramp. The pair is 8 um2 a side for an offset of a few mV
-* against a dv of 80 mV. Cmp is low when idle and drives the latch itself.
+* which with 6 uA came about 2 dB late on the 1 us ramp. The mirror's gm is near the pair's at slow_cold, so
+* its mismatch reaches the input nearly in full, and the mirror is 18 um2 a side and the pair 16 um2 for an
+* offset of about 3 mV sigma. Cmp is low when idle and drives the latch itself.
 xct ctail vp vdd vdd sg13_hv_pmos w=8u l=1u
-xcpp cdiode peak ctail vdd sg13_hv_pmos w=4u l=2u
-xcpl cmp level ctail vdd sg13_hv_pmos w=4u l=2u
-xcnd cdiode cdiode vss vss sg13_hv_nmos w=1u l=2u
-xcnm cmp cdiode vss vss sg13_hv_nmos w=1u l=2u
+xcpp cdiode peak ctail vdd sg13_hv_pmos w=8u l=2u
+xcpl cmp level ctail vdd sg13_hv_pmos w=8u l=2u
+xcnd cdiode cdiode vss vss sg13_hv_nmos w=3u l=6u
+xcnm cmp cdiode vss vss sg13_hv_nmos w=3u l=6u
 
 * Settle holds cmp low and clears the latch while en is low and while started is low, since the detector's
 * peak starts above level and falls below it only once d2 has settled. Then 500 kohm of rhigh into 1 pF let

@@ -19,26 +19,30 @@ xtsw top enb vdd vdd sg13_hv_pmos w=1u l=0.45u
 xra_1 top ra_1 vss rhigh w=0.5u l=18.6u
 xra_2 ra_1 ra_2 vss rhigh w=0.5u l=18.6u
 xra_3 ra_2 t2 vss rhigh w=0.5u l=18.6u
-xrd t2 t1 vss rhigh w=0.5u l=6u
+* xrd is 1 um wide, since its mismatch moves dv in full
+xrd t2 t1 vss rhigh w=1u l=12.9u
 xrc_1 t1 rc_1 vss rhigh w=0.5u l=18.32u
 xrc_2 rc_1 rc_2 vss rhigh w=0.5u l=18.32u
 xrc_3 rc_2 rc_3 vss rhigh w=0.5u l=18.32u
 xrc_4 rc_3 rc_4 vss rhigh w=0.5u l=18.32u
 xrc_5 rc_4 vss vss rhigh w=0.5u l=18.32u
 
-* bias of the follower sinks, about 0.7 uA from one fortieth of a mirror unit
+* Bias of the follower sinks, about 0.7 uA from one fortieth of a mirror unit. The sinks are 16 um2, since
+* their mismatch moves each follower's vgs by about 0.6 of their own.
 xpsink nbias vp vdd vdd sg13_hv_pmos w=1u l=4u
-xnsink nbias nbias vss vss sg13_hv_nmos w=2u l=2u
+xnsink nbias nbias vss vss sg13_hv_nmos w=4u l=4u
 
 * The peak follower charges its hold node at every crest and the sink drains it slowly, so peak rises
-* with the swing. Thick oxide, since the gate swings about 1 V at -10 dBm before the trip.
+* with the swing. Thick oxide, since the gate swings about 1 V at -10 dBm before the trip. The followers
+* stay at 4 um2, though their mismatch is the largest part of the detector's, since a larger gate would
+* take a share of the d2 swing from xcc.
 xmf vdd gate peak vss sg13_hv_nmos w=4u l=1u
-xsf peak nbias vss vss sg13_hv_nmos w=2u l=2u
+xsf peak nbias vss vss sg13_hv_nmos w=4u l=4u
 xcpeak peak vss cap_cmim w=8u l=8u
 
 * The replica holds level dv above the idle peak. Its larger capacitor lets level fall more slowly than
 * peak when the supply collapses, which keeps the comparator from tripping then.
 xmr vdd t2 level vss sg13_hv_nmos w=4u l=1u
-xsr level nbias vss vss sg13_hv_nmos w=2u l=2u
+xsr level nbias vss vss sg13_hv_nmos w=4u l=4u
 xclevel level vss cap_cmim w=12u l=12u
 .ends lna_detector

@@ -310,7 +310,7 @@ The table gives the detector's figures at each corner from the whole run of `sig
 
 Low gain holds through the 348 ns with no tone that the detector bench leaves after the -10 dBm packet, at every corner, until GAIN falls. An EN fall while the detector is tripped, with -10 dBm still at RFIN, leaves every sg13_lv pair within 1.079 V (slow_cold) and every sg13_lv terminal above -0.146 V (fast_cold). Every sg13_hv device stays within 3.16 V (fast_cold) over that run of the off_edges bench, and the latch is clear from 100 ns after the next EN rise.
 
-Under mismatch at slow_cold, where the margin is least, 500 ns of -25 dBm leaves peak 10 to 34 mV under level at its end over 20 fixed seeds in the same whole run on the extracted core, and no seed trips. Other draws of the kit's mismatch can trip, since the comparator's own offset adds to the spread of that margin, and on the schematic one of the 20 seeds of the draw of `signoff sim --seed 2` trips, as signoff/pending records. The p1db bench raises the tone in steps of 1 dB of 12 ns each, too short for the detector near its threshold, so it trips there in the -17 or -16 dBm step. At tt, slow_hot, slow_cold and fast_cold the gain has fallen 1 dB before that, and the bench gives the compression point. At fast_hot the detector trips first, in the -17 dBm step, with the gain still within 1 dB, and the bench gives -18 dBm, the level of the last step before the trip, which lies under the compression point. The table of figures gives that value for fast_hot. The Verilog-A model does not trip. It is unchanged while the detector is idle, and it gives high gain at any input level while GAIN is high.
+Under mismatch at slow_cold, where the margin is least, 500 ns of -25 dBm leaves peak 10 to 34 mV under level at its end over 20 fixed seeds in the same whole run on the extracted core, and no seed trips. The comparator's own offset adds to the spread of that margin, and on the schematic, where it is drawn as well, the 20 seeds of the draw of `signoff sim --seed 2` hold the tone with peak 6 to 25 mV under level. The p1db bench raises the tone in steps of 1 dB of 12 ns each, too short for the detector near its threshold, so it trips there in the -17 or -16 dBm step. At tt, slow_hot, slow_cold and fast_cold the gain has fallen 1 dB before that, and the bench gives the compression point. At fast_hot the detector trips first, in the -17 dBm step, with the gain still within 1 dB, and the bench gives -18 dBm, the level of the last step before the trip, which lies under the compression point. The table of figures gives that value for fast_hot. The Verilog-A model does not trip. It is unchanged while the detector is idle, and it gives high gain at any input level while GAIN is high.
 
 Figures
 -------

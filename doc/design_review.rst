@@ -25,7 +25,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
    * - R3
      - At constant current, gm falls to 0.77 at slow_hot and S21 drops by 5 dB to about 12 dB, while fast_cold gains 3.5 dB and K nears 1.
      - blocking
-     - A constant-gm reference with its Rref of rppd and a level-sensitive start-up sets the stack current. Its sg13_lv pair is 0.45 um long, short enough that the current rises when hot to hold the gm of M3 as well as that of M1, and of 2.25 times the area of the first 0.3 um pair, so that its offset spreads the stack current less under mismatch.
+     - A constant-gm reference with its Rref of rppd and a level-sensitive start-up sets the stack current. Its sg13_lv pair is 0.45 um long, short enough that the current rises when hot to hold the gm of M3 as well as that of M1. It has 2.25 times the area of the first 0.3 um pair and a K of 8, so that its offset spreads the stack current less under mismatch.
      - rows s21, function, k at every corner, startup
    * - R4
      - A diode-connected M4 at a VDS of 0.69 V against 0.20 V on M1 leaves the stack current 26% low at slow_cold through DIBL.
@@ -253,7 +253,7 @@ Each row is a fault that a run outside the sign-off found in the landed design, 
      - A start detector holds the clear until the reference is in regulation.
      - rows powerup_gain, powerup_gain_mc
    * - P2
-     - A -25 dBm tone held 500 ns at slow_cold tripped one of 20 mismatch samples of the schematic.
+     - A -25 dBm tone held 500 ns at slow_cold tripped one of 20 schematic mismatch samples.
      - minor
-     - None yet. Better matching redrew the core, and the new mismatch draw failed s21_high_mc.
+     - Comparator, sinks and tap matched better, with the constant-gm pair at K of 8 to narrow the S21 spread.
      - row detector_mc, now 500 ns

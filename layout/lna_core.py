@@ -142,10 +142,10 @@ CONTROL_PMOS = [
     mos("xsnp2", "pmosHV", "2u", "0.45u", 1, "strongb", "strong", "strongbm"),
     mos("xsettlep", "pmosHV", "1u", "0.45u", 1, "settle", "ens", "vdd"),
     mos("xct", "pmosHV", "8u", "1u", 1, "ctail", "vp", "vdd"),
-    dummy("pmosHV", "4u", "2u"),
-    mos("xcpp", "pmosHV", "4u", "2u", 1, "cdiode", "peak", "ctail"),
-    mos("xcpl", "pmosHV", "4u", "2u", 1, "cmp", "level", "ctail"),
-    dummy("pmosHV", "4u", "2u"),
+    dummy("pmosHV", "8u", "2u"),
+    mos("xcpp", "pmosHV", "8u", "2u", 1, "cdiode", "peak", "ctail"),
+    mos("xcpl", "pmosHV", "8u", "2u", 1, "cmp", "level", "ctail"),
+    dummy("pmosHV", "8u", "2u"),
     mos("xstopp1", "pmosHV", "2u", "0.45u", 1, "stop", "enbuf", "vdd"),
     mos("xstopp2", "pmosHV", "2u", "0.45u", 1, "stop", "gainbuf", "vdd"),
     mos("xlowp1", "pmosHV", "4u", "0.45u", 1, "lowm", "enb", "vdd"),
@@ -186,8 +186,8 @@ CONTROL_NMOS = [
     mos("xstrongclear", "nmosHV", "2u", "0.45u", 1, "strong", "settle", "strongclear"),
     mos("xstrongclear2", "nmosHV", "2u", "0.45u", 1, "strongclear", "enbuf", "vss"),
     mos("xcmpclear", "nmosHV", "1u", "0.45u", 1, "cmp", "settle", "vss"),
-    mos("xcnd", "nmosHV", "1u", "2u", 1, "cdiode", "cdiode", "vss"),
-    mos("xcnm", "nmosHV", "1u", "2u", 1, "cmp", "cdiode", "vss"),
+    mos("xcnd", "nmosHV", "3u", "6u", 1, "cdiode", "cdiode", "vss"),
+    mos("xcnm", "nmosHV", "3u", "6u", 1, "cmp", "cdiode", "vss"),
     mos("xstopn1", "nmosHV", "2u", "0.45u", 1, "stop", "enbuf", "stopm"),
     mos("xstopn2", "nmosHV", "2u", "0.45u", 1, "stopm", "gainbuf", "vss"),
     mos("xlown1", "nmosHV", "1u", "0.45u", 1, "low", "enb", "lown"),
@@ -210,7 +210,7 @@ BIAS_NMOS = [
 REFERENCE = [
     dummy("nmos", "3u", "0.45u"),
     mos("xma", "nmos", "3u", "0.45u", 1, "vn", "vn", "ns"),
-    mos("xmb", "nmos", "12u", "0.45u", 4, "nb", "vn", "nr"),
+    mos("xmb", "nmos", "24u", "0.45u", 8, "nb", "vn", "nr"),
     dummy("nmos", "3u", "0.45u"),
     mos("xca", "nmosHV", "2u", "0.45u", 1, "vc", "vc", "vn"),
     mos("xcb", "nmosHV", "2u", "0.45u", 1, "vp", "vc", "nb"),
@@ -258,7 +258,7 @@ R1_R3 = resistors("rppd", "1u", "9.84u", {
     "r1": ("vdiv", "xs", 14),
     "r3": ("xs", "vss", 5),
 }, 2.0, "r1 r1 r3 r1 r1 r1 r3 r1 r1 r1 r3 r1 r1 r1 r3 r1 r1 r3 r1")
-RREF = resistors("rppd", "1u", "11.4u", {"rref": ("nr", "ns", 1)}, 2.0, "rref")
+RREF = resistors("rppd", "1u", "15.56u", {"rref": ("nr", "ns", 1)}, 2.0, "rref")
 RB1 = resistors("rhigh", "0.5u", "9u", {"rb1": ("vb1", "g1", 1)}, 1.6, "rb1")
 RB3 = resistors("rhigh", "0.5u", "19.19u", {"rb3": ("vb3", "g3", 9)}, 1.6, " ".join(["rb3"] * 9))
 RDAMP = resistors("rppd", "23u", "0.5u", {"rdamp": ("damp", "vss", 1)}, 25.0, "rdamp")
@@ -287,7 +287,7 @@ STARTR = resistors("rhigh", "0.5u", "18.7u", {"startr": ("vdd", "starting", 16)}
 # The detector's divider and gate feed stand beside RD, the gate feed last, so that the gate node
 # stays a few um long between it, the follower and the coupling MIM below the row.
 DIVIDER_A = resistors("rhigh", "0.5u", "18.6u", {"ra": ("top", "t2", 3)}, 1.6, "ra ra ra")
-DIVIDER_D = resistors("rhigh", "0.5u", "6u", {"detect_xrd": ("t2", "t1", 1)}, 1.6, "detect_xrd")
+DIVIDER_D = resistors("rhigh", "1u", "12.9u", {"detect_xrd": ("t2", "t1", 1)}, 1.6, "detect_xrd")
 DIVIDER_C = resistors("rhigh", "0.5u", "18.32u", {"rc": ("t1", "vss", 5)}, 1.6, " ".join(["rc"] * 5))
 GATE_FEED = resistors("rhigh", "0.5u", "19.93u", {"rb": ("t1", "xdetect_gate", 3)}, 1.6, "rb rb rb")
 
@@ -297,11 +297,11 @@ DETECTOR = [
     mos("xmf", "nmosHV", "4u", "1u", 1, "vdd", "xdetect_gate", "peak"),
     mos("xmr", "nmosHV", "4u", "1u", 1, "vdd", "t2", "level"),
     dummy("nmosHV", "4u", "1u"),
-    dummy("nmosHV", "2u", "2u"),
-    mos("xsf", "nmosHV", "2u", "2u", 1, "peak", "nbias", "vss"),
-    mos("xsr", "nmosHV", "2u", "2u", 1, "level", "nbias", "vss"),
-    mos("xnsink", "nmosHV", "2u", "2u", 1, "nbias", "nbias", "vss"),
-    dummy("nmosHV", "2u", "2u"),
+    dummy("nmosHV", "4u", "4u"),
+    mos("xsf", "nmosHV", "4u", "4u", 1, "peak", "nbias", "vss"),
+    mos("xsr", "nmosHV", "4u", "4u", 1, "level", "nbias", "vss"),
+    mos("xnsink", "nmosHV", "4u", "4u", 1, "nbias", "nbias", "vss"),
+    dummy("nmosHV", "4u", "4u"),
 ]
 
 # the divider switch and the sink bias
