@@ -155,23 +155,23 @@ The table below gives the main figures of both modes, least and greatest over th
      - low gain
      - unit
    * - S21 at 2.44 GHz
-     - 15.04 to 15.84, 15.84 at tt
+     - 15.04 to 15.83, 15.83 at tt
      - -4.06 to -3.68, -3.68 at tt
      - dB
    * - gain step, high-gain S21 less low-gain S21
      -
-     - 18.81 to 19.70, 19.52 at tt
+     - 18.82 to 19.64, 19.51 at tt
      - dB
    * - NF, worst point from 2.40 to 2.48 GHz
-     - 1.86 to 2.83, 2.33 at tt
+     - 1.86 to 2.84, 2.33 at tt
      - 2.45 to 3.97, 3.20 at tt
      - dB
    * - S11, worst point from 2.40 to 2.48 GHz
-     - -23.75 to -13.77, -23.75 at tt
+     - -23.80 to -13.78, -23.80 at tt
      - -13.42 to -9.06, -13.42 at tt
      - dB
    * - Rollett K, lowest point from 0.1 to 12 GHz
-     - 2.63 at the worst corner
+     - 2.65 at the worst corner
      - 1.09 at the worst corner
      -
    * - input 1 dB compression point
@@ -179,7 +179,7 @@ The table below gives the main figures of both modes, least and greatest over th
      - 2.46 to 4.64, 3.28 at tt
      - dBm
    * - DC power at tt
-     - 4.78
+     - 4.77
      - 1.20
      - mW
    * - tone gain 1 us after the GAIN edge into the mode, less its settled value
@@ -260,41 +260,41 @@ The table gives the detector's figures at each corner from the whole run of `sig
      - fast_hot
      - fast_cold
    * - threshold on the 1 us ramp (dBm)
-     - -19.6
-     - -19.7
      - -19.5
-     - -19.4
+     - -19.6
+     - -19.5
+     - -19.3
      - -19.1
    * - peak under level after 500 ns of -25 dBm (mV)
-     - 28
      - 26
-     - 22
-     - 40
-     - 35
+     - 24
+     - 20
+     - 38
+     - 32
    * - tone gain at -25 dBm less S21 (dB)
      - 0.19
      - 0.28
-     - 0.41
+     - 0.42
      - 0.04
      - 0.19
    * - time to low gain after a step to -10 dBm (ns)
-     - 23
+     - 24
      - 27
      - 26
      - 22
      - 21
    * - widest sg13_lv pair from 100 ns after the step (V)
      - 1.041
-     - 1.015
+     - 1.016
      - 1.077
      - 0.995
      - 1.059
    * - widest sg13_lv pair on the ramp (V)
-     - 1.102
-     - 1.087
+     - 1.106
+     - 1.090
      - 1.048
-     - 1.185
-     - 1.110
+     - 1.189
+     - 1.111
    * - tone gain 1 us after the GAIN rise less S21 (dB)
      - 0.02
      - 0.14
@@ -303,14 +303,14 @@ The table gives the detector's figures at each corner from the whole run of `sig
      - 0.03
    * - level of the p1db step in which it trips (dBm)
      - -17
-     - -16
+     - -17
      - -16
      - -17
      - -16
 
 Low gain holds through the 348 ns with no tone that the detector bench leaves after the -10 dBm packet, at every corner, until GAIN falls. An EN fall while the detector is tripped, with -10 dBm still at RFIN, leaves every sg13_lv pair within 1.079 V (slow_cold) and every sg13_lv terminal above -0.146 V (fast_cold). Every sg13_hv device stays within 3.16 V (fast_cold) over that run of the off_edges bench, and the latch is clear from 100 ns after the next EN rise.
 
-Under mismatch at slow_cold, where the margin is least, 500 ns of -25 dBm leaves peak 10 to 34 mV under level at its end over 20 fixed seeds in the same whole run on the extracted core, and no seed trips. The comparator's own offset adds to the spread of that margin, and on the schematic, where it is drawn as well, the 20 seeds of the draw of `signoff sim --seed 2` hold the tone with peak 6 to 25 mV under level. The p1db bench raises the tone in steps of 1 dB of 12 ns each, too short for the detector near its threshold, so it trips there in the -17 or -16 dBm step. At tt, slow_hot, slow_cold and fast_cold the gain has fallen 1 dB before that, and the bench gives the compression point. At fast_hot the detector trips first, in the -17 dBm step, with the gain still within 1 dB, and the bench gives -18 dBm, the level of the last step before the trip, which lies under the compression point. The table of figures gives that value for fast_hot. The Verilog-A model does not trip. It is unchanged while the detector is idle, and it gives high gain at any input level while GAIN is high.
+Under mismatch at slow_cold, where the margin is least, 500 ns of -25 dBm leaves peak 8 to 29 mV under level at its end over 20 fixed seeds in the same whole run on the extracted core, and no seed trips. The comparator's own offset adds to the spread of that margin, and on the schematic, where it is drawn as well, the 20 seeds of the draw of `signoff sim --seed 2` hold the tone with peak 6 to 25 mV under level. The p1db bench raises the tone in steps of 1 dB of 12 ns each, too short for the detector near its threshold, so it trips there in the -17 or -16 dBm step. At tt, slow_hot, slow_cold and fast_cold the gain has fallen 1 dB before that, and the bench gives the compression point. At fast_hot the detector trips first, in the -17 dBm step, with the gain still within 1 dB, and the bench gives -18 dBm, the level of the last step before the trip, which lies under the compression point. The table of figures gives that value for fast_hot. The Verilog-A model does not trip. It is unchanged while the detector is idle, and it gives high gain at any input level while GAIN is high.
 
 Figures
 -------

@@ -61,53 +61,53 @@ From the model bench of a whole `signoff run signoff/lna.toml` in a fresh clone 
      - fast_hot
      - fast_cold
    * - S21, transistors (dB)
-     - 15.84
-     - 15.54
-     - 15.03
-     - 15.75
-     - 15.37
-   * - S21, model (dB)
      - 15.83
-     - 15.26
-     - 14.79
-     - 16.10
+     - 15.52
+     - 15.04
      - 15.68
+     - 15.34
+   * - S21, model (dB)
+     - 15.82
+     - 15.24
+     - 14.79
+     - 16.03
+     - 15.66
    * - s21_error_db
      - -0.01
      - -0.28
      - -0.25
-     - 0.35
+     - 0.34
      - 0.31
    * - NF, transistors (dB)
      - 2.27
-     - 2.74
+     - 2.75
      - 2.14
-     - 2.37
+     - 2.38
      - 1.82
    * - NF, model (dB)
      - 2.20
-     - 2.78
+     - 2.79
      - 2.17
-     - 2.14
-     - 1.63
+     - 2.15
+     - 1.64
    * - IIP3, model, two tones of -30 dBm (dBm)
-     - -9.17
      - -9.16
+     - -9.15
      - -10.34
-     - -7.96
+     - -7.93
      - -9.83
    * - gm (mS)
      - 22.5
-     - 19.0
+     - 18.9
      - 17.9
-     - 27.4
-     - 26.0
+     - 27.2
+     - 25.9
    * - k3 (1/V^2)
-     - 13.38
-     - 14.02
-     - 17.72
-     - 9.93
-     - 14.71
+     - 13.36
+     - 13.97
+     - 17.73
+     - 9.85
+     - 14.68
 
 Low gain
 --------
@@ -209,19 +209,19 @@ Full-band S-parameters
      - 5
      - 10
    * - S21, model (dB)
-     - -4.06
-     - -4.59
-     - -4.41
-     - -4.41
-     - -4.21
+     - -36.8
+     - -16.5
+     - 10.58
+     - 16.01
+     - 10.19
      - -13.1
      - -40.1
    * - S21, transistors (dB)
-     - -3.68
-     - -4.06
-     - -3.77
-     - -3.95
-     - -3.71
+     - -33.3
+     - -15.2
+     - 10.62
+     - 16.06
+     - 10.03
      - -11.1
      - -32.1
 

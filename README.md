@@ -57,50 +57,50 @@ The table gives the main figures of both gain modes from that whole run on the e
 
 | figure | high gain | low gain | limit |
 |---|---|---|---|
-| S21 at 2.44 GHz | 15.04 to 15.84 dB | -4.06 to -3.68 dB | at least 13 dB in high gain |
-| gain step | | 18.81 to 19.70 dB | 12 to 20 dB |
-| NF, 2.40 to 2.48 GHz | 1.86 to 2.83 dB | 2.45 to 3.97 dB | at most 3.5 dB, 10 dB in low gain |
-| S11, 2.40 to 2.48 GHz | -23.75 to -13.77 dB | -13.42 to -9.06 dB | at most -9 dB |
-| Rollett K, 0.1 to 12 GHz | at least 2.63 | at least 1.09 | above 1 |
+| S21 at 2.44 GHz | 15.04 to 15.83 dB | -4.06 to -3.68 dB | at least 13 dB in high gain |
+| gain step | | 18.82 to 19.64 dB | 12 to 20 dB |
+| NF, 2.40 to 2.48 GHz | 1.86 to 2.84 dB | 2.45 to 3.97 dB | at most 3.5 dB, 10 dB in low gain |
+| S11, 2.40 to 2.48 GHz | -23.80 to -13.78 dB | -13.42 to -9.06 dB | at most -9 dB |
+| Rollett K, 0.1 to 12 GHz | at least 2.65 | at least 1.09 | above 1 |
 | input P1dB | -20.54 to -18.00 dBm for steps of 12 ns, lower for a held tone, which trips the detector below these levels | 2.46 to 4.64 dBm | at least -25 dBm, -10 dBm in low gain |
-| DC power at tt | 4.78 mW | 1.20 mW | at most 6 mW |
+| DC power at tt | 4.77 mW | 1.20 mW | at most 6 mW |
 | largest input within the device ratings | -20 dBm, and -10 dBm from 100 ns after it arrives | -10 dBm | |
 
-With EN low the input hold keeps every sg13_lv device within its rating up to +6 dBm at RFIN, from 500 ns after the EN fall. Over the 1 ns EN and GAIN edges every sg13_hv device, the logic's included, stays within 2.98 V between its terminals (fast_cold), against 3.3 V. The rows that this run misses stand in signoff/pending, which CI prints, and doc/failures.rst records the attempts at each. High-gain NF reads 2.33 dB at tt and 2.83 dB at slow_hot against the rows of 2.2 and 2.7 dB that hold it near the core before the modes, since the gain that a lower NF needs would take the step between the modes over 20 dB.
+With EN low the input hold keeps every sg13_lv device within its rating up to +6 dBm at RFIN, from 500 ns after the EN fall. Over the 1 ns EN and GAIN edges every sg13_hv device, the logic's included, stays within 2.99 V between its terminals (fast_cold), against 3.3 V. The rows that this run misses stand in signoff/pending, which CI prints, and doc/failures.rst records the attempts at each. High-gain NF reads 2.33 dB at tt and 2.84 dB at slow_hot against the rows of 2.2 and 2.7 dB that hold it near the core before the modes, since the gain that a lower NF needs would take the step between the modes over 20 dB.
 
-In the same run on the extracted core, the detector trips on a tone ramped to -10 dBm over 1 us at -19.7 to -19.1 dBm over the corners, and the widest sg13_lv pair on that ramp is 1.185 V (fast_hot). A tone held for a few hundred ns trips it below that threshold, though not at the -25 dBm that the detector rows hold for 500 ns. A step from -25 to -10 dBm brings low gain within 21 to 27 ns. After 500 ns of -25 dBm, peak stands 22 to 40 mV under level over the corners (least at slow_cold), and 10 to 34 mV at slow_cold over 20 mismatch seeds at the end of 500 ns of it, with no trip and the tone gain within 0.41 dB of S21. A GAIN cycle returns the gain within 0.38 dB of S21 in 1 us. At fast_hot the p1db bench's staircase trips the detector before the gain has fallen 1 dB, so its P1dB there is the level of the last step before the trip, -18.00 dBm, under the compression point. The datasheet gives these figures at each corner. After supply ramps of 2 and 200 us with EN and GAIN tied to VDD, the tone gain 5 us after the ramp is 14.88 to 15.84 dB over the corners and 15.15 to 16.44 dB over 20 mismatch seeds at fast_hot, so the latch comes up clear.
+In the same run on the extracted core, the detector trips on a tone ramped to -10 dBm over 1 us at -19.6 to -19.1 dBm over the corners, and the widest sg13_lv pair on that ramp is 1.189 V (fast_hot). A tone held for a few hundred ns trips it below that threshold, though not at the -25 dBm that the detector rows hold for 500 ns. A step from -25 to -10 dBm brings low gain within 21 to 27 ns. After 500 ns of -25 dBm, peak stands 20 to 38 mV under level over the corners (least at slow_cold), and 8 to 29 mV at slow_cold over 20 mismatch seeds at the end of 500 ns of it, with no trip and the tone gain within 0.42 dB of S21. A GAIN cycle returns the gain within 0.38 dB of S21 in 1 us. At fast_hot the p1db bench's staircase trips the detector before the gain has fallen 1 dB, so its P1dB there is the level of the last step before the trip, -18.00 dBm, under the compression point. The datasheet gives these figures at each corner. After supply ramps of 2 and 200 us with EN and GAIN tied to VDD, the tone gain 5 us after the ramp is 14.88 to 15.82 dB over the corners and 15.06 to 16.27 dB over 20 mismatch seeds at fast_hot, so the latch comes up clear.
 
 The largest |delta| lies at 0.1 GHz, where both ports reflect almost fully through their DC blocks, and the lowest K with the package at 12 GHz. The X reading of the quiet bench at slow_cold is the slow settling of the bias after the supply step, not an oscillation. `signoff run signoff/lna_core.toml` passes DRC, LVS and its own row core_nf, NF at most 3.5 dB on the drawn core. The crossings of the specification's ranges are in doc/crossings.rst, from runs made before the gain modes were added.
 
 ### Run time
 
-A fresh clone ran `bash .ci/run` green in 56.7 minutes on 8 cores, with a stock Debian python3 first on PATH and an empty HOME, and spent 362 CPU minutes of user and system time as time(1) gives them. That misses the aims of 30 minutes and 200 CPU minutes, and doc/failures.rst gives what is known of the causes under "Whole run over 400 CPU minutes with the start detector". The 21 runs of detector_mc, whose -25 dBm tone is held for 500 ns, took 71.7 of the bench minutes below, against 17.0 in the run before with a tone of 60 ns. The other benches, unchanged, took about 0.6 of their minutes of the run before, which had `make plots` beside it for its first 12 minutes on this machine, so the machine's speed differed between the two runs. The specification section of `signoff run signoff/lna.toml` took 2584 s of the run and its planted faults 681 s. The figures of this README and of the datasheet come from that run. Every ngspice run takes one thread, so a machine of 2 cores would need about four times as long, past the 120 minutes at which CI stops, which was not measured. The table gives the time of each bench summed over its runs in the specification section, as `python3 -m doc.runtime` reads it from the run folders. Each run is one ngspice thread, so the minutes are close to CPU minutes. The faults, pytest and the drawn core's own sign-off take the rest.
+A fresh clone ran `bash .ci/run` green in 70.9 minutes on 8 cores, with a stock Debian python3 first on PATH and an empty HOME, and spent 455 CPU minutes of user and system time as time(1) gives them. That misses the aims of 30 minutes and 200 CPU minutes, and doc/failures.rst gives what is known of the causes under "Whole run over 400 CPU minutes with the start detector". The 21 runs of detector_mc, whose -25 dBm tone is held for 500 ns, took 77.3 of the bench minutes below. Every bench took longer than in the run before on the same circuit size, sp 20.2 minutes for the same 25 runs against 14.5, so the machine's speed differed between the two runs. The specification section of `signoff run signoff/lna.toml` took 3251 s of the run and its planted faults 858 s. The figures of this README and of the datasheet come from that run. Every ngspice run takes one thread, so a machine of 2 cores would need about four times as long, past the 120 minutes at which CI stops, which was not measured. The table gives the time of each bench summed over its runs in the specification section, as `python3 -m doc.runtime` reads it from the run folders. Each run is one ngspice thread, so the minutes are close to CPU minutes. The faults, pytest and the drawn core's own sign-off take the rest.
 
 | bench | runs | minutes |
 |---|---|---|
-| detector_mc | 21 | 71.7 |
-| ramp | 5 | 31.1 |
-| strong | 10 | 26.8 |
-| quiet | 5 | 25.9 |
-| detector | 5 | 24.2 |
-| op | 30 | 22.0 |
-| off_edges | 5 | 19.8 |
-| gain_edges | 5 | 18.2 |
-| sp | 25 | 14.5 |
-| model | 5 | 10.3 |
-| sp_package | 5 | 9.9 |
-| powerup | 50 | 9.5 |
-| p1db_low | 5 | 8.4 |
-| p1db | 5 | 8.4 |
-| noise | 10 | 8.0 |
-| sp_lg | 5 | 6.7 |
-| sp_low | 5 | 6.4 |
-| enable | 10 | 6.0 |
-| tran | 5 | 3.3 |
-| off_input | 5 | 3.1 |
-| collapse | 5 | 0.8 |
+| detector_mc | 21 | 77.3 |
+| ramp | 5 | 43.0 |
+| quiet | 5 | 34.7 |
+| strong | 10 | 32.1 |
+| op | 30 | 29.8 |
+| detector | 5 | 29.1 |
+| off_edges | 5 | 24.8 |
+| sp | 25 | 20.2 |
+| gain_edges | 5 | 19.9 |
+| model | 5 | 14.6 |
+| powerup | 50 | 13.6 |
+| sp_package | 5 | 13.3 |
+| p1db_low | 5 | 11.8 |
+| p1db | 5 | 11.5 |
+| noise | 10 | 10.4 |
+| sp_low | 5 | 9.9 |
+| sp_lg | 5 | 9.0 |
+| enable | 10 | 7.2 |
+| tran | 5 | 4.5 |
+| off_input | 5 | 4.4 |
+| collapse | 5 | 1.2 |
 | budget | 1 | 0.6 |
-| all | 227 | 335.5 |
+| all | 227 | 423.1 |
 
 The transient benches solve the extracted core with KLU and let the truncation error control take steps of up to 20 ns between edges and tones, and the quiet bench starts from the operating point. Every bench finds its operating point by source stepping or, where that fails, as ngspice's transient from a supply ramp of 100 ns over 2 us, since gmin stepping lands the detector's latch set, a state that no power-up reaches. signoff notes each bench whose operating point came from that transient. doc/failures.rst records what the run time was before, and why.
 
