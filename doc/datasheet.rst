@@ -244,7 +244,7 @@ With EN low, the input impedance at RFIN, on the chip side of Lg, is that of Cin
 Strong-signal detector
 ----------------------
 
-A Bluetooth LE packet of up to -10 dBm may arrive while the amplifier is in high gain, before the receiver's gain control acts, and it would take the drain of M2 past the 1.2 V rating of the sg13_lv devices. A detector on D2 then forces low gain by itself. A 50 fF MIM couples D2 to the gate of a source follower, which a 200 kohm feed biases from a divider, so that its source, peak, holds the top of the D2 swing on a small MIM. A second follower from a tap about 98 mV higher, at tt in a scratch operating point of the schematic, gives level, and a PMOS comparator raises cmp once peak passes level. Cmp takes the gain buffer low at once, as a fall of GAIN would, and sets a latch that holds low gain whatever the input does after. Taking GAIN low clears the latch, and high gain returns at the GAIN rise.
+A Bluetooth LE packet of up to -10 dBm may arrive while the amplifier is in high gain, before the receiver's gain control acts, and it would take the drain of M2 past the 1.2 V rating of the sg13_lv devices. A detector on D2 then forces low gain by itself. A 50 fF MIM couples D2 to the gate of a source follower, which a 200 kohm feed biases from a divider, so that its source, peak, holds the top of the D2 swing on a small MIM. A second follower from a tap about 95 mV higher, at tt in a scratch operating point of the schematic, gives level, and a PMOS comparator raises cmp once peak passes level. Cmp takes the gain buffer low at once, as a fall of GAIN would, and sets a latch that holds low gain whatever the input does after. Taking GAIN low clears the latch, and high gain returns at the GAIN rise.
 
 The latch keeps its state while EN is low, so that an EN fall while it is set is a fall in low gain. A settle node holds cmp low and the latch clear while EN is low and while the reference is out of regulation, and then while the detector settles. A start detector finds the reference in regulation once the gate line of its PMOS mirror stands above the threshold of an NMOS, which happens at 1.68 V (fast_hot) to 1.84 V (slow_cold) of VDD. Settle lets go 0.54 us (fast_hot) to 1.32 us (slow_cold) after an EN rise, 0.59 to 1.37 us after the start of a 100 ns supply ramp with EN high, and at 1.68 to 1.85 V of VDD on a 200 us ramp. During that time a strong packet finds the detector blind. These times and levels come from scratch runs of the schematic through `signoff sim` at the five corners. The detector draws about 30 uA from VDD at tt, 23 uA of it in the comparator's tail, from the device currents of a scratch operating point of the schematic run through `signoff sim`, and the start detector about 3 uA more, 2.5 uA of it in its 1 Mohm pull-up of rhigh, from the drop across the pull-up in a scratch run of the schematic at tt.
 

@@ -29,7 +29,7 @@ While EN is low, an sg13_hv NMOS of 50 um holds G1 to VB1, so that a transmitter
 
 GAIN enters through a Schmitt trigger of its own, the same as that of EN. With EN high and GAIN low, a NAND of the buffered EN and GAIN pulls G3 and X to VSS, as at an EN fall, and the low-gain signal pulls VB1 to VSS, so that M1 carries no channel and loads the input less. The reference and the dividers keep running, so high gain returns without a restart. The low-gain signal then closes the bypass, one sg13_hv switch of 40 um beside Cin whose gate floats at RF behind an rhigh feed, in series with a 1.2 pF MIM from RFIN to D3. With M3 off, D3 stands near 450 ohm, which Lg and the capacitance of the input network match to 50 ohm, so no inductor is needed. The output tank resonates near 2.58 GHz, above the band, which centres that match in the band at every corner and flattens high gain over the corners, so that the step between the modes stays within 20 dB. The far side of the switch follows X through an rhigh resistor, near 0.8 V in high gain, which keeps the open switch off under the swing of D3, and at VSS in low gain.
 
-A strong-signal detector forces low gain by itself when a packet of up to -10 dBm arrives in high gain, before the receiver's gain control acts. In lna_detector a 50 fF MIM couples D2 to the gate of a source follower, fed from a divider through 200 kohm of rhigh, whose source, peak, holds the top of the D2 swing. A second follower from a tap about 98 mV higher, at tt in a scratch operating point of the schematic, gives level. In lna_control a PMOS comparator with a tail of 24 uA raises cmp once peak passes level. Cmp takes the gain buffer low at once, as a fall of GAIN would, and sets a latch that holds low gain until GAIN falls. The latch keeps its state while EN is low, so that an EN fall while it is set is one in low gain. A settle node holds cmp low and clears the latch while EN is low and while the reference is out of regulation, and lets go 0.54 to 1.32 us after an EN rise, since the start of the stack lifts peak above level for a while. A start detector in lna_control finds the reference in regulation once vp, the gate line of its PMOS mirror, stands above the threshold of an NMOS, at 1.68 to 1.84 V of VDD, so that the latch comes up clear however slowly the supply rises. These figures come from scratch runs of the schematic at the five corners. The noise budget counts the detector as a load of 30 fF at D2 in the tuning of L1. The detector draws about 30 uA at tt, 23 uA of it in the comparator's tail, as a scratch operating point of the schematic gives it, and the start detector about 3 uA more, 2.5 uA of it in its 1 Mohm pull-up, from the drop across the pull-up in a scratch run of the schematic.
+A strong-signal detector forces low gain by itself when a packet of up to -10 dBm arrives in high gain, before the receiver's gain control acts. In lna_detector a 50 fF MIM couples D2 to the gate of a source follower, fed from a divider through 200 kohm of rhigh, whose source, peak, holds the top of the D2 swing. A second follower from a tap about 95 mV higher, at tt in a scratch operating point of the schematic, gives level. In lna_control a PMOS comparator with a tail of 24 uA raises cmp once peak passes level. Cmp takes the gain buffer low at once, as a fall of GAIN would, and sets a latch that holds low gain until GAIN falls. The latch keeps its state while EN is low, so that an EN fall while it is set is one in low gain. A settle node holds cmp low and clears the latch while EN is low and while the reference is out of regulation, and lets go 0.54 to 1.32 us after an EN rise, since the start of the stack lifts peak above level for a while. A start detector in lna_control finds the reference in regulation once vp, the gate line of its PMOS mirror, stands above the threshold of an NMOS, at 1.68 to 1.84 V of VDD, so that the latch comes up clear however slowly the supply rises. These figures come from scratch runs of the schematic at the five corners. The noise budget counts the detector as a load of 30 fF at D2 in the tuning of L1. The detector draws about 30 uA at tt, 23 uA of it in the comparator's tail, as a scratch operating point of the schematic gives it, and the start detector about 3 uA more, 2.5 uA of it in its 1 Mohm pull-up, from the drop across the pull-up in a scratch run of the schematic.
 
 The IP has no clocked logic, since EN and GAIN are static levels, so no logic bench, flow or logic fault applies.
 
