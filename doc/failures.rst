@@ -402,4 +402,4 @@ The comparator decides on level less peak plus its own offset. Scratch runs of t
 
 A first attempt made the mirror 3u/6u a side, the pair 8u/2u, the follower sinks and their bias diode 4u/4u and xrd 1 um wide, and kept the followers at 4 um2, since a larger gate takes a share of the D2 swing from the coupling MIM. The same scratch runs gave sigmas of 2.7, 3.9 and 4.9 mV. The larger pair brought the comparator's trip about 4 mV closer to level. xrd at 13.83 um gave that back at slow_cold, but the threshold on the 1 us ramp at fast_hot came 0.4 dB later, at -19.0 dBm, and the widest sg13_lv pair on the ramp reached 1.201 V against 1.2 (`signoff sim signoff/lna.toml ramp --corner fast_hot`, extracted core). With xrd at 12.9 um the ramp read -19.30 dBm and 1.1905 V at fast_hot and -19.48 dBm at slow_cold, the 20 fixed seeds held the 500 ns tone with peak 9.8 to 27.9 mV under level, the draw of `--seed 2` held it on the schematic, and the detector, strong and collapse benches read as before at the five corners, as did the noise bench at tt and slow_hot with xrd at 13.83 um. The whole run of that design in a fresh clone (`bash .ci/run`) then failed row s21_high_mc with 14.33 dB at slow_hot, seed 3, two of its 20 seeds under 14.5 dB, where the design before it reads 14.65 dB at worst. Every other row of that run's specification section held, the two pending NF rows apart, and the run was stopped during its planted faults, five of six of which had passed. The extraction lists the devices in another order once the layout changes, so every seed's draw falls on other devices, and the new draw finds the spread of the stack current that the entry "S21 under mismatch below 13 dB at slow_hot" traces to the constant-gm pair. The attempt was left out, and the detector's matching waits on a smaller spread of the high-gain S21 under mismatch.
 
-The second attempt keeps those detector sizes, xrd at 12.9 um, and makes the constant-gm pair's K 8 in place of 4, with xmb of eight 3 um fingers and Rref 15.56 um long, which holds the stack current at tt. Scratch runs of the schematic at slow_hot, each an operating point and S21 at 2.44 GHz, over 40 seeds gave the stack current a sigma of 5.3% against 6.4% and S21 one of 0.31 dB against 0.37 dB. The same runs with the kit's mismatch switched off (mm_ok) in all but a few devices put about 0.23 dB of the 0.37 dB in the pair, 0.17 dB in M4 against M1 and 0.09 dB in the PMOS mirror. A pair 0.6 um long at K of 8 narrowed it to 0.28 dB but took less current when cold, and S21 fell 0.08 dB at slow_cold, where row s21_high holds a few hundredths of a dB. At K of 16 the operating point at slow_hot settled with the reference at zero current. On the extracted core, `signoff sim signoff/lna.toml sp --corner slow_hot --seed N` over the draws of seeds 1, 2 and 3 gave 60 values with a sigma of 0.36 dB and a least of 14.68 dB, where the core before gave 0.43 dB and 14.65 dB over the draws of seeds 2 and 3 and the fixed seeds. The fixed seeds of row s21_high_mc read 14.67 to 16.12 dB, the 1 us ramp -19.27 dBm and 1.189 V at fast_hot and -19.49 dBm at slow_cold, and detector_mc holds the 500 ns tone with peak 8.3 to 28.9 mV under level on the extracted core and 6.1 to 24.9 mV on the schematic draw of `--seed 2`. The whole run of this design in a fresh clone (`bash .ci/run`) met every row of the specification section but the two pending NF rows, which read 2.33 dB at tt and 2.84 dB at slow_hot against 2.33 and 2.83 dB before. There high-gain S21 reads 15.04 to 15.83 dB over the corners against 15.04 to 15.84 dB, and DC power at tt 4.77 mW against 4.78 mW.
+The second attempt keeps those detector sizes, xrd at 12.9 um, and makes the constant-gm pair's K 8 in place of 4, with xmb of eight 3 um fingers and Rref 15.56 um long, which holds the stack current at tt. Scratch runs of the schematic at slow_hot, each an operating point and S21 at 2.44 GHz, over 40 seeds gave the stack current a sigma of 5.3% against 6.4% and S21 one of 0.31 dB against 0.37 dB. The same runs with the kit's mismatch switched off (mm_ok) in all but a few devices put about 0.23 dB of the 0.37 dB in the pair, 0.17 dB in M4 against M1 and 0.09 dB in the PMOS mirror. A pair 0.6 um long at K of 8 narrowed it to 0.28 dB but took less current when cold, and S21 fell 0.08 dB at slow_cold, where row s21_high holds a few hundredths of a dB. At K of 16 the operating point at slow_hot settled with the reference at zero current. On the extracted core, `signoff sim signoff/lna.toml sp --corner slow_hot --seed N` over the draws of seeds 1, 2 and 3 gave 60 values with a sigma of 0.36 dB and a least of 14.68 dB, where the core before gave 0.43 dB and 14.65 dB over the draws of seeds 2 and 3 and the fixed seeds. In `signoff sim` runs of the sp, ramp and detector_mc benches at the corners that their rows name, on the extracted core, the fixed seeds of row s21_high_mc read 14.67 to 16.12 dB, the 1 us ramp -19.27 dBm and 1.189 V at fast_hot and -19.49 dBm at slow_cold, and detector_mc holds the 500 ns tone with peak 8.3 to 28.9 mV under level. On the schematic the draw of `--seed 2` holds it with 6.1 to 24.9 mV. The whole run of this design in a fresh clone (`bash .ci/run`) met every row of the specification section but the two pending NF rows, which read 2.33 dB at tt and 2.84 dB at slow_hot against 2.33 and 2.83 dB before. There high-gain S21 reads 15.04 to 15.83 dB over the corners against 15.04 to 15.84 dB, and DC power at tt 4.77 mW against 4.78 mW.
